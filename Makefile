@@ -1,0 +1,39 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable ~/.xschem, so it is made first for an empty HOME
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< </dev/null
+	@test -s $@
+
+clean:
+	rm -rf build
+
+.PHONY: test loop-typical loop-transistor
+
+test: all
+	python3 -m pytest -q
+
+loop-typical: all
+	signoff sim signoff/madrona.toml loop --corner tt
+
+# logic
+RTL_SOURCES := $(wildcard rtl/*.sv)
+
+.PHONY: rtl-test
+
+build/rtl/loop_cosim.vvp: benches/loop_cosim.sv $(RTL_SOURCES)
+	@mkdir -p build/rtl
+	iverilog -g2012 -s loop_cosim -o $@ $^
+
+rtl-test:
+	python3 -m pytest -q tests/test_rtl.py
+# end logic

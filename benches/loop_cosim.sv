@@ -1,0 +1,62 @@
+`timescale 1ps / 1ps
+
+module loop_cosim #(
+  parameter INTEGER  = 27,
+  parameter FRACTION = 52429,
+  parameter GAIN     = 3840,
+  parameter PRESET   = 33554432,
+  parameter BAND     = 8,
+  parameter PSTEP    = 4,
+  parameter DITHER   = 1
+) (
+  input  logic [3:0]  in,
+  output logic [24:0] out_high,
+  output logic [30:0] out_low
+);
+
+  logic [7:0]         ptap;
+  logic [9:0]         dac_code;
+  logic [3:0]         mod;
+  logic [6:0]         cancel_code;
+  logic               dither;
+  logic               tdc_rst;
+  logic [3:0]         band;
+  logic [2:0]         pstep;
+  logic signed [17:0] phase_error;
+
+  madrona_loop loop (
+    .clk_ref       (in[3]),
+    .clk_div       (in[2]),
+    .rst_n         (in[1]),
+    .tdc_bit       (in[0]),
+    .word_integer  (5'(INTEGER)),
+    .word_fraction (16'(FRACTION)),
+    .gain          (16'(GAIN)),
+    .preset        (26'(PRESET)),
+    .dither_enable (1'(DITHER)),
+    .band_select   (4'(BAND)),
+    .step_select   (3'(PSTEP)),
+    .ptap          (ptap),
+    .dac_code      (dac_code),
+    .mod           (mod),
+    .cancel_code   (cancel_code),
+    .dither        (dither),
+    .tdc_rst       (tdc_rst),
+    .band          (band),
+    .pstep         (pstep),
+    .phase_error   (phase_error)
+  );
+
+  // the phase-domain divider reads the error on the reference's falling edge, as the cancellation
+  // does, so it never changes while the divider output is high
+  logic signed [17:0] sampled_error;
+
+  always_ff @(negedge in[3])
+    sampled_error <= phase_error;
+
+  // ngspice's icarus shim carries 32 bits a port and hangs on a wider one, so the 56 outputs
+  // take two ports; nodes map across them in this order, most significant first, as one vector would
+  assign out_high = {band, pstep, ptap, dac_code};
+  assign out_low  = {mod, cancel_code, dither, tdc_rst, sampled_error};
+
+endmodule

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work against the requirements alone. Each finding below came with a failing case worked in numbers. The table keeps the fix that the plan carries and the test or run of this project that covers it. A finding whose part is not built yet says so.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The cancellation code was registered on the divider clock, whose edge lies within 357 ps of the reference edge that opens the 2 ns window, so two codes fell into every window and left 26 to 145 ps rms at the TDC input.
+     - blocker
+     - The code is registered on the reference's falling edge from the modulator state of the previous divider cycle.
+     - ``rtl/cancel.sv`` registers on the falling edge. The settling run of bench loop runs at N = 27.8 with the logic's code and prints the residual at the quantizer input as ``settling_residual_ps``.
+   * - 2
+     - The 1.1 MHz bandwidth was the crossover, which gives a closed-loop -3 dB point of 1.55 to 2.1 MHz after trim and chirp spread.
+     - blocker
+     - Crossover near 0.77 MHz, proportional step 2.3 MHz peak to peak at the middle code, accumulator about 10 kHz a cycle, trim aimed at the -3 dB point.
+     - Not yet covered. The bandwidth rows need the loop model and the trim, which are not built. Bench vco prints the proportional step.
+   * - 3
+     - With four taps the TDC side of the jitter budget integrates to 1.25 to 1.6 ps.
+     - serious
+     - Eight taps, each a varactor switched between two ladder voltages.
+     - ``rtl/prop_fir.sv`` has eight taps and its unit bench checks each delay. The oscillator has eight proportional varactors, and bench vco prints the step of all eight. The jitter row waits for the model.
+   * - 4
+     - Idle tones of the modulator at 9.4, 12.5 and 15.6 MHz pass a four-tap filter at -37 to -41 dBc.
+     - serious
+     - Eight-tap filter with nulls every 12.5 MHz, and a PRBS dither of 0.1 of full scale at the quantizer input.
+     - ``rtl/prbs.sv`` and the dither input of the quantizer are in the loop. The spur row waits for the spur bench.
+   * - 5
+     - A sawtooth flyback through a first-order replica leaves 71 to 107 ps at the TDC at ss_hot.
+     - serious
+     - A replica of the whole DAC path fitted at trim and refined after each flyback, wide mode for 1 us, loss of lock blanked.
+     - Not yet covered. The chirp generator is not built.
+   * - 6
+     - The word could change only with the lock flag set, but the trim steps come before the flag.
+     - serious
+     - The crossing is gated on phase alignment after acquire, and every word step comes with an accumulator preset.
+     - Not yet covered. The sequencer is not built.
+   * - 7
+     - A band search at mid code could choose a band that reaches only 2.76 to 2.77 GHz.
+     - serious
+     - Search at the lowest-frequency code, then count the other end and raise cal_fail if short.
+     - Not yet covered. The band search is not built.
+   * - 8
+     - Reading the proportional step from one unit misreads the path by 24 to 53%.
+     - serious
+     - Read the whole path from the accumulator difference.
+     - Not yet covered. The trim is not built. See case 1 of the second review.
+   * - 9
+     - The trim ran at fractional N before the cancellation was trained.
+     - serious
+     - Acquire at integer N, apply the fractional word, train the LMS, then trim.
+     - Not yet covered. The sequencer is not built.
+   * - 10
+     - The simulation cost per device was taken as 8 us a step, not the 12 to 21 us timed.
+     - minor
+     - Budget 20 us, oscillator and divider in the phase domain for the settling run, parallel jobs.
+     - ``.ci/run`` prints the wall time of every step, and bench loop prints the CPU time of each of its runs.
+   * - 11
+     - With the tank at the supply, the tuning varactor could see about 2.14 V.
+     - minor
+     - Varactors AC-coupled through MIM, and the rule applies to every device across its oxide and channel.
+     - Bench vco prints ``max_device_v`` over every band and both ends of vtune.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Forcing all eight taps during the trim leaves two integrators and no zero, so the accumulator swings between zero and twice the step and the size code is set from a wrong reading.
+     - serious
+     - Force two taps high and then low while the other six carry the bit, and scale the settled accumulator difference by four.
+     - Not built yet. The rule stands in the sequencer item of the pending list.
+   * - 2
+     - Loss of lock never repeats the band search, so a drift of 0.2% after a cold start can push the ramp's end out of the chosen band for good.
+     - serious
+     - Rerun the band search on loss of lock, before acquire, with a logic case that shifts the tuning curve after lock.
+     - Not built yet. The rule stands in the sequencer item of the pending list.
+   * - 3
+     - The first sawtooth ramp needs a bit mean of -0.89 when the tuning gain in mid-chirp is 1.8 times the trimmed value, past the loss-of-lock limit, so learning never begins.
+     - serious
+     - Run one learning ramp at the triangle's slope before the first sawtooth and scale its segments, and test with the chirp start at the band's edge.
+     - Not built yet. The rule stands in the sequencer item of the pending list.
+   * - 4
+     - The two half-cycle paths between the reference and divider clocks have 4 ns each, and asynchronous clock groups would drop them from the slack rows.
+     - serious
+     - Constrain both crossings to 4 ns less the clock-tree skew, with hold checks, and allow no asynchronous group or false path on them.
+     - Not built yet. The rule stands in the crossings item of the pending list.

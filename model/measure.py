@@ -1,0 +1,80 @@
+import math
+import re
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(text, names):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError("figures missing from the run: " + ", ".join(missing))
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        raise ValueError("figures not finite: " + ", ".join(bad))
+    return found
+
+
+def read_table(path):
+    with open(path) as table:
+        names = table.readline().split()
+        rows = [line.split() for line in table if line.strip()]
+    if not names or not rows:
+        raise ValueError(f"{path} holds no table")
+    width = len(names)
+    if any(len(row) != width for row in rows):
+        raise ValueError(f"{path} has rows of the wrong width")
+    data = np.array(rows, dtype=float)
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising=True):
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, at):
+    return np.interp(at, time, value)
+
+
+def bits(time, value, at, vdd):
+    levels = sample(time, value, at)
+    unsettled = np.abs(levels - vdd / 2) < 0.3 * vdd
+    if np.any(unsettled):
+        raise ValueError("a digital signal is between levels where it is sampled")
+    return (levels > vdd / 2).astype(int)
+
+
+def cycle_counts(oscillator_edges, divider_edges):
+    counts = []
+    for start, stop in zip(divider_edges[:-1], divider_edges[1:]):
+        counts.append(int(np.count_nonzero((oscillator_edges > start) & (oscillator_edges <= stop))))
+    return np.array(counts)
+
+
+def lock_held(bit_values, phase_ps, bit_limit=0.25, phase_limit_ps=56.0):
+    if len(bit_values) < 64 or len(bit_values) != len(phase_ps):
+        raise ValueError("too few cycles to judge lock")
+    bit_mean = 2 * np.mean(bit_values) - 1
+    return abs(bit_mean) <= bit_limit and np.max(np.abs(phase_ps)) <= phase_limit_ps
+
+
+def settling_time(time, phase_ps, band_ps):
+    outside = np.nonzero(np.abs(phase_ps) > band_ps)[0]
+    if len(outside) == 0:
+        return time[0]
+    if outside[-1] == len(time) - 1:
+        return math.inf
+    return time[outside[-1] + 1]

@@ -1,0 +1,51 @@
+module mash11 (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic [4:0]         word_integer,
+  input  logic [15:0]        word_fraction,
+  output logic               started,
+  output logic [3:0]         mod,
+  output logic signed [17:0] phase_error
+);
+
+  logic [15:0] first;
+  logic [15:0] second;
+  logic        second_carry;
+  logic [16:0] first_sum;
+  logic [16:0] second_sum;
+  logic [6:0]  level;
+
+  assign first_sum  = {1'b0, first} + {1'b0, word_fraction};
+  assign second_sum = {1'b0, second} + {1'b0, first_sum[15:0]};
+
+  // level is the modulus plus one, so that the step of -1 stays unsigned
+  assign level = {2'b0, word_integer} + first_sum[16] + second_sum[16] + 1'b1 - second_carry;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      first        <= '0;
+      second       <= '0;
+      second_carry <= 1'b0;
+      started      <= 1'b0;
+      mod          <= '0;
+      phase_error  <= '0;
+    end else begin
+      first        <= first_sum[15:0];
+      second       <= second_sum[15:0];
+      second_carry <= second_sum[16];
+      started      <= 1'b1;
+
+      // a word outside 17 to 29 clamps the modulus, and then the phase error no longer tracks the divider
+      if (level < 7'd17)
+        mod <= '0;
+      else if (level > 7'd32)
+        mod <= '1;
+      else
+        mod <= 4'(level - 7'd17);
+
+      // sum of (M - N) in VCO periods, with 16 fraction bits
+      phase_error <= $signed({1'b0, second_sum[16], 16'b0}) - $signed({2'b0, first_sum[15:0]});
+    end
+  end
+
+endmodule

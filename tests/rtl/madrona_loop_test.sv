@@ -1,0 +1,152 @@
+`timescale 1ns / 1ps
+
+module madrona_loop_test;
+
+  logic               clk_ref = 1'b0;
+  logic               clk_div = 1'b0;
+  logic               rst_n;
+  logic               tdc_bit = 1'b0;
+  logic [4:0]         word_integer = 5'd27;
+  logic [15:0]        word_fraction = 16'd52429;
+  logic [15:0]        gain = 16'd3840;
+  logic [25:0]        preset = 26'd33554432 + 26'd1234567;
+  logic               dither_enable = 1'b1;
+  logic [3:0]         band_select = 4'd9;
+  logic [2:0]         step_select = 3'd5;
+  logic [7:0]         ptap;
+  logic [9:0]         dac_code;
+  logic [3:0]         mod;
+  logic [6:0]         cancel_code;
+  logic               dither;
+  logic               tdc_rst;
+  logic [3:0]         band;
+  logic [2:0]         pstep;
+  logic signed [17:0] phase_error;
+
+  real                div_offset = 0.7;
+  int                 errors = 0;
+  int                 seed = 11;
+
+  madrona_loop dut (.*);
+
+  // the divider edge sits near the reference's rising edge, as in lock
+  always #5 clk_ref = ~clk_ref;
+
+  always @(posedge clk_ref) begin
+    clk_div <= #(div_offset < 0 ? div_offset + 10 : div_offset) 1'b1;
+    clk_div <= #(div_offset < 0 ? div_offset + 15 : div_offset + 5) 1'b0;
+  end
+
+  task automatic check(input logic ok, input string what);
+    if (ok !== 1'b1) begin
+      errors++;
+      if (errors < 20)
+        $display("FAIL %s at %t", what, $realtime);
+    end
+  endtask
+
+  // any x or z bit makes the reduction x
+  function automatic logic unknown_output();
+    return (^{ptap, dac_code, mod, cancel_code, dither, tdc_rst, band, pstep, phase_error}) === 1'bx;
+  endfunction
+
+  function automatic int expected_code(input int value);
+    int rounded;
+    rounded = -int'($floor(64.0 * value / 65536.0 + 0.5));
+    if (rounded > 63) rounded = 63;
+    return rounded;
+  endfunction
+
+  // no unknown output at any time after the reset has been applied
+  initial begin
+    #3;
+    forever begin
+      #0.25 check(!unknown_output(), "no unknown output");
+    end
+  end
+
+  int    held_cycles;
+  int    mod_sum = 0;
+  int    dac_before = 0;
+  int    dac_after = 0;
+  logic  [7:0] history;
+  logic signed [17:0] sampled_error;
+  logic signed [6:0]  held_code;
+
+  initial begin
+    $timeformat(-9, 2, " ns", 0);
+
+    // the reset is an event, as at power-up
+    #1 rst_n = 1'b0;
+
+    // during reset
+    #2;
+    check(tdc_rst == 1'b1, "tdc reset during reset");
+    check(dac_code == preset[25:16], "preset code during reset");
+    check(mod == 4'd11, "integer modulus during reset");
+    check(cancel_code == 0 && ptap == 8'b0101_0101 && dither == 0, "reset values");
+    check(band == 4'd9 && pstep == 3'd5, "band and step pass through");
+    #30 rst_n = 1'b1;
+
+    // tdc reset held for a few cycles after the release
+    held_cycles = 0;
+    while (tdc_rst) begin
+      check(dac_code == preset[25:16], "preset code while held");
+      @(posedge clk_ref);
+      #1 held_cycles++;
+    end
+    check(held_cycles >= 4 && held_cycles <= 16, "tdc reset hold length");
+
+    // proportional taps follow the bit
+    history = ptap;
+    repeat (200) begin
+      @(negedge clk_ref);
+      tdc_bit = $random(seed);
+      @(posedge clk_ref);
+      history = {history[6:0], tdc_bit};
+      #1 check(ptap == history, "taps follow the bit");
+    end
+
+    // mean modulus over 100 divider cycles
+    repeat (100) begin
+      @(posedge clk_div);
+      #1 mod_sum += mod;
+      check(mod >= 10 && mod <= 13, "modulus range for 27.8");
+    end
+    check(mod_sum >= 1179 && mod_sum <= 1181, "mean modulus over 100 cycles");
+
+    // a run of ones raises the tune code by about 15/256 of a code a cycle
+    @(negedge clk_ref) tdc_bit = 1'b0;
+    repeat (16) begin
+      @(posedge clk_ref);
+      #1 dac_before += dac_code;
+    end
+    @(negedge clk_ref) tdc_bit = 1'b1;
+    repeat (400) @(posedge clk_ref);
+    repeat (16) begin
+      @(posedge clk_ref);
+      #1 dac_after += dac_code;
+    end
+    check(dac_after - dac_before >= 16 * 20 && dac_after - dac_before <= 16 * 27, "tune code rises for ones");
+
+    // the cancellation code is -round(64 e) of the error that the falling edge saw, held through the window
+    for (int pass = 0; pass < 2; pass++) begin
+      repeat (300) begin
+        @(negedge clk_ref);
+        sampled_error = phase_error;
+        #0.3 held_code = cancel_code;
+        check(held_code == expected_code(sampled_error), "code from the sampled error");
+        @(posedge clk_ref);
+        #2 check(cancel_code == held_code, "code steady through the window");
+      end
+      // now the divider edge leads the reference edge
+      div_offset = -0.9;
+    end
+
+    if (errors != 0)
+      $fatal(1, "madrona_loop: %0d mismatches", errors);
+    $display("PASS madrona_loop");
+    $finish;
+  end
+
+endmodule

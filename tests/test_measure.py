@@ -1,0 +1,98 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import fits, measure
+
+
+def square(frequency, stop, points_per_cycle=40, phase=0.0):
+    time = np.arange(0, stop, 1 / frequency / points_per_cycle)
+    return time, np.where(np.sin(2 * np.pi * frequency * time + phase) > 0, 1.8, 0.0)
+
+
+def test_figures_are_read_by_name():
+    text = "something\nf_low_ghz = 2.71\n  kvco = 1.2e8 \nother = 3\n"
+    assert measure.read_figures(text, ["f_low_ghz", "kvco"]) == {"f_low_ghz": 2.71, "kvco": 1.2e8}
+
+
+def test_missing_or_garbled_figure_fails():
+    with pytest.raises(ValueError):
+        measure.read_figures("f_low_ghz = 2.71\n", ["f_low_ghz", "kvco"])
+    with pytest.raises(ValueError):
+        measure.read_figures("kvco = nan\n", ["kvco"])
+    with pytest.raises(ValueError):
+        measure.read_figures("kvco = fast\n", ["kvco"])
+
+
+def test_table_of_wrong_width_or_empty_fails(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a)\n0 1\n1e-9 2\n")
+    assert list(measure.read_table(good)["v(a)"]) == [1.0, 2.0]
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(a)\n0 1\n1e-9\n")
+    with pytest.raises(ValueError):
+        measure.read_table(bad)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        measure.read_table(empty)
+
+
+def test_crossings_find_rising_and_falling_edges():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where((time > 2e-9) & (time < 7e-9), 1.8, 0.0)
+    rising = measure.crossings(time, value, 0.9)
+    falling = measure.crossings(time, value, 0.9, rising=False)
+    assert len(rising) == 1 and abs(rising[0] - 2.005e-9) < 0.01e-9
+    assert len(falling) == 1 and abs(falling[0] - 7.005e-9) < 0.01e-9
+
+
+def test_cycle_counts_give_the_ratio_and_catch_a_factor_of_two():
+    oscillator = np.arange(1, 281) * (1 / 2.8e9)
+    divider = np.array([0.0, 27, 55, 83, 110]) / 2.8e9 + 0.1e-12
+    assert list(measure.cycle_counts(oscillator, divider)) == [27, 28, 28, 27]
+    assert list(measure.cycle_counts(oscillator[::2], divider)) != [27, 28, 28, 27]
+
+
+def test_bits_sampled_between_levels_fail():
+    time = np.array([0, 1e-9, 2e-9])
+    value = np.array([0, 0.9, 1.8])
+    assert list(measure.bits(time, value, [0, 2e-9], 1.8)) == [0, 1]
+    with pytest.raises(ValueError):
+        measure.bits(time, value, [1e-9], 1.8)
+
+
+def test_lock_judged_on_bit_mean_and_phase():
+    bits = np.tile([0, 1], 64)
+    assert measure.lock_held(bits, np.full(128, 10.0))
+    assert not measure.lock_held(bits, np.full(128, 60.0))
+    assert not measure.lock_held(np.ones(128), np.zeros(128))
+    with pytest.raises(ValueError):
+        measure.lock_held(bits[:10], np.zeros(10))
+
+
+def test_settling_time_is_the_last_entry_into_the_band():
+    time = np.arange(10) * 1.0
+    phase = np.array([50, 30, 5, 25, 3, 2, 1, 0, 1, 0])
+    assert measure.settling_time(time, phase, 20) == 4.0
+    assert measure.settling_time(time, phase[::-1], 20) == math.inf
+
+
+def test_oscillator_fit_recovers_a_known_curve():
+    vtune = np.array(fits.VTUNE_POINTS)
+    frequency = 2.7e9 + 120e6 * (vtune - 0.9) - 20e6 * (vtune - 0.9) ** 2
+    fit = fits.OscillatorFit(vtune, frequency, 2.7012e9, 2.6988e9, 2.7e9)
+    assert abs(fit.gain(0.9) - 120e6) < 1e3
+    assert abs(fit.tap_hz - 0.3e6) < 1
+    assert abs(fit.vtune_for(2.7e9) - 0.9) < 1e-6
+    with pytest.raises(ValueError):
+        fit.vtune_for(3.0e9)
+    with pytest.raises(ValueError):
+        fits.OscillatorFit(vtune, frequency, 2.7012e9, 2.6988e9, 3.0e9)
+
+
+def test_oscillator_fit_refuses_a_falling_curve():
+    vtune = np.array(fits.VTUNE_POINTS)
+    with pytest.raises(ValueError):
+        fits.OscillatorFit(vtune, 2.7e9 - 1e8 * vtune, 1, 0, 2.65e9)
