@@ -17,11 +17,15 @@ INTEGER = 27
 FRACTION = round(0.8 * 65536)
 WORD = INTEGER + FRACTION / 65536
 CARRIER_HZ = WORD * REFERENCE_HZ
-BAND = 8
-PSTEP = 4
-INITIAL_PHASE_PS = 30.0
+FIRST_BAND = 8
+FIRST_PSTEP = 4
+BAND_STEP_HZ = 27e6
+PROPORTIONAL_HZ = 2.3e6
 INTEGRAL_HZ_PER_CYCLE = 10e3
+INITIAL_PHASE_PS = 30.0
+RESET_RELEASE_NS = 150
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+BIAS = {"pump": 0, "cancel": 1, "tdc": range(2, 9), "vco": 9, "buffer_out": 10, "buffer_divider": 11, "divider": 12}
 
 OUTPUTS = (
     [f"band{i}" for i in range(3, -1, -1)]
@@ -34,6 +38,13 @@ OUTPUTS = (
     + [f"e{i}" for i in range(17, -1, -1)]
 )
 BUFFERED = [name for name in OUTPUTS if not name.startswith("e")]
+PTAPS = " ".join(f"ptap{i}" for i in range(7, -1, -1))
+CODES = " ".join(f"code{i}" for i in range(9, -1, -1))
+CANCEL = " ".join(f"cancel{i}" for i in range(6, -1, -1))
+ERRORS = " ".join(f"e{i}" for i in range(17, -1, -1))
+BANDS = " ".join(f"band{i}" for i in range(3, -1, -1))
+PSTEPS = " ".join(f"pstep{i}" for i in range(2, -1, -1))
+MODS = " ".join(f"mod{i}" for i in range(3, -1, -1))
 
 
 class Corner:
@@ -45,9 +56,11 @@ class Corner:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
 
 
-def run_ngspice(corner, name, body):
+def run_ngspice(corner, name, body, reuse=False):
     deck = corner.directory / f"{name}.sp"
     log = corner.directory / f"{name}.log"
+    if reuse and log.exists():
+        return log.read_text(), 0.0
     includes = [f".include {corner.header}", f".include {corner.netlist}"]
     if "sky130_fd_sc_hd.spice" not in corner.header.read_text():
         includes.append(f".include {os.path.expandvars(STANDARD_CELLS)}")
@@ -55,116 +68,90 @@ def run_ngspice(corner, name, body):
     started = time.time()
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=corner.directory,
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    text = log.read_text() if log.exists() else ""
     seconds = time.time() - started
+    text = log.read_text() if log.exists() else ""
     errors = [line for line in text.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
-    if result.returncode != 0 or errors:
+    if result.returncode != 0 or errors or "Simulation interrupted" in text:
         raise RuntimeError(f"ngspice failed on {name}: " + "; ".join(errors[:3] or [result.stderr[-300:]]))
     return text, seconds
 
 
-def fit_oscillator(corner, reuse):
-    if reuse:
-        text, seconds = (corner.directory / "oscillator_fit.log").read_text(), 0.0
-    else:
-        text, seconds = run_ngspice(corner, "oscillator_fit", oscillator_fit_deck())
-    names = fits.tuning_names() + ["f_taps_high_ghz", "f_taps_low_ghz"]
-    figures = measure.read_figures(text, names)
-    fit = fits.OscillatorFit(fits.VTUNE_POINTS, [figures[n] * 1e9 for n in fits.tuning_names()],
-                             figures["f_taps_high_ghz"] * 1e9, figures["f_taps_low_ghz"] * 1e9, CARRIER_HZ)
-    return fit, seconds
+class Preset:
+    """Band, step size and codes that the band search and trim would leave, found from the oscillator's own runs."""
+
+    def __init__(self, corner, reuse):
+        first, first_seconds = self.tuning(corner, FIRST_BAND, FIRST_PSTEP, "oscillator_first", reuse)
+        middle = np.interp(0.9, fits.VTUNE_POINTS, first["tuning"])
+        self.band = int(np.clip(FIRST_BAND + round((middle - CARRIER_HZ) / BAND_STEP_HZ), 0, 15))
+        tap_hz = (first["high"] - first["low"]) / 8
+        self.pstep = int(np.clip(round(FIRST_PSTEP * PROPORTIONAL_HZ / (8 * tap_hz)), 1, 7))
+        final, seconds = self.tuning(corner, self.band, self.pstep, "oscillator_fit", reuse)
+        self.cpu_seconds = first_seconds + seconds
+
+        # the tuning points are taken with every tap low, and the loop holds four taps high on average
+        tap_hz = (final["high"] - final["low"]) / 8
+        self.fit = fits.OscillatorFit(fits.VTUNE_POINTS, final["tuning"], final["high"], final["low"],
+                                      CARRIER_HZ - 4 * tap_hz)
+        self.vtune = self.fit.vtune_for(CARRIER_HZ - 4 * self.fit.tap_hz)
+        self.accumulator = round(self.vtune / corner.vdd * 1024 * 65536)
+        dac_step_hz = self.fit.gain(self.vtune) * corner.vdd / 1024
+        self.gain = round(INTEGRAL_HZ_PER_CYCLE / dac_step_hz * 65536)
+
+    @staticmethod
+    def tuning(corner, band, pstep, name, reuse):
+        deck = (ROOT / "benches" / "vco_tune.sp").read_text().split("\n", 1)[1]
+        default = ".param band_code=8 pstep_code=4"
+        if default not in deck:
+            raise RuntimeError("benches/vco_tune.sp no longer sets band_code and pstep_code as expected")
+        deck = deck.replace("$ROOT", str(ROOT)).replace(".end\n", "\n")
+        deck = deck.replace(default, f".param band_code={band} pstep_code={pstep}")
+        text, seconds = run_ngspice(corner, name, deck, reuse)
+        figures = measure.read_figures(text, fits.tuning_names() + ["f_taps_high_ghz", "f_taps_low_ghz"])
+        return {
+            "tuning": [figures[n] * 1e9 for n in fits.tuning_names()],
+            "high": figures["f_taps_high_ghz"] * 1e9,
+            "low": figures["f_taps_low_ghz"] * 1e9,
+        }, seconds
 
 
-def oscillator_fit_deck():
-    body = (ROOT / "benches" / "vco_tune.sp").read_text().split("\n", 1)[1]
-    body = body.replace("$ROOT", str(ROOT)).replace(".end\n", "\n")
-    return body.replace(".param band_code=8 pstep_code=4", f".param band_code={BAND} pstep_code={PSTEP}")
-
-
-def logic_outputs(vdd, load_nodes):
-    lines = ["* logic outputs through kit buffers"]
-    digital = " ".join(f"d_{name}" for name in OUTPUTS)
-    analog = " ".join(name if name.startswith("e") else f"l_{name}" for name in OUTPUTS)
-    lines.append(f"abridge_out [{digital}] [{analog}] bridge_out")
-    for name in BUFFERED:
-        lines.append(f"xbuffer_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
-    for name in BUFFERED:
-        if name not in load_nodes:
-            lines.append(f"cload_{name} {name} 0 2f")
-    lines.append(f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)")
-    return lines
-
-
-def cosimulation(corner, fit, preset):
-    gain = round(INTEGRAL_HZ_PER_CYCLE / (fit.gain(fit.vtune_for(CARRIER_HZ - 4 * fit.tap_hz)) * corner.vdd / 1024) * 65536)
+def compile_logic(corner, preset):
     vvp = corner.directory / "loop_cosim.vvp"
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches" / "loop_cosim.sv")]
-    parameters = {"INTEGER": INTEGER, "FRACTION": FRACTION, "GAIN": gain, "PRESET": preset,
-                  "BAND": BAND, "PSTEP": PSTEP, "DITHER": 1}
+    parameters = {"INTEGER": INTEGER, "FRACTION": FRACTION, "GAIN": preset.gain, "PRESET": preset.accumulator,
+                  "BAND": preset.band, "PSTEP": preset.pstep, "DITHER": 1}
     command = ["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(vvp)]
     command += [f"-Ploop_cosim.{key}={value}" for key, value in parameters.items()]
     subprocess.run(command + sources, check=True, capture_output=True, text=True)
-    return vvp, gain
+    return vvp
 
 
-def settling_deck(corner, fit, vvp, theta0, blocks, stop_us):
+def common(corner, vvp, reference_delay_ns, loaded):
     vdd = corner.vdd
-    ptaps = " ".join(f"ptap{i}" for i in range(7, -1, -1))
-    codes = " ".join(f"code{i}" for i in range(9, -1, -1))
-    cancel = " ".join(f"cancel{i}" for i in range(6, -1, -1))
-    errors = " ".join(f"e{i}" for i in range(17, -1, -1))
-    # the tuning points are taken with every tap low, and the phase model counts taps from four
-    f0 = fit.frequency(fit.middle) + 4 * fit.tap_hz
-    c = fit.coefficients
     lines = [
         f".param vdd={vdd}",
         f".include {ROOT}/benches/behavioural.spice",
         "vsupply vdd 0 {vdd}",
         "* reference through its source impedance",
-        "vreference reference_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)",
+        f"vreference reference_source 0 pulse(0 {{vdd}} {reference_delay_ns}n 100p 100p 4.9n 10n)",
         "rreference reference_source reference_in 50",
         "xreference reference_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
-        "* oscillator and divider in the phase domain",
-        f"xoscillator vtune {ptaps} {errors} tdc_rst div_model vdd 0 osc_divider_phase fc={CARRIER_HZ} vmid={fit.middle}"
-        f" f0={f0} k1={c[1]} k2={c[2]} k3={c[3]} ftap={fit.tap_hz} theta0={theta0} sawstart=0.05n",
-        "xdivider div_model 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
-        "* reset",
         "* the reset is long enough for the tune filter to settle at its preset",
-        "vreset reset_source 0 pwl(0 0 150n 0 150.1n {vdd})",
+        f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {{vdd}})",
         "* logic",
         "abridge_in [ref div reset_source q] [d_ref d_div d_reset d_bit] bridge_in",
         f"acosim [d_ref d_div d_reset d_bit] [{' '.join('d_' + n for n in OUTPUTS)}] null cosim",
-        f".model bridge_in adc_bridge(in_low={0.4 * vdd} in_high={0.6 * vdd} rise_delay=1e-12 fall_delay=1e-12)",
+        f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
         f'.model cosim d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=1e-12)',
+        "* logic outputs through kit buffers",
+        f"abridge_out [{' '.join('d_' + n for n in OUTPUTS)}] "
+        f"[{' '.join(n if n.startswith('e') else 'l_' + n for n in OUTPUTS)}] bridge_out",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)",
     ]
-    lines += logic_outputs(vdd, set(f"ptap{i}" for i in range(8)) | set(f"code{i}" for i in range(10))
-                           | set(f"cancel{i}" for i in range(7)) | {"dither", "tdc_rst"})
-    lines += blocks(corner, ptaps, codes, cancel)
-    lines += [
-        ".options method=trap",
-        f".tran 1n {stop_us}u 0 50p",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata settling.txt v(ref) v(q) v(xoscillator.theta) v(xoscillator.word) v(xoscillator.edge) v(vtune)",
-        ".endc",
-    ]
-    return "\n".join(lines)
-
-
-def behavioural_blocks(corner, ptaps, codes, cancel):
-    return [
-        "xpfd ref div up upb dn dnb win vdd 0 beh_pfd",
-        "xpump up upb dn dnb charge_p charge_n pump_bias vdd 0 beh_charge_pump",
-        f"xcancel {cancel} win charge_p charge_n cancel_bias vdd 0 beh_cancel_dac",
-        "xtdc charge_p charge_n ref dither tdc_rst q qb vdd 0 beh_tdc",
-        f"xtune {codes} vtune vdd 0 beh_tune_dac",
-    ]
-
-
-BIAS = {"pump": 0, "cancel": 1, "tdc": range(2, 9), "vco": 9, "buffer_out": 10, "buffer_divider": 11, "divider": 12}
+    for name in BUFFERED:
+        lines.append(f"xbuffer_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        if name not in loaded:
+            lines.append(f"cload_{name} {name} 0 2f")
+    return lines
 
 
 def bias_cell():
@@ -174,63 +161,103 @@ def bias_cell():
     return [f"xbias vdd {outputs} vdd 0 bias"]
 
 
-def transistor_blocks(corner, ptaps, codes, cancel):
+def detector_blocks(behavioural):
+    if behavioural:
+        return [
+            "xpfd ref div up upb dn dnb win vdd 0 beh_pfd",
+            "xpump up upb dn dnb charge_p charge_n pump_bias vdd 0 beh_charge_pump",
+            f"xcancel {CANCEL} win charge_p charge_n cancel_bias vdd 0 beh_cancel_dac",
+            "vsense_p charge_p tdc_p 0",
+            "vsense_n charge_n tdc_n 0",
+            "xtdc tdc_p tdc_n ref dither tdc_rst q qb vdd 0 beh_tdc",
+            f"xtune {CODES} vtune vdd 0 beh_tune_dac",
+        ]
     tdc_bias = " ".join(f"ibias{i}" for i in BIAS["tdc"])
     return bias_cell() + [
         "xpfd ref div up upb dn dnb win vdd 0 pfd",
         f"xpump up upb dn dnb charge_p charge_n ibias{BIAS['pump']} vdd 0 charge_pump",
-        f"xcancel {cancel} win charge_p charge_n ibias{BIAS['cancel']} vdd 0 cancel_dac",
+        f"xcancel {CANCEL} win charge_p charge_n ibias{BIAS['cancel']} vdd 0 cancel_dac",
         "* the sense sources measure the charge that reaches the modulator",
         "vsense_p charge_p tdc_p 0",
         "vsense_n charge_n tdc_n 0",
         f"xtdc tdc_p tdc_n ref dither tdc_rst q qb {tdc_bias} vdd 0 tdc",
-        f"xtune {codes} vtune vdd 0 tune_dac",
+        f"xtune {CODES} vtune vdd 0 tune_dac",
     ]
 
 
-def settle(corner, blocks, stop_us, reuse):
-    fit, fit_seconds = fit_oscillator(corner, reuse)
-    vtune = fit.vtune_for(CARRIER_HZ - 4 * fit.tap_hz)
-    preset = round(vtune / corner.vdd * 1024 * 65536)
-    vvp, gain = cosimulation(corner, fit, preset)
+def settling(corner, preset, vvp, behavioural, stop_us, reuse):
+    fit = preset.fit
     theta0 = -INITIAL_PHASE_PS * 1e-12 * CARRIER_HZ
-    deck = settling_deck(corner, fit, vvp, theta0, blocks, stop_us)
-    text, seconds = run_ngspice(corner, "settling", deck)
+    f0 = fit.frequency(fit.middle) + 4 * fit.tap_hz
+    c = fit.coefficients
+    loaded = {f"ptap{i}" for i in range(8)} | {f"code{i}" for i in range(10)} | {f"cancel{i}" for i in range(7)}
+    lines = common(corner, vvp, 5, loaded | {"dither", "tdc_rst"})
+    lines += [
+        "* oscillator and divider in the phase domain, fitted to this corner's oscillator runs",
+        f"xoscillator vtune {PTAPS} {ERRORS} tdc_rst div_model vdd 0 osc_divider_phase fc={CARRIER_HZ}"
+        f" vmid={fit.middle} f0={f0} k1={c[1]} k2={c[2]} k3={c[3]} ftap={fit.tap_hz} theta0={theta0}"
+        " sawstart=0.05n",
+        "xdivider div_model 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
+    ]
+    lines += detector_blocks(behavioural)
+    lines += [
+        ".options method=trap",
+        f".tran 1n {stop_us}u 0 50p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata settling.txt v(ref) v(q) v(xoscillator.theta) v(vtune) i(vsense_p) i(vsense_n)",
+        ".endc",
+    ]
+    text, seconds = run_ngspice(corner, "settling", "\n".join(lines), reuse)
     table = measure.read_table(corner.directory / "settling.txt")
     t = table["time"]
     edges = measure.crossings(t, table["v(ref)"], corner.vdd / 2)
-    edges = edges[edges > 300e-9]
+    edges = edges[edges > (RESET_RELEASE_NS + 150) * 1e-9]
     if len(edges) < 100:
         raise RuntimeError("the settling run is too short to judge lock")
     bit_values = measure.bits(t, table["v(q)"], edges, corner.vdd)
     theta = measure.sample(t, table["v(xoscillator.theta)"], edges)
     phase_ps = -(theta + theta0) / CARRIER_HZ * 1e12
     window = edges > edges[-1] - 1e-6
+    charge = measure.charge_per_cycle(t, (table["i(vsense_p)"] - table["i(vsense_n)"]) / 2, edges)
+    residual_ps = charge / 250e-6 * 1e12
     held = measure.lock_held(bit_values[window], phase_ps[window])
     return {
-        "loop.settling_lock_held": int(held),
-        "loop.settling_phase_final_ps": float(np.mean(phase_ps[window])),
-        "loop.settling_phase_rms_ps": float(np.std(phase_ps[window])),
-        "loop.settling_time_us": measure.settling_time(edges, phase_ps, 20.0) * 1e6,
-        "loop.settling_cpu_s": seconds,
-        "loop.fit_cpu_s": fit_seconds,
-        "loop.preset_vtune_v": vtune,
-        "loop.integral_gain": gain,
-    }, held
+        "lock_held": int(held),
+        "settling_phase_final_ps": float(np.mean(phase_ps[window])),
+        "settling_phase_rms_ps": float(np.std(phase_ps[window])),
+        "settling_time_us": measure.settling_time(edges, phase_ps, 20.0) * 1e6,
+        "settling_residual_ps": float(np.sqrt(np.mean(residual_ps[window[:-1]] ** 2))),
+        "settling_bit_mean": float(2 * np.mean(bit_values[window]) - 1),
+        "settling_cpu_s": seconds,
+    }
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", action="store_true")
+    parser.add_argument("--behavioural", action="store_true", help="stand-ins for the detector, modulator and DACs")
     parser.add_argument("--stop-us", type=float, default=4.0)
-    parser.add_argument("--reuse-fit", action="store_true", help="read the oscillator fit of an earlier run")
+    parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run in the same folder")
     arguments = parser.parse_args()
     corner = Corner()
-    blocks = behavioural_blocks
-    figures, held = settle(corner, blocks, arguments.stop_us, arguments.reuse_fit)
+    preset = Preset(corner, arguments.reuse)
+    vvp = compile_logic(corner, preset)
+    figures = {
+        "preset_band": preset.band,
+        "preset_pstep": preset.pstep,
+        "preset_vtune_v": preset.vtune,
+        "preset_gain": preset.gain,
+        "fit_cpu_s": preset.cpu_seconds,
+    }
+    figures.update(settling(corner, preset, vvp, arguments.behavioural, arguments.stop_us, arguments.reuse))
+    others = "behavioural stand-ins" if arguments.behavioural else "transistors"
+    print("# lock_held and every settling figure come from the settling run: oscillator and divider in the phase")
+    print(f"# domain, fitted at this corner, with the detector, pump, modulator, DACs and bias as {others}")
     for name, value in figures.items():
-        print(f"# {name} {value:.6g}")
-    print(f"lock_held = {int(held)}")
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

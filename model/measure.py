@@ -78,3 +78,10 @@ def settling_time(time, phase_ps, band_ps):
     if outside[-1] == len(time) - 1:
         return math.inf
     return time[outside[-1] + 1]
+
+
+def charge_per_cycle(time, current, edges):
+    if len(edges) < 2:
+        raise ValueError("at least two edges are needed")
+    accumulated = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    return np.diff(np.interp(edges, time, accumulated))

@@ -96,3 +96,13 @@ def test_oscillator_fit_refuses_a_falling_curve():
     vtune = np.array(fits.VTUNE_POINTS)
     with pytest.raises(ValueError):
         fits.OscillatorFit(vtune, 2.7e9 - 1e8 * vtune, 1, 0, 2.65e9)
+
+
+def test_charge_per_cycle_integrates_each_cycle():
+    time = np.linspace(0, 30e-9, 3001)
+    current = np.where((time % 10e-9) < 2e-9, 100e-6, 0.0)
+    charge = measure.charge_per_cycle(time, current, np.array([0, 10e-9, 20e-9, 30e-9]) - 1e-9 + 1e-9)
+    assert np.allclose(charge, 200e-15, rtol=0.02)
+    assert np.allclose(measure.charge_per_cycle(time, -current, np.array([0, 10e-9])), -200e-15, rtol=0.02)
+    with pytest.raises(ValueError):
+        measure.charge_per_cycle(time, current, np.array([0.0]))
