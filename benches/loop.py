@@ -24,6 +24,9 @@ PROPORTIONAL_HZ = 2.3e6
 INTEGRAL_HZ_PER_CYCLE = 10e3
 INITIAL_PHASE_PS = 30.0
 RESET_RELEASE_NS = 150
+TEN_CYCLE_RELEASE_NS = 10
+REFERENCE_BUFFER_NS = 0.1
+MODULUS_SAMPLE_NS = 2.0
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BIAS = {"pump": 0, "cancel": 1, "tdc": range(2, 9), "vco": 9, "buffer_out": 10, "buffer_divider": 11, "divider": 12}
 
@@ -236,11 +239,130 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
     }
 
 
+def oscillator_and_divider():
+    return [
+        "* oscillator, coil, buffers and divider on transistors",
+        "xcoil coilp coiln vdd coil",
+        f"xvco outp outn coilp coiln vtune {BANDS} {PTAPS} {PSTEPS} ibias{BIAS['vco']} vdd 0 vco_core",
+        f"xbuffer_out outp outn pad_p pad_n ibias{BIAS['buffer_out']} vdd 0 cml_buf",
+        "cpad_p pad_p 0 150f",
+        "cpad_n pad_n 0 150f",
+        f"xbuffer_divider outp outn clock_p clock_n ibias{BIAS['buffer_divider']} vdd 0 cml_buf",
+        f"xdivider clock_p clock_n {MODS} div ibias{BIAS['divider']} vdd 0 divider",
+    ]
+
+
+def ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop_ns, name):
+    lines = common(corner, vvp, reference_delay_ns, set(BUFFERED))
+    lines[lines.index(next(l for l in lines if l.startswith("vreset")))] = (
+        f"vreset reset_source 0 pwl(0 0 {TEN_CYCLE_RELEASE_NS}n 0 {TEN_CYCLE_RELEASE_NS + 0.1}n {{vdd}})")
+    lines += oscillator_and_divider() + detector_blocks(False)
+    lines += [
+        "* the tank is kicked and the tune filter starts at its preset, so the run starts in lock",
+        f".ic v(coilp)={corner.vdd + 0.2} v(coiln)={corner.vdd - 0.2} v(xtune.ladder)={preset.vtune} v(vtune)={preset.vtune}",
+        ".options method=trap",
+        f".tran 1n {stop_ns}n 0 {1e9 / CARRIER_HZ / 50:.4f}n",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt v(ref) v(div) v(outp) v(outn) v(q) v(tdc_rst) v(vtune) i(vsupply) "
+        + " ".join(f"v({n})" for n in ["ptap7", "ptap6", "ptap5", "ptap4", "ptap3", "ptap2", "ptap1", "ptap0"])
+        + " " + " ".join(f"v({n})" for n in MODS.split())
+        + " " + " ".join(f"v({n})" for n in CODES.split())
+        + " " + " ".join(f"v({n})" for n in ERRORS.split()),
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def word_at(table, names, at, vdd, signed=False):
+    value = np.zeros(len(at), dtype=int)
+    for name in names:
+        value = 2 * value + measure.bits(table["time"], table[f"v({name})"], at, vdd)
+    if signed:
+        value = np.where(value >= 2 ** (len(names) - 1), value - 2 ** len(names), value)
+    return value
+
+
+def ten_cycles(corner, preset, vvp, reuse):
+    """Ten reference cycles on transistors alone, started in lock with a known phase error."""
+    vdd = corner.vdd
+    period_ns = 1e9 / REFERENCE_HZ
+
+    # alignment run: the divider's edges before the loop acts do not depend on the reference phase
+    align_stop = TEN_CYCLE_RELEASE_NS + 14 * period_ns
+    text, align_seconds = run_ngspice(corner, "ten_cycle_align",
+                                      ten_cycle_deck(corner, preset, vvp, 5, align_stop, "ten_cycle_align"), reuse)
+    table = measure.read_table(corner.directory / "ten_cycle_align.txt")
+    t = table["time"]
+    released = measure.crossings(t, table["v(tdc_rst)"], vdd / 2, rising=False)
+    if len(released) != 1:
+        raise RuntimeError("the tdc reset did not fall once in the alignment run")
+    divider_edges = measure.crossings(t, table["v(div)"], vdd / 2)
+    first = divider_edges[divider_edges > released[0]][0]
+    error = word_at(table, ERRORS.split(), [first - 1e-9], vdd, signed=True)[0] / 65536
+    # the loop sees the divider edge less the modulator's error, which the cancellation takes out
+    loop_edge = first - error / CARRIER_HZ
+    reference_delay_ns = (loop_edge * 1e9 - INITIAL_PHASE_PS / 1000 - REFERENCE_BUFFER_NS) % period_ns
+
+    stop = TEN_CYCLE_RELEASE_NS + 22 * period_ns
+    text, seconds = run_ngspice(corner, "ten_cycle",
+                                ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop, "ten_cycle"), reuse)
+    table = measure.read_table(corner.directory / "ten_cycle.txt")
+    t = table["time"]
+    released = measure.crossings(t, table["v(tdc_rst)"], vdd / 2, rising=False)[0]
+    reference = measure.crossings(t, table["v(ref)"], vdd / 2)
+    divider = measure.crossings(t, table["v(div)"], vdd / 2)
+    oscillator = measure.crossings(t, table["v(outp)"] - table["v(outn)"], 0.0)
+    reference = reference[reference > released][:11]
+    divider = divider[divider > released - 0.5 * period_ns * 1e-9][:12]
+    if len(reference) < 11 or len(divider) < 12:
+        raise RuntimeError("the ten-cycle run has too few edges")
+
+    # count: the modulus presented after one divider edge sets the cycle that starts at the next
+    counts = measure.cycle_counts(oscillator, divider[1:12])
+    moduli = 16 + word_at(table, MODS.split(), divider[:10] + MODULUS_SAMPLE_NS * 1e-9, vdd)
+    count_error = int(np.sum(np.abs(counts - moduli)))
+
+    # phase error at each reference edge, with the modulator's error taken out
+    errors = word_at(table, ERRORS.split(), reference - 1e-9, vdd, signed=True) / 65536
+    nearest = divider[np.argmin(np.abs(divider[None, :] - reference[:, None]), axis=1)]
+    phase_ps = (nearest - reference - errors / CARRIER_HZ) * 1e12
+    bits = measure.bits(t, table["v(q)"], reference + 1e-9, vdd)
+    taps = sum(measure.bits(t, table[f"v(ptap{i})"], reference + 1e-9, vdd) for i in range(8))
+    codes = word_at(table, CODES.split(), reference + 1e-9, vdd)
+    periods = np.diff(oscillator[(oscillator > reference[0]) & (oscillator < reference[-1])])
+    frequency = 1 / np.mean(periods[:len(periods) // 3]), 1 / np.mean(periods[-len(periods) // 3:])
+
+    # a late divider edge asks for a faster oscillator from both paths
+    sign = np.sign(phase_ps[0])
+    proportional_ok = np.sign(np.mean(taps[2:]) - 4) == sign
+    integral_ok = np.sign(np.mean(codes[-3:]) - preset.accumulator / 65536) == sign
+    detector_ok = np.sign(2 * np.mean(bits) - 1) == sign
+    oscillator_ok = np.sign(frequency[1] - frequency[0]) == sign
+    power_mw = -np.mean(table["i(vsupply)"][t > released]) * vdd * 1e3
+    return {
+        "count_error": count_error,
+        "correction_ok": int(proportional_ok and integral_ok and detector_ok and oscillator_ok),
+        "ten_cycle_phase_first_ps": phase_ps[0],
+        "ten_cycle_phase_last_ps": phase_ps[-1],
+        "ten_cycle_bit_mean": 2 * np.mean(bits) - 1,
+        "ten_cycle_taps_mean": np.mean(taps),
+        "ten_cycle_code_change": np.mean(codes[-3:]) - preset.accumulator / 65536,
+        "ten_cycle_frequency_change_khz": (frequency[1] - frequency[0]) / 1e3,
+        "ten_cycle_analog_power_mw": power_mw,
+        "ten_cycle_cpu_s": align_seconds + seconds,
+    }
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", action="store_true", help="stand-ins for the detector, modulator and DACs")
     parser.add_argument("--stop-us", type=float, default=4.0)
     parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run in the same folder")
+    parser.add_argument("--runs", default="settling,ten_cycle")
     arguments = parser.parse_args()
     corner = Corner()
     preset = Preset(corner, arguments.reuse)
@@ -252,10 +374,16 @@ def main():
         "preset_gain": preset.gain,
         "fit_cpu_s": preset.cpu_seconds,
     }
-    figures.update(settling(corner, preset, vvp, arguments.behavioural, arguments.stop_us, arguments.reuse))
-    others = "behavioural stand-ins" if arguments.behavioural else "transistors"
-    print("# lock_held and every settling figure come from the settling run: oscillator and divider in the phase")
-    print(f"# domain, fitted at this corner, with the detector, pump, modulator, DACs and bias as {others}")
+    runs = arguments.runs.split(",")
+    if "settling" in runs:
+        figures.update(settling(corner, preset, vvp, arguments.behavioural, arguments.stop_us, arguments.reuse))
+        others = "behavioural stand-ins" if arguments.behavioural else "transistors"
+        print("# lock_held and every settling figure come from the settling run: oscillator and divider in the phase")
+        print(f"# domain, fitted at this corner, with the detector, pump, modulator, DACs and bias as {others}")
+    if "ten_cycle" in runs:
+        figures.update(ten_cycles(corner, preset, vvp, arguments.reuse))
+        print("# count_error, correction_ok and every ten_cycle figure come from the ten-cycle run, every block on")
+        print("# transistors, started in lock with a phase error")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -51,3 +51,38 @@ Logic and cosimulation
    * - A first-order tune modulator passed the mean test.
      - The mean of the code does not tell the order.
      - Both modulator benches bound the twice-summed error to one step, which only a second-order modulator holds.
+
+Tuning DAC and bias
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A filter in every 2R leg put both poles at 15 to 30 MHz but gave a 19 mV glitch at the 511 to 512 carry.
+     - The leg capacitors interact with the ladder, so each bit settles differently.
+     - A plain ladder with both poles after its output.
+   * - The two filter poles cannot both sit at 15 to 30 MHz.
+     - The ladder's 8 kOhm output resistance times the 1 pF load sets a least spread of the poles.
+     - None. The poles stand at 20 ns and 3 ns at typical, and the loop is checked with them.
+   * - The step at the 511 to 512 carry was -0.72 LSB at ss_hot and +0.55 LSB at ff_cold.
+     - Each 2R leg was one resistor with one contact head, while two R in series have two, and heads and body drift apart over corners.
+     - Each 2R leg is built of two pieces.
+   * - The ripple rose from 0.4 mV to 2.1 mV when bit 9 got four parallel kit buffers.
+     - The fourfold input load made the logic's buffer switch bit 9 about 100 ps late.
+     - Receivers sized to each switch load. The kit cells' own rise and fall mismatch remains.
+   * - The first bias cell gave 15.2 uA.
+     - The resistor was sized by the square law.
+     - The resistor was reduced to 5.84 kOhm.
+   * - The bias currents moved 1.7% for a 5% supply step.
+     - Channel-length modulation in the fourfold NMOS, whose drain follows the supply.
+     - Its length was raised from 2 um to 4 um.
+   * - The bias outputs spread 3.8 to 6.1% over mismatch samples.
+     - The mirrors were small.
+     - Mirrors of W 32 um and L 2 um.
+   * - The bias currents were 17% low 1 us after enable at ss_hot.
+     - About 10 pF of mirror gate capacitance was charged by the core current alone.
+     - A second start-up device pulls the mirror gates down while the cell starts.

@@ -33,6 +33,7 @@ module madrona_loop (
   logic        mash_started;
   logic [3:0]  mash_mod;
   logic [3:0]  idle_mod;
+  logic signed [17:0] modulator_error;
 
   // reset release, reference domain
   always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -118,8 +119,17 @@ module madrona_loop (
     .word_fraction (fraction_ref),
     .started       (mash_started),
     .mod           (mash_mod),
-    .phase_error   (phase_error)
+    .phase_error   (modulator_error)
   );
+
+  // the divider takes a modulus one cycle after it is presented, so the error is held one more
+  // divider cycle to meet the edge that it belongs to
+  always_ff @(posedge clk_div or negedge div_rst_n) begin
+    if (!div_rst_n)
+      phase_error <= '0;
+    else
+      phase_error <= modulator_error;
+  end
 
   // the integer modulus is shown until the modulator's first update, so the divider never divides by 16
   assign idle_mod = word_integer[4] ? word_integer[3:0] : 4'd0;
