@@ -164,28 +164,30 @@ def bias_cell():
     return [f"xbias vdd {outputs} vdd 0 bias"]
 
 
+STAND_INS = ("pfd", "charge_pump", "cancel_dac", "tdc", "tune_dac")
+
+
 def detector_blocks(behavioural):
-    if behavioural:
-        return [
-            "xpfd ref div up upb dn dnb win vdd 0 beh_pfd",
-            "xpump up upb dn dnb charge_p charge_n pump_bias vdd 0 beh_charge_pump",
-            f"xcancel {CANCEL} win charge_p charge_n cancel_bias vdd 0 beh_cancel_dac",
-            "vsense_p charge_p tdc_p 0",
-            "vsense_n charge_n tdc_n 0",
-            "xtdc tdc_p tdc_n ref dither tdc_rst q qb vdd 0 beh_tdc",
-            f"xtune {CODES} vtune vdd 0 beh_tune_dac",
-        ]
     tdc_bias = " ".join(f"ibias{i}" for i in BIAS["tdc"])
-    return bias_cell() + [
-        "xpfd ref div up upb dn dnb win vdd 0 pfd",
-        f"xpump up upb dn dnb charge_p charge_n ibias{BIAS['pump']} vdd 0 charge_pump",
-        f"xcancel {CANCEL} win charge_p charge_n ibias{BIAS['cancel']} vdd 0 cancel_dac",
+    lines = bias_cell() + [
         "* the sense sources measure the charge that reaches the modulator",
         "vsense_p charge_p tdc_p 0",
         "vsense_n charge_n tdc_n 0",
-        f"xtdc tdc_p tdc_n ref dither tdc_rst q qb {tdc_bias} vdd 0 tdc",
-        f"xtune {CODES} vtune vdd 0 tune_dac",
     ]
+    choices = {
+        "pfd": ("xpfd ref div up upb dn dnb win vdd 0 beh_pfd", "xpfd ref div up upb dn dnb win vdd 0 pfd"),
+        "charge_pump": (f"xpump up upb dn dnb charge_p charge_n ibias{BIAS['pump']} vdd 0 beh_charge_pump",
+                        f"xpump up upb dn dnb charge_p charge_n ibias{BIAS['pump']} vdd 0 charge_pump"),
+        "cancel_dac": (f"xcancel {CANCEL} win charge_p charge_n ibias{BIAS['cancel']} vdd 0 beh_cancel_dac",
+                       f"xcancel {CANCEL} win charge_p charge_n ibias{BIAS['cancel']} vdd 0 cancel_dac"),
+        "tdc": ("xtdc tdc_p tdc_n ref dither tdc_rst q qb vdd 0 beh_tdc\n" + "\n".join(
+            f"rtdc_bias{i} ibias{i} 0 30k" for i in BIAS["tdc"]),
+                f"xtdc tdc_p tdc_n ref dither tdc_rst q qb {tdc_bias} vdd 0 tdc"),
+        "tune_dac": (f"xtune {CODES} vtune vdd 0 beh_tune_dac", f"xtune {CODES} vtune vdd 0 tune_dac"),
+    }
+    for block, (stand_in, transistors) in choices.items():
+        lines.append(stand_in if block in behavioural else transistors)
+    return lines
 
 
 def settling(corner, preset, vvp, behavioural, stop_us, reuse):
@@ -359,11 +361,14 @@ def ten_cycles(corner, preset, vvp, reuse):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--behavioural", action="store_true", help="stand-ins for the detector, modulator and DACs")
+    parser.add_argument("--behavioural", default="", help="blocks run as stand-ins, from " + ", ".join(STAND_INS))
     parser.add_argument("--stop-us", type=float, default=4.0)
     parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run in the same folder")
     parser.add_argument("--runs", default="settling,ten_cycle")
     arguments = parser.parse_args()
+    behavioural = {block for block in arguments.behavioural.split(",") if block}
+    if not behavioural <= set(STAND_INS):
+        parser.error("unknown stand-in " + ", ".join(behavioural - set(STAND_INS)))
     corner = Corner()
     preset = Preset(corner, arguments.reuse)
     vvp = compile_logic(corner, preset)
@@ -376,10 +381,10 @@ def main():
     }
     runs = arguments.runs.split(",")
     if "settling" in runs:
-        figures.update(settling(corner, preset, vvp, arguments.behavioural, arguments.stop_us, arguments.reuse))
-        others = "behavioural stand-ins" if arguments.behavioural else "transistors"
+        figures.update(settling(corner, preset, vvp, behavioural, arguments.stop_us, arguments.reuse))
+        others = ", ".join(sorted(behavioural)) + " as stand-ins and the rest" if behavioural else "every other block"
         print("# lock_held and every settling figure come from the settling run: oscillator and divider in the phase")
-        print(f"# domain, fitted at this corner, with the detector, pump, modulator, DACs and bias as {others}")
+        print(f"# domain, fitted at this corner, with {others} on transistors")
     if "ten_cycle" in runs:
         figures.update(ten_cycles(corner, preset, vvp, arguments.reuse))
         print("# count_error, correction_ok and every ten_cycle figure come from the ten-cycle run, every block on")

@@ -32,6 +32,29 @@ Oscillator
      - ``meas`` inside ``.control`` prints lines of the form ``name = value``.
      - Zero crossings are found with vector operations, and only figures are echoed.
 
+Divider
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The latches of the CML cell stayed near 0.1 V differential and never regenerated.
+     - Data pairs 2 um wide gave a pair gain of about 1.6.
+     - Data pairs of 5 um, cross pairs of 3 um and loads of about 1.6 kOhm.
+   * - The CML cell divided by 1 instead of 2 at ss_hot.
+     - At the buffer's 1.4 V common mode both clock devices stayed in triode and could not steer the tail.
+     - The clock is coupled through 400 fF MIM and rebiased 0.4 V above the mirror diode.
+   * - The top program bit took effect one cycle later than the others.
+     - The last cell samples its bit at the clock edge that launches the output.
+     - The three lower bits are held in kit flip-flops clocked by the output, so every bit presented after edge k sets the cycle from edge k+1 to k+2.
+   * - The cancellation code would have been one divider cycle early against the drawn divider.
+     - The logic assumed that a modulus presented after edge k sets the cycle from edge k to k+1.
+     - The logic holds the modulator's error one more divider cycle.
+
 Logic and cosimulation
 ----------------------
 

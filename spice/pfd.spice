@@ -1,0 +1,39 @@
+.subckt pfd ref div up upb dn dnb win vdd vss
+
+* input buffers
+* the window has its own buffer and div drives a matching spare one, so that both flip-flops see equal loads and edges
+xrefbuf ref vss vss vdd vdd refi sky130_fd_sc_hd__buf_2
+xdivbuf div vss vss vdd vdd divi sky130_fd_sc_hd__buf_2
+xwinbuf ref vss vss vdd vdd refw sky130_fd_sc_hd__buf_1
+xdivspare div vss vss vdd vdd divspare sky130_fd_sc_hd__buf_1
+xdivspareload1 divspare vss vss vdd vdd divsparedelay sky130_fd_sc_hd__dlygate4sd3_1
+xdivspareload2 vss divspare vss vss vdd vdd divsparegate sky130_fd_sc_hd__and2b_1
+
+* phase flip-flops
+* both outputs of the flip-flop are used, so that up and upb leave it within one gate of each other
+xupff refi vdd resetb vss vss vdd vdd qup qupb sky130_fd_sc_hd__dfrbp_1
+xdnff divi vdd resetb vss vss vdd vdd qdn qdnb sky130_fd_sc_hd__dfrbp_1
+
+* delayed reset
+* one delay gate keeps both outputs high for at least 0.15 ns at ff_cold, so the pump has no dead zone
+xboth qup qdn vss vss vdd vdd both sky130_fd_sc_hd__nand2_1
+xresetdelay both vss vss vdd vdd resetb sky130_fd_sc_hd__dlygate4sd1_1
+* spare gate with swapped inputs, so that each flip-flop drives one A and one B input
+xbothspare qdn qup vss vss vdd vdd bothspare sky130_fd_sc_hd__nand2_1
+
+* switch drivers
+xupbuf qup vss vss vdd vdd up sky130_fd_sc_hd__buf_2
+xupbbuf qupb vss vss vdd vdd upb sky130_fd_sc_hd__buf_2
+xdnbuf qdn vss vss vdd vdd dn sky130_fd_sc_hd__buf_2
+xdnbbuf qdnb vss vss vdd vdd dnb sky130_fd_sc_hd__buf_2
+
+* cancellation window
+* dlygate4sd3 varies least of the kit delay cells from ss_hot to ff_cold, and five give about 2 ns
+xwindelay1 refw vss vss vdd vdd refd1 sky130_fd_sc_hd__dlygate4sd3_1
+xwindelay2 refd1 vss vss vdd vdd refd2 sky130_fd_sc_hd__dlygate4sd3_1
+xwindelay3 refd2 vss vss vdd vdd refd3 sky130_fd_sc_hd__dlygate4sd3_1
+xwindelay4 refd3 vss vss vdd vdd refd4 sky130_fd_sc_hd__dlygate4sd3_1
+xwindelay5 refd4 vss vss vdd vdd refd5 sky130_fd_sc_hd__dlygate4sd3_1
+xwingate refd5 refw vss vss vdd vdd wini sky130_fd_sc_hd__and2b_1
+xwinout wini vss vss vdd vdd win sky130_fd_sc_hd__buf_2
+.ends
