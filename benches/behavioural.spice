@@ -56,11 +56,10 @@ aout [dq dqb] [q qb] bridge_out
 .ends
 
 .subckt beh_tune_dac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 out vdd vss
-bladder ladder vss v = (512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/1024
-rfirst ladder first 10k
-cfirst first vss 0.8p
-rsecond first out 10k
-csecond out vss 0.5p
+bladder ladder_source vss v = (512*v(code9) + 256*v(code8) + 128*v(code7) + 64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/1024
+rfirst ladder_source ladder 1k
+cfirst ladder vss 0.94p
+rsecond ladder out 7.5k
 .ends
 
 * oscillator and divider in the phase domain
@@ -80,7 +79,7 @@ cptap7 ptap7 vss 2f
 bfrequency frequency vss v = {f0} - {fc} + {k1}*(v(vtune) - {vmid}) + {k2}*(v(vtune) - {vmid})^2 + {k3}*(v(vtune) - {vmid})^3
 + + {ftap}*(v(ptap0) + v(ptap1) + v(ptap2) + v(ptap3) + v(ptap4) + v(ptap5) + v(ptap6) + v(ptap7) - 4*v(vdd))/v(vdd)
 * the phase stays at zero in the operating point and while hold is high, so the run starts from its preset phase
-btheta vss theta i = time > 0 ? 1e-9*v(frequency)*(v(hold) < 0.5*v(vdd) ? 1 : 0) : 0
+btheta vss theta i = time > 2n ? 1e-9*v(frequency)*(v(hold) < 0.5*v(vdd) ? 1 : 0) : 0
 ctheta theta vss 1n
 bword word vss v = (-131072*v(e17) + 65536*v(e16) + 32768*v(e15) + 16384*v(e14) + 8192*v(e13) + 4096*v(e12)
 + + 2048*v(e11) + 1024*v(e10) + 512*v(e9) + 256*v(e8) + 128*v(e7) + 64*v(e6) + 32*v(e5) + 16*v(e4) + 8*v(e3)

@@ -23,10 +23,12 @@ BAND_STEP_HZ = 27e6
 PROPORTIONAL_HZ = 2.3e6
 INTEGRAL_HZ_PER_CYCLE = 10e3
 INITIAL_PHASE_PS = 30.0
-RESET_RELEASE_NS = 150
+RESET_RELEASE_NS = 30
 TEN_CYCLE_RELEASE_NS = 10
+SETTLING_STEP_NS = 0.25
 REFERENCE_BUFFER_NS = 0.1
 MODULUS_SAMPLE_NS = 2.0
+TEN_CYCLES = 10
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BIAS = {"pump": 0, "cancel": 1, "tdc": range(2, 9), "vco": 9, "buffer_out": 10, "buffer_divider": 11, "divider": 12}
 
@@ -117,11 +119,11 @@ class Preset:
         }, seconds
 
 
-def compile_logic(corner, preset):
-    vvp = corner.directory / "loop_cosim.vvp"
+def compile_logic(corner, preset, sampled):
+    vvp = corner.directory / f"loop_cosim_{'sampled' if sampled else 'direct'}.vvp"
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches" / "loop_cosim.sv")]
     parameters = {"INTEGER": INTEGER, "FRACTION": FRACTION, "GAIN": preset.gain, "PRESET": preset.accumulator,
-                  "BAND": preset.band, "PSTEP": preset.pstep, "DITHER": 1}
+                  "BAND": preset.band, "PSTEP": preset.pstep, "DITHER": 1, "SAMPLED": int(sampled)}
     command = ["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(vvp)]
     command += [f"-Ploop_cosim.{key}={value}" for key, value in parameters.items()]
     subprocess.run(command + sources, check=True, capture_output=True, text=True)
@@ -138,7 +140,6 @@ def common(corner, vvp, reference_delay_ns, loaded):
         f"vreference reference_source 0 pulse(0 {{vdd}} {reference_delay_ns}n 100p 100p 4.9n 10n)",
         "rreference reference_source reference_in 50",
         "xreference reference_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
-        "* the reset is long enough for the tune filter to settle at its preset",
         f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {{vdd}})",
         "* logic",
         "abridge_in [ref div reset_source q] [d_ref d_div d_reset d_bit] bridge_in",
@@ -206,8 +207,10 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
     ]
     lines += detector_blocks(behavioural)
     lines += [
+        "* the tune filter starts at its preset",
+        f".ic v(xtune.ladder)={preset.vtune} v(vtune)={preset.vtune}",
         ".options method=trap",
-        f".tran 1n {stop_us}u 0 50p",
+        f".tran 1n {stop_us}u 0 {SETTLING_STEP_NS}n",
         ".control",
         "set num_threads=1",
         "run",
@@ -220,7 +223,7 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
     table = measure.read_table(corner.directory / "settling.txt")
     t = table["time"]
     edges = measure.crossings(t, table["v(ref)"], corner.vdd / 2)
-    edges = edges[edges > (RESET_RELEASE_NS + 150) * 1e-9]
+    edges = edges[edges > (RESET_RELEASE_NS + 120) * 1e-9]
     if len(edges) < 100:
         raise RuntimeError("the settling run is too short to judge lock")
     bit_values = measure.bits(t, table["v(q)"], edges, corner.vdd)
@@ -288,74 +291,103 @@ def word_at(table, names, at, vdd, signed=False):
     return value
 
 
-def ten_cycles(corner, preset, vvp, reuse):
-    """Ten reference cycles on transistors alone, started in lock with a known phase error."""
+def transistor_run(corner, preset, vvp, cycles, name, reuse):
+    """Every block on transistors, with the reference placed so the run starts in lock with a known phase error."""
     vdd = corner.vdd
     period_ns = 1e9 / REFERENCE_HZ
 
     # alignment run: the divider's edges before the loop acts do not depend on the reference phase
-    align_stop = TEN_CYCLE_RELEASE_NS + 14 * period_ns
-    text, align_seconds = run_ngspice(corner, "ten_cycle_align",
-                                      ten_cycle_deck(corner, preset, vvp, 5, align_stop, "ten_cycle_align"), reuse)
-    table = measure.read_table(corner.directory / "ten_cycle_align.txt")
-    t = table["time"]
-    released = measure.crossings(t, table["v(tdc_rst)"], vdd / 2, rising=False)
-    if len(released) != 1:
-        raise RuntimeError("the tdc reset did not fall once in the alignment run")
-    divider_edges = measure.crossings(t, table["v(div)"], vdd / 2)
-    first = divider_edges[divider_edges > released[0]][0]
-    error = word_at(table, ERRORS.split(), [first - 1e-9], vdd, signed=True)[0] / 65536
+    first_ns = TEN_CYCLE_RELEASE_NS + 12.5 * period_ns
+    deck = ten_cycle_deck(corner, preset, vvp, 5, first_ns + 2, f"{name}_align")
+    text, align_seconds = run_ngspice(corner, f"{name}_align", deck, reuse)
+    table = measure.read_table(corner.directory / f"{name}_align.txt")
+    divider = measure.crossings(table["time"], table["v(div)"], vdd / 2)
+    first = divider[divider > first_ns * 1e-9][0]
+    error = word_at(table, ERRORS.split(), [first - 0.2e-9], vdd, signed=True)[0] / 65536
+    free_running = measure.crossings(table["time"], table["v(outp)"] - table["v(outn)"], 0.0)
+    free_running = free_running[free_running > first - 4 * period_ns * 1e-9]
+    free_hz = (len(free_running) - 1) / (free_running[-1] - free_running[0])
+
     # the loop sees the divider edge less the modulator's error, which the cancellation takes out
     loop_edge = first - error / CARRIER_HZ
     reference_delay_ns = (loop_edge * 1e9 - INITIAL_PHASE_PS / 1000 - REFERENCE_BUFFER_NS) % period_ns
+    stop = first * 1e9 + (cycles + 1.5) * period_ns
+    text, seconds = run_ngspice(corner, name, ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop, name),
+                                reuse)
+    table = measure.read_table(corner.directory / f"{name}.txt")
+    return table, first, free_hz, align_seconds + seconds
 
-    stop = TEN_CYCLE_RELEASE_NS + 22 * period_ns
-    text, seconds = run_ngspice(corner, "ten_cycle",
-                                ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop, "ten_cycle"), reuse)
-    table = measure.read_table(corner.directory / "ten_cycle.txt")
+
+def loop_phases(table, vdd, start, cycles):
+    """Phase error at each reference edge from the transistor waveforms, with the modulator's error taken out."""
     t = table["time"]
-    released = measure.crossings(t, table["v(tdc_rst)"], vdd / 2, rising=False)[0]
     reference = measure.crossings(t, table["v(ref)"], vdd / 2)
     divider = measure.crossings(t, table["v(div)"], vdd / 2)
+    reference = reference[reference > start - 2e-9][:cycles]
+    if len(reference) < cycles:
+        raise RuntimeError("the transistor run has too few reference edges")
+    nearest = divider[np.argmin(np.abs(divider[None, :] - reference[:, None]), axis=1)]
+    errors = word_at(table, ERRORS.split(), nearest - 0.2e-9, vdd, signed=True) / 65536
+    return reference, divider, (nearest - reference - errors / CARRIER_HZ) * 1e12
+
+
+def ten_cycles(corner, preset, vvp, reuse):
+    """Ten reference cycles on transistors alone, started in lock with a known phase error."""
+    vdd = corner.vdd
+    table, first, free_hz, seconds = transistor_run(corner, preset, vvp, TEN_CYCLES, "ten_cycle", reuse)
+    t = table["time"]
+    reference, divider, phase_ps = loop_phases(table, vdd, first, TEN_CYCLES + 1)
+    divider = divider[divider > first - 1e-9][:TEN_CYCLES + 2]
     oscillator = measure.crossings(t, table["v(outp)"] - table["v(outn)"], 0.0)
-    reference = reference[reference > released][:11]
-    divider = divider[divider > released - 0.5 * period_ns * 1e-9][:12]
-    if len(reference) < 11 or len(divider) < 12:
-        raise RuntimeError("the ten-cycle run has too few edges")
+    if len(divider) < TEN_CYCLES + 2:
+        raise RuntimeError("the ten-cycle run has too few divider edges")
 
     # count: the modulus presented after one divider edge sets the cycle that starts at the next
-    counts = measure.cycle_counts(oscillator, divider[1:12])
-    moduli = 16 + word_at(table, MODS.split(), divider[:10] + MODULUS_SAMPLE_NS * 1e-9, vdd)
+    counts = measure.cycle_counts(oscillator, divider[1:])
+    moduli = 16 + word_at(table, MODS.split(), divider[:-2] + MODULUS_SAMPLE_NS * 1e-9, vdd)
     count_error = int(np.sum(np.abs(counts - moduli)))
 
-    # phase error at each reference edge, with the modulator's error taken out
-    errors = word_at(table, ERRORS.split(), reference - 1e-9, vdd, signed=True) / 65536
-    nearest = divider[np.argmin(np.abs(divider[None, :] - reference[:, None]), axis=1)]
-    phase_ps = (nearest - reference - errors / CARRIER_HZ) * 1e12
-    bits = measure.bits(t, table["v(q)"], reference + 1e-9, vdd)
-    taps = sum(measure.bits(t, table[f"v(ptap{i})"], reference + 1e-9, vdd) for i in range(8))
-    codes = word_at(table, CODES.split(), reference + 1e-9, vdd)
-    periods = np.diff(oscillator[(oscillator > reference[0]) & (oscillator < reference[-1])])
-    frequency = 1 / np.mean(periods[:len(periods) // 3]), 1 / np.mean(periods[-len(periods) // 3:])
-
     # a late divider edge asks for a faster oscillator from both paths
+    after = reference[:-1] + 1e-9
+    bits = measure.bits(t, table["v(q)"], after, vdd)
+    taps = sum(measure.bits(t, table[f"v(ptap{i})"], after, vdd) for i in range(8))
+    codes = word_at(table, CODES.split(), after, vdd)
+    late = oscillator[(oscillator > reference[-4]) & (oscillator < reference[-1])]
+    late_hz = (len(late) - 1) / (late[-1] - late[0])
     sign = np.sign(phase_ps[0])
-    proportional_ok = np.sign(np.mean(taps[2:]) - 4) == sign
-    integral_ok = np.sign(np.mean(codes[-3:]) - preset.accumulator / 65536) == sign
-    detector_ok = np.sign(2 * np.mean(bits) - 1) == sign
-    oscillator_ok = np.sign(frequency[1] - frequency[0]) == sign
-    power_mw = -np.mean(table["i(vsupply)"][t > released]) * vdd * 1e3
+    checks = {
+        "detector": np.sign(2 * np.mean(bits) - 1) == sign,
+        "proportional": np.sign(np.mean(taps[2:]) - 4) == sign,
+        "integral": np.sign(np.mean(codes[-3:]) - preset.accumulator / 65536) == sign,
+        "oscillator": np.sign(late_hz - free_hz) == sign,
+    }
     return {
         "count_error": count_error,
-        "correction_ok": int(proportional_ok and integral_ok and detector_ok and oscillator_ok),
+        "correction_ok": int(all(checks.values())),
         "ten_cycle_phase_first_ps": phase_ps[0],
         "ten_cycle_phase_last_ps": phase_ps[-1],
         "ten_cycle_bit_mean": 2 * np.mean(bits) - 1,
         "ten_cycle_taps_mean": np.mean(taps),
         "ten_cycle_code_change": np.mean(codes[-3:]) - preset.accumulator / 65536,
-        "ten_cycle_frequency_change_khz": (frequency[1] - frequency[0]) / 1e3,
-        "ten_cycle_analog_power_mw": power_mw,
-        "ten_cycle_cpu_s": align_seconds + seconds,
+        "ten_cycle_frequency_change_khz": (late_hz - free_hz) / 1e3,
+        "ten_cycle_cpu_s": seconds,
+    }
+
+
+def transistor_settling(corner, preset, vvp, cycles, reuse):
+    """The whole loop on transistors from the same start, held long enough to settle."""
+    vdd = corner.vdd
+    table, first, free_hz, seconds = transistor_run(corner, preset, vvp, cycles, "transistor_settling", reuse)
+    reference, divider, phase_ps = loop_phases(table, vdd, first, cycles)
+    bits = measure.bits(table["time"], table["v(q)"], reference + 1e-9, vdd)
+    window = reference > reference[-1] - 0.64e-6
+    return {
+        "transistor_lock_held": int(measure.lock_held(bits[window], phase_ps[window])),
+        "transistor_phase_first_ps": phase_ps[0],
+        "transistor_phase_final_ps": float(np.mean(phase_ps[window])),
+        "transistor_phase_rms_ps": float(np.std(phase_ps[window])),
+        "transistor_settling_time_us": (measure.settling_time(reference, phase_ps, 20.0) - reference[0]) * 1e6,
+        "transistor_cpu_s": seconds,
     }
 
 
@@ -371,7 +403,6 @@ def main():
         parser.error("unknown stand-in " + ", ".join(behavioural - set(STAND_INS)))
     corner = Corner()
     preset = Preset(corner, arguments.reuse)
-    vvp = compile_logic(corner, preset)
     figures = {
         "preset_band": preset.band,
         "preset_pstep": preset.pstep,
@@ -381,14 +412,20 @@ def main():
     }
     runs = arguments.runs.split(",")
     if "settling" in runs:
+        vvp = compile_logic(corner, preset, sampled=True)
         figures.update(settling(corner, preset, vvp, behavioural, arguments.stop_us, arguments.reuse))
         others = ", ".join(sorted(behavioural)) + " as stand-ins and the rest" if behavioural else "every other block"
         print("# lock_held and every settling figure come from the settling run: oscillator and divider in the phase")
         print(f"# domain, fitted at this corner, with {others} on transistors")
     if "ten_cycle" in runs:
+        vvp = compile_logic(corner, preset, sampled=False)
         figures.update(ten_cycles(corner, preset, vvp, arguments.reuse))
         print("# count_error, correction_ok and every ten_cycle figure come from the ten-cycle run, every block on")
         print("# transistors, started in lock with a phase error")
+    if "transistor_settling" in runs:
+        vvp = compile_logic(corner, preset, sampled=False)
+        figures.update(transistor_settling(corner, preset, vvp, round(arguments.stop_us * 100), arguments.reuse))
+        print("# every transistor figure comes from the whole loop on transistors, started as the ten-cycle run")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

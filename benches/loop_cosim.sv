@@ -7,7 +7,8 @@ module loop_cosim #(
   parameter PRESET   = 33554432,
   parameter BAND     = 8,
   parameter PSTEP    = 4,
-  parameter DITHER   = 1
+  parameter DITHER   = 1,
+  parameter SAMPLED  = 1
 ) (
   input  logic [3:0]  in,
   output logic [24:0] out_high,
@@ -48,15 +49,18 @@ module loop_cosim #(
   );
 
   // the phase-domain divider reads the error on the reference's falling edge, as the cancellation
-  // does, so it never changes while the divider output is high
+  // does, so it never changes while the divider output is high; a transistor run reads it unsampled
   logic signed [17:0] sampled_error;
+  logic signed [17:0] shown_error;
 
   always_ff @(negedge in[3])
     sampled_error <= phase_error;
 
+  assign shown_error = SAMPLED ? sampled_error : phase_error;
+
   // ngspice's icarus shim carries 32 bits a port and hangs on a wider one, so the 56 outputs
   // take two ports; nodes map across them in this order, most significant first, as one vector would
   assign out_high = {band, pstep, ptap, dac_code};
-  assign out_low  = {mod, cancel_code, dither, tdc_rst, sampled_error};
+  assign out_low  = {mod, cancel_code, dither, tdc_rst, shown_error};
 
 endmodule
