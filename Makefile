@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean
 
-all: netlists
+all: netlists build/rtl/loop_cosim.vvp
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,10 @@ test: all
 
 loop-typical: all
 	signoff sim signoff/madrona.toml loop --corner tt
+
+# about 45 CPU minutes a simulated microsecond
+loop-transistor: all
+	signoff sim signoff/madrona.toml loop_transistor --corner tt
 
 # logic
 RTL_SOURCES := $(wildcard rtl/*.sv)

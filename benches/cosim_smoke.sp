@@ -62,14 +62,16 @@ let mod_value = (8 * v(mod3) + 4 * v(mod2) + 2 * v(mod1) + v(mod0)) / 1.8
 let dac_value = (512 * v(dac9) + 256 * v(dac8) + 128 * v(dac7) + 64 * v(dac6) + 32 * v(dac5)
 + + 16 * v(dac4) + 8 * v(dac3) + 4 * v(dac2) + 2 * v(dac1) + v(dac0)) / 1.8
 
-* ptap0 after each rising edge against the bit before it, cycles 5 to 369
+* ptap0 after each rising edge against the bit before it, cycles 5 to 369, once the tdc is released
 let mismatches = 0
 let cycle = 5
 while cycle < 370
   let before = floor((10e-9 * cycle - 0.95e-9) / step + 0.5)
   let after = floor((10e-9 * cycle + 4.05e-9) / step + 0.5)
-  if abs(v(ptap0)[after] - v(tdc_bit)[before]) > 0.9
-    let mismatches = mismatches + 1
+  if v(tdc_rst)[before] < 0.9
+    if abs(v(ptap0)[after] - v(tdc_bit)[before]) > 0.9
+      let mismatches = mismatches + 1
+    end
   end
   let cycle = cycle + 1
 end

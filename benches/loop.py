@@ -29,6 +29,7 @@ SETTLING_STEP_NS = 0.25
 REFERENCE_BUFFER_NS = 0.1
 MODULUS_SAMPLE_NS = 2.0
 TEN_CYCLES = 10
+LEVELS = ("tdc", "divider", "coil")
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BIAS = {"pump": 0, "cancel": 1, "tdc": range(2, 9), "vco": 9, "buffer_out": 10, "buffer_divider": 11, "divider": 12}
 
@@ -67,6 +68,7 @@ def run_ngspice(corner, name, body, reuse=False):
     if reuse and log.exists():
         return log.read_text(), 0.0
     includes = [f".include {corner.header}", f".include {corner.netlist}"]
+    includes += [f".include {ROOT}/spice/{level}.spice" for level in LEVELS if f"spice/{level}.spice" not in body]
     if "sky130_fd_sc_hd.spice" not in corner.header.read_text():
         includes.append(f".include {os.path.expandvars(STANDARD_CELLS)}")
     deck.write_text(f"{name}\n" + "\n".join(includes) + "\n" + body + "\n.end\n")
@@ -75,7 +77,9 @@ def run_ngspice(corner, name, body, reuse=False):
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
     seconds = time.time() - started
     text = log.read_text() if log.exists() else ""
-    errors = [line for line in text.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
+    # the varactor model overflows in early operating-point iterations, which ngspice recovers from
+    errors = [line for line in text.splitlines() if (line.lower().startswith("error") or "fatal" in line.lower())
+              and "out of range for cosh" not in line]
     if result.returncode != 0 or errors or "Simulation interrupted" in text:
         raise RuntimeError(f"ngspice failed on {name}: " + "; ".join(errors[:3] or [result.stderr[-300:]]))
     return text, seconds
@@ -98,9 +102,30 @@ class Preset:
         self.fit = fits.OscillatorFit(fits.VTUNE_POINTS, final["tuning"], final["high"], final["low"],
                                       CARRIER_HZ - 4 * tap_hz)
         self.vtune = self.fit.vtune_for(CARRIER_HZ - 4 * self.fit.tap_hz)
-        self.accumulator = round(self.vtune / corner.vdd * 1024 * 65536)
-        dac_step_hz = self.fit.gain(self.vtune) * corner.vdd / 1024
+        zero, lsb, dac_seconds = self.tune_dac(corner, round(self.vtune / corner.vdd * 1024), reuse)
+        self.cpu_seconds += dac_seconds
+        self.accumulator = round((self.vtune - zero) / lsb * 65536)
+        dac_step_hz = self.fit.gain(self.vtune) * lsb
         self.gain = round(INTEGRAL_HZ_PER_CYCLE / dac_step_hz * 65536)
+
+    @staticmethod
+    def tune_dac(corner, code, reuse):
+        """Static transfer of the tune DAC around a code, from two operating points."""
+        codes = (code - 8, code + 8)
+        lines = ["vsupply vdd 0 {vdd}"]
+        for bit in range(10):
+            lines.append(f"vcode{bit} source{bit} 0 0")
+            lines.append(f"xdrive{bit} source{bit} 0 0 vdd vdd code{bit} sky130_fd_sc_hd__buf_2")
+        lines += [f"xtune {CODES} vtune vdd 0 tune_dac", "cvtune vtune 0 1p", ".control", "set num_threads=1"]
+        for index, value in enumerate(codes):
+            for bit in range(10):
+                lines.append(f"alter vcode{bit} dc = {corner.vdd if value >> bit & 1 else 0}")
+            lines += ["op", f"echo tune_v{index} = $&v(vtune)"]
+        lines.append(".endc")
+        text, seconds = run_ngspice(corner, "tune_dac_transfer", "\n".join(lines), reuse)
+        figures = measure.read_figures(text, ["tune_v0", "tune_v1"])
+        lsb = (figures["tune_v1"] - figures["tune_v0"]) / (codes[1] - codes[0])
+        return figures["tune_v0"] - lsb * codes[0], lsb, seconds
 
     @staticmethod
     def tuning(corner, band, pstep, name, reuse):
@@ -158,11 +183,46 @@ def common(corner, vvp, reference_delay_ns, loaded):
     return lines
 
 
-def bias_cell():
+def bias_cell(loads=False):
     used = {BIAS["pump"], BIAS["cancel"], BIAS["vco"], BIAS["buffer_out"], BIAS["buffer_divider"], BIAS["divider"]}
     used |= set(BIAS["tdc"])
+    if not loads:
+        outputs = " ".join(f"ibias{i}" if i in used else "0" for i in range(15, -1, -1))
+        return [f"xbias vdd {outputs} vdd 0 bias"]
     outputs = " ".join(f"ibias{i}" if i in used else "0" for i in range(15, -1, -1))
-    return [f"xbias vdd {outputs} vdd 0 bias"]
+    lines = [f"xbias vdd {outputs} vdd 0 bias"]
+    for i in sorted(used):
+        lines.append(f"xbias_load{i} ibias{i} ibias{i} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1")
+    return lines
+
+
+def operating_point(corner, parts, name, reuse):
+    """Node voltages of each part of the deck on its own, to seed the whole deck's operating point.
+
+    The whole deck's operating point does not converge from zero, because the varactor models overflow in the
+    first iterations, while each part converges alone.
+    """
+    nodes = {}
+    for index, part in enumerate(parts):
+        part_name = f"{name}_{index}"
+        run_ngspice(corner, part_name, "\n".join(part + [".control", "set num_threads=1", "op",
+                                                           f"print all > {part_name}.txt", ".endc"]), reuse)
+        for line in (corner.directory / f"{part_name}.txt").read_text().splitlines():
+            node, equals, value = line.partition("=")
+            node = node.strip()
+            if not equals or not node[:1].isalpha() or any(mark in node for mark in "#@()"):
+                continue
+            if node.startswith(("ibias", "bias_load", "m.")) or node == "vdd":
+                continue
+            nodes.setdefault(node, float(value))
+    items = [f"v({node})={value}" for node, value in nodes.items()]
+    return [".nodeset " + " ".join(items[i:i + 16]) for i in range(0, len(items), 16)]
+
+
+def ideal_bias(blocks):
+    lines = [line for line in blocks if not line.startswith("xbias ")]
+    used = {BIAS["pump"], BIAS["cancel"], BIAS["vco"], BIAS["buffer_out"], BIAS["buffer_divider"], BIAS["divider"]}
+    return lines + [f"ibias_ideal{i} vdd ibias{i} 20u" for i in sorted(used | set(BIAS["tdc"]))]
 
 
 STAND_INS = ("pfd", "charge_pump", "cancel_dac", "tdc", "tune_dac")
@@ -257,11 +317,18 @@ def oscillator_and_divider():
     ]
 
 
-def ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop_ns, name):
+def ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop_ns, name, reuse):
     lines = common(corner, vvp, reference_delay_ns, set(BUFFERED))
     lines[lines.index(next(l for l in lines if l.startswith("vreset")))] = (
         f"vreset reset_source 0 pwl(0 0 {TEN_CYCLE_RELEASE_NS}n 0 {TEN_CYCLE_RELEASE_NS + 0.1}n {{vdd}})")
-    lines += oscillator_and_divider() + detector_blocks(False)
+    oscillator = oscillator_and_divider()
+    detector = detector_blocks(set())
+    parts = [
+        lines + ideal_bias(oscillator) + [f"vtune_preset vtune 0 {preset.vtune}"],
+        lines + ideal_bias(detector) + ["rdivider_hold div 0 100k"],
+        [f".param vdd={corner.vdd}", "vsupply vdd 0 {vdd}"] + bias_cell(loads=True),
+    ]
+    lines += oscillator + detector + operating_point(corner, parts, "operating_point", reuse)
     lines += [
         "* the tank is kicked and the tune filter starts at its preset, so the run starts in lock",
         f".ic v(coilp)={corner.vdd + 0.2} v(coiln)={corner.vdd - 0.2} v(xtune.ladder)={preset.vtune} v(vtune)={preset.vtune}",
@@ -298,7 +365,7 @@ def transistor_run(corner, preset, vvp, cycles, name, reuse):
 
     # alignment run: the divider's edges before the loop acts do not depend on the reference phase
     first_ns = TEN_CYCLE_RELEASE_NS + 12.5 * period_ns
-    deck = ten_cycle_deck(corner, preset, vvp, 5, first_ns + 2, f"{name}_align")
+    deck = ten_cycle_deck(corner, preset, vvp, 5, first_ns + 2, f"{name}_align", reuse)
     text, align_seconds = run_ngspice(corner, f"{name}_align", deck, reuse)
     table = measure.read_table(corner.directory / f"{name}_align.txt")
     divider = measure.crossings(table["time"], table["v(div)"], vdd / 2)
@@ -312,7 +379,7 @@ def transistor_run(corner, preset, vvp, cycles, name, reuse):
     loop_edge = first - error / CARRIER_HZ
     reference_delay_ns = (loop_edge * 1e9 - INITIAL_PHASE_PS / 1000 - REFERENCE_BUFFER_NS) % period_ns
     stop = first * 1e9 + (cycles + 1.5) * period_ns
-    text, seconds = run_ngspice(corner, name, ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop, name),
+    text, seconds = run_ngspice(corner, name, ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop, name, reuse),
                                 reuse)
     table = measure.read_table(corner.directory / f"{name}.txt")
     return table, first, free_hz, align_seconds + seconds

@@ -1,10 +1,12 @@
-tdc bit mean against the pump pulse offset
+tdc bit mean against the phase offset at the phase detector
 
+.include $ROOT/spice/pfd.spice
 .include $ROOT/spice/tdc.spice
-.option method=trap
+.option method=trap reltol=1e-4
 .param offset=0
 
 vsupply vdd 0 {vdd}
+vpump vddpump 0 {vdd}
 vground vss 0 0
 vlogic logic 0 {vdd}
 vfixture fixture 0 {vdd}
@@ -17,29 +19,29 @@ ibias4 fixture ibias4 20u
 ibias5 fixture ibias5 20u
 ibias6 fixture ibias6 20u
 ibias7 fixture ibias7 20u
+ibias8 fixture ibias8 20u
 
-* reference, 100 MHz behind 50 ohm and a kit buffer, rising at 1 ns
+* reference and divider, 100 MHz behind 50 ohm, the divider later by the offset
+* the pfd takes the reference through its own 50 ohm and not from the tdc clock,
+* because the clock buffer's load would delay the reference by about 45 ps
 vreference referencesource 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-rreference referencesource referencein 50
-xbufferclock referencein vss vss logic logic clk sky130_fd_sc_hd__buf_2
+rreference referencesource ref 50
+vdivider dividersource 0 pulse(0 {vdd} {1n + offset} 100p 100p 4.9n 10n)
+rdivider dividersource div 50
+
+* tdc clock from the reference through a kit buffer
+rclock referencesource clockin 50
+xbufferclock clockin vss vss logic logic clk sky130_fd_sc_hd__buf_2
 
 * integrator reset for the first 50 ns
 vreset resetsource 0 pwl(0 {vdd} 51n {vdd} 51.1n 0)
 rreset resetsource resetin 50
 xbufferreset resetin vss vss logic logic rst sky130_fd_sc_hd__buf_2
 
-* pump stand-in, a bench fixture
-* up and down pulses of 250 uA with 100 ps edges start at each reference rise,
-* the up pulse longer by the offset, as the detector's reset overlap would give
-* the pfd and charge_pump cells are not used yet, because with them the
-* virtual ground takes about twice the expected charge and a common-mode charge
-* of up to 30 fC a cycle, which overloads the modulator at 30 ps
-iup inn inp pulse(0 250u 1n 100p 100p {150p + offset} 10n)
-idown inp inn pulse(0 250u 1n 100p 100p 150p 10n)
-
-* output capacitance of the pump and the cancellation DAC at the virtual ground
-cpumpp inp 0 80f
-cpumpn inn 0 80f
+* phase detector and charge pump on their own supply source, so that the
+* supply current figure stays the tdc's alone
+xpfd ref div up upb dn dnb win vddpump vss pfd
+xpump up upb dn dnb inp inn ibias8 vddpump vss charge_pump
 
 * prbs dither from the logic, changing 0.3 ns after each reference rise
 vdither dithersource 0 pwl(
@@ -75,8 +77,10 @@ xloadqb qb vss vss logic logic qblogic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(q) v(vdd) vsupply#branch v(xtdc.state1p) v(xtdc.state1n) v(xtdc.state2p) v(xtdc.state2n) v(xtdc.state3p) v(xtdc.state3n)
-foreach value -100 -60 -30 0 30 60 100
+save v(q) v(vdd) vsupply#branch v(inp) v(inn) v(xtdc.state1p) v(xtdc.state1n) v(xtdc.state2p) v(xtdc.state2n) v(xtdc.state3p) v(xtdc.state3n)
+let lowest = 0.9
+let highest = 0.9
+foreach value -60 -30 0 30 60
   let magnitude = abs($value)
   set label = p
   if $value < 0
@@ -89,23 +93,34 @@ foreach value -100 -60 -30 0 30 60 100
   let shift = 1e-12 * $value
   alterparam offset = $&shift
   reset
-  tran 20p 1.5u 0 200p
+  tran 20p 745n 0 200p
 
   * a case that stops early prints no figure
-  * the maximum step is 200 ps, because at 500 ps the -60 ps case at ff_cold
-  * stopped on a too-small step inside the dither buffer
+  * reltol is 1e-4, because at the default 1e-3 the 200 ps steps mistime the
+  * pulses of the phase detector by up to 30 ps from cycle to cycle
   let finish = time[length(time) - 1]
   set finished = "$&finish"
 
-  * bit mean over the 128 cycles from 211 ns to 1491 ns on a 20 ps grid
-  linearize v(q) v(vdd) vsupply#branch v(xtdc.state1p) v(xtdc.state1n) v(xtdc.state2p) v(xtdc.state2n) v(xtdc.state3p) v(xtdc.state3n)
-  if $finished >= 1.49e-6
-    let result = 2 * mean(v(q)[10550,74549]) / mean(v(vdd)) - 1
+  * bit mean over the 64 cycles from 101 ns to 741 ns on a 20 ps grid
+  linearize v(q) v(vdd) vsupply#branch v(inp) v(inn) v(xtdc.state1p) v(xtdc.state1n) v(xtdc.state2p) v(xtdc.state2n) v(xtdc.state3p) v(xtdc.state3n)
+  if $finished >= 7.41e-7
+    let result = 2 * mean(v(q)[5050,37049]) / mean(v(vdd)) - 1
     let tdc_mean_$case = result
     print tdc_mean_$case
     set keep_$case = "$&result"
+
+    * worst input common mode once the reset has ended
+    let common = (v(inp) + v(inn)) / 2
+    let lowcase = vecmin(common[2550,37049])
+    let highcase = vecmax(common[2550,37049])
+    if lowcase < const.lowest
+      let const.lowest = lowcase
+    end
+    if highcase > const.highest
+      let const.highest = highcase
+    end
     if $value = 0
-      let tdc_current_ua = -1e6 * mean(vsupply#branch[10550,74549])
+      let tdc_current_ua = -1e6 * mean(vsupply#branch[5050,37049])
       print tdc_current_ua
     end
   end
@@ -121,5 +136,12 @@ end
 * least-squares slope over -60 to 60 ps
 let tdc_gain_per_ps = (60 * ($keep_p60 - $keep_m60) + 30 * ($keep_p30 - $keep_m30)) / 9000
 print tdc_gain_per_ps
+
+* the common mode farther from 0.9 V
+let tdc_common_mode_v = const.lowest
+if 0.9 - const.lowest < const.highest - 0.9
+  let tdc_common_mode_v = const.highest
+end
+print tdc_common_mode_v
 .endc
 .end

@@ -162,7 +162,7 @@ T {0.5 pF, as above for the sink cascodes} 560 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 750 0 0 {name=Cibias model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 720 0 1 {name=l35 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1000 780 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {0.5 pF, as above for the sink gates} 1060 770 0 0 0.2 0.2 {}
+T {0.5 pF, as above for the mirror input} 1060 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=Mupsink
 L=1
 W=2
@@ -178,7 +178,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1520 720 0 1 {name=l37 sig_type=std_logic lab=upsinkdrain}
-C {lab_pin.sym} 1480 750 0 0 {name=l38 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1480 750 0 0 {name=l38 sig_type=std_logic lab=sinkbias}
 C {lab_pin.sym} 1520 780 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 750 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {250 uA, 26 units against the two of the diode, whose drain sits higher} 1560 770 0 0 0.2 0.2 {}
@@ -254,7 +254,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 3520 720 0 1 {name=l53 sig_type=std_logic lab=dnsinkdrain}
-C {lab_pin.sym} 3480 750 0 0 {name=l54 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3480 750 0 0 {name=l54 sig_type=std_logic lab=sinkbias}
 C {lab_pin.sym} 3520 780 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 750 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {250 uA, 26 units against the two of the diode, whose drain sits higher} 3560 770 0 0 0.2 0.2 {}
@@ -885,3 +885,202 @@ value=5f}
 C {lab_pin.sym} 500 2820 0 1 {name=l197 sig_type=std_logic lab=dnsinknode}
 C {lab_pin.sym} 500 2880 0 1 {name=l198 sig_type=std_logic lab=vss}
 T {wire load} 560 2870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3200 0 0 {name=Mcommontail
+L=1
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=2
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3170 0 1 {name=l200 sig_type=std_logic lab=commontail}
+C {lab_pin.sym} -20 3200 0 0 {name=l201 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 3230 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3200 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {common-mode loop tail, 20 uA} 60 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 3200 0 0 {name=Msensep
+L=0.5
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 520 3170 0 1 {name=l204 sig_type=std_logic lab=sensedrain}
+C {lab_pin.sym} 480 3200 0 0 {name=l205 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 520 3230 0 1 {name=l206 sig_type=std_logic lab=commontail}
+C {lab_pin.sym} 520 3200 0 1 {name=l207 sig_type=std_logic lab=vss}
+T {output sense, lvt for headroom at 0.9 V} 560 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 3200 0 0 {name=Msensen
+L=0.5
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 3170 0 1 {name=l208 sig_type=std_logic lab=sensedrain}
+C {lab_pin.sym} 980 3200 0 0 {name=l209 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1020 3230 0 1 {name=l210 sig_type=std_logic lab=commontail}
+C {lab_pin.sym} 1020 3200 0 1 {name=l211 sig_type=std_logic lab=vss}
+T {output sense, its gate adds 2 fF to the virtual ground} 1060 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 3200 0 0 {name=Mcommonreference
+L=0.5
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=2
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 3170 0 1 {name=l212 sig_type=std_logic lab=referencedrain}
+C {lab_pin.sym} 1480 3200 0 0 {name=l213 sig_type=std_logic lab=reference}
+C {lab_pin.sym} 1520 3230 0 1 {name=l214 sig_type=std_logic lab=commontail}
+C {lab_pin.sym} 1520 3200 0 1 {name=l215 sig_type=std_logic lab=vss}
+T {reference side, the width of both sense devices} 1560 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3200 0 0 {name=Msenseload
+L=1
+W=8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 3230 0 1 {name=l216 sig_type=std_logic lab=sensedrain}
+C {lab_pin.sym} 1980 3200 0 0 {name=l217 sig_type=std_logic lab=sensedrain}
+C {lab_pin.sym} 2020 3170 0 1 {name=l218 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 3200 0 1 {name=l219 sig_type=std_logic lab=vdd}
+T {sense load, 10 uA at balance} 2060 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 3200 0 0 {name=Msensemirror
+L=1
+W=8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 3230 0 1 {name=l220 sig_type=std_logic lab=sinkbias}
+C {lab_pin.sym} 2480 3200 0 0 {name=l221 sig_type=std_logic lab=sensedrain}
+C {lab_pin.sym} 2520 3170 0 1 {name=l222 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 3200 0 1 {name=l223 sig_type=std_logic lab=vdd}
+T {copies the sense current into the sink diode} 2560 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 3200 0 0 {name=Mreferenceload
+L=1
+W=8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 3230 0 1 {name=l224 sig_type=std_logic lab=referencedrain}
+C {lab_pin.sym} 2980 3200 0 0 {name=l225 sig_type=std_logic lab=referencedrain}
+C {lab_pin.sym} 3020 3170 0 1 {name=l226 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3020 3200 0 1 {name=l227 sig_type=std_logic lab=vdd}
+T {matches the sense load} 3060 3220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3550 0 0 {name=Msinkfixed
+L=1
+W=8
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3580 0 1 {name=l228 sig_type=std_logic lab=sinkbias}
+C {lab_pin.sym} -20 3550 0 0 {name=l229 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 20 3520 0 1 {name=l230 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 3550 0 1 {name=l231 sig_type=std_logic lab=vdd}
+T {fixed 10 uA, half the nominal sink diode current} 60 3570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 3550 0 0 {name=Msinkdiode
+L=1
+W=2
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=2
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 3520 0 1 {name=l232 sig_type=std_logic lab=sinkbias}
+C {lab_pin.sym} 480 3550 0 0 {name=l233 sig_type=std_logic lab=sinkbias}
+C {lab_pin.sym} 520 3580 0 1 {name=l234 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 3550 0 1 {name=l235 sig_type=std_logic lab=vss}
+T {sink diode, as the ibias diode, 10 to 30 uA over the loop range} 560 3570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 3550 0 0 {name=Csinkbias model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 3520 0 1 {name=l236 sig_type=std_logic lab=sinkbias}
+C {lab_pin.sym} 1000 3580 0 1 {name=l237 sig_type=std_logic lab=vss}
+T {0.5 pF, keeps switching kicks off the sink gates and sets the loop pole} 1060 3570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1500 3550 0 0 {name=Rreferencehigh
+W=0.35
+L=35
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1500 3520 0 0 {name=l238 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1500 3580 0 0 {name=l239 sig_type=std_logic lab=reference}
+C {lab_pin.sym} 1480 3550 0 0 {name=l240 sig_type=std_logic lab=vss}
+T {half supply, 260 kohm} 1560 3570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2000 3550 0 0 {name=Rreferencelow
+W=0.35
+L=35
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2000 3520 0 0 {name=l241 sig_type=std_logic lab=reference}
+C {lab_pin.sym} 2000 3580 0 0 {name=l242 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1980 3550 0 0 {name=l243 sig_type=std_logic lab=vss}
+T {half supply, 260 kohm} 2060 3570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 3550 0 0 {name=Creference model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 3520 0 1 {name=l244 sig_type=std_logic lab=reference}
+C {lab_pin.sym} 2500 3580 0 1 {name=l245 sig_type=std_logic lab=vss}
+T {200 fF, filters the reference} 2560 3570 0 0 0.2 0.2 {}

@@ -32,6 +32,79 @@ Oscillator
      - ``meas`` inside ``.control`` prints lines of the form ``name = value``.
      - Zero crossings are found with vector operations, and only figures are echoed.
 
+TDC
+---
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The OTA gain was 19 dB.
+     - The tail and input pair were in triode, because the bias diode of W 2 um and L 1 um sat at 0.87 V.
+     - A bias diode and tail of W 4 um and L 0.5 um, and a wider low-threshold input pair.
+   * - The OTA output common mode was 0.75 V.
+     - Regular-threshold sense pairs pushed the common-mode tails into triode.
+     - Low-threshold sense pairs of W 4 um. The common mode is now 0.90 V.
+   * - The integrators did not reset, and the first sat at the rail.
+     - The reset switches had gate and source swapped.
+     - Pins in drain, gate, source, bulk order.
+   * - The bit means read corrupt data.
+     - ``.option interp`` in ngspice 45 wrote a time vector that jumped to the end of the run.
+     - ``linearize`` in ``.control``.
+   * - The quantizer ignored inputs under 10 mV and cancelled the dither.
+     - The dither switch loaded one side of 8 kOhm input resistors, which made the kickback asymmetric.
+     - Input resistors of 2.1 kOhm and a dither current of 16 uA.
+   * - The quantizer took 520 to 650 ps, over 5% of the period.
+     - Slow output inverters and a small comparator tail.
+     - q and qb come from the NAND latch, with a wider tail and latch. The delay is now 280 to 460 ps.
+   * - Integrators 2 and 3 were 22% slow.
+     - The kit's xhigh poly measures 7.37 kOhm a micron, not its nominal 5.71.
+     - Lengths computed from the measured value.
+   * - A resistor multiplier did not lower the dither resistance.
+     - ``mult`` on that resistor instance had no effect.
+     - A wider resistor.
+   * - States reached 1.2 V in overload.
+     - The clamps were too weak.
+     - Regular-threshold diode clamps of W 2 um, holding 0.84 to 1.0 V.
+   * - A case at ff_cold stopped on a too-small time step.
+     - The maximum step of 500 ps let the dither buffer's edge fall between steps.
+     - A maximum step of 200 ps, and no figure for a case that stops early.
+   * - The TDC overloaded at 30 ps with the real detector and pump, and the input common mode fell from 0.90 V to 0.72 V in 400 ns.
+     - The pump delivered twice the expected charge into the moving virtual ground and injected common-mode charge.
+     - Under work. The TDC bench stands on ideal pulse sources until it is mended.
+
+Phase detector, pump and cancellation DAC
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The pump gave 3.2 fC at zero offset.
+     - The reference flip-flop's clock buffer also drove the window chain, so the divider input led by about 13 ps.
+     - The window has its own input buffer, and the divider input drives a matching spare load.
+   * - The pump still gave 0.12 fC at zero offset.
+     - The reset NAND's two inputs load the flip-flops differently.
+     - A spare NAND with its inputs swapped. The charge at zero offset is now 0.06 fC.
+   * - The cancellation DAC was 0.95 LSB off a straight line.
+     - The top-plate switch to the common level had a time constant of about 5 ns, which left a code-dependent residue.
+     - Switches of 8 um and 16 um.
+   * - The cancellation DAC lost gain and linearity.
+     - Body effect raised the output switch to about 1.5 kOhm at 0.9 V, a time constant of 0.7 ns in a dump of 1.5 ns.
+     - Output switches of 24 um and 48 um with buffered drivers.
+   * - The pump gives 7% more charge per picosecond near zero offset than at 400 ps.
+     - Steering pairs driven by full-swing complementary signals both turn off at the crossing, and the held charge is dumped at turn-on.
+     - Not fixed. Local skewed drivers helped only slightly. The gain over +-80 ps is 0.258 fC/ps at typical.
+   * - The bench's offset sweep read wrong values.
+     - ngspice ``compose`` read a list of negative values as one expression.
+     - Each negative value is written in parentheses.
+
 Divider
 -------
 

@@ -23,7 +23,7 @@ module madrona_loop (
 
   logic [1:0]  ref_sync;
   logic        ref_rst_n;
-  logic [2:0]  hold_count;
+  logic [1:0]  hold_count;
   logic [1:0]  div_sync;
   logic        div_rst_n;
   logic [4:0]  integer_ref;
@@ -45,7 +45,7 @@ module madrona_loop (
 
   assign ref_rst_n = ref_sync[1];
 
-  // tdc reset, held eight cycles past the release
+  // tdc reset, held four cycles past the release
   always_ff @(posedge clk_ref or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       hold_count <= '0;
@@ -86,6 +86,7 @@ module madrona_loop (
   prop_fir fir (
     .clk     (clk_ref),
     .rst_n   (ref_rst_n),
+    .hold    (tdc_rst),
     .tdc_bit (tdc_bit),
     .ptap    (ptap)
   );

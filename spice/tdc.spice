@@ -2,11 +2,8 @@
 
 * input common mode
 * the virtual ground holds the differential voltage near zero, so these
-* resistors set only the common mode of the pump and feedback currents
-* they are kept low because the pump has no common-mode loop of its own, and
-* its common-mode current, 0.2 to 3 uA with the pfd and charge_pump cells,
-* would otherwise pull the virtual ground out of the first amplifier's input
-* range within half a microsecond
+* resistors set only the common mode, and the charge pump's own common-mode
+* loop takes their current to near zero
 xdividerhigh vdd common vss sky130_fd_pr__res_xhigh_po_0p35 L=3.4 mult=1 m=1 $ 25 kohm, 36 uA through the divider
 xdividerlow common vss vss sky130_fd_pr__res_xhigh_po_0p35 L=3.4 mult=1 m=1
 xcommonfilter common vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
@@ -14,6 +11,10 @@ xholdp inp common vss sky130_fd_pr__res_xhigh_po_0p35 L=6.8 mult=1 m=1 $ 50 kohm
 xholdn inn common vss sky130_fd_pr__res_xhigh_po_0p35 L=6.8 mult=1 m=1
 
 * first integrator, charge input
+* the pump pulse lands on the input capacitors, which the amplifier empties
+* over the cycle, so the virtual ground moves about 10 mV instead of 60 mV
+xinputp inp vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1 $ 1 pF
+xinputn inn vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1 m=1
 xamplifier1 inp inn state1p state1n ibias1 vdd vss ota
 xfeedback1p inp state1n sky130_fd_pr__cap_mim_m3_1 W=18.32 L=18.32 MF=1 m=1 $ 685 fF, 0.3 V peak state at 0.7 of full scale
 xfeedback1n inn state1p sky130_fd_pr__cap_mim_m3_1 W=18.32 L=18.32 MF=1 m=1

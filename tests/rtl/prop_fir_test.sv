@@ -5,6 +5,7 @@ module prop_fir_test;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       tdc_bit = 1'b0;
+  logic       hold = 1'b0;
   logic [7:0] ptap;
   logic [7:0] history = 8'b0101_0101;
   int         errors = 0;
@@ -42,6 +43,15 @@ module prop_fir_test;
         errors++;
         $display("FAIL at %t, taps %b, expected %b", $realtime, ptap, history);
       end
+    end
+
+    // hold loads the centre pattern
+    @(negedge clk) hold = 1'b1;
+    @(posedge clk);
+    #1;
+    if (ptap !== 8'b0101_0101) begin
+      errors++;
+      $display("FAIL hold gave %b", ptap);
     end
 
     if (errors != 0)
