@@ -25,7 +25,10 @@ INTEGRAL_HZ_PER_CYCLE = 10e3
 INITIAL_PHASE_PS = 30.0
 RESET_RELEASE_NS = 30
 TEN_CYCLE_RELEASE_NS = 10
-SETTLING_STEP_NS = 0.25
+SETTLING_STEP_NS = 0.2
+RELTOL = 1e-4
+STEPS_PER_CYCLE = 30
+LOCK_WINDOW_US = 0.645
 REFERENCE_BUFFER_NS = 0.1
 MODULUS_SAMPLE_NS = 2.0
 TEN_CYCLES = 10
@@ -105,6 +108,7 @@ class Preset:
         zero, lsb, dac_seconds = self.tune_dac(corner, round(self.vtune / corner.vdd * 1024), reuse)
         self.cpu_seconds += dac_seconds
         self.accumulator = round((self.vtune - zero) / lsb * 65536)
+        self.vtune_held = zero + lsb * (self.accumulator >> 16)
         dac_step_hz = self.fit.gain(self.vtune) * lsb
         self.gain = round(INTEGRAL_HZ_PER_CYCLE / dac_step_hz * 65536)
 
@@ -164,7 +168,11 @@ def common(corner, vvp, reference_delay_ns, loaded):
         "* reference through its source impedance",
         f"vreference reference_source 0 pulse(0 {{vdd}} {reference_delay_ns}n 100p 100p 4.9n 10n)",
         "rreference reference_source reference_in 50",
+        "* the detector, the modulator and the logic each take the reference from a buffer of their own,",
+        "* so the modulator's clock load does not delay the detector's edge",
         "xreference reference_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+        "xreference_pfd reference_in 0 0 vdd vdd ref_pfd sky130_fd_sc_hd__buf_2",
+        "xreference_tdc reference_in 0 0 vdd vdd ref_tdc sky130_fd_sc_hd__buf_2",
         f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {{vdd}})",
         "* logic",
         "abridge_in [ref div reset_source q] [d_ref d_div d_reset d_bit] bridge_in",
@@ -183,16 +191,15 @@ def common(corner, vvp, reference_delay_ns, loaded):
     return lines
 
 
-def bias_cell(loads=False):
+def bias_cell(loads=False, keep=()):
     used = {BIAS["pump"], BIAS["cancel"], BIAS["vco"], BIAS["buffer_out"], BIAS["buffer_divider"], BIAS["divider"]}
     used |= set(BIAS["tdc"])
-    if not loads:
-        outputs = " ".join(f"ibias{i}" if i in used else "0" for i in range(15, -1, -1))
-        return [f"xbias vdd {outputs} vdd 0 bias"]
     outputs = " ".join(f"ibias{i}" if i in used else "0" for i in range(15, -1, -1))
     lines = [f"xbias vdd {outputs} vdd 0 bias"]
-    for i in sorted(used):
-        lines.append(f"xbias_load{i} ibias{i} ibias{i} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1")
+    if loads:
+        kept = {BIAS[block] for block in keep}
+        for i in sorted(used - kept):
+            lines.append(f"xbias_load{i} ibias{i} ibias{i} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1")
     return lines
 
 
@@ -236,14 +243,14 @@ def detector_blocks(behavioural):
         "vsense_n charge_n tdc_n 0",
     ]
     choices = {
-        "pfd": ("xpfd ref div up upb dn dnb win vdd 0 beh_pfd", "xpfd ref div up upb dn dnb win vdd 0 pfd"),
+        "pfd": ("xpfd ref_pfd div up upb dn dnb win vdd 0 beh_pfd", "xpfd ref_pfd div up upb dn dnb win vdd 0 pfd"),
         "charge_pump": (f"xpump up upb dn dnb charge_p charge_n ibias{BIAS['pump']} vdd 0 beh_charge_pump",
                         f"xpump up upb dn dnb charge_p charge_n ibias{BIAS['pump']} vdd 0 charge_pump"),
         "cancel_dac": (f"xcancel {CANCEL} win charge_p charge_n ibias{BIAS['cancel']} vdd 0 beh_cancel_dac",
                        f"xcancel {CANCEL} win charge_p charge_n ibias{BIAS['cancel']} vdd 0 cancel_dac"),
-        "tdc": ("xtdc tdc_p tdc_n ref dither tdc_rst q qb vdd 0 beh_tdc\n" + "\n".join(
+        "tdc": ("xtdc tdc_p tdc_n ref_tdc dither tdc_rst q qb vdd 0 beh_tdc\n" + "\n".join(
             f"rtdc_bias{i} ibias{i} 0 30k" for i in BIAS["tdc"]),
-                f"xtdc tdc_p tdc_n ref dither tdc_rst q qb {tdc_bias} vdd 0 tdc"),
+                f"xtdc tdc_p tdc_n ref_tdc dither tdc_rst q qb {tdc_bias} vdd 0 tdc"),
         "tune_dac": (f"xtune {CODES} vtune vdd 0 beh_tune_dac", f"xtune {CODES} vtune vdd 0 tune_dac"),
     }
     for block, (stand_in, transistors) in choices.items():
@@ -269,7 +276,8 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
     lines += [
         "* the tune filter starts at its preset",
         f".ic v(xtune.ladder)={preset.vtune} v(vtune)={preset.vtune}",
-        ".options method=trap",
+        "* the pump's charge is right only with a tight tolerance, which times the detector's pulses",
+        f".options method=trap reltol={RELTOL}",
         f".tran 1n {stop_us}u 0 {SETTLING_STEP_NS}n",
         ".control",
         "set num_threads=1",
@@ -289,7 +297,7 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
     bit_values = measure.bits(t, table["v(q)"], edges, corner.vdd)
     theta = measure.sample(t, table["v(xoscillator.theta)"], edges)
     phase_ps = -(theta + theta0) / CARRIER_HZ * 1e12
-    window = edges > edges[-1] - 1e-6
+    window = edges > edges[-1] - LOCK_WINDOW_US * 1e-6
     charge = measure.charge_per_cycle(t, (table["i(vsense_p)"] - table["i(vsense_n)"]) / 2, edges)
     residual_ps = charge / 250e-6 * 1e12
     held = measure.lock_held(bit_values[window], phase_ps[window])
@@ -297,7 +305,7 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
         "lock_held": int(held),
         "settling_phase_final_ps": float(np.mean(phase_ps[window])),
         "settling_phase_rms_ps": float(np.std(phase_ps[window])),
-        "settling_time_us": measure.settling_time(edges, phase_ps, 20.0) * 1e6,
+        "settling_time_us": measure.settling_time(edges, phase_ps, 20.0, np.mean(phase_ps[window])) * 1e6,
         "settling_residual_ps": float(np.sqrt(np.mean(residual_ps[window[:-1]] ** 2))),
         "settling_bit_mean": float(2 * np.mean(bit_values[window]) - 1),
         "settling_cpu_s": seconds,
@@ -317,23 +325,35 @@ def oscillator_and_divider():
     ]
 
 
-def ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop_ns, name, reuse):
-    lines = common(corner, vvp, reference_delay_ns, set(BUFFERED))
-    lines[lines.index(next(l for l in lines if l.startswith("vreset")))] = (
-        f"vreset reset_source 0 pwl(0 0 {TEN_CYCLE_RELEASE_NS}n 0 {TEN_CYCLE_RELEASE_NS + 0.1}n {{vdd}})")
+def ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop_ns, name, reuse, align=False):
+    """The whole loop on transistors, or for the alignment run the oscillator side alone.
+
+    While the TDC is held in reset the taps and the tune code are constant, so the oscillator and divider
+    run exactly as in the whole loop, and the alignment run leaves out the detector side.
+    """
     oscillator = oscillator_and_divider()
     detector = detector_blocks(set())
-    parts = [
-        lines + ideal_bias(oscillator) + [f"vtune_preset vtune 0 {preset.vtune}"],
-        lines + ideal_bias(detector) + ["rdivider_hold div 0 100k"],
-        [f".param vdd={corner.vdd}", "vsupply vdd 0 {vdd}"] + bias_cell(loads=True),
-    ]
-    lines += oscillator + detector + operating_point(corner, parts, "operating_point", reuse)
+    loaded = set(BUFFERED) if not align else {n for n in BUFFERED if n.startswith(("ptap", "band", "pstep", "mod"))}
+    lines = common(corner, vvp, reference_delay_ns, loaded)
+    lines[lines.index(next(line for line in lines if line.startswith("vreset")))] = (
+        f"vreset reset_source 0 pwl(0 0 {TEN_CYCLE_RELEASE_NS}n 0 {TEN_CYCLE_RELEASE_NS + 0.1}n {{vdd}})")
+    held = f"vtune_held vtune 0 {preset.vtune_held}"
+    parts = [lines + ideal_bias(oscillator) + [held], [f".param vdd={corner.vdd}", "vsupply vdd 0 {vdd}"]
+             + bias_cell(loads=True)]
+    if align:
+        lines += oscillator + bias_cell(loads=True, keep=("vco", "buffer_out", "buffer_divider", "divider"))
+        lines += [held, "vq_hold q 0 0"]
+    else:
+        parts.append(lines + ideal_bias(detector) + ["rdivider_hold div 0 100k"])
+        lines += oscillator + detector
+        lines.append(f".ic v(xtune.ladder)={preset.vtune_held} v(vtune)={preset.vtune_held}")
+    lines += operating_point(corner, parts, f"{name}_operating_point", reuse)
     lines += [
-        "* the tank is kicked and the tune filter starts at its preset, so the run starts in lock",
-        f".ic v(coilp)={corner.vdd + 0.2} v(coiln)={corner.vdd - 0.2} v(xtune.ladder)={preset.vtune} v(vtune)={preset.vtune}",
+        "* the tank is kicked so it starts at once",
+        f".ic v(coilp)={corner.vdd + 0.2} v(coiln)={corner.vdd - 0.2}",
+        "* the step is short enough that the detector's pulses are timed well at the default tolerance",
         ".options method=trap",
-        f".tran 1n {stop_ns}n 0 {1e9 / CARRIER_HZ / 50:.4f}n",
+        f".tran 1n {stop_ns}n 0 {1e9 / CARRIER_HZ / STEPS_PER_CYCLE:.4f}n",
         ".control",
         "set num_threads=1",
         "run",
@@ -364,8 +384,8 @@ def transistor_run(corner, preset, vvp, cycles, name, reuse):
     period_ns = 1e9 / REFERENCE_HZ
 
     # alignment run: the divider's edges before the loop acts do not depend on the reference phase
-    first_ns = TEN_CYCLE_RELEASE_NS + 12.5 * period_ns
-    deck = ten_cycle_deck(corner, preset, vvp, 5, first_ns + 2, f"{name}_align", reuse)
+    first_ns = TEN_CYCLE_RELEASE_NS + 9 * period_ns
+    deck = ten_cycle_deck(corner, preset, vvp, 5, first_ns + 2, f"{name}_align", reuse, align=True)
     text, align_seconds = run_ngspice(corner, f"{name}_align", deck, reuse)
     table = measure.read_table(corner.directory / f"{name}_align.txt")
     divider = measure.crossings(table["time"], table["v(div)"], vdd / 2)
@@ -447,13 +467,14 @@ def transistor_settling(corner, preset, vvp, cycles, reuse):
     table, first, free_hz, seconds = transistor_run(corner, preset, vvp, cycles, "transistor_settling", reuse)
     reference, divider, phase_ps = loop_phases(table, vdd, first, cycles)
     bits = measure.bits(table["time"], table["v(q)"], reference + 1e-9, vdd)
-    window = reference > reference[-1] - 0.64e-6
+    window = reference > reference[-1] - LOCK_WINDOW_US * 1e-6
     return {
         "transistor_lock_held": int(measure.lock_held(bits[window], phase_ps[window])),
         "transistor_phase_first_ps": phase_ps[0],
         "transistor_phase_final_ps": float(np.mean(phase_ps[window])),
         "transistor_phase_rms_ps": float(np.std(phase_ps[window])),
-        "transistor_settling_time_us": (measure.settling_time(reference, phase_ps, 20.0) - reference[0]) * 1e6,
+        "transistor_settling_time_us": (measure.settling_time(reference, phase_ps, 20.0, np.mean(phase_ps[window]))
+                                        - reference[0]) * 1e6,
         "transistor_cpu_s": seconds,
     }
 

@@ -72,9 +72,21 @@ TDC
    * - A case at ff_cold stopped on a too-small time step.
      - The maximum step of 500 ps let the dither buffer's edge fall between steps.
      - A maximum step of 200 ps, and no figure for a case that stops early.
-   * - The TDC overloaded at 30 ps with the real detector and pump, and the input common mode fell from 0.90 V to 0.72 V in 400 ns.
-     - The pump delivered twice the expected charge into the moving virtual ground and injected common-mode charge.
-     - Under work. The TDC bench stands on ideal pulse sources until it is mended.
+   * - The TDC got about twice the charge at 30 ps from the real detector and pump.
+     - The detector took its reference from the TDC's clock buffer, whose load delays it.
+     - The detector has a reference buffer of its own, in the TDC bench and in the loop.
+   * - The pump's charge varied by up to 75% from cycle to cycle in long runs.
+     - With the default tolerance and steps of 100 to 200 ps, ngspice mistimes the detector's pulses.
+     - A relative tolerance of 1e-4 in the TDC bench and the loop runs.
+   * - The TDC's input common mode fell by 35 to 56 mV.
+     - The pump's sinks exceeded its sources by about 8%, and its dummy node sat 90 mV below the outputs.
+     - A common-mode loop in the pump sets its sink current.
+   * - The virtual ground dipped about 60 mV at each pump pulse.
+     - The pulse landed on the amplifier's input and wiring capacitance alone.
+     - A 1 pF MIM from each TDC input to ground.
+   * - The TDC's input common mode sits 53 mV above 0.9 V at ff_cold.
+     - The TDC's divider and the pump's loop reference both follow half the supply.
+     - Not fixed. It needs a reference of 0.9 V that does not follow the supply.
 
 Phase detector, pump and cancellation DAC
 -----------------------------------------
@@ -127,6 +139,32 @@ Divider
    * - The cancellation code would have been one divider cycle early against the drawn divider.
      - The logic assumed that a modulus presented after edge k sets the cycle from edge k to k+1.
      - The logic holds the modulator's error one more divider cycle.
+
+Loop bench
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first settling run of 5 ns did not finish in 5 minutes.
+     - A wrapper with one 56-bit output port hangs the Icarus link.
+     - The wrapper of two ports.
+   * - The phase-domain oscillator's phase started at -2.8e11 cycles.
+     - Its integrating capacitor had a current and no DC path in the operating point.
+     - The phase integrates only after 2 ns and while the TDC reset is low.
+   * - The loop with the transistor tune DAC settled with a time constant of about 1 us from 30 ps.
+     - The preset took the ideal DAC transfer, so vtune sat 1 mV low, about 0.45 MHz, which the integral path removes with a time constant of 115 cycles.
+     - The preset is solved from two operating points of the tune DAC at the corner.
+   * - The whole loop's operating point did not converge.
+     - The varactor model overflows in the first iterations, and gmin and source stepping then fail.
+     - The operating point of each part, found alone, seeds the whole deck through ``.nodeset``.
+   * - The transistor run's cancellation would have been one divider cycle early.
+     - See the divider's latency above.
+     - The error the phase model and the cancellation read is held one more divider cycle.
 
 Logic and cosimulation
 ----------------------

@@ -65,14 +65,20 @@ def cycle_counts(oscillator_edges, divider_edges):
 
 
 def lock_held(bit_values, phase_ps, bit_limit=0.25, phase_limit_ps=56.0):
+    """The logic's lock flag, a bit mean within the limit, with the phase held about its mean.
+
+    A static phase offset from pump or cancellation mismatch is a locked state, so the phase is judged
+    by its swing about the window's mean, against the modulator's stable input.
+    """
     if len(bit_values) < 64 or len(bit_values) != len(phase_ps):
         raise ValueError("too few cycles to judge lock")
     bit_mean = 2 * np.mean(bit_values) - 1
-    return abs(bit_mean) <= bit_limit and np.max(np.abs(phase_ps)) <= phase_limit_ps
+    swing = np.max(np.abs(phase_ps - np.mean(phase_ps)))
+    return abs(bit_mean) <= bit_limit and swing <= phase_limit_ps
 
 
-def settling_time(time, phase_ps, band_ps):
-    outside = np.nonzero(np.abs(phase_ps) > band_ps)[0]
+def settling_time(time, phase_ps, band_ps, final_ps=0.0):
+    outside = np.nonzero(np.abs(phase_ps - final_ps) > band_ps)[0]
     if len(outside) == 0:
         return time[0]
     if outside[-1] == len(time) - 1:

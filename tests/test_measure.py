@@ -63,11 +63,14 @@ def test_bits_sampled_between_levels_fail():
         measure.bits(time, value, [1e-9], 1.8)
 
 
-def test_lock_judged_on_bit_mean_and_phase():
+def test_lock_judged_on_bit_mean_and_phase_swing():
     bits = np.tile([0, 1], 64)
-    assert measure.lock_held(bits, np.full(128, 10.0))
-    assert not measure.lock_held(bits, np.full(128, 60.0))
+    steady = 40 + 10 * np.sin(np.arange(128))
+    assert measure.lock_held(bits, steady)
+    assert not measure.lock_held(bits, np.linspace(-60, 60, 128))
     assert not measure.lock_held(np.ones(128), np.zeros(128))
+    assert not measure.lock_held(np.r_[np.ones(84), np.zeros(44)], np.zeros(128))
+    assert measure.lock_held(np.r_[np.ones(72), np.zeros(56)], np.zeros(128))
     with pytest.raises(ValueError):
         measure.lock_held(bits[:10], np.zeros(10))
 
@@ -77,6 +80,7 @@ def test_settling_time_is_the_last_entry_into_the_band():
     phase = np.array([50, 30, 5, 25, 3, 2, 1, 0, 1, 0])
     assert measure.settling_time(time, phase, 20) == 4.0
     assert measure.settling_time(time, phase[::-1], 20) == math.inf
+    assert measure.settling_time(time, phase + 30, 20, final_ps=30) == 4.0
 
 
 def test_oscillator_fit_recovers_a_known_curve():

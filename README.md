@@ -20,7 +20,41 @@ madrona-sweep is the chirp synthesizer of an FMCW radar chip on SKY130. It is a 
 
 Every figure names its run and its source. The schematic figures come from the benches in `benches/`, run by `signoff sim` or `signoff run`. Nothing is drawn yet, so no figure comes from an extracted layout, and the rows that the specification sets on an extracted layout stand open in `signoff/pending`.
 
-RESULTS_TABLE
+### Closed loop
+
+The loop bench runs at every corner in two parts. The settling run holds the oscillator and divider in the phase domain, fitted to the oscillator's own runs at that corner, with every other block on transistors and the logic in Icarus through ngspice's `d_cosim`. The ten-cycle run has every block on transistors and starts in lock with a phase error of 30 ps. Both start from the preset codes that the loop bench finds from the oscillator and the tune DAC at that corner.
+
+LOOP_TABLE
+
+### Blocks
+
+Each block figure comes from its own bench on the schematic, run as `signoff sim signoff/madrona.toml BENCH --corner CORNER`.
+
+| Figure | tt | ss_hot | ff_cold | Bench |
+| --- | --- | --- | --- | --- |
+| lowest frequency reached (GHz) | 2.527 | 2.447 | 2.613 | vco |
+| highest frequency reached (GHz) | 3.181 | 3.088 | 3.240 | vco |
+| least band overlap (%) | 90.7 | 88.3 | 91.6 | vco |
+| chirp band on vtune alone (GHz) | 2.670 to 2.941 | 2.678 to 2.926 | 2.667 to 2.925 | vco |
+| tuning gain in the chirp band (MHz/V) | 398 | 235 | 285 | vco |
+| proportional step, eight taps at size code 4 (MHz) | 2.78 | 1.58 | 3.43 | vco |
+| largest voltage across a device (V) | 1.876 | 1.811 | 1.946 | vco |
+| oscillator core current (mA) | 5.26 | 5.09 | 5.46 | vco |
+| count error over moduli 26 to 30 and a changing sequence | 0 | 0 | 0 | divider |
+| divider delay, clock to output (ps) | 1057 | 1314 | 841 | divider |
+| pump gain over +-80 ps (fC/ps) | 0.258 | 0.257 | 0.252 | pfd_cp |
+| detector reset pulse (ps) | 385 | 540 | 280 | pfd_cp |
+| cancellation window (ns) | 1.93 | 1.55 | 1.40 | pfd_cp |
+| cancellation LSB (fC) | 1.40 | 1.70 | 0.98 | cancel_dac |
+| TDC gain with the real detector and pump (1/ps) | 0.0120 | not run | not run | tdc |
+| TDC bit mean at -60, -30, 0, 30, 60 ps | -0.719, -0.355, 0.022, 0.398, 0.706 | not run | not run | tdc |
+| OTA gain (dB) and unity-gain frequency (MHz) | 38.1, 1683 | 36.9, 1326 | 37.9, 1937 | ota |
+| tune DAC LSB (mV) and step at the major carries (LSB) | 1.758, 0.070 | 1.670, -0.054 | 1.846, 0.084 | tune_dac |
+| tune DAC filter time constants (ns) | 20.0, 3.0 | 23.7, 4.5 | 16.6, 2.1 | tune_dac |
+| bias output (uA) and supply sensitivity for 5% (%) | 19.97, 1.12 | 21.34, 1.15 | 19.53, 1.19 | bias |
+
+The oscillator rows of the specification are met on the schematic at every corner. The specification sets them on the extracted oscillator, which is not drawn yet, so that check waits in `signoff/pending` under `layout`.
+
 
 ## Use
 
