@@ -17,13 +17,16 @@ build/netlist/%.spice: cells/%.sch
 clean:
 	rm -rf build
 
-.PHONY: test loop-typical loop-transistor
+.PHONY: test loop-typical loop-ten-cycle loop-transistor
 
 test: all
 	python3 -m pytest -q
 
 loop-typical: all
 	signoff sim signoff/madrona.toml loop --corner tt
+
+loop-ten-cycle: all
+	signoff sim signoff/madrona.toml loop_ten_cycle --corner tt
 
 # about 45 CPU minutes a simulated microsecond
 loop-transistor: all

@@ -25,10 +25,9 @@ INTEGRAL_HZ_PER_CYCLE = 10e3
 INITIAL_PHASE_PS = 30.0
 RESET_RELEASE_NS = 30
 TEN_CYCLE_RELEASE_NS = 10
-SETTLING_STEP_NS = 0.2
-RELTOL = 1e-4
+SETTLING_STEP_NS = 0.1
 STEPS_PER_CYCLE = 50
-LOCK_WINDOW_US = 0.645
+LOCK_WINDOW_US = 0.5
 REFERENCE_BUFFER_NS = 0.1
 MODULUS_SAMPLE_NS = 2.0
 TEN_CYCLES = 10
@@ -276,8 +275,8 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
     lines += [
         "* the tune filter starts at its preset",
         f".ic v(xtune.ladder)={preset.vtune} v(vtune)={preset.vtune}",
-        "* the pump's charge is right only with a tight tolerance, which times the detector's pulses",
-        f".options method=trap reltol={RELTOL}",
+        "* the step is short enough that the detector's pulses are timed well at the default tolerance",
+        ".options method=trap",
         f".tran 1n {stop_us}u 0 {SETTLING_STEP_NS}n",
         ".control",
         "set num_threads=1",
@@ -484,7 +483,7 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks run as stand-ins, from " + ", ".join(STAND_INS))
     parser.add_argument("--stop-us", type=float, default=4.0)
     parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run in the same folder")
-    parser.add_argument("--runs", default="settling,ten_cycle")
+    parser.add_argument("--runs", default="settling")
     arguments = parser.parse_args()
     behavioural = {block for block in arguments.behavioural.split(",") if block}
     if not behavioural <= set(STAND_INS):

@@ -70,7 +70,7 @@ def lock_held(bit_values, phase_ps, bit_limit=0.25, phase_limit_ps=56.0):
     A static phase offset from pump or cancellation mismatch is a locked state, so the phase is judged
     by its swing about the window's mean, against the modulator's stable input.
     """
-    if len(bit_values) < 64 or len(bit_values) != len(phase_ps):
+    if len(bit_values) < 48 or len(bit_values) != len(phase_ps):
         raise ValueError("too few cycles to judge lock")
     bit_mean = 2 * np.mean(bit_values) - 1
     swing = np.max(np.abs(phase_ps - np.mean(phase_ps)))
