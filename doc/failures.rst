@@ -165,6 +165,15 @@ Loop bench
    * - The transistor run's cancellation would have been one divider cycle early.
      - See the divider's latency above.
      - The error the phase model and the cancellation read is held one more divider cycle.
+   * - The settling run with every block but the oscillator and divider on transistors did not finish 1 us in 50 CPU minutes.
+     - A relative tolerance of 1e-4, taken from the TDC bench, roughly tripled the work of each step.
+     - The default tolerance with a step of at most 100 ps, so the detector's pulses are still timed well, and a run of 0.8 us.
+   * - The ten-cycle run with every block on transistors stops in its operating point.
+     - With the whole loop in one deck, the varactor model overflows and its internal nodes go singular, even when each part's operating point seeds the deck. Starting from initial conditions alone fails on the cancellation DAC's internal nodes.
+     - Not fixed. The run is a make target, and its rows stand in the pending list.
+   * - The settling run at ff_cold stops at 2 ps on a too-small time step.
+     - Not found yet. The operating point also reports the phase-domain oscillator's phase node as singular, because its capacitor has no DC path.
+     - Not fixed. The row lock_corners stands in the pending list.
 
 Logic and cosimulation
 ----------------------

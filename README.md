@@ -22,7 +22,9 @@ Every figure names its run and its source. The schematic figures come from the b
 
 ### Closed loop
 
-The loop bench runs at every corner in two parts. The settling run holds the oscillator and divider in the phase domain, fitted to the oscillator's own runs at that corner, with every other block on transistors and the logic in Icarus through ngspice's `d_cosim`. The ten-cycle run has every block on transistors and starts in lock with a phase error of 30 ps. Both start from the preset codes that the loop bench finds from the oscillator and the tune DAC at that corner.
+The loop bench (`benches/loop.py`, bench loop) first finds the preset codes at the corner: a band and a proportional size code from two runs of the oscillator at that corner, and the tune DAC code from two operating points of the tune DAC. The settling run then holds the oscillator and divider in the phase domain, fitted to those oscillator runs, with every other block on transistors and the logic in Icarus through ngspice's `d_cosim`, at N = 27.8. It starts with a phase error of 30 ps, releases the TDC at about 0.1 us and runs to 0.8 us. Lock is held when, over the last 0.5 us, the bit mean is within 0.25 and the phase stays within 56 ps of its mean. The lock flag of the logic will count 256 cycles, and this window is 50 cycles, which CI's time allows.
+
+The ten-cycle run with every block on transistors (`make loop-ten-cycle`) stops in its operating point at typical, so CI runs the settling run alone and the rows of the ten-cycle run stand in `signoff/pending`. The whole transistor settling run (`make loop-transistor`) builds the same deck, was not run, and has no result yet.
 
 LOOP_TABLE
 
