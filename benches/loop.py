@@ -291,7 +291,7 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
     t = table["time"]
     edges = measure.crossings(t, table["v(ref)"], corner.vdd / 2)
     edges = edges[edges > (RESET_RELEASE_NS + 120) * 1e-9]
-    if len(edges) < 100:
+    if edges[-1] - edges[0] < LOCK_WINDOW_US * 1e-6:
         raise RuntimeError("the settling run is too short to judge lock")
     bit_values = measure.bits(t, table["v(q)"], edges, corner.vdd)
     theta = measure.sample(t, table["v(xoscillator.theta)"], edges)
