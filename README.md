@@ -26,7 +26,20 @@ The loop bench (`benches/loop.py`, bench loop) first finds the preset codes at t
 
 The ten-cycle run with every block on transistors (`make loop-ten-cycle`) stops in its operating point at typical, so CI runs the settling run alone and the rows of the ten-cycle run stand in `signoff/pending`. The whole transistor settling run (`make loop-transistor`) builds the same deck, was not run, and has no result yet.
 
-LOOP_TABLE
+The figures below come from the waveforms of one clean run of `.ci/run` (schematic, settling run). The bench's length check in that run was wrong and stopped it after the simulation, so the figures were taken again from the same run folders with the mended `benches/loop.py --reuse`. No row of the loop is met yet.
+
+| Figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| preset band and proportional size code | 9, 3 | 8, 6 | not reached |
+| preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.914, 936 | 0.885, 1635 | not reached |
+| lock held over the last 0.5 us | 0 | 0 | run stopped at 2 ps |
+| bit mean over the last 0.5 us | 0.68 | -1.00 | none |
+| mean phase error over the last 0.5 us (ps) | -17 | 235 | none |
+| phase error swing, rms over the last 0.5 us (ps) | 48 | 82 | none |
+| residual at the modulator input, rms (ps) | 37 | 26 | none |
+| wall time of the settling run (minutes) | about 53 | about 44 | none |
+
+At tt the bit stays near 1 while the phase error falls from +75 ps to -86 ps, so the loop pulls the oscillator up past lock and the modulator's zero lies below -86 ps. At ss_hot the bit stays 0 for the whole run. The same loop with the detector and pump as behavioural stand-ins and the modulator, cancellation DAC and tune DAC on transistors held lock at tt in an earlier run of 1.2 us, with a bit mean of 0.01 and a phase error of 47 ps about which it swung by 9 ps rms. That run predates the pump's common-mode loop and the modulator's input capacitors.
 
 ### Blocks
 
