@@ -37,9 +37,9 @@ The figures below come from the waveforms of one clean run of `.ci/run` (schemat
 | mean phase error over the last 0.5 us (ps) | -17 | 235 | none |
 | phase error swing, rms over the last 0.5 us (ps) | 48 | 82 | none |
 | residual at the modulator input, rms (ps) | 37 | 26 | none |
-| wall time of the settling run (minutes) | about 53 | about 44 | none |
+| wall time of the settling run (minutes) | 52 | between 37 and 46 | none |
 
-At tt the bit stays near 1 while the phase error falls from +75 ps to -86 ps, so the loop pulls the oscillator up past lock and the modulator's zero lies below -86 ps. At ss_hot the bit stays 0 for the whole run. The same loop with the detector and pump as behavioural stand-ins and the modulator, cancellation DAC and tune DAC on transistors held lock at tt in an earlier run of 1.2 us, with a bit mean of 0.01 and a phase error of 47 ps about which it swung by 9 ps rms. That run predates the pump's common-mode loop and the modulator's input capacitors.
+At tt the bit stays near 1 while the phase error falls from +75 ps to -86 ps, so the loop pulls the oscillator up past lock and the modulator's zero lies below -86 ps. At ss_hot the bit stays 0 for the whole run. The same loop with the detector and pump as behavioural stand-ins and the modulator, cancellation DAC and tune DAC on transistors held lock at tt in an earlier run of 1.2 us, judged again with the present criterion over its last 0.5 us: a bit mean of 0.06, a mean phase error of 55 ps, a swing of 2.7 ps rms, settled to within 20 ps of that mean at 0.37 us. That run predates the pump's common-mode loop and the modulator's input capacitors, and used the tolerance of 1e-4 with steps of 250 ps.
 
 ### Blocks
 
