@@ -171,6 +171,15 @@ Loop bench
    * - The ten-cycle run with every block on transistors stops in its operating point.
      - With the whole loop in one deck, the varactor model overflows and its internal nodes go singular, even when each part's operating point seeds the deck. Starting from initial conditions alone fails on the cancellation DAC's internal nodes.
      - Not fixed. The run is a make target, and its rows stand in the pending list.
+   * - The clean CI run gave no loop figure at tt or ss_hot.
+     - The bench still asked for 100 reference edges after the release, from a time when the run was 1.5 us long, and the run is now 0.8 us.
+     - The bench asks for a run that covers its lock window.
+   * - The settling run at tt does not lock with every block but the oscillator and divider on transistors.
+     - Not found yet. The bit stays near 1 while the phase error falls below -86 ps, so the modulator's zero is far off. The cancellation DAC was never benched on the TDC input with the mended pump.
+     - Not fixed. The rows lock_typical and lock_corners stand in the pending list.
+   * - The settling run at ss_hot keeps its bit at 0 while the phase error grows to +375 ps.
+     - Not found yet. The TDC bench was not run at ss_hot with the mended pump.
+     - Not fixed.
    * - The settling run at ff_cold stops at 2 ps on a too-small time step.
      - Not found yet. The operating point also reports the phase-domain oscillator's phase node as singular, because its capacitor has no DC path.
      - Not fixed. The row lock_corners stands in the pending list.
