@@ -39,7 +39,7 @@ The figures below come from the waveforms of one clean run of `.ci/run` (schemat
 | residual at the modulator input, rms (ps) | 37 | 26 | none |
 | wall time of the settling run (minutes) | 52 | between 37 and 46 | none |
 
-At tt the bit stays near 1 while the phase error falls from +75 ps to -86 ps, so the loop pulls the oscillator up past lock and the modulator's zero lies below -86 ps. At ss_hot the bit stays 0 for the whole run. The same loop with the detector and pump as behavioural stand-ins and the modulator, cancellation DAC and tune DAC on transistors held lock at tt in an earlier run of 1.2 us, judged again with the present criterion over its last 0.5 us: a bit mean of 0.06, a mean phase error of 55 ps, a swing of 2.7 ps rms, settled to within 20 ps of that mean at 0.37 us. That run predates the pump's common-mode loop and the modulator's input capacitors, and used the default tolerance with steps of at most 250 ps.
+At tt the bit stays near 1 while the phase error falls from +75 ps to -86 ps, so the loop pulls the oscillator up past lock. The net charge of pump and cancellation DAC into the TDC over the last 20 cycles is -1.2 fC a cycle at tt and -0.3 fC at ss_hot, close to zero, so it is the TDC that reads an offset in the loop (about 54 ps at tt, past full scale at ss_hot, where the bit stays 0 for the whole run), which its own bench with the same pump does not show. The same loop with the detector and pump as behavioural stand-ins and the modulator, cancellation DAC and tune DAC on transistors held lock at tt in an earlier run of 1.2 us, judged again with the present criterion over its last 0.5 us: a bit mean of 0.06, a mean phase error of 55 ps, a swing of 2.7 ps rms, settled to within 20 ps of that mean at 0.37 us. That run predates the pump's common-mode loop and the modulator's input capacitors, and used the default tolerance with steps of at most 250 ps.
 
 ### Blocks
 
