@@ -30,8 +30,8 @@ The figures below come from the waveforms of one clean run of `.ci/run` (schemat
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| preset band and proportional size code | 9, 3 | 8, 6 | not reached |
-| preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.914, 936 | 0.885, 1635 | not reached |
+| preset band and proportional size code | 9, 3 | 8, 6 | 9, 3 |
+| preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.914, 936 | 0.885, 1635 | 0.918, 1077 |
 | lock held over the last 0.5 us | 0 | 0 | run stopped at 2 ps |
 | bit mean over the last 0.5 us | 0.68 | -1.00 | none |
 | mean phase error over the last 0.5 us (ps) | -17 | 235 | none |
