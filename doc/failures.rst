@@ -175,7 +175,7 @@ Loop bench
      - The bench still asked for 100 reference edges after the release, from a time when the run was 1.5 us long, and the run is now 0.8 us.
      - The bench asks for a run that covers its lock window.
    * - The settling run at tt does not lock with every block but the oscillator and divider on transistors.
-     - Not found yet. The bit mean is 0.68 while the net charge of pump and cancellation DAC into the TDC is -1.2 fC a cycle over the last 20 cycles, so the TDC reads an offset of about 54 ps in the loop that its own bench does not show. The cancellation DAC's common-mode charge at the TDC input is the first suspect, since it was never benched there.
+     - Not found yet. The bit mean is 0.68 while the net charge of pump and cancellation DAC into the TDC is -1.2 fC a cycle over the last 20 cycles, so the TDC reads an offset of about 54 ps in the loop that its own bench does not show. A run of 0.7 us with the cancellation DAC as a behavioural stand-in was worse, with the bit stuck at 0 and the phase error at +229 ps, so the TDC with the real detector, pump and bias in the loop is the suspect.
      - Not fixed. The rows lock_typical and lock_corners stand in the pending list.
    * - The settling run at ss_hot keeps its bit at 0 while the phase error grows to +375 ps.
      - Not found yet. The net charge into the TDC is near zero over the last 20 cycles, so here too the TDC's own offset is past full scale. The TDC bench was not run at ss_hot with the mended pump.
