@@ -187,11 +187,13 @@ let chirp_high = frequency[$&odd]/1e9
 let kvco = (frequency[33] - frequency[32])/0.2/1e6
 let step = (frequency[35] - frequency[34])/1e6
 let milliamps = current*1e3
+let margin_mhz = best/1e6
 echo "f_low_ghz = $&lowest"
 echo "f_high_ghz = $&highest"
 echo "overlap_min_pct = $&overlap"
 echo "chirp_band_lo_ghz = $&chirp_low"
 echo "chirp_band_hi_ghz = $&chirp_high"
+echo "chirp_band_margin_mhz = $&margin_mhz"
 echo "kvco_mhz_per_v = $&kvco"
 echo "pstep_mhz = $&step"
 echo "amplitude_v = $&amplitude"
