@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean
 
-all: netlists build/rtl/loop_cosim.vvp
+all: netlists build/rtl/loop_cosim.vvp build/layout/vco_core.gds
 
 netlists: $(NETLISTS)
 
@@ -13,6 +13,21 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< </dev/null
 	@test -s $@
+
+# layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/vco_core.gds: layout/vco_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@
+
+# plot of the drawn core, committed
+.PHONY: plots
+plots: doc/vco_core_layout.png
+
+doc/vco_core_layout.png: build/layout/vco_core.gds doc/plot_layout.py
+	python3 doc/plot_layout.py $< $@ $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 clean:
 	rm -rf build
