@@ -22,6 +22,20 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
+# square cuts and pads centred at x y
+proc stack {x y layers} {
+    foreach layer $layers {
+        set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16 metal1 0.17 metal2 0.2} $layer]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# a via1 on its metal1 pad, then the layers given
+proc via {x y {layers {}}} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    stack $x $y [list via1 {*}$layers]
+}
+
 # a kit device with its lower left corner at x y, flipped left to right on request
 proc device {type params x y {flip 0}} {
     box 0 0 0 0
@@ -46,16 +60,26 @@ proc resistor_end {x y {painter rect}} {
     $painter via1 $x [expr {$y + 0.44}] [expr {$x + 0.51}] [expr {$y + 1.74}]
 }
 
+# make each generator cell once, to be placed by its origin with getcell,
+# since gencell_create places an instance by the cell's fixed box
+proc generate {devices} {
+    box 0 0 0 0
+    set cells {}
+    foreach {name device parameters} $devices {
+        set instance [magic::gencell_create $device sky130 $parameters]
+        lappend cells $name [instance list celldef $instance]
+        select cell $instance
+        delete
+    }
+    return $cells
+}
+
 proc draw_bank {} {
     set saved_units [units]
     cellname create bank
     pushstack bank
     units microns
 
-    # device cells
-    # make each generator cell once and place it by its origin with getcell,
-    # since gencell_create places an instance by the cell's fixed box
-    box 0 0 0 0
     set devices {
         mim4 sky130_fd_pr__cap_mim_m3_1 {w 5.5 l 5.5 ny 4}
         mim2 sky130_fd_pr__cap_mim_m3_1 {w 5.5 l 5.5 ny 2}
@@ -67,12 +91,7 @@ proc draw_bank {} {
         lappend devices series$k sky130_fd_pr__nfet_01v8 [list w 1.5 l 0.15 nf [expr {4 * $fingers}]]
         lappend devices shunt$k sky130_fd_pr__nfet_01v8 [list w 1.5 l 0.15 nf $fingers topc [expr {$fingers > 1}]]
     }
-    foreach {name device parameters} $devices {
-        set instance [magic::gencell_create $device sky130 $parameters]
-        set cell($name) [instance list celldef $instance]
-        select cell $instance
-        delete
-    }
+    array set cell [generate $devices]
 
     # capacitor columns, bit 3 next to the switches
     # space the columns 1.34 um, the gap capm.11 asks between a capacitor and unrelated metal3
@@ -88,18 +107,14 @@ proc draw_bank {} {
     # top plates to the coil buses
     foreach side {-1 1} {
         foreach offset {24.22 32.92 41.62 50.32} bottom {33.9 33.9 33.9 26.8} {
-            box [expr {55 + $side * ($offset + 0.47)}] $bottom [expr {55 + $side * ($offset + 0.99)}] 34.4
-            paint m4
+            rect metal4 [expr {55 + $side * ($offset + 0.47)}] $bottom [expr {55 + $side * ($offset + 0.99)}] 34.4
         }
-        box [expr {55 + $side * 20.54}] 34.3 [expr {55 + $side * 54}] 37
-        paint m4
+        rect metal4 [expr {55 + $side * 20.54}] 34.3 [expr {55 + $side * 54}] 37
     }
 
     # rails
-    box 0 0.5 110 2.5
-    paint m3
-    box 0 3 110 5
-    paint m3
+    rect metal3 0 0.5 110 2.5
+    rect metal3 0 3 110 5
 
     # one row of switches per bit, level with its bank track
     foreach k {3 2 1 0} column {32.92 41.62 50.32 50.32} {
@@ -120,161 +135,85 @@ proc draw_bank {} {
         }
 
         # poly bars join the interleaved gates, bottom pads join the row
-        box [expr {55 - $series_edge + 0.075}] [expr {$gate - 0.165}] [expr {55 + $series_edge - 0.075}] [expr {$gate + 0.2}]
-        paint poly
-        box [expr {55 - $series_edge + 0.095}] [expr {$gate + 1.935}] [expr {55 + $series_edge - 0.095}] [expr {$gate + 2.165}]
-        paint m1
+        set joined [list 55 $series_edge]
         if {$fingers > 1} {
-            foreach side {-1 1} {
-                box [expr {55 + $side * ($shunt - $shunt_edge + 0.075)}] [expr {$gate - 0.165}] [expr {55 + $side * ($shunt + $shunt_edge - 0.075)}] [expr {$gate + 0.2}]
-                paint poly
-                box [expr {55 + $side * ($shunt - $shunt_edge + 0.095)}] [expr {$gate + 1.935}] [expr {55 + $side * ($shunt + $shunt_edge - 0.095)}] [expr {$gate + 2.165}]
-                paint m1
-            }
+            lappend joined [expr {55 - $shunt}] $shunt_edge [expr {55 + $shunt}] $shunt_edge
         }
-        box 38.52 [expr {$gate - 0.115}] 71.48 [expr {$gate + 0.115}]
-        paint m1
+        foreach {centre edge} $joined {
+            rect poly [expr {$centre - $edge + 0.075}] [expr {$gate - 0.165}] [expr {$centre + $edge - 0.075}] [expr {$gate + 0.2}]
+            rect metal1 [expr {$centre - $edge + 0.095}] [expr {$gate + 1.935}] [expr {$centre + $edge - 0.095}] [expr {$gate + 2.165}]
+        }
+        rect metal1 38.52 [expr {$gate - 0.115}] 71.48 [expr {$gate + 0.115}]
 
         # series switch, bank p on even strips and bank n on odd ones
         for {set i 0} {$i <= 4 * $fingers} {incr i} {
-            set x [expr {55 - $series_edge + 0.48 * $i}]
-            set y [expr {$i % 2 ? $gate + 0.63 : $gate + 1.35}]
-            box [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-            paint m1
-            box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            paint via1
+            via [expr {55 - $series_edge + 0.48 * $i}] [expr {$i % 2 ? $gate + 0.63 : $gate + 1.35}]
         }
-        box [expr {55 - $series_edge + 0.35}] [expr {$gate + 0.45}] [expr {55 + $series_edge + 0.7}] [expr {$gate + 0.8}]
-        paint m2
-        box [expr {55 + $series_edge + 0.45}] [expr {$gate + 0.45}] [expr {55 + $series_edge + 0.7}] [expr {$gate + 1.6}]
-        paint m2
+        rect metal2 [expr {55 - $series_edge + 0.35}] [expr {$gate + 0.45}] [expr {55 + $series_edge + 0.7}] [expr {$gate + 0.8}]
+        rect metal2 [expr {55 + $series_edge + 0.45}] [expr {$gate + 0.45}] [expr {55 + $series_edge + 0.7}] [expr {$gate + 1.6}]
 
         # bank tracks from the plates past the pull-up to the switches
         set track [expr {$gate + 1.35}]
-        box [expr {55 - $column + 2.35}] [expr {$track - 0.25}] [expr {55 + $series_edge + 0.16}] [expr {$track + 0.25}]
-        paint m2
-        box [expr {55 + $series_edge + 0.45}] [expr {$track - 0.25}] [expr {55 + $column - 2.35}] [expr {$track + 0.25}]
-        paint m2
+        rect metal2 [expr {55 - $column + 2.35}] [expr {$track - 0.25}] [expr {55 + $series_edge + 0.16}] [expr {$track + 0.25}]
+        rect metal2 [expr {55 + $series_edge + 0.45}] [expr {$track - 0.25}] [expr {55 + $column - 2.35}] [expr {$track + 0.25}]
         set columns [expr {$k == 3 ? {24.22 32.92} : $column}]
         foreach side {-1 1} {
             foreach offset $columns {
-                box [expr {55 + $side * ($offset - 2.4)}] [expr {$track - 0.14}] [expr {55 + $side * ($offset - 2.9)}] [expr {$track + 0.14}]
-                paint via2
+                rect via2 [expr {55 + $side * ($offset - 2.4)}] [expr {$track - 0.14}] [expr {55 + $side * ($offset - 2.9)}] [expr {$track + 0.14}]
             }
 
             # shunt with vss on odd strips, its ring joined to the switch's
             # keep the two rings 0.6 um apart, as Magic refuses contacts that overlap between subcells
             for {set i 0} {$i <= $fingers} {incr i} {
                 set offset [expr {$shunt - ($fingers == 1 ? 0.44 * $i - 0.22 : 0.48 * $i - 0.24 * $fingers)}]
-                set y [expr {$i % 2 ? $gate + 0.63 : $gate + 1.35}]
-                box [expr {55 + $side * ($offset - 0.13)}] [expr {$y - 0.16}] [expr {55 + $side * ($offset + 0.13)}] [expr {$y + 0.16}]
-                paint m1
-                box [expr {55 + $side * ($offset - 0.13)}] [expr {$y - 0.13}] [expr {55 + $side * ($offset + 0.13)}] [expr {$y + 0.13}]
-                paint via1
+                via [expr {55 + $side * $offset}] [expr {$i % 2 ? $gate + 0.63 : $gate + 1.35}]
             }
             set inner [expr {$fingers == 1 ? $shunt - 0.35 : $shunt - $shunt_edge + 0.35}]
             set outer [expr {$shunt + $shunt_ring - 0.085}]
-            box [expr {55 + $side * $inner}] [expr {$gate + 0.45}] [expr {55 + $side * ($outer + 0.17)}] [expr {$gate + 0.8}]
-            paint m2
-            box [expr {55 + $side * ($outer - 0.17)}] [expr {$gate + 0.455}] [expr {55 + $side * ($outer + 0.17)}] [expr {$gate + 0.795}]
-            paint m1
-            box [expr {55 + $side * ($outer - 0.085)}] [expr {$gate + 0.54}] [expr {55 + $side * ($outer + 0.085)}] [expr {$gate + 0.71}]
-            paint mcon
-            box [expr {55 + $side * ($outer - 0.13)}] [expr {$gate + 0.495}] [expr {55 + $side * ($outer + 0.13)}] [expr {$gate + 0.755}]
-            paint via1
-            box [expr {55 + $side * ($series_ring - 0.23)}] [expr {$gate + 2.235}] [expr {55 + $side * ($series_ring + 0.83)}] [expr {$gate + 2.465}]
-            paint m1
-            foreach offset [list [expr {$series_ring - 0.085}] [expr {$series_ring + 0.685}]] {
-                box [expr {55 + $side * ($offset - 0.085)}] [expr {$gate + 2.265}] [expr {55 + $side * ($offset + 0.085)}] [expr {$gate + 2.435}]
-                paint mcon
-            }
+            rect metal2 [expr {55 + $side * $inner}] [expr {$gate + 0.45}] [expr {55 + $side * ($outer + 0.17)}] [expr {$gate + 0.8}]
+            stack [expr {55 + $side * $outer}] [expr {$gate + 0.625}] {metal1 mcon via1}
+            rect metal1 [expr {55 + $side * ($series_ring - 0.23)}] [expr {$gate + 2.235}] [expr {55 + $side * ($series_ring + 0.83)}] [expr {$gate + 2.465}]
+            foreach shift {-0.085 0.685} {stack [expr {55 + $side * ($series_ring + $shift)}] [expr {$gate + 2.35}] mcon}
 
             # pull-up drain to the track, source to vbank, ring to vdd
-            box [expr {55 + $side * 15.225}] [expr {$pullup - 0.16}] [expr {55 + $side * 15.485}] [expr {$gate + 1.1}]
-            paint m2
-            box [expr {55 + $side * 15.225}] [expr {$pullup - 0.16}] [expr {55 + $side * 15.485}] [expr {$pullup + 0.16}]
-            paint m1
-            box [expr {55 + $side * 15.225}] [expr {$pullup - 0.13}] [expr {55 + $side * 15.485}] [expr {$pullup + 0.13}]
-            paint via1
-            foreach offset {16.645 14.785} {
-                box [expr {55 + $side * ($offset - 0.17)}] [expr {$pullup - 0.17}] [expr {55 + $side * ($offset + 0.17)}] [expr {$pullup + 0.17}]
-                paint m1
-                box [expr {55 + $side * ($offset - 0.2)}] [expr {$pullup - 0.2}] [expr {55 + $side * ($offset + 0.2)}] [expr {$pullup + 0.2}]
-                paint m2
-                box [expr {55 + $side * ($offset - 0.13)}] [expr {$pullup - 0.13}] [expr {55 + $side * ($offset + 0.13)}] [expr {$pullup + 0.13}]
-                paint via1
-                box [expr {55 + $side * ($offset - 0.14)}] [expr {$pullup - 0.14}] [expr {55 + $side * ($offset + 0.14)}] [expr {$pullup + 0.14}]
-                paint via2
-            }
-            box [expr {55 + $side * 14.7}] [expr {$pullup - 0.085}] [expr {55 + $side * 14.87}] [expr {$pullup + 0.085}]
-            paint mcon
+            rect metal2 [expr {55 + $side * 15.225}] [expr {$pullup - 0.16}] [expr {55 + $side * 15.485}] [expr {$gate + 1.1}]
+            via [expr {55 + $side * 15.355}] $pullup
+            stack [expr {55 + $side * 16.645}] $pullup {metal1 metal2 via1 via2}
+            stack [expr {55 + $side * 14.785}] $pullup {metal1 metal2 via1 via2 mcon}
         }
 
         # vss from the ring above the series switch
-        set top_ring [expr {$gate + 2.56}]
-        box 54.83 [expr {$top_ring - 0.17}] 55.17 [expr {$top_ring + 0.17}]
-        paint m1
-        box 54.8 [expr {$top_ring - 0.2}] 55.2 [expr {$top_ring + 0.2}]
-        paint m2
-        box 54.915 [expr {$top_ring - 0.085}] 55.085 [expr {$top_ring + 0.085}]
-        paint mcon
-        box 54.87 [expr {$top_ring - 0.13}] 55.13 [expr {$top_ring + 0.13}]
-        paint via1
-        box 54.86 [expr {$top_ring - 0.14}] 55.14 [expr {$top_ring + 0.14}]
-        paint via2
+        stack 55 [expr {$gate + 2.56}] {metal1 metal2 mcon via1 via2}
 
         # band line from the gap between shunt and switch down to the bottom edge
         set band [expr {55 - $series_ring - 0.3}]
-        box [expr {$band - 0.16}] [expr {$gate - 0.13}] [expr {$band + 0.16}] [expr {$gate + 0.13}]
-        paint m1
-        box [expr {$band - 0.2}] [expr {$gate - 0.2}] [expr {$band + 0.2}] [expr {$gate + 0.2}]
-        paint m2
-        box [expr {$band - 0.13}] [expr {$gate - 0.13}] [expr {$band + 0.13}] [expr {$gate + 0.13}]
-        paint via1
-        box [expr {$band - 0.14}] [expr {$gate - 0.14}] [expr {$band + 0.14}] [expr {$gate + 0.14}]
-        paint via2
-        box [expr {$band - 0.17}] 5.43 [expr {$band + 0.17}] [expr {$gate + 0.17}]
-        paint m3
-        box [expr {$band - 0.17}] 0 [expr {$band + 0.17}] 5.8
-        paint m2
-        box [expr {$band - 0.14}] 5.46 [expr {$band + 0.14}] 5.74
-        paint via2
-        box [expr {$band - 0.17}] 0 [expr {$band + 0.17}] 1
-        label band$k c m2
+        rect metal1 [expr {$band - 0.16}] [expr {$gate - 0.13}] [expr {$band + 0.16}] [expr {$gate + 0.13}]
+        stack $band $gate {metal2 via1 via2}
+        rect metal3 [expr {$band - 0.17}] 5.43 [expr {$band + 0.17}] [expr {$gate + 0.17}]
+        rect metal2 [expr {$band - 0.17}] 0 [expr {$band + 0.17}] 5.8
+        stack $band 5.6 via2
+        pin band$k metal2 [expr {$band - 0.17}] 0 [expr {$band + 0.17}] 1
     }
 
     # vss line from its rail, vdd lines hopping under it
-    box 54.75 4.9 55.25 [expr {$base + 21.3 + 1.0 + 2.56 + 0.17}]
-    paint m3
+    rect metal3 54.75 4.9 55.25 [expr {$base + 21.3 + 1.0 + 2.56 + 0.17}]
     foreach side {-1 1} {
         set x [expr {55 + $side * 14.785}]
-        box [expr {$x - 0.25}] 5.43 [expr {$x + 0.25}] [expr {$base + 21.3 + 1.53 + 0.17}]
-        paint m3
-        box [expr {$x - 0.2}] 1.33 [expr {$x + 0.2}] 5.77
-        paint m2
-        box [expr {$x - 0.14}] 5.46 [expr {$x + 0.14}] 5.74
-        paint via2
-        box [expr {$x - 0.14}] 1.36 [expr {$x + 0.14}] 1.64
-        paint via2
-        box [expr {55 + $side * 16.395}] [expr {$base + 1.53 - 0.17}] [expr {55 + $side * 16.895}] 32.2
-        paint m3
+        rect metal3 [expr {$x - 0.25}] 5.43 [expr {$x + 0.25}] [expr {$base + 21.3 + 1.53 + 0.17}]
+        rect metal2 [expr {$x - 0.2}] 1.33 [expr {$x + 0.2}] 5.77
+        stack $x 5.6 via2
+        stack $x 1.5 via2
+        rect metal3 [expr {55 + $side * 16.395}] [expr {$base + 1.53 - 0.17}] [expr {55 + $side * 16.895}] 32.2
     }
-    box 38.105 31.7 71.895 32.2
-    paint m3
-    box 54.75 31.7 55.25 37
-    paint m3
+    rect metal3 38.105 31.7 71.895 32.2
+    rect metal3 54.75 31.7 55.25 37
 
     # ports
-    box 1 34.3 34.46 37
-    label coilp c m4
-    box 75.54 34.3 109 37
-    label coiln c m4
-    box 54.75 36 55.25 37
-    label vbank c m3
-    box 0 3 110 5
-    label vss c m3
-    box 0 0.5 110 2.5
-    label vdd c m3
+    pin coilp metal4 1 34.3 34.46 37
+    pin coiln metal4 75.54 34.3 109 37
+    pin vbank metal3 54.75 36 55.25 37
+    pin vss metal3 0 3 110 5
+    pin vdd metal3 0 0.5 110 2.5
 
     popstack
     units {*}$saved_units
@@ -286,9 +225,7 @@ proc draw_proportional {} {
     pushstack proportional
     units microns
 
-    # device cells
-    box 0 0 0 0
-    foreach {name device parameters} {
+    array set cell [generate {
         varactor sky130_fd_pr__cap_var_lvt {w 5 l 0.18 nf 2 botc 0 guard 0}
         inverter_n sky130_fd_pr__nfet_01v8 {w 0.5 l 0.15 botc 0 guard 0}
         inverter_p sky130_fd_pr__pfet_01v8 {w 1 l 0.15 topc 0 guard 0}
@@ -303,53 +240,26 @@ proc draw_proportional {} {
         step2 sky130_fd_pr__res_xhigh_po_0p35 {l 3.8 nx 2 guard 0}
         step1 sky130_fd_pr__res_xhigh_po_0p35 {l 1.9 nx 2 guard 0}
         step0 sky130_fd_pr__res_xhigh_po_0p35 {l 0.95 nx 2 guard 0}
-    } {
-        set instance [magic::gencell_create $device sky130 $parameters]
-        set cell($name) [instance list celldef $instance]
-        select cell $instance
-        delete
-    }
+    }]
 
     # rails
-    box 0 0.5 140 2.5
-    paint m3
-    box 0 3 140 5
-    paint m3
+    rect metal3 0 0.5 140 2.5
+    rect metal3 0 3 140 5
 
     # well, taps and lines shared by the eight taps
-    box 46.4 9.6 93.6 13.3
-    paint nwell
-    box 46.5 5.75 94.3 6.25
-    paint psubdiff
-    box 46.6 5.915 94.2 6.085
-    paint psubdiffcont
-    box 46.6 5.83 94.2 6.17
-    paint li
-    box 46.6 5.915 94.2 6.085
-    paint mcon
-    box 46.5 5.8 94.3 6.2
-    paint m1
-    box 46.6 12.6 93.4 13.05
-    paint nsubdiff
-    box 46.7 12.74 93.3 12.91
-    paint nsubdiffcont
-    box 46.7 12.655 93.3 12.995
-    paint li
-    box 46.7 12.74 93.3 12.91
-    paint mcon
-    box 44.8 12.6 95.2 13.05
-    paint m1
-    box 49.7 6.35 103.2 6.85
-    paint m3
-    box 39.5 11.45 115.2 11.95
-    paint m3
+    rect nwell 46.4 9.6 93.6 13.3
+    rect psubdiff 46.5 5.75 94.3 6.25
+    foreach {layer y1 y2} {psubdiffcont 5.915 6.085  li 5.83 6.17  mcon 5.915 6.085} {rect $layer 46.6 $y1 94.2 $y2}
+    rect metal1 46.5 5.8 94.3 6.2
+    rect nsubdiff 46.6 12.6 93.4 13.05
+    foreach {layer y1 y2} {nsubdiffcont 12.74 12.91  li 12.655 12.995  mcon 12.74 12.91} {rect $layer 46.7 $y1 93.3 $y2}
+    rect metal1 44.8 12.6 95.2 13.05
+    rect metal3 49.7 6.35 103.2 6.85
+    rect metal3 39.5 11.45 115.2 11.95
     foreach x {45 95} {
-        box [expr {$x - 0.2}] 1.3 [expr {$x + 0.2}] 13.03
-        paint m2
-        box [expr {$x - 0.13}] 12.695 [expr {$x + 0.13}] 12.955
-        paint via1
-        box [expr {$x - 0.14}] 1.36 [expr {$x + 0.14}] 1.64
-        paint via2
+        rect metal2 [expr {$x - 0.2}] 1.3 [expr {$x + 0.2}] 13.03
+        stack $x 12.825 via1
+        stack $x 1.5 via2
     }
 
     # one slice per tap, ptap7 on the left
@@ -365,267 +275,134 @@ proc draw_proportional {} {
         getcell $cell(varactor) 0 child 0 0 parent ${centre}um 17.5um
 
         # ptap up from the bottom edge, tapb across to the switch gates
-        box [expr {$inverter - 0.145}] 7.66 [expr {$inverter + 0.145}] 9.995
-        paint m1
-        box [expr {$inverter - 0.16}] 8.57 [expr {$inverter + 0.16}] 8.83
-        paint m1
-        box [expr {$inverter - 0.13}] 8.57 [expr {$inverter + 0.13}] 8.83
-        paint via1
-        box [expr {$inverter - 0.2}] 0 [expr {$inverter + 0.2}] 8.9
-        paint m2
-        box [expr {$inverter - 0.2}] 0 [expr {$inverter + 0.2}] 1
-        label ptap$k c m2
-        box [expr {$switch - 0.145}] 9.16 [expr {$switch + 0.145}] 9.995
-        paint m1
-        box [expr {$centre - 0.9}] 7 [expr {$centre - 0.37}] 7.5
-        paint m1
-        box [expr {$centre - 0.9}] 10.2 [expr {$centre - 0.37}] 10.7
-        paint m1
-        box [expr {$centre - 0.6}] 7 [expr {$centre - 0.37}] 10.7
-        paint m1
-        box [expr {$centre - 0.6}] 9.45 [expr {$switch - 0.1}] 9.7
-        paint m1
+        rect metal1 [expr {$inverter - 0.145}] 7.66 [expr {$inverter + 0.145}] 9.995
+        rect metal1 [expr {$inverter - 0.16}] 8.57 [expr {$inverter + 0.16}] 8.83
+        stack $inverter 8.7 via1
+        rect metal2 [expr {$inverter - 0.2}] 0 [expr {$inverter + 0.2}] 8.9
+        pin ptap$k metal2 [expr {$inverter - 0.2}] 0 [expr {$inverter + 0.2}] 1
+        rect metal1 [expr {$switch - 0.145}] 9.16 [expr {$switch + 0.145}] 9.995
+        rect metal1 [expr {$centre - 0.9}] 7 [expr {$centre - 0.37}] 7.5
+        rect metal1 [expr {$centre - 0.9}] 10.2 [expr {$centre - 0.37}] 10.7
+        rect metal1 [expr {$centre - 0.6}] 7 [expr {$centre - 0.37}] 10.7
+        rect metal1 [expr {$centre - 0.6}] 9.45 [expr {$switch - 0.1}] 9.7
 
         # inverter sources to the taps, switch sources to low and high
-        box [expr {$inverter - 0.335}] 6 [expr {$inverter - 0.105}] 7
-        paint m1
-        box [expr {$inverter - 0.335}] 11.2 [expr {$inverter - 0.105}] 12.8
-        paint m1
-        box [expr {$switch - 0.335}] 6.44 [expr {$switch - 0.105}] 7
-        paint m1
-        foreach y {6.6 11.7} {
-            box [expr {$switch - 0.35}] [expr {$y - 0.16}] [expr {$switch - 0.09}] [expr {$y + 0.16}]
-            paint m1
-            box [expr {$switch - 0.35}] [expr {$y - 0.13}] [expr {$switch - 0.09}] [expr {$y + 0.13}]
-            paint via1
-            box [expr {$switch - 0.42}] [expr {$y - 0.2}] [expr {$switch - 0.02}] [expr {$y + 0.2}]
-            paint m2
-            box [expr {$switch - 0.36}] [expr {$y - 0.14}] [expr {$switch - 0.08}] [expr {$y + 0.14}]
-            paint via2
-        }
+        rect metal1 [expr {$inverter - 0.335}] 6 [expr {$inverter - 0.105}] 7
+        rect metal1 [expr {$inverter - 0.335}] 11.2 [expr {$inverter - 0.105}] 12.8
+        rect metal1 [expr {$switch - 0.335}] 6.44 [expr {$switch - 0.105}] 7
+        foreach y {6.6 11.7} {via [expr {$switch - 0.22}] $y {metal2 via2}}
 
         # switch drains up to both varactor plates, hopping the vdd tap
-        box [expr {$switch + 0.3}] 8.2 [expr {$centre + 2.03}] 8.6
-        paint m1
-        box [expr {$switch + 0.3}] 11 [expr {$centre + 2.03}] 11.4
-        paint m1
-        box [expr {$centre + 1.8}] 8.2 [expr {$centre + 2.03}] 12.36
-        paint m1
-        box [expr {$centre + 1.785}] 12.04 [expr {$centre + 2.045}] 12.36
-        paint m1
-        box [expr {$centre + 1.785}] 12.07 [expr {$centre + 2.045}] 12.33
-        paint via1
-        box [expr {$centre + 1.45}] 12 [expr {$centre + 2.12}] 15.45
-        paint m2
-        box [expr {$centre + 1.52}] 15.12 [expr {$centre + 1.78}] 15.38
-        paint via1
+        rect metal1 [expr {$switch + 0.3}] 8.2 [expr {$centre + 2.03}] 8.6
+        rect metal1 [expr {$switch + 0.3}] 11 [expr {$centre + 2.03}] 11.4
+        rect metal1 [expr {$centre + 1.8}] 8.2 [expr {$centre + 2.03}] 12.36
+        via [expr {$centre + 1.915}] 12.2
+        rect metal2 [expr {$centre + 1.45}] 12 [expr {$centre + 2.12}] 15.45
+        stack [expr {$centre + 1.65}] 15.25 via1
         # join the plates by a thin strip only, since metal1 wider than 3 um needs 0.28 um to the gate pads
-        box [expr {$centre - 1.935}] 14.985 [expr {$centre + 1.935}] 15.5
-        paint m1
+        rect metal1 [expr {$centre - 1.935}] 14.985 [expr {$centre + 1.935}] 15.5
         # draw one well over the pair reaching 0.15 um past the gate pads, which the generator's wells miss
-        box [expr {$centre - 2.145}] 14.615 [expr {$centre + 2.145}] 20.52
-        paint nwell
+        rect nwell [expr {$centre - 2.145}] 14.615 [expr {$centre + 2.145}] 20.52
 
         # varactor gates, propp below and propn above
-        box [expr {$centre - 1.52}] 20.04 [expr {$centre - 1.26}] 20.36
-        paint m1
-        box [expr {$centre - 1.52}] 20.07 [expr {$centre - 1.26}] 20.33
-        paint via1
-        box [expr {$centre + 1.26}] 20.085 [expr {$centre + 1.52}] 21.26
-        paint m1
-        box [expr {$centre + 1.26}] 20.97 [expr {$centre + 1.52}] 21.23
-        paint via1
+        via [expr {$centre - 1.39}] 20.2
+        rect metal1 [expr {$centre + 1.26}] 20.085 [expr {$centre + 1.52}] 21.26
+        stack [expr {$centre + 1.39}] 21.1 via1
 
         # vss tap to the rail
-        box [expr {$centre + 2.8}] 4.45 [expr {$centre + 3.2}] 6.2
-        paint m2
-        box [expr {$centre + 2.87}] 5.87 [expr {$centre + 3.13}] 6.13
-        paint via1
-        box [expr {$centre + 2.86}] 4.56 [expr {$centre + 3.14}] 4.84
-        paint via2
+        rect metal2 [expr {$centre + 2.8}] 4.45 [expr {$centre + 3.2}] 6.2
+        stack [expr {$centre + 3}] 6 via1
+        stack [expr {$centre + 3}] 4.7 via2
     }
-    box 47.41 20 89.81 20.4
-    paint m2
-    box 50.19 20.85 92.59 21.35
-    paint m2
+    rect metal2 47.41 20 89.81 20.4
+    rect metal2 50.19 20.85 92.59 21.35
 
     # coupling capacitors, bias resistors and coil buses, mirrored about the centre
     foreach side {-1 1} orient {0 h} start {47.41 92.59} {
         getcell $cell(coupling) $orient child 0 0 parent [expr {70 + $side * 10}]um 39um
         getcell $cell(bias) 0 child 0 0 parent [expr {70 + $side * 2}]um 33.43um
-        box $start [expr {$side < 0 ? 20 : 20.85}] [expr {$start - $side * 0.4}] 22.4
-        paint m2
-        box $start 22 [expr {70 + $side * 1.8}] 22.4
-        paint m2
-        box [expr {70 + $side * 5.05}] 22 [expr {70 + $side * 5.45}] 34.5
-        paint m2
-        box [expr {70 + $side * 5.11}] 34.16 [expr {70 + $side * 5.39}] 34.44
-        paint via2
-        box [expr {70 + $side * 1.8}] 22 [expr {70 + $side * 2.2}] 23.2
-        paint m2
-        foreach y {23 43.5} {
-            box [expr {70 + $side * 1.87}] [expr {$y - 0.16}] [expr {70 + $side * 2.13}] [expr {$y + 0.16}]
-            paint m1
-            box [expr {70 + $side * 1.87}] [expr {$y - 0.13}] [expr {70 + $side * 2.13}] [expr {$y + 0.13}]
-            paint via1
-        }
-        box [expr {70 + $side * 1.8}] 43.3 [expr {70 + $side * 2.2}] 43.7
-        paint m2
-        box [expr {70 + $side * 1.86}] 43.36 [expr {70 + $side * 2.14}] 43.64
-        paint via2
-        box [expr {70 + $side * 5.925}] 43.7 [expr {70 + $side * 15.535}] 47
-        paint m4
+        rect metal2 $start [expr {$side < 0 ? 20 : 20.85}] [expr {$start - $side * 0.4}] 22.4
+        rect metal2 $start 22 [expr {70 + $side * 1.8}] 22.4
+        rect metal2 [expr {70 + $side * 5.05}] 22 [expr {70 + $side * 5.45}] 34.5
+        stack [expr {70 + $side * 5.25}] 34.3 via2
+        rect metal2 [expr {70 + $side * 1.8}] 22 [expr {70 + $side * 2.2}] 23.2
+        via [expr {70 + $side * 2}] 23
+        via [expr {70 + $side * 2}] 43.5 {metal2 via2}
+        rect metal4 [expr {70 + $side * 5.925}] 43.7 [expr {70 + $side * 15.535}] 47
     }
-    box 67.75 43.25 72.25 43.75
-    paint m3
-    box 69.75 43.25 70.25 47
-    paint m3
+    rect metal3 67.75 43.25 72.25 43.75
+    rect metal3 69.75 43.25 70.25 47
 
     # holding capacitors on the ladder taps, bottom plates on the vss rail
     foreach side {-1 1} orient {0 h} {
         getcell $cell(hold) $orient child 0 0 parent [expr {70 + $side * 58}]um 36.5um
-        box [expr {70 + $side * 64.43}] 5 [expr {70 + $side * 66.43}] 28.8
-        paint m3
-        box [expr {70 + $side * 59.7}] 26.9 [expr {70 + $side * 60.3}] 29.4
-        paint m4
-        box [expr {70 + $side * 59.84}] 26.99 [expr {70 + $side * 60.16}] 27.31
-        paint via3
+        rect metal3 [expr {70 + $side * 64.43}] 5 [expr {70 + $side * 66.43}] 28.8
+        rect metal4 [expr {70 + $side * 59.7}] 26.9 [expr {70 + $side * 60.3}] 29.4
+        stack [expr {70 + $side * 60}] 27.15 via3
     }
-    box 9.7 26.9 40 27.4
-    paint m3
-    box 39.5 11.45 40 27.4
-    paint m3
-    box 102.8 26.9 130.3 27.4
-    paint m3
+    rect metal3 9.7 26.9 40 27.4
+    rect metal3 39.5 11.45 40 27.4
+    rect metal3 102.8 26.9 130.3 27.4
 
     # ladder top, vdd to high
     getcell $cell(top) 0 child 0 0 parent 38um 14.3um
-    box 37.045 19.245 38.125 21.355
-    paint m1
-    box 37.875 7.25 38.955 9.355
-    paint m1
-    box 36.97 1.3 37.37 8
-    paint m2
-    box 37.04 7.64 37.3 7.96
-    paint m1
-    box 37.04 7.67 37.3 7.93
-    paint via1
-    box 37.03 1.36 37.31 1.64
-    paint via2
-    box 38.7 20.44 38.96 20.76
-    paint m1
-    box 38.7 20.47 38.96 20.73
-    paint via1
-    box 38.63 20.4 39.03 20.8
-    paint m2
-    box 38.69 20.46 38.97 20.74
-    paint via2
-    box 38.6 20.35 39.75 20.85
-    paint m3
+    rect metal1 37.045 19.245 38.125 21.355
+    rect metal1 37.875 7.25 38.955 9.355
+    rect metal2 36.97 1.3 37.37 8
+    via 37.17 7.8
+    stack 37.17 1.5 via2
+    via 38.83 20.6 {metal2 via2}
+    rect metal3 38.6 20.35 39.75 20.85
 
     # ladder bottom, low to vss
     getcell $cell(bottom) 0 child 0 0 parent 98.5um 14.3um
-    box 97.13 19.245 98.21 21.355
-    paint m1
-    box 97.96 7.25 99.04 9.355
-    paint m1
-    box 98.79 19.245 99.87 21.355
-    paint m1
-    foreach x {97.255 99.745} {
-        box [expr {$x - 0.13}] 7.44 [expr {$x + 0.13}] 7.76
-        paint m1
-        box [expr {$x - 0.13}] 7.47 [expr {$x + 0.13}] 7.73
-        paint via1
-    }
-    box 97.055 3.8 97.455 7.8
-    paint m2
-    box 97.115 4.06 97.395 4.34
-    paint via2
-    box 99.545 7.4 99.945 7.8
-    paint m2
-    box 99.605 7.46 99.885 7.74
-    paint via2
-    box 99.495 6.35 99.995 7.85
-    paint m3
+    rect metal1 97.13 19.245 98.21 21.355
+    rect metal1 97.96 7.25 99.04 9.355
+    rect metal1 98.79 19.245 99.87 21.355
+    foreach x {97.255 99.745} {via $x 7.6}
+    rect metal2 97.055 3.8 97.455 7.8
+    stack 97.255 4.2 via2
+    stack 99.745 7.6 {metal2 via2}
+    rect metal3 99.495 6.35 99.995 7.85
 
     # step switches across the ladder, pstep2 on the left
-    box 101 7.6 117 14.2
-    paint nwell
-    box 101.5 13.4 116.5 13.85
-    paint nsubdiff
-    box 101.6 13.54 116.4 13.71
-    paint nsubdiffcont
-    box 101.6 13.455 116.4 13.795
-    paint li
-    box 101.6 13.54 116.4 13.71
-    paint mcon
-    box 101.5 13.4 117.7 13.85
-    paint m1
-    box 117.3 1.3 117.7 13.8
-    paint m2
-    box 117.37 13.495 117.63 13.755
-    paint via1
-    box 117.36 1.36 117.64 1.64
-    paint via2
+    rect nwell 101 7.6 117 14.2
+    rect nsubdiff 101.5 13.4 116.5 13.85
+    foreach {layer y1 y2} {nsubdiffcont 13.54 13.71  li 13.455 13.795  mcon 13.54 13.71} {rect $layer 101.6 $y1 116.4 $y2}
+    rect metal1 101.5 13.4 117.7 13.85
+    rect metal2 117.3 1.3 117.7 13.8
+    stack 117.5 13.625 via1
+    stack 117.5 1.5 via2
     foreach k {2 1 0} stage {105 109 113} resistor {step2 step1 step0} level {18.58 17.63 17.155} {
         getcell $cell(step) 0 child 0 0 parent ${stage}um 10.5um
         getcell $cell($resistor) 0 child 0 0 parent ${stage}um ${level}um
-        box [expr {$stage - 0.885}] 8.015 [expr {$stage + 0.885}] 8.425
-        paint poly
-        box [expr {$stage - 0.865}] 8.065 [expr {$stage + 0.865}] 8.295
-        paint m1
-        box [expr {$stage - 0.865}] 12.705 [expr {$stage + 0.865}] 12.935
-        paint m1
-        box [expr {$stage - 0.16}] 8.05 [expr {$stage + 0.16}] 8.31
-        paint m1
-        box [expr {$stage - 0.13}] 8.05 [expr {$stage + 0.13}] 8.31
-        paint via1
-        box [expr {$stage - 0.2}] 0 [expr {$stage + 0.2}] 8.38
-        paint m2
-        box [expr {$stage - 0.2}] 0 [expr {$stage + 0.2}] 1
-        label pstep$k c m2
-        foreach i {0 1 2 3 4} {
-            set x [expr {$stage - 0.96 + 0.48 * $i}]
-            set y [expr {$i % 2 ? 9.8 : 11.2}]
-            box [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-            paint m1
-            box [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            paint via1
-        }
-        box [expr {$stage - 2.2}] 11 [expr {$stage + 1.09}] 11.4
-        paint m2
-        box [expr {$stage - 0.61}] 9.6 [expr {$stage + 2.2}] 10
-        paint m2
+        rect poly [expr {$stage - 0.885}] 8.015 [expr {$stage + 0.885}] 8.425
+        rect metal1 [expr {$stage - 0.865}] 8.065 [expr {$stage + 0.865}] 8.295
+        rect metal1 [expr {$stage - 0.865}] 12.705 [expr {$stage + 0.865}] 12.935
+        rect metal1 [expr {$stage - 0.16}] 8.05 [expr {$stage + 0.16}] 8.31
+        stack $stage 8.18 via1
+        rect metal2 [expr {$stage - 0.2}] 0 [expr {$stage + 0.2}] 8.38
+        pin pstep$k metal2 [expr {$stage - 0.2}] 0 [expr {$stage + 0.2}] 1
+        foreach i {0 1 2 3 4} {via [expr {$stage - 0.96 + 0.48 * $i}] [expr {$i % 2 ? 9.8 : 11.2}]}
+        rect metal2 [expr {$stage - 2.2}] 11 [expr {$stage + 1.09}] 11.4
+        rect metal2 [expr {$stage - 0.61}] 9.6 [expr {$stage + 2.2}] 10
         set end [expr {2 * $level - 14.6}]
-        box [expr {$stage - 0.54}] [expr {$end - 2.13}] [expr {$stage + 0.54}] [expr {$end - 0.025}]
-        paint m1
-        box [expr {$stage - 2.16}] 14.88 [expr {$stage - 0.29}] 15.22
-        paint m1
-        box [expr {$stage + 0.29}] 14.88 [expr {$stage + 2.16}] 15.22
-        paint m1
+        rect metal1 [expr {$stage - 0.54}] [expr {$end - 2.13}] [expr {$stage + 0.54}] [expr {$end - 0.025}]
+        rect metal1 [expr {$stage - 2.16}] 14.88 [expr {$stage - 0.29}] 15.22
+        rect metal1 [expr {$stage + 0.29}] 14.88 [expr {$stage + 2.16}] 15.22
     }
     foreach x {103 107 111 115} bottom {6.4 9.6 9.6 9.6} {
-        box [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$x == 103 ? 27.4 : 15.25}]
-        paint m2
-        box [expr {$x - 0.13}] 14.92 [expr {$x + 0.13}] 15.18
-        paint via1
+        rect metal2 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$x == 103 ? 27.4 : 15.25}]
+        stack $x 15.05 via1
     }
-    foreach {x y} {103 6.6 115 11.7 103 27.15} {
-        box [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-        paint via2
-    }
+    foreach {x y} {103 6.6  115 11.7  103 27.15} {stack $x $y via2}
 
     # ports
-    box 54.465 44.5 64.075 47
-    label coilp c m4
-    box 75.925 44.5 85.535 47
-    label coiln c m4
-    box 69.75 46 70.25 47
-    label vbias c m3
-    box 0 3 140 5
-    label vss c m3
-    box 0 0.5 140 2.5
-    label vdd c m3
+    pin coilp metal4 54.465 44.5 64.075 47
+    pin coiln metal4 75.925 44.5 85.535 47
+    pin vbias metal3 69.75 46 70.25 47
+    pin vss metal3 0 3 140 5
+    pin vdd metal3 0 0.5 140 2.5
 
     popstack
     units {*}$saved_units
@@ -645,13 +422,7 @@ foreach k {0 1 2 3} side {a b b a} {
     # strips, drains even and sources odd
     for {set j 0} {$j < 7} {incr j} {
         set sx [expr {$x + 0.705 + 0.48 * $j}]
-        if {$j % 2} {
-            set y 1.1
-        } elseif {$side eq "a"} {
-            set y 4.2
-        } else {
-            set y 2.65
-        }
+        set y [expr {$j % 2 ? 1.1 : ($side eq "a" ? 4.2 : 2.65)}]
         rect via1 $sx [expr {$py + $y}] [expr {$sx + 0.26}] [expr {$py + $y + 1.3}]
     }
     # gate buses, a to the inner line, b under it to the outer one
@@ -786,10 +557,7 @@ device sky130_fd_pr__cap_mim_m3_1 {w 10 l 10} 86 72
 device sky130_fd_pr__res_xhigh_po_0p35 {l 20} 72 84
 device sky130_fd_pr__res_xhigh_po_0p35 {l 10} 75.5 94
 device sky130_fd_pr__res_xhigh_po_0p35 {l 30} 79 72
-resistor_end 72.75 84.86
-resistor_end 76.25 94.86
-resistor_end 79.75 104.86
-resistor_end 79.75 72.86
+foreach {x y} {72.75 84.86  76.25 94.86  79.75 104.86  79.75 72.86} {resistor_end $x $y}
 # vbias to c5 and down
 rect metal1 69.9 107.5 76.7 108.3
 rect metal1 69.9 96 70.4 108.3
