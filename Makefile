@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: all netlists clean
 
-all: netlists build/rtl/loop_cosim.vvp build/layout/vco_core.gds
+all: netlists build/rtl/loop_cosim.vvp build/layout/vco_core_merged.spice
 
 netlists: $(NETLISTS)
 
@@ -21,6 +21,13 @@ build/layout/vco_core.gds: layout/vco_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
+
+build/extracted/vco_core.spice: build/layout/vco_core.gds build/netlist/vco_core.spice signoff/vco_core.toml
+	signoff extract -D merged= --out build/signoff/extract signoff/vco_core.toml vco_core
+
+# the netlist that both configurations simulate
+build/layout/vco_core_merged.spice: build/extracted/vco_core.spice layout/merge_fingers.py
+	python3 layout/merge_fingers.py $< $@
 
 # plot of the drawn core, committed
 .PHONY: plots
