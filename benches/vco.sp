@@ -1,5 +1,6 @@
 vco bench, band coverage, tuning and proportional step
 .include $ROOT/spice/coil.spice
+.include $ROOT/build/netlist/cml_buf.spice
 .option method=trap
 
 * supplies, the core on its own source for its current

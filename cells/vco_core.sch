@@ -292,8 +292,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M2 W=5 L=0.15 nf=1 mult=12 model=
 T {pair, 60 um, starts at ss_hot} 140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 160 0 1 {name=M3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {mirror input, 20 uA} -330 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -20 160 0 0 {name=M4 W=2 L=0.5 nf=1 mult=250 model=nfet_01v8 spiceprefix=X}
-T {tail, 5 mA from 20 uA} 20 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 160 0 0 {name=M4 W=10 L=0.5 nf=1 mult=42 model=nfet_01v8 spiceprefix=X}
+T {tail, 5 mA from 20 uA, 42 fingers of 10 um} 20 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -420 160 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {mirror filter} -440 185 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 -200 0 0 {name=R3 L=20 model=res_xhigh_po_0p35 spiceprefix=X mult=1}

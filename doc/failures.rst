@@ -238,3 +238,47 @@ Tuning DAC and bias
    * - The bias currents were 17% low 1 us after enable at ss_hot.
      - About 10 pF of mirror gate capacitance was charged by the core current alone.
      - A second start-up device pulls the mirror gates down while the cell starts.
+
+Oscillator layout
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - The coupling capacitors C6 and C7 of 42 um could not be drawn.
+     - The kit's MIM generator stops at 30 um a side.
+     - Each is four units of 21 um, the same area, in the schematic and in the layout.
+   * - The tuning varactors could not match by LVS.
+     - The schematic passed the unit count as ``VM``, which the comparison does not take as a multiplier.
+     - The schematic passes the count as ``m`` alone, and the estimated wire loads left the schematic with the layout.
+   * - Magic's full rules marked every varactor gate as an uncontacted tap (licon.16), 376 marks.
+     - The kit's rule counts the varactor gate as a tap but grows the contacted taps from tap diffusion only, so a single varactor straight from the kit's generator fails it too.
+     - None in the layout. The item stands in ``signoff/pending`` as a tool fault, and ``tests/test_layout.py`` holds every mark to one varactor gate.
+   * - The generator's varactor failed the well overlap of its poly (varac.5) and the metal1 area of its gate pads.
+     - The generator's own well and pads are drawn at the rule's edge.
+     - One painted well 0.2 um past the poly over each group, and generator settings without the small pads.
+   * - The tuning varactors took three times their area.
+     - The generator gives each finger a well of its own.
+     - Every finger sits on vtune, so the finger wells are turned off and one well is painted over both groups.
+   * - coilp carried 390 fF of extracted wiring, about 150 fF more than its lines.
+     - The extraction counts metal4 over metal3 inside a MIM at 84 aF/um2, where the top plate shields the two in silicon.
+     - The top plates of C6, C7, C18 and C19 are contacted over a third of their width, which leaves 237 fF on coilp.
+   * - A transistor with vias on its left and top ring sides gave overlapping contacts at the ring corner.
+     - The generator places both rows of vias through the corner.
+     - Ring vias at 90% coverage.
+   * - A MIM drawn with several columns (nx) left the columns unjoined.
+     - The generator joins the rows of an array but not its columns.
+     - Arrays are drawn as rows (ny), and columns are joined with painted metal.
+   * - The generators drew empty varactors.
+     - A helper procedure of the script was named ``snap``, which is a Magic command that the generators use.
+     - Procedures take names that Magic does not use.
+   * - Guard rings of the bank's switches gave contact errors where two cells met.
+     - Magic refuses contacts that overlap between subcells.
+     - The rings of the shunt and series switches stand 0.6 um apart.
+   * - The extracted core drew 6.3 mA where its schematic drew 5.3 mA.
+     - The tail was drawn as 50 fingers of 10 um for the schematic's 250 devices of 2 um, and the wider finger has the lower threshold against the 2 um mirror.
+     - The schematic takes the drawn fingers, and the tail is 42 fingers of 10 um.
+   * - The oscillator's row was judged on the schematic although the core was extracted.
+     - The bench's buffers were cells of the configuration with no layout.
+     - The buffers are loads of the bench, included as SPICE like the coil, and are judged in the madrona configuration.

@@ -454,15 +454,15 @@ foreach y1 {7.3 2.65 -0.9} y2 {7.9 3.95 -0.3} {
 }
 
 # tail halves around the mirror
-set tx 107.05
+set tx 110.21
 set ty [expr {$py - 14.29}]
-set mx [expr {$tx + 21.72}]
-set tr [expr {$tx + 45.9}]
-device sky130_fd_pr__nfet_01v8 {w 10 l 0.5 nf 25 topc 0 botc 1 viagl 90 viagt 90} $tx $ty
+set mx [expr {$tx + 18.56}]
+set tr [expr {$tx + 39.58}]
+device sky130_fd_pr__nfet_01v8 {w 10 l 0.5 nf 21 topc 0 botc 1 viagl 90 viagt 90} $tx $ty
 device sky130_fd_pr__nfet_01v8 {w 2 l 0.5 nf 1 topc 0 botc 1} $mx $ty
-device sky130_fd_pr__nfet_01v8 {w 10 l 0.5 nf 25 topc 0 botc 1 viagr 90 viagt 90} [expr {$tr - 21.42}] $ty
-foreach x [list $tx [expr {$tr - 21.42}]] {
-    for {set j 0} {$j < 26} {incr j} {
+device sky130_fd_pr__nfet_01v8 {w 10 l 0.5 nf 21 topc 0 botc 1 viagr 90 viagt 90} [expr {$tr - 18.26}] $ty
+foreach x [list $tx [expr {$tr - 18.26}]] {
+    for {set j 0} {$j < 22} {incr j} {
         set sx [expr {$x + 0.705 + 0.79 * $j}]
         set y [expr {$j % 2 ? 1.5 : 6.5}]
         rect via1 $sx [expr {$ty + $y}] [expr {$sx + 0.26}] [expr {$ty + $y + 4}]
@@ -486,9 +486,9 @@ both metal1 [expr {$px + 0.15}] [expr {$ty + 11.45}] [expr {$px + 0.38}] [expr {
 rect metal3 128.5 66.5 131.5 [expr {$ty + 5.5}]
 rect via2 128.5 [expr {$ty + 1.5}] 131.5 [expr {$ty + 5.5}]
 # tail current in from the left
-rect metal1 108.3 [expr {$ty - 1.9}] 108.7 [expr {$ty + 0.89}]
-rect via1 108.3 [expr {$ty - 1.76}] 108.7 [expr {$ty - 1.44}]
-rect metal2 104.7 [expr {$ty - 1.9}] 108.7 [expr {$ty - 1.3}]
+rect metal1 111.46 [expr {$ty - 1.9}] 111.86 [expr {$ty + 0.89}]
+rect via1 111.46 [expr {$ty - 1.76}] 111.86 [expr {$ty - 1.44}]
+rect metal2 104.7 [expr {$ty - 1.9}] 111.86 [expr {$ty - 1.3}]
 rect metal2 104.7 58.6 105.7 [expr {$ty - 1.3}]
 
 # tuning varactors, c8 left and c9 right in one well on vtune
