@@ -18,7 +18,7 @@ madrona-sweep is the chirp synthesizer of an FMCW radar chip on SKY130. It is a 
 
 ## Results
 
-Every figure names its run and its source. The schematic figures come from the benches in `benches/`, run by `signoff sim` or `signoff run`. Nothing is drawn yet, so no figure comes from an extracted layout, and the rows that the specification sets on an extracted layout stand open in `signoff/pending`.
+Every figure names its run and its source. The schematic figures come from the benches in `benches/`, run by `signoff sim` or `signoff run`. The oscillator core is the one drawn block, and every oscillator figure comes from its extracted netlist.
 
 ### Closed loop
 
@@ -26,7 +26,7 @@ The loop bench (`benches/loop.py`, bench loop) first finds the preset codes at t
 
 The ten-cycle run with every block on transistors (`make loop-ten-cycle`) stops in its operating point at typical, so CI runs the settling run alone and the rows of the ten-cycle run stand in `signoff/pending`. The whole transistor settling run (`make loop-transistor`) builds the same deck, was not run, and has no result yet.
 
-The figures below come from the waveforms of one clean run of `.ci/run` (schematic, settling run). The bench's length check in that run was wrong and stopped it after the simulation, so the figures were taken again from the same run folders with the mended `benches/loop.py --reuse`. No row of the loop is met yet.
+The figures below come from the waveforms of one clean run of `.ci/run` made before the oscillator core was drawn (schematic, settling run). The bench's length check in that run was wrong and stopped it after the simulation, so the figures were taken again from the same run folders with the mended `benches/loop.py --reuse`. No row of the loop is met yet.
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
@@ -47,14 +47,6 @@ Each block figure comes from its own bench on the schematic, run as `signoff sim
 
 | Figure | tt | ss_hot | ff_cold | Bench |
 | --- | --- | --- | --- | --- |
-| lowest frequency reached (GHz) | 2.527 | 2.447 | 2.613 | vco |
-| highest frequency reached (GHz) | 3.181 | 3.088 | 3.240 | vco |
-| least band overlap (%) | 90.7 | 88.3 | 91.6 | vco |
-| chirp band on vtune alone (GHz) | 2.670 to 2.941 | 2.678 to 2.926 | 2.667 to 2.925 | vco |
-| tuning gain in the chirp band (MHz/V) | 398 | 235 | 285 | vco |
-| proportional step, eight taps at size code 4 (MHz) | 2.78 | 1.58 | 3.43 | vco |
-| largest voltage across a device (V) | 1.876 | 1.811 | 1.946 | vco |
-| oscillator core current (mA) | 5.26 | 5.09 | 5.46 | vco |
 | count error over moduli 26 to 30 and a changing sequence | 0 | 0 | 0 | divider |
 | divider delay, clock to output (ps) | 1057 | 1314 | 841 | divider |
 | pump gain over +-80 ps (fC/ps) | 0.258 | 0.257 | 0.252 | pfd_cp |
@@ -68,7 +60,37 @@ Each block figure comes from its own bench on the schematic, run as `signoff sim
 | tune DAC filter time constants (ns) | 20.0, 3.0 | 23.7, 4.5 | 16.6, 2.1 | tune_dac |
 | bias output (uA) and supply sensitivity for 5% (%) | 19.97, 1.12 | 21.34, 1.15 | 19.53, 1.19 | bias |
 
-The oscillator rows of the specification are met on the schematic at every corner. The specification sets them on the extracted oscillator, which is not drawn yet, so that check waits in `signoff/pending` under `layout`.
+### Oscillator core
+
+The core is drawn by one Magic script, `layout/vco_core.tcl`, with the kit's device generators (`doc/vco_core_layout.png`, made by `make plots`). The coil pins sit at the top edge, and the tank lines run down from them on metal5. The cross-coupled pair lies between the lines with the tail below it, and the tuning varactors lie below the tail in one well on vtune. The tank capacitors stand left and right of the lines as mirror images about the core's axis. The bank and the proportional unit are cells of their own along the bottom edge, where the band, tap and step pins meet the logic, and vtune and ibias leave through the gap between them. The top plates of the four large tank capacitors are contacted over a third of their width, because the extraction counts metal4 over metal3 inside a MIM where the top plate shields the two.
+
+Magic gives every finger an instance of its own, and the 376 varactor fingers slow the oscillator bench about forty times. Both configurations therefore simulate Magic's netlist with the identical fingers in parallel merged into one instance with `m` (`layout/merge_fingers.py`, built as `build/layout/vco_core_merged.spice`). The coil's pi model stays outside the cell, and both buffers load the core as their schematic.
+
+The figures below come from one run of `signoff run signoff/vco_core.toml` (extracted core, bench core, which is `benches/vco.sp`). The same deck is the bench vco of `signoff/madrona.toml`, which reads the same netlist.
+
+| Figure | Value |
+| --- | --- |
+| size (um) | 260 by 161.5 |
+| LVS | 110 devices and 23 ports match |
+| KLayout rule deck | no error |
+| Magic full rules | 376 marks of licon.16, one on every varactor gate, a fault of the kit's rule that stands in `signoff/pending` |
+| extracted wiring capacitance (fF) | 1725 in all, 237 on coilp, 231 on coiln, 194 on each coupling capacitor's bottom plate |
+
+| Figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| lowest frequency reached (GHz) | 2.448 | 2.371 | 2.532 |
+| highest frequency reached (GHz) | 3.026 | 2.942 | 3.083 |
+| least band overlap (%) | 89.7 | 87.1 | 90.7 |
+| chirp band code | 4 | 1 | 7 |
+| chirp band on vtune alone (GHz) | 2.664 to 2.913 | 2.683 to 2.912 | 2.672 to 2.913 |
+| chirp band margin around 2.74 to 2.86 GHz (MHz) | 53.07 | 52.15 | 52.73 |
+| tuning gain in the chirp band (MHz/V) | 356 | 214 | 268 |
+| proportional step, eight taps at size code 4 (MHz) | 2.50 | 1.43 | 3.06 |
+| tank amplitude, differential peak (V) | 1.11 | 1.15 | 1.18 |
+| oscillator core current (mA) | 5.30 | 5.01 | 5.53 |
+| largest voltage across a device (V) | 1.868 | 1.810 | 1.942 |
+
+Every oscillator row of the specification is met on the extracted core at every corner. The core's schematic no longer carries estimated wire loads, and neither configuration simulates it.
 
 
 ## Use
@@ -81,11 +103,15 @@ and the tests that CI runs with
 
     make test
 
-`.ci/run` installs the Python packages, builds everything, runs the tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs the Python packages, builds everything, runs the tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The drawn core alone is judged with
+
+    signoff run signoff/vco_core.toml
+
+and the layout plot is remade with `make plots`.
 
 ## Tools
 
-The project needs ngspice 45 with its XSPICE code models and the Icarus shim for `d_cosim`, Icarus Verilog, xschem, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off command of this machine. `signoff run signoff/madrona.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every row that failed stands in `signoff/pending` with its reason.
+The project needs ngspice 45 with its XSPICE code models and the Icarus shim for `d_cosim`, Icarus Verilog, xschem, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (the layout plot also needs KLayout's Python module), and `signoff`, the sign-off command of this machine, which runs Magic, netgen and KLayout for the drawn core. `signoff run signoff/madrona.toml` judges every row of the specification but the drawn core's, and `signoff run signoff/vco_core.toml` judges that one. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every row that failed stands in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -94,6 +120,7 @@ The project needs ngspice 45 with its XSPICE code models and the Icarus shim for
 | `cells/` | xschem leaf schematics, one block a file |
 | `spice/` | hand-written SPICE above the leaves: TDC, divider chain, PFD of kit cells, coil |
 | `benches/` | ngspice decks, the loop bench and its behavioural stand-ins |
+| `layout/` | the Magic script of the oscillator core, and the merge of its extracted fingers |
 | `rtl/` | SystemVerilog of the loop logic |
 | `model/` | fits and measurements of the loop bench |
 | `tests/` | pytest and Icarus unit benches |
