@@ -261,7 +261,7 @@ Oscillator layout
    * - The tuning varactors took three times their area.
      - The generator gives each finger a well of its own.
      - Every finger sits on vtune, so the finger wells are turned off and one well is painted over both groups.
-   * - coilp carried 390 fF of extracted wiring, about 150 fF more than its lines.
+   * - coilp carried 390 fF of wiring in Magic's extraction (``signoff extract``), about 150 fF more than its lines.
      - The extraction counts metal4 over metal3 inside a MIM at 84 aF/um2, where the top plate shields the two in silicon.
      - The top plates of C6, C7, C18 and C19 are contacted over a third of their width, which leaves 237 fF on coilp.
    * - A transistor with vias on its left and top ring sides gave overlapping contacts at the ring corner.
@@ -276,7 +276,7 @@ Oscillator layout
    * - Guard rings of the bank's switches gave contact errors where two cells met.
      - Magic refuses contacts that overlap between subcells.
      - The rings of the shunt and series switches stand 0.6 um apart.
-   * - The extracted core drew 6.3 mA where its schematic drew 5.3 mA.
+   * - The extracted core drew 6.27 mA at tt in the oscillator bench (``signoff run signoff/vco_core.toml``), where the schematic drew 5.25 mA in the same deck.
      - The tail was drawn as 50 fingers of 10 um for the schematic's 250 devices of 2 um, and the wider finger has the lower threshold against the 2 um mirror.
      - The schematic takes the drawn fingers, and the tail is 42 fingers of 10 um.
    * - The oscillator's row was judged on the schematic although the core was extracted.

@@ -92,6 +92,18 @@ The figures below come from one run of `signoff run signoff/vco_core.toml` (extr
 
 Every oscillator row of the specification is met on the extracted core at every corner. The core's schematic no longer carries estimated wire loads, and neither configuration simulates it.
 
+The same bench was run once outside CI at two crossings of the specification's ranges, with `signoff sim signoff/vco_core.toml core` and the corner and `--at` settings in the table (extracted core). The crossing of fast passives against slow transistors and its reverse was not run for the core, because the configuration ties the passives' corner to the process corner.
+
+| Figure | slow and cold (ss_hot at -40 °C) | fast and hot at low supply (ff_cold at 125 °C and 1.71 V) |
+| --- | --- | --- |
+| lowest and highest frequency reached (GHz) | 2.376, 2.944 | 2.525, 3.121 |
+| least band overlap (%) | 86.9 | 91.6 |
+| chirp band margin around 2.74 to 2.86 GHz (MHz) | 49.08 | 72.52 |
+| tuning gain in the chirp band (MHz/V) | 200 | 477 |
+| proportional step, eight taps at size code 4 (MHz) | 1.50 | 3.58 |
+| oscillator core current (mA) | 5.58 | 4.64 |
+| largest voltage across a device (V) | 1.791 | 1.773 |
+
 
 ## Use
 
