@@ -26,20 +26,19 @@ The loop bench (`benches/loop.py`, bench loop) first finds the preset codes at t
 
 The ten-cycle run with every block on transistors (`make loop-ten-cycle`) stops in its operating point at typical, so CI runs the settling run alone and the rows of the ten-cycle run stand in `signoff/pending`. The whole transistor settling run (`make loop-transistor`) builds the same deck, was not run, and has no result yet.
 
-The figures below come from the waveforms of one clean run of `.ci/run` made before the oscillator core was drawn (schematic, settling run). The bench's length check in that run was wrong and stopped it after the simulation, so the figures were taken again from the same run folders with the mended `benches/loop.py --reuse`. No row of the loop is met yet.
+The figures below come from one clean run of `.ci/run` with the drawn core, whose extracted netlist the oscillator runs of the fit simulate (settling run, schematic for every other block). No row of the loop is met yet. The settling runs fail at every corner as they did before the core was drawn, and each failure stands with its row in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| preset band and proportional size code | 9, 3 | 8, 6 | 9, 3 |
-| preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.914, 936 | 0.885, 1635 | 0.918, 1077 |
-| lock held over the last 0.5 us | 0 | 0 | run stopped at 2 ps |
-| bit mean over the last 0.5 us | 0.68 | -1.00 | none |
-| mean phase error over the last 0.5 us (ps) | -17 | 235 | none |
-| phase error swing, rms over the last 0.5 us (ps) | 48 | 82 | none |
-| residual at the modulator input, rms (ps) | 37 | 26 | none |
-| wall time of the settling run (minutes) | 52 | between 37 and 46 | none |
-
-At tt the bit stays near 1 while the phase error falls from +75 ps to -86 ps, so the loop pulls the oscillator up past lock. The net charge of pump and cancellation DAC into the TDC over the last 20 cycles is -1.2 fC a cycle at tt and -0.3 fC at ss_hot, close to zero, so it is the TDC that reads an offset in the loop (about 54 ps at tt, past full scale at ss_hot, where the bit stays 0 for the whole run), which its own bench with the same pump does not show. The same loop with the detector and pump as behavioural stand-ins and the modulator, cancellation DAC and tune DAC on transistors held lock at tt in an earlier run of 1.2 us, judged again with the present criterion over its last 0.5 us: a bit mean of 0.06, a mean phase error of 55 ps, a swing of 2.7 ps rms, settled to within 20 ps of that mean at 0.37 us. That run predates the pump's common-mode loop and the modulator's input capacitors, and used the default tolerance with steps of at most 250 ps.
+| preset band and proportional size code | 4, 4 | 4, 7 | not printed, the run stopped first |
+| preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.894, 1020 | 0.928, 1994 | not printed |
+| lock held over the last 0.5 us | 0 | 0 | run stopped at 2.3 ps on a too-small time step |
+| bit mean over the last 0.5 us | 0.69 | -1.00 | none |
+| mean phase error over the last 0.5 us (ps) | -32 | 238 | none |
+| phase error swing, rms over the last 0.5 us (ps) | 60 | 83 | none |
+| residual at the modulator input, rms (ps) | 38 | 26 | none |
+| CPU time of the settling run (minutes) | 47 | 39 | none |
+| CPU time of the oscillator and tune DAC runs of the fit (minutes) | 6.5 | 6.4 | none |
 
 ### Blocks
 
