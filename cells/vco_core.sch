@@ -328,8 +328,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -1720 620 0 0 {name=CB3P W=5.5 L=5.5 MF=8 mode
 T {bank, 8 units} -1735 575 0 1 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -1520 620 0 0 {name=CB3N W=5.5 L=5.5 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 T {bank, 8 units} -1505 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -1620 780 3 0 {name=MB3 W=6 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
-T {switch, 6 um a unit, bank Q about 12} -1610 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1620 780 3 0 {name=MB3 W=1.5 L=0.15 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+T {switch, 6 um a unit as four 1.5 um fingers, bank Q about 12} -1610 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1880 820 0 0 {name=MB3P W=1.5 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 T {pull-down, sets dc when on} -1960 805 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1360 820 0 1 {name=MB3N W=1.5 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
@@ -342,8 +342,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -640 620 0 0 {name=CB2P W=5.5 L=5.5 MF=4 model
 T {bank, 4 units} -655 575 0 1 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -440 620 0 0 {name=CB2N W=5.5 L=5.5 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 T {bank, 4 units} -425 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -540 780 3 0 {name=MB2 W=6 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-T {switch, 6 um a unit, bank Q about 12} -530 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -540 780 3 0 {name=MB2 W=1.5 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+T {switch, 6 um a unit as four 1.5 um fingers, bank Q about 12} -530 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -800 820 0 0 {name=MB2P W=1.5 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 T {pull-down, sets dc when on} -880 805 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -280 820 0 1 {name=MB2N W=1.5 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
@@ -356,8 +356,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 440 620 0 0 {name=CB1P W=5.5 L=5.5 MF=2 model=
 T {bank, 2 units} 425 575 0 1 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 620 0 0 {name=CB1N W=5.5 L=5.5 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 T {bank, 2 units} 655 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 540 780 3 0 {name=MB1 W=6 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-T {switch, 6 um a unit, bank Q about 12} 550 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 540 780 3 0 {name=MB1 W=1.5 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {switch, 6 um a unit as four 1.5 um fingers, bank Q about 12} 550 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 820 0 0 {name=MB1P W=1.5 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 T {pull-down, sets dc when on} 200 805 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 820 0 1 {name=MB1N W=1.5 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
@@ -370,8 +370,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 620 0 0 {name=CB0P W=5.5 L=5.5 MF=1 model
 T {bank, 1 unit} 1505 575 0 1 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1720 620 0 0 {name=CB0N W=5.5 L=5.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {bank, 1 unit} 1735 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1620 780 3 0 {name=MB0 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {switch, 6 um a unit, bank Q about 12} 1630 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 780 3 0 {name=MB0 W=1.5 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {switch, 6 um a unit as four 1.5 um fingers, bank Q about 12} 1630 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 820 0 0 {name=MB0P W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {pull-down, sets dc when on} 1280 805 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 820 0 1 {name=MB0N W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -494,11 +494,11 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2820 1460 0 0 {name=RL4 L=7.6 model=res_x
 T {ladder, four steps} 2835 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2820 1580 0 0 {name=RL5 L=40 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 T {ladder bottom, sets low near 0.9 V} 2835 1610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 1220 0 1 {name=ML0 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 1220 0 1 {name=ML0 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 T {shorts a step when low} 3270 1215 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 1340 0 1 {name=ML1 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 1340 0 1 {name=ML1 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 T {shorts two steps when low} 3270 1335 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 1460 0 1 {name=ML2 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 1460 0 1 {name=ML2 W=4 L=0.15 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 T {shorts four steps when low} 3270 1455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 1210 0 0 {name=C16 W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {ladder filter} 2635 1250 0 0 0.2 0.2 {}
