@@ -63,9 +63,9 @@ Each block figure comes from its own bench on the schematic, run as `signoff sim
 
 The core is drawn by one Magic script, `layout/vco_core.tcl`, with the kit's device generators (`doc/vco_core_layout.png`, made by `make plots`). The coil pins sit at the top edge, and the tank lines run down from them on metal5. The cross-coupled pair lies between the lines with the tail below it, and the tuning varactors lie below the tail in one well on vtune. The tank capacitors stand left and right of the lines as mirror images about the core's axis. The bank and the proportional unit are cells of their own along the bottom edge, where the band, tap and step pins meet the logic, and vtune and ibias leave through the gap between them. The top plates of the four large tank capacitors are contacted over a third of their width, because the extraction counts metal4 over metal3 inside a MIM where the top plate shields the two.
 
-Magic gives every finger an instance of its own, and the 376 varactor fingers slow the oscillator bench about forty times. Both configurations therefore simulate Magic's netlist with the identical fingers in parallel merged into one instance with `m` (`layout/merge_fingers.py`, built as `build/layout/vco_core_merged.spice`). The coil's pi model stays outside the cell, and both buffers load the core as their schematic.
+Magic gives every finger an instance of its own, and the 376 varactor fingers slow the oscillator bench at tt from 0.9 s to 39 s of CPU for 0.5 ns with ngspice's default solver. Both configurations therefore simulate Magic's netlist with the identical fingers in parallel merged into one instance with `m` (`layout/merge_fingers.py`, built as `build/layout/vco_core_merged.spice`). The coil's pi model stays outside the cell, and both buffers load the core as their schematic.
 
-The figures below come from one run of `signoff run signoff/vco_core.toml` (extracted core, bench core, which is `benches/vco.sp`). The same deck is the bench vco of `signoff/madrona.toml`, which reads the same netlist.
+The figures below come from the clean run of `.ci/run`, in its `signoff run signoff/vco_core.toml` (extracted core, bench core, which is `benches/vco.sp`). The same deck is the bench vco of `signoff/madrona.toml`, which reads the same netlist and gave the same figures in that run. That configuration lists them as schematic figures, because the buffers of the bench are cells of it with no layout. The wiring capacitance per net is the sum of the capacitors on that net in Magic's netlist (`build/extracted/vco_core.spice`).
 
 | Figure | Value |
 | --- | --- |
