@@ -279,6 +279,9 @@ Oscillator layout
    * - The extracted core drew 6.27 mA at tt in the oscillator bench (``signoff run signoff/vco_core.toml``), where the schematic drew 5.25 mA in the same deck.
      - The tail was drawn as 50 fingers of 10 um for the schematic's 250 devices of 2 um, and the wider finger has the lower threshold against the 2 um mirror.
      - The schematic takes the drawn finger of every device, the bank and ladder switches too, and the tail is 42 fingers of 10 um.
+   * - One 13 ns run of the oscillator bench on the extracted core took about 14 minutes at tt, against 8 s on the schematic.
+     - Magic gives each of the 376 varactor fingers an instance of its own, each with its nonlinear charge and gate resistance.
+     - Identical fingers in parallel are merged into one instance with m before simulation, which leaves the circuit unchanged.
    * - The oscillator's row was judged on the schematic although the core was extracted.
      - The bench's buffers were cells of the configuration with no layout.
      - The buffers are loads of the bench, included as SPICE like the coil, and are judged in the madrona configuration.
