@@ -79,8 +79,7 @@ def varactor_width(netlist):
 
 
 def draw(tmp_path, body):
-    script = tmp_path / "draw.tcl"
-    script.write_text(f"""drc off
+    magic(f"""drc off
 cellname create sample
 load sample
 box 0 0 0 0
@@ -88,7 +87,6 @@ box 0 0 0 0
 gds write {tmp_path}/sample.gds
 quit -noprompt
 """)
-    magic(script.read_text())
     return tmp_path / "sample.gds"
 
 
