@@ -7,6 +7,7 @@ module loop_cosim #(
   parameter PRESET   = 33554432,
   parameter BAND     = 8,
   parameter PSTEP    = 4,
+  parameter CANCEL   = 256,
   parameter DITHER   = 1,
   parameter SAMPLED  = 1
 ) (
@@ -34,6 +35,7 @@ module loop_cosim #(
     .word_fraction (16'(FRACTION)),
     .gain          (16'(GAIN)),
     .preset        (26'(PRESET)),
+    .cancel_gain   (9'(CANCEL)),
     .dither_enable (1'(DITHER)),
     .band_select   (4'(BAND)),
     .step_select   (3'(PSTEP)),

@@ -7,6 +7,7 @@ module madrona_loop (
   input  logic [15:0]        word_fraction,
   input  logic [15:0]        gain,
   input  logic [25:0]        preset,
+  input  logic [8:0]         cancel_gain,
   input  logic               dither_enable,
   input  logic [3:0]         band_select,
   input  logic [2:0]         step_select,
@@ -141,6 +142,7 @@ module madrona_loop (
     .clk_ref     (clk_ref),
     .rst_n       (ref_rst_n),
     .phase_error (phase_error),
+    .gain        (cancel_gain),
     .code        (cancel_code)
   );
 

@@ -10,6 +10,7 @@ module madrona_loop_test;
   logic [15:0]        word_fraction = 16'd52429;
   logic [15:0]        gain = 16'd3840;
   logic [25:0]        preset = 26'd33554432 + 26'd1234567;
+  logic [8:0]         cancel_gain = 9'd256;
   logic               dither_enable = 1'b1;
   logic [3:0]         band_select = 4'd9;
   logic [2:0]         step_select = 3'd5;
