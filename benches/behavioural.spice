@@ -81,6 +81,8 @@ bfrequency frequency vss v = {f0} - {fc} + {k1}*(v(vtune) - {vmid}) + {k2}*(v(vt
 * the phase stays at zero in the operating point and while hold is high, so the run starts from its preset phase
 btheta vss theta i = time > 2n ? 1e-9*v(frequency)*(v(hold) < 0.5*v(vdd) ? 1 : 0) : 0
 ctheta theta vss 1n
+* the leak gives the node a path in the operating point and lasts 1000 s
+rtheta theta vss 1e12
 bword word vss v = (-131072*v(e17) + 65536*v(e16) + 32768*v(e15) + 16384*v(e14) + 8192*v(e13) + 4096*v(e12)
 + + 2048*v(e11) + 1024*v(e10) + 512*v(e9) + 256*v(e8) + 128*v(e7) + 64*v(e6) + 32*v(e5) + 16*v(e4) + 8*v(e3)
 + + 4*v(e2) + 2*v(e1) + v(e0))/65536/v(vdd)

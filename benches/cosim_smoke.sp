@@ -33,7 +33,7 @@ ainputs [clk_ref clk_div rst_n tdc_bit] [d_clk_ref d_clk_div d_rst_n d_tdc_bit] 
 .model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1e-12 fall_delay=1e-12)
 
 alogic [d_clk_ref d_clk_div d_rst_n d_tdc_bit]
-+ [d_band3 d_band2 d_band1 d_band0 d_pstep2 d_pstep1 d_pstep0
++ [d_loop_hold d_band3 d_band2 d_band1 d_band0 d_pstep2 d_pstep1 d_pstep0
 +  d_ptap7 d_ptap6 d_ptap5 d_ptap4 d_ptap3 d_ptap2 d_ptap1 d_ptap0
 +  d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 +  d_mod3 d_mod2 d_mod1 d_mod0
@@ -44,12 +44,12 @@ alogic [d_clk_ref d_clk_div d_rst_n d_tdc_bit]
 .model loop_logic d_cosim(simulation="ivlng" sim_args=["build/rtl/loop_cosim.vvp"] delay=1e-12)
 
 aoutputs [d_ptap0 d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
-+ d_mod3 d_mod2 d_mod1 d_mod0 d_tdc_rst]
-+ [ptap0 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 mod3 mod2 mod1 mod0 tdc_rst] to_analog
++ d_mod3 d_mod2 d_mod1 d_mod0 d_tdc_rst d_loop_hold]
++ [ptap0 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 mod3 mod2 mod1 mod0 tdc_rst loop_hold] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p)
 
 .save v(tdc_bit) v(ptap0) v(dac9) v(dac8) v(dac7) v(dac6) v(dac5) v(dac4) v(dac3) v(dac2) v(dac1)
-+ v(dac0) v(mod3) v(mod2) v(mod1) v(mod0) v(tdc_rst)
++ v(dac0) v(mod3) v(mod2) v(mod1) v(mod0) v(tdc_rst) v(loop_hold)
 
 .control
 set num_threads=1
@@ -62,13 +62,13 @@ let mod_value = (8 * v(mod3) + 4 * v(mod2) + 2 * v(mod1) + v(mod0)) / 1.8
 let dac_value = (512 * v(dac9) + 256 * v(dac8) + 128 * v(dac7) + 64 * v(dac6) + 32 * v(dac5)
 + + 16 * v(dac4) + 8 * v(dac3) + 4 * v(dac2) + 2 * v(dac1) + v(dac0)) / 1.8
 
-* ptap0 after each rising edge against the bit before it, cycles 5 to 369, once the tdc is released
+* ptap0 after each rising edge against the bit before it, cycles 5 to 369, once the loop is released
 let mismatches = 0
 let cycle = 5
 while cycle < 370
   let before = floor((10e-9 * cycle - 0.95e-9) / step + 0.5)
   let after = floor((10e-9 * cycle + 4.05e-9) / step + 0.5)
-  if v(tdc_rst)[before] < 0.9
+  if v(loop_hold)[before] < 0.9
     if abs(v(ptap0)[after] - v(tdc_bit)[before]) > 0.9
       let mismatches = mismatches + 1
     end
@@ -106,15 +106,30 @@ while cycle < 16
 end
 let dac_rise = (dac_after - dac_before) / 16
 
-* the tdc leaves reset by 300 ns
+* the loop and the tdc leave reset by 300 ns
 let tdc_released = 0
-if v(tdc_rst)[floor(300e-9 / step)] < 0.9
+if v(loop_hold)[floor(300e-9 / step)] < 0.9 & v(tdc_rst)[floor(300e-9 / step)] < 0.9
   let tdc_released = 1
+end
+
+* the 250 ones give an overload reset of the tdc every 24 cycles, 10 in all, and the loop stays released
+let overload_resets = 0
+let hold_after_release = 0
+let cycle = 120
+while cycle < 370
+  let index = floor((10e-9 * cycle + 4.05e-9) / step + 0.5)
+  if v(tdc_rst)[index] > 0.9
+    let overload_resets = overload_resets + 1
+  end
+  if v(loop_hold)[index] > 0.9
+    let hold_after_release = hold_after_release + 1
+  end
+  let cycle = cycle + 1
 end
 
 * 250 ones at 15/256 of a code each give 14.6 codes
 let cosim_ok = 0
-if mismatches = 0 & mod_min >= 10 & mod_max <= 14 & abs(mod_mean - 11.8) <= 0.02 & dac_rise >= 12 & dac_rise <= 17 & tdc_released
+if mismatches = 0 & mod_min >= 10 & mod_max <= 14 & abs(mod_mean - 11.8) <= 0.02 & dac_rise >= 12 & dac_rise <= 17 & tdc_released & overload_resets = 10 & hold_after_release = 0
   let cosim_ok = 1
 end
 
@@ -123,6 +138,7 @@ echo mod_min = $&mod_min
 echo mod_max = $&mod_max
 echo mod_mean = $&mod_mean
 echo dac_rise = $&dac_rise
+echo overload_resets = $&overload_resets
 echo cosim_ok = $&cosim_ok
 .endc
 

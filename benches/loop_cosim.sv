@@ -12,7 +12,7 @@ module loop_cosim #(
   parameter SAMPLED  = 1
 ) (
   input  logic [3:0]  in,
-  output logic [24:0] out_high,
+  output logic [25:0] out_high,
   output logic [30:0] out_low
 );
 
@@ -22,6 +22,7 @@ module loop_cosim #(
   logic [6:0]         cancel_code;
   logic               dither;
   logic               tdc_rst;
+  logic               loop_hold;
   logic [3:0]         band;
   logic [2:0]         pstep;
   logic signed [17:0] phase_error;
@@ -45,6 +46,7 @@ module loop_cosim #(
     .cancel_code   (cancel_code),
     .dither        (dither),
     .tdc_rst       (tdc_rst),
+    .loop_hold     (loop_hold),
     .band          (band),
     .pstep         (pstep),
     .phase_error   (phase_error)
@@ -60,9 +62,9 @@ module loop_cosim #(
 
   assign shown_error = SAMPLED ? sampled_error : phase_error;
 
-  // ngspice's icarus shim carries 32 bits a port and hangs on a wider one, so the 56 outputs
+  // ngspice's icarus shim carries 32 bits a port and hangs on a wider one, so the 57 outputs
   // take two ports; nodes map across them in this order, most significant first, as one vector would
-  assign out_high = {band, pstep, ptap, dac_code};
+  assign out_high = {loop_hold, band, pstep, ptap, dac_code};
   assign out_low  = {mod, cancel_code, dither, tdc_rst, shown_error};
 
 endmodule

@@ -17,6 +17,7 @@ module madrona_loop (
   output logic [6:0]         cancel_code,
   output logic               dither,
   output logic               tdc_rst,
+  output logic               loop_hold,
   output logic [3:0]         band,
   output logic [2:0]         pstep,
   output logic signed [17:0] phase_error
@@ -25,6 +26,7 @@ module madrona_loop (
   logic [1:0]  ref_sync;
   logic        ref_rst_n;
   logic [1:0]  hold_count;
+  logic        overload_reset;
   logic [1:0]  div_sync;
   logic        div_rst_n;
   logic [4:0]  integer_ref;
@@ -46,17 +48,30 @@ module madrona_loop (
 
   assign ref_rst_n = ref_sync[1];
 
-  // tdc reset, held four cycles past the release
+  // start-up hold, four cycles past the release
   always_ff @(posedge clk_ref or negedge ref_rst_n) begin
     if (!ref_rst_n) begin
       hold_count <= '0;
-      tdc_rst    <= 1'b1;
-    end else if (tdc_rst) begin
+      loop_hold  <= 1'b1;
+    end else if (loop_hold) begin
       hold_count <= hold_count + 1'b1;
       if (&hold_count)
-        tdc_rst <= 1'b0;
+        loop_hold <= 1'b0;
     end
   end
+
+  // overload
+  overload detector (
+    .clk     (clk_ref),
+    .rst_n   (ref_rst_n),
+    .hold    (loop_hold),
+    .tdc_bit (tdc_bit),
+    .reset   (overload_reset)
+  );
+
+  // the detector is cleared while the loop is held, so the two never change at the same clock edge
+  // and the or gate cannot glitch
+  assign tdc_rst = loop_hold | overload_reset;
 
   // frequency word crossing
   // the word is taken on the reference's falling edge, which lies 4 ns or more from
@@ -87,7 +102,7 @@ module madrona_loop (
   prop_fir fir (
     .clk     (clk_ref),
     .rst_n   (ref_rst_n),
-    .hold    (tdc_rst),
+    .hold    (loop_hold),
     .tdc_bit (tdc_bit),
     .ptap    (ptap)
   );
@@ -98,7 +113,7 @@ module madrona_loop (
     .rst_n   (ref_rst_n),
     .tdc_bit (tdc_bit),
     .gain    (gain),
-    .load    (tdc_rst),
+    .load    (loop_hold),
     .preset  (preset),
     .value   (accumulated)
   );
@@ -110,8 +125,8 @@ module madrona_loop (
     .code  (tuned_code)
   );
 
-  // the preset code is shown while the tdc is held, so the tune dac never sees the reset state
-  assign dac_code = tdc_rst ? preset[25:16] : tuned_code;
+  // the preset code is shown while the loop is held, so the tune dac never sees the reset state
+  assign dac_code = loop_hold ? preset[25:16] : tuned_code;
 
   // fractional divider
   mash11 modulator (

@@ -20,6 +20,7 @@ module madrona_loop_test;
   logic [6:0]         cancel_code;
   logic               dither;
   logic               tdc_rst;
+  logic               loop_hold;
   logic [3:0]         band;
   logic [2:0]         pstep;
   logic signed [17:0] phase_error;
@@ -48,7 +49,7 @@ module madrona_loop_test;
 
   // any x or z bit makes the reduction x
   function automatic logic unknown_output();
-    return (^{ptap, dac_code, mod, cancel_code, dither, tdc_rst, band, pstep, phase_error}) === 1'bx;
+    return (^{ptap, dac_code, mod, cancel_code, dither, tdc_rst, loop_hold, band, pstep, phase_error}) === 1'bx;
   endfunction
 
   function automatic int expected_code(input int value);
@@ -66,7 +67,33 @@ module madrona_loop_test;
     end
   end
 
+  // expected tdc reset, the start-up hold or a run of equal bits counted afresh after each overload reset
+  localparam int RUN_LIMIT = 24;
+  int    run_length = 0;
+  int    overload_resets = 0;
+  logic  counted_bit = 1'b0;
+  logic  expected_overload = 1'b0;
+
+  always @(posedge clk_ref) begin
+    if (loop_hold !== 1'b0) begin
+      run_length = 0;
+      expected_overload = 1'b0;
+    end else begin
+      run_length = tdc_bit == counted_bit ? run_length + 1 : 1;
+      expected_overload = run_length == RUN_LIMIT;
+      if (expected_overload) begin
+        run_length = 0;
+        overload_resets++;
+      end
+    end
+    counted_bit = tdc_bit;
+    #1 if (rst_n === 1'b1)
+      check(tdc_rst == (loop_hold | expected_overload), "tdc reset from the hold and the overload");
+  end
+
   int    held_cycles;
+  int    ones;
+  logic  [25:0] accumulated_before;
   int    mod_sum = 0;
   int    dac_before = 0;
   int    dac_after = 0;
@@ -82,21 +109,23 @@ module madrona_loop_test;
 
     // during reset
     #2;
-    check(tdc_rst == 1'b1, "tdc reset during reset");
+    check(tdc_rst == 1'b1 && loop_hold == 1'b1, "tdc reset and hold during reset");
     check(dac_code == preset[25:16], "preset code during reset");
     check(mod == 4'd11, "integer modulus during reset");
     check(cancel_code == 0 && ptap == 8'b0101_0101 && dither == 0, "reset values");
     check(band == 4'd9 && pstep == 3'd5, "band and step pass through");
     #30 rst_n = 1'b1;
 
-    // tdc reset held for a few cycles after the release
+    // the hold ends on the sixth rising edge after the release, two for the synchronizer and four
+    // counted, and the oscillator model of the loop bench relies on that length
     held_cycles = 0;
-    while (tdc_rst) begin
+    while (loop_hold) begin
+      check(tdc_rst == 1'b1, "tdc reset while held");
       check(dac_code == preset[25:16], "preset code while held");
       @(posedge clk_ref);
       #1 held_cycles++;
     end
-    check(held_cycles >= 4 && held_cycles <= 16, "tdc reset hold length");
+    check(held_cycles == 6 && $realtime == 86.0, "hold length");
 
     // proportional taps follow the bit
     history = ptap;
@@ -122,8 +151,16 @@ module madrona_loop_test;
       @(posedge clk_ref);
       #1 dac_before += dac_code;
     end
+    // and an overload reset every 24 of them leaves the taps, the accumulator and the dac code alone
     @(negedge clk_ref) tdc_bit = 1'b1;
-    repeat (400) @(posedge clk_ref);
+    for (ones = 1; ones <= 400; ones++) begin
+      accumulated_before = dut.accumulated;
+      @(posedge clk_ref);
+      #1 check(tdc_rst == (ones % RUN_LIMIT == 0) && loop_hold == 1'b0, "overload reset every 24 ones");
+      check(ones < 8 || ptap == 8'hff, "taps not held by an overload reset");
+      check(dut.accumulated == accumulated_before + gain, "accumulator not loaded by an overload reset");
+      check(dac_code == dut.tuned_code, "tune code through an overload reset");
+    end
     repeat (16) begin
       @(posedge clk_ref);
       #1 dac_after += dac_code;
@@ -143,6 +180,8 @@ module madrona_loop_test;
       // now the divider edge leads the reference edge
       div_offset = -0.9;
     end
+
+    check(overload_resets >= 400 / RUN_LIMIT, "overload resets seen");
 
     if (errors != 0)
       $fatal(1, "madrona_loop: %0d mismatches", errors);
