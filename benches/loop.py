@@ -23,7 +23,8 @@ BAND_STEP_HZ = 27e6
 PROPORTIONAL_HZ = 2.3e6
 INTEGRAL_HZ_PER_CYCLE = 10e3
 INITIAL_PHASE_PS = 30.0
-RESET_RELEASE_NS = 30
+# the tune DAC's ladder starts from code 0 in the operating point, and the reset lasts until its filter settles
+RESET_RELEASE_NS = 80
 TEN_CYCLE_RELEASE_NS = 10
 SETTLING_STEP_NS = 0.1
 STEPS_PER_CYCLE = 50
@@ -32,11 +33,14 @@ REFERENCE_BUFFER_NS = 0.1
 MODULUS_SAMPLE_NS = 2.0
 TEN_CYCLES = 10
 LEVELS = ("tdc", "divider", "coil")
+# the cancellation's gain at each corner, 256 for one, from bench tdc_fractional until the LMS trains it
+CANCEL_GAIN = {"tt": 256, "ss_hot": 256, "ff_cold": 256}
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BIAS = {"pump": 0, "cancel": 1, "tdc": range(2, 9), "vco": 9, "buffer_out": 10, "buffer_divider": 11, "divider": 12}
 
 OUTPUTS = (
-    [f"band{i}" for i in range(3, -1, -1)]
+    ["loop_hold"]
+    + [f"band{i}" for i in range(3, -1, -1)]
     + [f"pstep{i}" for i in range(2, -1, -1)]
     + [f"ptap{i}" for i in range(7, -1, -1)]
     + [f"code{i}" for i in range(9, -1, -1)]
@@ -79,11 +83,16 @@ def run_ngspice(corner, name, body, reuse=False):
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
     seconds = time.time() - started
     text = log.read_text() if log.exists() else ""
-    # the varactor model overflows in early operating-point iterations, which ngspice recovers from
+    # the varactor and resistor models overflow in early operating-point iterations, which ngspice recovers from
     errors = [line for line in text.splitlines() if (line.lower().startswith("error") or "fatal" in line.lower())
-              and "out of range for cosh" not in line]
+              and "out of range for cosh" not in line and "out of range for ^" not in line]
     if result.returncode != 0 or errors or "Simulation interrupted" in text:
         raise RuntimeError(f"ngspice failed on {name}: " + "; ".join(errors[:3] or [result.stderr[-300:]]))
+    # a fallback operating point depends on incidental settings, so the run has no defined start
+    fallbacks = [line.strip() for line in text.splitlines()
+                 if "stepping failed" in line.lower() or "transient op started" in line.lower()]
+    if fallbacks:
+        raise RuntimeError(f"the operating point of {name} fell back: " + "; ".join(fallbacks[:3]))
     return text, seconds
 
 
@@ -185,6 +194,11 @@ def common(corner, vvp, reference_delay_ns, loaded):
         f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)",
     ]
     for name in BUFFERED:
+        if name == "tdc_rst":
+            # the logic's outputs are all low in the operating point, where the tdc's integrators have no
+            # DC path unless they are reset, so the chip's reset also resets the tdc through a kit gate
+            lines.append(f"xbuffer_{name} l_{name} reset_source 0 0 vdd vdd {name} sky130_fd_sc_hd__or2b_1")
+            continue
         lines.append(f"xbuffer_{name} l_{name} 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
         if name not in loaded:
             lines.append(f"cload_{name} {name} 0 2f")
@@ -203,33 +217,64 @@ def bias_cell(loads=False, keep=()):
     return lines
 
 
-def operating_point(corner, parts, name, reuse):
-    """Node voltages of each part of the deck on its own, to seed the whole deck's operating point.
+def operating_point(corner, vvp, name, reuse):
+    """The state of every node while the logic holds the loop in reset, for runs that start with uic.
 
-    The whole deck's operating point does not converge from zero, because the varactor models overflow in the
-    first iterations, while each part converges alone.
+    The whole loop's operating point fails even with the logic's outputs held at their reset levels, while the
+    oscillator side and the detector side each converge on their own once every node has a shunt to ground.
+    The sides meet at div, which the detector side takes from the oscillator side, and at the bias cell's outputs,
+    where each side loads the other side's outputs with stand-ins whose values are left out of the whole loop.
     """
-    nodes = {}
-    for index, part in enumerate(parts):
-        part_name = f"{name}_{index}"
-        run_ngspice(corner, part_name, "\n".join(part + [".control", "set num_threads=1", "op",
-                                                           f"print all > {part_name}.txt", ".endc"]), reuse)
-        for line in (corner.directory / f"{part_name}.txt").read_text().splitlines():
-            node, equals, value = line.partition("=")
-            node = node.strip()
-            if not equals or not node[:1].isalpha() or any(mark in node for mark in "#@()"):
-                continue
-            if node.startswith(("ibias", "bias_load", "m.")) or node == "vdd":
-                continue
-            nodes.setdefault(node, float(value))
-    items = [f"v({node})={value}" for node, value in nodes.items()]
-    return [".nodeset " + " ".join(items[i:i + 16]) for i in range(0, len(items), 16)]
+    lines = common(corner, vvp, 5, set(BUFFERED))
 
+    # reset levels of the logic's outputs
+    bridge = next(line for line in lines if line.startswith("abridge_out"))
+    outputs = bridge.split("[")[2].split("]")[0].split()
+    deck = lines + ["vdivider_hold div 0 0", "vq_hold q 0 0", ".control", "set num_threads=1", "tran 1p 1n",
+                    "set wr_singlescale", "set wr_vecnames",
+                    f"wrdata {name}_logic.txt " + " ".join(f"v({node})" for node in outputs), ".endc"]
+    run_ngspice(corner, f"{name}_logic", "\n".join(deck), reuse)
+    table = measure.read_table(corner.directory / f"{name}_logic.txt")
+    levels = {node: table[f"v({node})"][-1] for node in outputs}
+    unknown = [node for node, level in levels.items() if 0.01 * corner.vdd < level < 0.99 * corner.vdd]
+    if unknown:
+        raise RuntimeError("the logic leaves " + ", ".join(unknown) + " unknown in reset")
+    held = [line for line in lines if not line.startswith(("abridge", "acosim", ".model bridge", ".model cosim"))]
+    held += [f"vlogic_{node} {node} 0 {corner.vdd if level > corner.vdd / 2 else 0}" for node, level in levels.items()]
+    # the shunt stays out of the runs, where it would take out the varactors above 160 MHz: the kit's model
+    # keeps their charge as the current of a one henry inductor, which the shunt bypasses
+    held.append(".options rshunt=1e9")
 
-def ideal_bias(blocks):
-    lines = [line for line in blocks if not line.startswith("xbias ")]
-    used = {BIAS["pump"], BIAS["cancel"], BIAS["vco"], BIAS["buffer_out"], BIAS["buffer_divider"], BIAS["divider"]}
-    return lines + [f"ibias_ideal{i} vdd ibias{i} 20u" for i in sorted(used | set(BIAS["tdc"]))]
+    def solve(side, blocks):
+        part = f"{name}_{side}"
+        run_ngspice(corner, part, "\n".join(held + blocks + [".control", "set num_threads=1", "op",
+                                                             f"print all > {part}.txt", ".endc"]), reuse)
+        nodes, inductors = {}, {}
+        for line in (corner.directory / f"{part}.txt").read_text().splitlines():
+            vector, equals, value = line.partition("=")
+            vector = vector.strip()
+            if not equals or not vector[:1].isalpha():
+                continue
+            if vector.startswith("l") and vector.endswith("#branch"):
+                inductors[vector.removesuffix("#branch")] = float(value)
+            # a name that ends in # is a kit cell's own node, and one with more after it is inside a device
+            elif not any(mark in vector.rstrip("#") for mark in "#@()"):
+                nodes[vector] = float(value)
+        return nodes, inductors
+
+    # oscillator side, then the detector side from its div
+    detector_bias = {f"ibias{i}" for i in (BIAS["pump"], BIAS["cancel"], *BIAS["tdc"])}
+    oscillator, inductors = solve("oscillator", oscillator_and_divider() + bias_cell(
+        loads=True, keep=("vco", "buffer_out", "buffer_divider", "divider")) + ["vq_hold q 0 0"])
+    detector_side = [line for line in detector_blocks(set()) if not line.startswith("xtune ")]
+    detector_side += [line for line in bias_cell(loads=True)
+                      if line.startswith("xbias_load") and line.split()[1] not in detector_bias]
+    detector, _ = solve("detector", detector_side + [f"vdivider_hold div 0 {oscillator['div']}"])
+
+    loop = {node: value for node, value in oscillator.items() if node not in detector_bias}
+    for node, value in detector.items():
+        loop.setdefault(node, value)
+    return {"oscillator": oscillator, "loop": loop, "inductors": inductors}
 
 
 STAND_INS = ("pfd", "charge_pump", "cancel_dac", "tdc", "tune_dac")
@@ -267,29 +312,38 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
     lines = common(corner, vvp, 5, loaded | {"dither", "tdc_rst"})
     lines += [
         "* oscillator and divider in the phase domain, fitted to this corner's oscillator runs",
-        f"xoscillator vtune {PTAPS} {ERRORS} tdc_rst div_model vdd 0 osc_divider_phase fc={CARRIER_HZ}"
+        f"xoscillator vtune {PTAPS} {ERRORS} loop_hold div_model vdd 0 osc_divider_phase fc={CARRIER_HZ}"
         f" vmid={fit.middle} f0={f0} k1={c[1]} k2={c[2]} k3={c[3]} ftap={fit.tap_hz} theta0={theta0}"
         " sawstart=0.05n",
         "xdivider div_model 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
     ]
     lines += detector_blocks(behavioural)
     lines += [
-        "* the tune filter starts at its preset",
-        f".ic v(xtune.ladder)={preset.vtune} v(vtune)={preset.vtune}",
+        "* the tune filter starts at the preset code that the logic shows while it holds the loop",
+        f".ic v(xtune.ladder)={preset.vtune_held} v(vtune)={preset.vtune_held}",
         "* the step is short enough that the detector's pulses are timed well at the default tolerance",
-        ".options method=trap",
+        ".options method=trap klu",
         f".tran 1n {stop_us}u 0 {SETTLING_STEP_NS}n",
         ".control",
         "set num_threads=1",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata settling.txt v(ref) v(q) v(xoscillator.theta) v(vtune) i(vsense_p) i(vsense_n)",
+        "wrdata settling.txt v(ref) v(q) v(xoscillator.theta) v(vtune) v(loop_hold) i(vsense_p) i(vsense_n)",
         ".endc",
     ]
     text, seconds = run_ngspice(corner, "settling", "\n".join(lines), reuse)
     table = measure.read_table(corner.directory / "settling.txt")
     t = table["time"]
+
+    # the tdc is released only from the preset tune voltage, so the start is the same in every run
+    releases = measure.crossings(t, table["v(loop_hold)"], corner.vdd / 2, rising=False)
+    if len(releases) == 0:
+        raise RuntimeError("the tdc is never released")
+    release = releases[0]
+    release_error_mv = (np.interp(release, t, table["v(vtune)"]) - preset.vtune_held) * 1e3
+    if abs(release_error_mv) > 0.5:
+        raise RuntimeError(f"vtune is {release_error_mv:.2f} mV from its preset at the tdc's release")
     edges = measure.crossings(t, table["v(ref)"], corner.vdd / 2)
     edges = edges[edges > (RESET_RELEASE_NS + 120) * 1e-9]
     if edges[-1] - edges[0] < LOCK_WINDOW_US * 1e-6:
@@ -308,13 +362,15 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
         "settling_time_us": measure.settling_time(edges, phase_ps, 20.0, np.mean(phase_ps[window])) * 1e6,
         "settling_residual_ps": float(np.sqrt(np.mean(residual_ps[window[:-1]] ** 2))),
         "settling_bit_mean": float(2 * np.mean(bit_values[window]) - 1),
+        "settling_release_vtune_mv": float(release_error_mv),
         "settling_cpu_s": seconds,
     }
 
 
 def oscillator_and_divider():
+    tune = next(line for line in detector_blocks(set()) if line.startswith("xtune "))
     return [
-        "* oscillator, coil, buffers and divider on transistors",
+        "* oscillator, coil, buffers, divider and tune DAC on transistors",
         "xcoil coilp coiln vdd coil",
         f"xvco outp outn coilp coiln vtune {BANDS} {PTAPS} {PSTEPS} ibias{BIAS['vco']} vdd 0 vco_core",
         f"xbuffer_out outp outn pad_p pad_n ibias{BIAS['buffer_out']} vdd 0 cml_buf",
@@ -322,40 +378,54 @@ def oscillator_and_divider():
         "cpad_n pad_n 0 150f",
         f"xbuffer_divider outp outn clock_p clock_n ibias{BIAS['buffer_divider']} vdd 0 cml_buf",
         f"xdivider clock_p clock_n {MODS} div ibias{BIAS['divider']} vdd 0 divider",
+        tune,
     ]
 
 
-def ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop_ns, name, reuse, align=False):
-    """The whole loop on transistors, or for the alignment run the oscillator side alone.
+def ten_cycle_deck(corner, vvp, start, reference_delay_ns, stop_ns, name, align=False):
+    """The whole loop on transistors, or for the alignment run the oscillator side alone, from the state that
+    operating_point gives.
 
-    While the TDC is held in reset the taps and the tune code are constant, so the oscillator and divider
-    run exactly as in the whole loop, and the alignment run leaves out the detector side.
+    While the TDC is held in reset the taps and the tune code are constant, so the oscillator side runs exactly
+    as in the whole loop, and the alignment run leaves out the detector side.
     """
-    oscillator = oscillator_and_divider()
-    detector = detector_blocks(set())
-    loaded = set(BUFFERED) if not align else {n for n in BUFFERED if n.startswith(("ptap", "band", "pstep", "mod"))}
+    loaded = set(BUFFERED) if not align else {
+        n for n in BUFFERED if n.startswith(("ptap", "band", "pstep", "mod", "code"))}
     lines = common(corner, vvp, reference_delay_ns, loaded)
     lines[lines.index(next(line for line in lines if line.startswith("vreset")))] = (
         f"vreset reset_source 0 pwl(0 0 {TEN_CYCLE_RELEASE_NS}n 0 {TEN_CYCLE_RELEASE_NS + 0.1}n {{vdd}})")
-    held = f"vtune_held vtune 0 {preset.vtune_held}"
-    parts = [lines + ideal_bias(oscillator) + [held], [f".param vdd={corner.vdd}", "vsupply vdd 0 {vdd}"]
-             + bias_cell(loads=True)]
+    lines += oscillator_and_divider()
     if align:
-        lines += oscillator + bias_cell(loads=True, keep=("vco", "buffer_out", "buffer_divider", "divider"))
-        lines += [held, "vq_hold q 0 0"]
+        lines += bias_cell(loads=True, keep=("vco", "buffer_out", "buffer_divider", "divider"))
+        lines.append("vq_hold q 0 0")
+        nodes = dict(start["oscillator"])
     else:
-        parts.append(lines + ideal_bias(detector) + ["rdivider_hold div 0 100k"])
-        lines += oscillator + detector
-        lines.append(f".ic v(xtune.ladder)={preset.vtune_held} v(vtune)={preset.vtune_held}")
-    lines += operating_point(corner, parts, f"{name}_operating_point", reuse)
+        lines += [line for line in detector_blocks(set()) if not line.startswith("xtune ")]
+        nodes = dict(start["loop"])
     lines += [
-        "* the tank is kicked so it starts at once",
-        f".ic v(coilp)={corner.vdd + 0.2} v(coiln)={corner.vdd - 0.2}",
+        "* the tune DAC's filter node is held at its reset level until the reset release, so that the charge the",
+        "* varactors take from vtune while the tank starts does not move vtune for the next 100 ns",
+        f"vpreset_tune preset_tune 0 {nodes['xtune.ladder']:.10g}",
+        f"vpreset_hold preset_hold 0 pwl(0 {{vdd}} {TEN_CYCLE_RELEASE_NS}n {{vdd}} {TEN_CYCLE_RELEASE_NS + 0.1}n 0)",
+        "spreset preset_tune xtune.ladder preset_hold 0 preset_switch",
+        f".model preset_switch sw(vt={corner.vdd / 2} ron=10 roff=1e15)",
+    ]
+    # the tank is kicked so it starts at once
+    nodes.update(coilp=corner.vdd + 0.2, coiln=corner.vdd - 0.2, preset_tune=nodes["xtune.ladder"],
+                 preset_hold=corner.vdd)
+    items = [f"v({node})={value:.10g}" for node, value in nodes.items()]
+    lines += [
+        "* the reset state of every node, since the whole loop's operating point does not converge",
+        *[".ic " + " ".join(items[i:i + 16]) for i in range(0, len(items), 16)],
+        "* d_cosim shows every output low until its first step, so each bridge output falls and rises once at the",
+        "* start, and the kit buffers pass on a dip of under 0.2 V",
         "* the step is short enough that the detector's pulses are timed well at the default tolerance",
         ".options method=trap",
-        f".tran 1n {stop_ns}n 0 {1e9 / CARRIER_HZ / STEPS_PER_CYCLE:.4f}n",
+        f".tran 1n {stop_ns}n 0 {1e9 / CARRIER_HZ / STEPS_PER_CYCLE:.4f}n uic",
         ".control",
         "set num_threads=1",
+        "* the inductors start at their reset currents, which in the varactor models are the varactors' charges",
+        *[f"alter @{inductor}[ic] = {current:.10g}" for inductor, current in start["inductors"].items()],
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -378,31 +448,37 @@ def word_at(table, names, at, vdd, signed=False):
     return value
 
 
-def transistor_run(corner, preset, vvp, cycles, name, reuse):
+def transistor_run(corner, vvp, cycles, name, reuse):
     """Every block on transistors, with the reference placed so the run starts in lock with a known phase error."""
     vdd = corner.vdd
     period_ns = 1e9 / REFERENCE_HZ
+    before = os.times()
+    start = operating_point(corner, vvp, f"{name}_operating_point", reuse)
 
     # alignment run: the divider's edges before the loop acts do not depend on the reference phase
     first_ns = TEN_CYCLE_RELEASE_NS + 9 * period_ns
-    deck = ten_cycle_deck(corner, preset, vvp, 5, first_ns + 2, f"{name}_align", reuse, align=True)
-    text, align_seconds = run_ngspice(corner, f"{name}_align", deck, reuse)
+    deck = ten_cycle_deck(corner, vvp, start, 5, first_ns + 2, f"{name}_align", align=True)
+    run_ngspice(corner, f"{name}_align", deck, reuse)
     table = measure.read_table(corner.directory / f"{name}_align.txt")
     divider = measure.crossings(table["time"], table["v(div)"], vdd / 2)
     first = divider[divider > first_ns * 1e-9][0]
     error = word_at(table, ERRORS.split(), [first - 0.2e-9], vdd, signed=True)[0] / 65536
+
+    # free running frequency: the last reference cycles before the tdc's release, while taps and code are held
+    release = measure.crossings(table["time"], table["v(tdc_rst)"], vdd / 2, rising=False)[0]
     free_running = measure.crossings(table["time"], table["v(outp)"] - table["v(outn)"], 0.0)
-    free_running = free_running[free_running > first - 4 * period_ns * 1e-9]
+    free_running = free_running[(free_running > release - 3 * period_ns * 1e-9) & (free_running < release)]
     free_hz = (len(free_running) - 1) / (free_running[-1] - free_running[0])
 
     # the loop sees the divider edge less the modulator's error, which the cancellation takes out
     loop_edge = first - error / CARRIER_HZ
     reference_delay_ns = (loop_edge * 1e9 - INITIAL_PHASE_PS / 1000 - REFERENCE_BUFFER_NS) % period_ns
     stop = first * 1e9 + (cycles + 1.5) * period_ns
-    text, seconds = run_ngspice(corner, name, ten_cycle_deck(corner, preset, vvp, reference_delay_ns, stop, name, reuse),
-                                reuse)
+    run_ngspice(corner, name, ten_cycle_deck(corner, vvp, start, reference_delay_ns, stop, name), reuse)
     table = measure.read_table(corner.directory / f"{name}.txt")
-    return table, first, free_hz, align_seconds + seconds
+    after = os.times()
+    cpu_seconds = after.children_user + after.children_system - before.children_user - before.children_system
+    return table, first, free_hz, cpu_seconds
 
 
 def loop_phases(table, vdd, start, cycles):
@@ -421,7 +497,7 @@ def loop_phases(table, vdd, start, cycles):
 def ten_cycles(corner, preset, vvp, reuse):
     """Ten reference cycles on transistors alone, started in lock with a known phase error."""
     vdd = corner.vdd
-    table, first, free_hz, seconds = transistor_run(corner, preset, vvp, TEN_CYCLES, "ten_cycle", reuse)
+    table, first, free_hz, seconds = transistor_run(corner, vvp, TEN_CYCLES, "ten_cycle", reuse)
     t = table["time"]
     reference, divider, phase_ps = loop_phases(table, vdd, first, TEN_CYCLES + 1)
     divider = divider[divider > first - 1e-9][:TEN_CYCLES + 2]
@@ -464,7 +540,7 @@ def ten_cycles(corner, preset, vvp, reuse):
 def transistor_settling(corner, preset, vvp, cycles, reuse):
     """The whole loop on transistors from the same start, held long enough to settle."""
     vdd = corner.vdd
-    table, first, free_hz, seconds = transistor_run(corner, preset, vvp, cycles, "transistor_settling", reuse)
+    table, first, free_hz, seconds = transistor_run(corner, vvp, cycles, "transistor_settling", reuse)
     reference, divider, phase_ps = loop_phases(table, vdd, first, cycles)
     bits = measure.bits(table["time"], table["v(q)"], reference + 1e-9, vdd)
     window = reference > reference[-1] - LOCK_WINDOW_US * 1e-6
@@ -485,6 +561,7 @@ def main():
     parser.add_argument("--stop-us", type=float, default=4.0)
     parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run in the same folder")
     parser.add_argument("--runs", default="settling")
+    parser.add_argument("--cancel-gain", type=int, help="the cancellation's gain, 256 for one, in place of the corner's")
     arguments = parser.parse_args()
     behavioural = {block for block in arguments.behavioural.split(",") if block}
     if not behavioural <= set(STAND_INS):
@@ -498,9 +575,11 @@ def main():
         "preset_gain": preset.gain,
         "fit_cpu_s": preset.cpu_seconds,
     }
+    cancel_gain = arguments.cancel_gain or CANCEL_GAIN[corner.name]
+    figures["cancel_gain"] = cancel_gain
     runs = arguments.runs.split(",")
     if "settling" in runs:
-        vvp = compile_logic(corner, preset, sampled=True)
+        vvp = compile_logic(corner, preset, sampled=True, cancel_gain=cancel_gain)
         figures.update(settling(corner, preset, vvp, behavioural, arguments.stop_us, arguments.reuse))
         others = ", ".join(sorted(behavioural)) + " as stand-ins and the rest" if behavioural else "every other block"
         print("# lock_held and every settling figure come from the settling run: oscillator and divider in the phase")
