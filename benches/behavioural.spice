@@ -30,10 +30,10 @@ vbias ibias vss 0.6
 .ends
 
 .subckt beh_cancel_dac code6 code5 code4 code3 code2 code1 code0 win outp outn ibias vdd vss
-* code c gives c/64 of 250 uA x 357 ps, spread over the 2 ns window
+* code c gives c/64 of 1.33 times 250 uA x 357 ps, spread over the 2 ns window, as the transistor DAC at typical
 bvalue value vss v = (-64*v(code6) + 32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/1.8
-bplus vss outp i = v(value)/64*250u*357p/2n*v(win)/1.8
-bminus outn vss i = v(value)/64*250u*357p/2n*v(win)/1.8
+bplus vss outp i = v(value)/64*1.33*250u*357p/2n*v(win)/1.8
+bminus outn vss i = v(value)/64*1.33*250u*357p/2n*v(win)/1.8
 vbias ibias vss 0.6
 .ends
 

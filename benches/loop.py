@@ -34,7 +34,7 @@ MODULUS_SAMPLE_NS = 2.0
 TEN_CYCLES = 10
 LEVELS = ("tdc", "divider", "coil")
 # the cancellation's gain at each corner, 256 for one, from bench tdc_fractional until the LMS trains it
-CANCEL_GAIN = {"tt": 256, "ss_hot": 256, "ff_cold": 256}
+CANCEL_GAIN = {"tt": 192, "ss_hot": 169, "ff_cold": 253}
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BIAS = {"pump": 0, "cancel": 1, "tdc": range(2, 9), "vco": 9, "buffer_out": 10, "buffer_divider": 11, "divider": 12}
 
@@ -402,17 +402,8 @@ def ten_cycle_deck(corner, vvp, start, reference_delay_ns, stop_ns, name, align=
     else:
         lines += [line for line in detector_blocks(set()) if not line.startswith("xtune ")]
         nodes = dict(start["loop"])
-    lines += [
-        "* the tune DAC's filter node is held at its reset level until the reset release, so that the charge the",
-        "* varactors take from vtune while the tank starts does not move vtune for the next 100 ns",
-        f"vpreset_tune preset_tune 0 {nodes['xtune.ladder']:.10g}",
-        f"vpreset_hold preset_hold 0 pwl(0 {{vdd}} {TEN_CYCLE_RELEASE_NS}n {{vdd}} {TEN_CYCLE_RELEASE_NS + 0.1}n 0)",
-        "spreset preset_tune xtune.ladder preset_hold 0 preset_switch",
-        f".model preset_switch sw(vt={corner.vdd / 2} ron=10 roff=1e15)",
-    ]
     # the tank is kicked so it starts at once
-    nodes.update(coilp=corner.vdd + 0.2, coiln=corner.vdd - 0.2, preset_tune=nodes["xtune.ladder"],
-                 preset_hold=corner.vdd)
+    nodes.update(coilp=corner.vdd + 0.2, coiln=corner.vdd - 0.2)
     items = [f"v({node})={value:.10g}" for node, value in nodes.items()]
     lines += [
         "* the reset state of every node, since the whole loop's operating point does not converge",
