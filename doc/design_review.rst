@@ -103,3 +103,58 @@ Second review
      - serious
      - Constrain both crossings to 4 ns less the clock-tree skew, with hold checks, and allow no asynchronous group or false path on them.
      - Not built yet. The rule stands in the crossings item of the pending list.
+
+Review of the first loop
+------------------------
+
+The first loop was reviewed as built, from its cells, benches and logic and the waveforms of one clean CI run, in which no settling run held lock. Findings A and B held the lock back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - The settling run's operating point failed, and ngspice fell back to a transient operating point whose start depended on incidental settings, so two runs of the same deck at tt gave opposite lock verdicts.
+     - blocker
+     - A DC path for the phase model's node, the chip's reset on the TDC's reset in the operating point, the TDC released only within 0.5 mV of the preset tune voltage, and a bench that fails on a fallback start.
+     - The settling run of bench loop at every corner fails on failed gmin or source stepping and on a release error above 0.5 mV, and prints ``settling_release_vtune_mv``. Runs of the tt deck in CI and outside it gave the same verdict.
+   * - B
+     - In the loop the pump gave 13 to 18% more charge per unit modulator error than the cancellation removed, a residual of 37 ps rms.
+     - blocker
+     - Bench the detector side into its real load with the modulator's pulses, and set the cancellation's gain from it at each corner until the LMS takes over.
+     - Bench tdc_fractional prints the pump's and the cancellation's charge per unit error and the matched gain. The logic's cancellation has a gain register, the loop bench sets it per corner, and the settling run prints the residual as ``settling_residual_ps``.
+   * - C
+     - The TDC overloaded at -80 ps and its bit lagged about 10 cycles after a step, and its stable input with the modulator's error present was never measured.
+     - serious
+     - Measure the stable input and the recovery at each corner, keep headroom for the loop's residual and phase error, and reset the integrators on overload.
+     - Bench tdc_fractional prints ``stable_input_ps`` and ``recovery_cycles``. The logic resets the TDC's integrators for one cycle after 24 equal bits (``rtl/overload.sv``, with K from ``model/overload.py``), tested in ``tests/rtl/overload_test.sv`` and the loop's own bench.
+   * - D
+     - The failure notes gave a 54 ps offset inside the TDC, from a 20-cycle charge compared with a 50-cycle bit mean.
+     - serious
+     - Replace the entry with what the charge balance over one window and findings A to C show.
+     - ``doc/failures.rst`` and ``signoff/pending``.
+   * - E
+     - The ten-cycle and whole transistor runs stopped in their operating point, so they printed nothing.
+     - serious
+     - Start from the settled state with initial conditions taken from the parts.
+     - Bench loop_ten_cycle, outside CI. Its result is given in the README.
+   * - F
+     - The loop bench took 52 of CI's 53 minutes.
+     - serious
+     - A cheaper tune DAC drive, a settling run no longer than lock needs, and KLU once the start is mended.
+     - The settling run uses KLU. The CPU time of each corner is printed as ``settling_cpu_s`` and given in the README. The tune DAC's drive is unchanged.
+   * - G
+     - The README opened with a history of runs.
+     - minor
+     - The results table first, every figure from one named run, the history in the failure notes.
+     - The README.
+   * - H
+     - The schematics were grids of symbols joined by labels alone.
+     - minor
+     - Draw the oscillator core, the block that is laid out, with wires, and the rest as they are reworked.
+     - ``cells/vco_core.sch`` and the layout's LVS against it in ``signoff run signoff/vco_core.toml``.

@@ -174,15 +174,15 @@ Loop bench
    * - The clean CI run gave no loop figure at tt or ss_hot.
      - The bench still asked for 100 reference edges after the release, from a time when the run was 1.5 us long, and the run is now 0.8 us.
      - The bench asks for a run that covers its lock window.
-   * - The settling run at tt does not lock with every block but the oscillator and divider on transistors.
-     - Not found yet. The bit mean is 0.68 while the net charge of pump and cancellation DAC into the TDC is -1.2 fC a cycle over the last 20 cycles, so the TDC reads an offset of about 54 ps in the loop that its own bench does not show. A run of 0.7 us with the cancellation DAC as a behavioural stand-in was worse, with the bit stuck at 0 and the phase error at +229 ps, so the TDC with the real detector, pump and bias in the loop is the suspect.
-     - Not fixed. The rows lock_typical and lock_corners stand in the pending list.
-   * - The settling run at ss_hot keeps its bit at 0 while the phase error grows to +375 ps.
-     - Not found yet. The net charge into the TDC is near zero over the last 20 cycles, so here too the TDC's own offset is past full scale. The TDC bench was not run at ss_hot with the mended pump.
-     - Not fixed.
-   * - The settling run at ff_cold stops at 2 ps on a too-small time step.
-     - Not found yet. The operating point also reports the phase-domain oscillator's phase node as singular, because its capacitor has no DC path.
-     - Not fixed. The row lock_corners stands in the pending list.
+   * - The settling run held no lock at tt and ss_hot, stopped at 2.3 ps on a too-small time step at ff_cold, and two runs of the tt deck gave opposite verdicts.
+     - The deck's operating point failed and ngspice fell back to a transient operating point, whose start depended on incidental settings. The logic's outputs are all low in the operating point, so the TDC's integrators were out of reset and had no DC path, and the phase model's node had none either. The entry that stood here read a 54 ps offset inside the TDC from a 20-cycle charge compared with a 50-cycle bit mean, while the states drift by up to 25 fC a cycle through the feedback capacitors. The review of the first loop (Design review, Review of the first loop, finding D) balanced every branch into the virtual ground over the same cycles and found no such offset.
+     - The phase node leaks through 1e12 ohm, the chip's reset also resets the TDC through a kit gate, and the bench fails when the log shows failed gmin or source stepping.
+   * - The settling run at ss_hot released the TDC with vtune 0.58 mV below its preset.
+     - The tune DAC's ladder starts from code 0 in the operating point, and its 24 ns filter had not settled at the release 85 ns in.
+     - The reset lasts 80 ns, and the bench fails when vtune is more than 0.5 mV from its preset at the release.
+   * - In the loop the pump gave 19% more charge per unit modulator error than the cancellation removed at tt, 8% at ss_hot and 53% at ff_cold, so at ff_cold the 7-bit code could not cancel an error of 0.8 period.
+     - Bench pfd_cp and bench cancel_dac measure into ideal 0.9 V sources. In the loop the virtual ground swings by about 120 mV under the pump's pulse (bench tdc_fractional), and the cancellation's charge, set by a resistor and a MIM capacitor, spreads with their corners while the pump's follows the bias current.
+     - The cancellation has a gain register, set at each corner from bench tdc_fractional until the LMS trains it, and the DAC's full code reaches 1.6 oscillator periods at typical, so the gains of 169 to 253 (256 for one) stay inside the code at an error of 0.8 period.
 
 Logic and cosimulation
 ----------------------
