@@ -22,23 +22,35 @@ Every figure names its run and its source. The schematic figures come from the b
 
 ### Closed loop
 
-The loop bench (`benches/loop.py`, bench loop) first finds the preset codes at the corner: a band and a proportional size code from two runs of the oscillator at that corner, and the tune DAC code from two operating points of the tune DAC. The settling run then holds the oscillator and divider in the phase domain, fitted to those oscillator runs, with every other block on transistors and the logic in Icarus through ngspice's `d_cosim`, at N = 27.8. It starts with a phase error of 30 ps, releases the TDC at about 0.1 us and runs to 0.8 us. Lock is held when, over the last 0.5 us, the bit mean is within 0.25 and the phase stays within 56 ps of its mean. The lock flag of the logic will count 256 cycles, and this window is 50 cycles, which CI's time allows.
-
-The ten-cycle run with every block on transistors (`make loop-ten-cycle`) stops in its operating point at typical, so CI runs the settling run alone and the rows of the ten-cycle run stand in `signoff/pending`. The whole transistor settling run (`make loop-transistor`) builds the same deck, was not run, and has no result yet.
-
-The figures below come from one clean run of `.ci/run` with the drawn core, whose extracted netlist the oscillator runs of the fit simulate (settling run, schematic for every other block). No row of the loop is met yet. The settling runs fail at every corner as they did before the core was drawn, and each failure stands with its row in `signoff/pending`.
+The loop locks at every corner in the settling run of bench loop. The figures below come from `signoff sim signoff/madrona.toml loop --corner CORNER` on the committed design (settling run: oscillator and divider in the phase domain, fitted to the extracted core's runs at that corner, every other block on its schematic, the logic in Icarus through `d_cosim`).
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| preset band and proportional size code | 4, 4 | 4, 7 | not printed, the run stopped first |
-| preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.894, 1020 | 0.928, 1994 | not printed |
-| lock held over the last 0.5 us | 0 | 0 | run stopped at 2.3 ps on a too-small time step |
-| bit mean over the last 0.5 us | 0.69 | -1.00 | none |
-| mean phase error over the last 0.5 us (ps) | -32 | 238 | none |
-| phase error swing, rms over the last 0.5 us (ps) | 60 | 83 | none |
-| residual at the modulator input, rms (ps) | 38 | 26 | none |
-| CPU time of the settling run (minutes) | 47 | 39 | none |
-| CPU time of the oscillator and tune DAC runs of the fit (minutes) | 6.5 | 6.4 | none |
+| lock held over the last 0.5 us | 1 | 1 | 1 |
+| bit mean over the last 0.5 us | 0.04 | 0.06 | 0.04 |
+| mean phase error over the last 0.5 us (ps) | 6.2 | 5.9 | 9.9 |
+| phase error swing, rms over the last 0.5 us (ps) | 9.0 | 8.4 | 5.9 |
+| settling time to within 20 ps of the final phase (us) | 0.34 | 0.23 | 0.30 |
+| residual at the modulator input, rms (ps) | 11.3 | 11.5 | 11.7 |
+| vtune at the TDC's release, from its preset (mV) | 0.07 | -0.09 | -0.04 |
+| preset band and proportional size code | 4, 4 | 4, 7 | 5, 3 |
+| preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.894, 1020 | 0.928, 1994 | 0.976, 942 |
+| cancellation gain (256 for one) | 192 | 169 | 253 |
+| CPU time of the settling run (minutes) | 33 | 29 | 36 |
+| CPU time of the oscillator and tune DAC runs of the fit (minutes) | 7.4 | 7.4 | 7.5 |
+
+The CPU times were taken with the three corners and other runs sharing the eight cores.
+
+The bench first finds the preset codes at the corner: a band and a proportional size code from two runs of the oscillator, and the tune DAC code from two operating points of the tune DAC. The settling run starts at N = 27.8 with a phase error of 30 ps from a converged operating point, in which the chip's reset holds the TDC in reset. The logic holds the loop until 135 ns, and the bench fails when vtune is then more than 0.5 mV from its preset or when the operating point fell back. Lock is held when, over the last 0.5 us of the 0.8 us run, the bit mean is within 0.25 and the phase stays within 56 ps of its mean.
+
+The cancellation's gain comes from bench tdc_fractional (`benches/tdc_fractional.py`), which runs the detector side of the settling deck with the oscillator frozen at a fixed phase offset and measures the pump's and the cancellation's charge per unit modulator error apart over the same cycles. The gains below are from its runs at zero offset (`--offsets 0 --no-step`) with the header and netlist that `signoff sim` wrote for each corner. The virtual ground swings by about 120 mV under the pump's pulse, and the residual left at matched gain comes from the code's truncation and the two charges' different timing.
+
+| Figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| pump charge per unit modulator error (fC) | 85.8 | 86.3 | 82.4 |
+| matched cancellation gain (256 for one) | 191.6 | 169.5 | 252.9 |
+| residual per cycle at the gain run, rms (ps) | 8.3 | 13.3 | 7.4 |
+| peak swing of the virtual ground (mV) | 117 | 114 | 122 |
 
 ### Blocks
 
