@@ -387,7 +387,8 @@ def ten_cycle_deck(corner, vvp, start, reference_delay_ns, stop_ns, name, align=
     operating_point gives.
 
     While the TDC is held in reset the taps and the tune code are constant, so the oscillator side runs exactly
-    as in the whole loop, and the alignment run leaves out the detector side.
+    as in the whole loop, and the alignment run leaves out the detector side. After that the alignment run
+    goes on as the free running oscillator.
     """
     loaded = set(BUFFERED) if not align else {
         n for n in BUFFERED if n.startswith(("ptap", "band", "pstep", "mod", "code"))}
@@ -396,8 +397,11 @@ def ten_cycle_deck(corner, vvp, start, reference_delay_ns, stop_ns, name, align=
         f"vreset reset_source 0 pwl(0 0 {TEN_CYCLE_RELEASE_NS}n 0 {TEN_CYCLE_RELEASE_NS + 0.1}n {{vdd}})")
     lines += oscillator_and_divider()
     if align:
+        # the bit toggles each cycle, so that taps and code stay at their preset once the logic lets the loop go
+        period_ns = 1e9 / REFERENCE_HZ
         lines += bias_cell(loads=True, keep=("vco", "buffer_out", "buffer_divider", "divider"))
-        lines.append("vq_hold q 0 0")
+        lines.append(f"vq_toggle q 0 pulse(0 {{vdd}} {reference_delay_ns + period_ns / 2}n 50p 50p "
+                     f"{period_ns - 0.05}n {2 * period_ns}n)")
         nodes = dict(start["oscillator"])
     else:
         lines += [line for line in detector_blocks(set()) if not line.startswith("xtune ")]
@@ -439,8 +443,12 @@ def word_at(table, names, at, vdd, signed=False):
     return value
 
 
-def transistor_run(corner, vvp, cycles, name, reuse):
-    """Every block on transistors, with the reference placed so the run starts in lock with a known phase error."""
+def transistor_run(corner, vvp, cycles, name, reuse, free_running=False):
+    """Every block on transistors, with the reference placed so the run starts in lock with a known phase error.
+
+    With free_running the alignment run lasts as long as the loop's, so that it gives the free running
+    oscillator over the same cycles.
+    """
     vdd = corner.vdd
     period_ns = 1e9 / REFERENCE_HZ
     before = os.times()
@@ -448,18 +456,13 @@ def transistor_run(corner, vvp, cycles, name, reuse):
 
     # alignment run: the divider's edges before the loop acts do not depend on the reference phase
     first_ns = TEN_CYCLE_RELEASE_NS + 9 * period_ns
-    deck = ten_cycle_deck(corner, vvp, start, 5, first_ns + 2, f"{name}_align", align=True)
-    run_ngspice(corner, f"{name}_align", deck, reuse)
-    table = measure.read_table(corner.directory / f"{name}_align.txt")
-    divider = measure.crossings(table["time"], table["v(div)"], vdd / 2)
+    stop = first_ns + ((cycles + 2.5) * period_ns if free_running else period_ns + 2)
+    run_ngspice(corner, f"{name}_align", ten_cycle_deck(corner, vvp, start, 5, stop, f"{name}_align", align=True),
+                reuse)
+    free = measure.read_table(corner.directory / f"{name}_align.txt")
+    divider = measure.crossings(free["time"], free["v(div)"], vdd / 2)
     first = divider[divider > first_ns * 1e-9][0]
-    error = word_at(table, ERRORS.split(), [first - 0.2e-9], vdd, signed=True)[0] / 65536
-
-    # free running frequency: the last reference cycles before the tdc's release, while taps and code are held
-    release = measure.crossings(table["time"], table["v(tdc_rst)"], vdd / 2, rising=False)[0]
-    free_running = measure.crossings(table["time"], table["v(outp)"] - table["v(outn)"], 0.0)
-    free_running = free_running[(free_running > release - 3 * period_ns * 1e-9) & (free_running < release)]
-    free_hz = (len(free_running) - 1) / (free_running[-1] - free_running[0])
+    error = word_at(free, ERRORS.split(), [first - 0.2e-9], vdd, signed=True)[0] / 65536
 
     # the loop sees the divider edge less the modulator's error, which the cancellation takes out
     loop_edge = first - error / CARRIER_HZ
@@ -469,7 +472,7 @@ def transistor_run(corner, vvp, cycles, name, reuse):
     table = measure.read_table(corner.directory / f"{name}.txt")
     after = os.times()
     cpu_seconds = after.children_user + after.children_system - before.children_user - before.children_system
-    return table, first, free_hz, cpu_seconds
+    return table, first, free, cpu_seconds
 
 
 def loop_phases(table, vdd, start, cycles):
@@ -488,7 +491,7 @@ def loop_phases(table, vdd, start, cycles):
 def ten_cycles(corner, preset, vvp, reuse):
     """Ten reference cycles on transistors alone, started in lock with a known phase error."""
     vdd = corner.vdd
-    table, first, free_hz, seconds = transistor_run(corner, vvp, TEN_CYCLES, "ten_cycle", reuse)
+    table, first, free, seconds = transistor_run(corner, vvp, TEN_CYCLES, "ten_cycle", reuse, free_running=True)
     t = table["time"]
     reference, divider, phase_ps = loop_phases(table, vdd, first, TEN_CYCLES + 1)
     divider = divider[divider > first - 1e-9][:TEN_CYCLES + 2]
@@ -508,6 +511,11 @@ def ten_cycles(corner, preset, vvp, reuse):
     codes = word_at(table, CODES.split(), after, vdd)
     late = oscillator[(oscillator > reference[-4]) & (oscillator < reference[-1])]
     late_hz = (len(late) - 1) / (late[-1] - late[0])
+
+    # the free running oscillator over the same cycles, since vtune is still settling from the tank's start
+    free_running = measure.crossings(free["time"], free["v(outp)"] - free["v(outn)"], 0.0)
+    free_running = free_running[(free_running > reference[-4]) & (free_running < reference[-1])]
+    free_hz = (len(free_running) - 1) / (free_running[-1] - free_running[0])
     sign = np.sign(phase_ps[0])
     checks = {
         "detector": np.sign(2 * np.mean(bits) - 1) == sign,
@@ -531,7 +539,7 @@ def ten_cycles(corner, preset, vvp, reuse):
 def transistor_settling(corner, preset, vvp, cycles, reuse):
     """The whole loop on transistors from the same start, held long enough to settle."""
     vdd = corner.vdd
-    table, first, free_hz, seconds = transistor_run(corner, vvp, cycles, "transistor_settling", reuse)
+    table, first, _, seconds = transistor_run(corner, vvp, cycles, "transistor_settling", reuse)
     reference, divider, phase_ps = loop_phases(table, vdd, first, cycles)
     bits = measure.bits(table["time"], table["v(q)"], reference + 1e-9, vdd)
     window = reference > reference[-1] - LOCK_WINDOW_US * 1e-6
