@@ -22,7 +22,7 @@ Every figure names its run and its source. The schematic figures come from the b
 
 ### Closed loop
 
-The loop locks at every corner in the settling run of bench loop. The figures below come from `signoff sim signoff/madrona.toml loop --corner CORNER` on the committed design (settling run: oscillator and divider in the phase domain, fitted to the extracted core's runs at that corner, every other block on its schematic, the logic in Icarus through `d_cosim`).
+The loop locks at every corner in the settling run of bench loop. The figures below come from the clean run of `.ci/run` (settling run: oscillator and divider in the phase domain, fitted to the extracted core's runs at that corner, every other block on its schematic, the logic in Icarus through `d_cosim`).
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
@@ -36,10 +36,10 @@ The loop locks at every corner in the settling run of bench loop. The figures be
 | preset band and proportional size code | 4, 4 | 4, 7 | 5, 3 |
 | preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.894, 1020 | 0.928, 1994 | 0.976, 942 |
 | cancellation gain (256 for one) | 192 | 169 | 253 |
-| CPU time of the settling run (minutes) | 33 | 29 | 36 |
-| CPU time of the oscillator and tune DAC runs of the fit (minutes) | 7.4 | 7.4 | 7.5 |
+| CPU time of the settling run (minutes) | 36 | 32 | 37 |
+| CPU time of the oscillator and tune DAC runs of the fit (minutes) | 7.6 | 7.8 | 7.9 |
 
-The CPU times were taken with the three corners and other runs sharing the eight cores.
+A run of `signoff sim signoff/madrona.toml loop` at each corner, before CI, gave the same figures to the last printed digit. CI's madrona step took 45 minutes, with other runs sharing the eight cores.
 
 The bench first finds the preset codes at the corner: a band and a proportional size code from two runs of the oscillator, and the tune DAC code from two operating points of the tune DAC. The settling run starts at N = 27.8 with a phase error of 30 ps from a converged operating point, in which the chip's reset holds the TDC in reset. The logic holds the loop until 135 ns, and the bench fails when vtune is then more than 0.5 mV from its preset or when the operating point fell back. Lock is held when, over the last 0.5 us of the 0.8 us run, the bit mean is within 0.25 and the phase stays within 56 ps of its mean.
 
