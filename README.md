@@ -52,6 +52,16 @@ The cancellation's gain comes from bench tdc_fractional (`benches/tdc_fractional
 | residual per cycle at the gain run, rms (ps) | 8.3 | 13.3 | 7.4 |
 | peak swing of the virtual ground (mV) | 117 | 114 | 122 |
 
+The full sweep of the same bench, `signoff sim signoff/madrona.toml tdc_fractional --corner CORNER` with `TDC_FRACTIONAL_ARGS` giving gains of 192, 176 and 251, holds static offsets from -80 to +80 ps and steps the offset from +100 to -40 ps. The stable input is the largest offset at which the bit mean follows its line and no state sits at its clamp. It is 60 ps at every corner, against the plan's 56 ps, and it holds the settling run's residual and phase swing with margin.
+
+| Figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| bit mean at -80, -40, 0, +40, +80 ps | -1.0, -0.5, -0.1, 0.3, 0.8 | -0.8, -0.3, -0.1, 0.3, 0.7 | -1.0, -0.5, -0.1, 0.4, 0.8 |
+| stable input (ps) | 60 | 60 | 60 |
+| cycles to recover after the step | 6 | 10 | 5 |
+| largest state at -80 ps (V) | 0.52 | 0.55 | 0.74 |
+| CPU time of the sweep (minutes) | 51 | 43 | 58 |
+
 ### Blocks
 
 Each block figure comes from its own bench on the schematic, run as `signoff sim signoff/madrona.toml BENCH --corner CORNER`.
