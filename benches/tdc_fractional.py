@@ -1,13 +1,3 @@
-"""Detector side of the loop at fractional N, open loop, with the oscillator frozen.
-
-The loop's settling deck (benches/loop.py) with the phase-domain oscillator at zero frequency: the phase error
-holds a fixed offset while the divider edges still follow the logic's MASH 1-1 sequence at N = 27.8, and the
-logic's cancellation code reaches the DAC through kit buffers. The PFD, charge pump, cancellation DAC, TDC and
-bias cell are on transistors, the logic runs through d_cosim and the tune DAC is its stand-in. The pump and the
-cancellation DAC reach the TDC input through sense sources of their own, so that their charges are measured
-apart over the same reference cycles.
-"""
-
 import argparse
 import concurrent.futures
 import math
@@ -22,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import (BIAS, BUFFERED, CANCEL, CARRIER_HZ, ERRORS, Corner, bias_cell, common,  # noqa: E402
+from loop import (BIAS, BUFFERED, CANCEL, CANCEL_GAIN, CARRIER_HZ, ERRORS, Corner, bias_cell, common,  # noqa: E402
                   compile_logic, run_ngspice, word_at)
 from model import measure  # noqa: E402
 
@@ -62,7 +52,6 @@ def offset_name(offset_ps):
     return f"m{-value}" if value < 0 else (f"p{value}" if value > 0 else "0")
 
 
-# ---------------------------------------------------------------------------------------------------------------
 # measurement functions
 
 
@@ -244,7 +233,6 @@ def clamp_mean_current(time, current, start, stop):
     return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2) / (stop - start))
 
 
-# ---------------------------------------------------------------------------------------------------------------
 # decks
 
 
@@ -317,7 +305,6 @@ def frozen_deck(corner, vvp, offset_ps, stop_ns, step_at_ns=None, step_to_ps=Non
     return lines
 
 
-# ---------------------------------------------------------------------------------------------------------------
 # runs
 
 
@@ -400,13 +387,13 @@ def check_phase(run, expected_ps):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--cancel-gain", type=int, default=UNITY_GAIN, help="cancel gain, 256 for one")
+    parser = argparse.ArgumentParser(description="Detector side of the loop at fractional N, open loop, with the oscillator frozen.")
+    parser.add_argument("--cancel-gain", type=int, help="cancel gain, 256 for one, in place of the corner's")
     parser.add_argument("--offsets", default=OFFSETS, help="static phase offsets in ps, comma separated, with 0")
     parser.add_argument("--no-step", action="store_true", help="leave out the step run and its recovery")
     parser.add_argument("--reuse", action="store_true", help="read the runs of an earlier bench in the same folder")
     arguments = parser.parse_args()
-    if not 0 < arguments.cancel_gain < 512:
+    if arguments.cancel_gain is not None and not 0 < arguments.cancel_gain < 512:
         parser.error("the cancel gain is a 9-bit number")
     try:
         offsets = [float(o) for o in arguments.offsets.split(",") if o.strip()]
@@ -420,6 +407,8 @@ def main():
         offsets.append(STEP_TO_PS)
         names[STEP_TO_PS] = offset_name(STEP_TO_PS)
     corner = Corner()
+    if arguments.cancel_gain is None:
+        arguments.cancel_gain = CANCEL_GAIN[corner.name]
     logic = types.SimpleNamespace(gain=3840, accumulator=1 << 25, band=8, pstep=4)
     vvp = compile_logic(corner, logic, sampled=True, cancel_gain=arguments.cancel_gain)
 
