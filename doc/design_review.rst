@@ -142,7 +142,7 @@ The first loop was reviewed as built, from its cells, benches and logic and the 
      - The ten-cycle and whole transistor runs stopped in their operating point, so they printed nothing.
      - serious
      - Start from the settled state with initial conditions taken from the parts.
-     - Bench loop_ten_cycle, outside CI. Its result is given in the README.
+     - Bench loop_ten_cycle, outside CI, started with ``uic`` from the operating points of the oscillator side and the detector side. Two runs at tt gave the same figures, given in the README. The whole transistor settling run was not run.
    * - F
      - The loop bench took 52 of CI's 53 minutes.
      - serious

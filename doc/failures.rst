@@ -170,7 +170,7 @@ Loop bench
      - The default tolerance with a step of at most 100 ps, so the detector's pulses are still timed well, and a run of 0.8 us.
    * - The ten-cycle run with every block on transistors stops in its operating point.
      - With the whole loop in one deck, the varactor model overflows and its internal nodes go singular, even when each part's operating point seeds the deck. Starting from initial conditions alone fails on the cancellation DAC's internal nodes.
-     - Not fixed. The run is a make target, and its rows stand in the pending list.
+     - The oscillator side and the detector side each find their operating point alone, with the logic's outputs at their reset levels and a shunt on every node, and the whole loop starts from both with ``uic``. The run now prints its figures at tt.
    * - The clean CI run gave no loop figure at tt or ss_hot.
      - The bench still asked for 100 reference edges after the release, from a time when the run was 1.5 us long, and the run is now 0.8 us.
      - The bench asks for a run that covers its lock window.
