@@ -28,6 +28,9 @@ def test_reference_cycles_start_after_release_and_window_between_falling_edges()
     assert len(starts) == 10 and len(bounds) == 11
     assert bounds[0] == pytest.approx(120.05e-9) and bounds[1] == pytest.approx(130.05e-9)
     assert np.all(bounds[:-1] < starts) and np.all(starts < bounds[1:])
+    # the falling edges taken for rising ones start every cycle half a period off
+    swapped, _ = bench.reference_cycles(falling, rising, release=65.2e-9, settle=5, count=10)
+    assert swapped[0] == pytest.approx(120.05e-9) and abs(swapped[0] - starts[0]) > 1e-9
 
 
 def test_reference_cycles_fail_when_short_or_swapped():
