@@ -584,12 +584,12 @@ def main():
         print("# lock_held and every settling figure come from the settling run: oscillator and divider in the phase")
         print(f"# domain, fitted at this corner, with {others} on transistors")
     if "ten_cycle" in runs:
-        vvp = compile_logic(corner, preset, sampled=False)
+        vvp = compile_logic(corner, preset, sampled=False, cancel_gain=cancel_gain)
         figures.update(ten_cycles(corner, preset, vvp, arguments.reuse))
         print("# count_error, correction_ok and every ten_cycle figure come from the ten-cycle run, every block on")
         print("# transistors, started in lock with a phase error")
     if "transistor_settling" in runs:
-        vvp = compile_logic(corner, preset, sampled=False)
+        vvp = compile_logic(corner, preset, sampled=False, cancel_gain=cancel_gain)
         figures.update(transistor_settling(corner, preset, vvp, round(arguments.stop_us * 100), arguments.reuse))
         print("# every transistor figure comes from the whole loop on transistors, started as the ten-cycle run")
     for name, value in figures.items():

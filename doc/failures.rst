@@ -171,6 +171,15 @@ Loop bench
    * - The ten-cycle run with every block on transistors stops in its operating point.
      - With the whole loop in one deck, the varactor model overflows and its internal nodes go singular, even when each part's operating point seeds the deck. Starting from initial conditions alone fails on the cancellation DAC's internal nodes.
      - The oscillator side and the detector side each find their operating point alone, with the logic's outputs at their reset levels and a shunt on every node, and the whole loop starts from both with ``uic``. The run now prints its figures at tt.
+   * - With a shunt resistance in the ten-cycle run, the oscillator ran at 3.17 GHz instead of 2.79 GHz.
+     - The kit's varactor model keeps its charge as the current of a one henry inductor, and a 1 GOhm shunt bypasses that inductor above 160 MHz, which removes the varactors' capacitance.
+     - The shunt is used only in the operating points of the two sides, and each inductor's current is set at the start.
+   * - The alignment run's free-running oscillator did not match the loop's.
+     - The alignment run held vtune with an ideal source, while in the loop vtune comes through the tune DAC, with 180 to 240 mV of ripple at twice the carrier and a mean that starts 54 mV high and settles over about 150 ns.
+     - The alignment run includes the DAC and toggles the bit so the taps and code stay at their preset, and gives the free-running frequency over the same cycles as the loop. The ripple stands in the pending list.
+   * - The ten-cycle run compiled its logic with a cancellation gain of 256.
+     - The bench passed the corner's gain to the settling run only, and 256 is 4/3 of the matched gain at tt once the DAC was widened.
+     - Both transistor runs take the corner's gain. They have not been run again.
    * - The clean CI run gave no loop figure at tt or ss_hot.
      - The bench still asked for 100 reference edges after the release, from a time when the run was 1.5 us long, and the run is now 0.8 us.
      - The bench asks for a run that covers its lock window.

@@ -62,7 +62,7 @@ The full sweep of the same bench, `signoff sim signoff/madrona.toml tdc_fraction
 | largest state at -80 ps (V) | 0.52 | 0.55 | 0.74 |
 | CPU time of the sweep (minutes) | 51 | 43 | 58 |
 
-The ten-cycle run (bench loop_ten_cycle, `make loop-ten-cycle`, outside CI) holds every block on transistors for ten reference cycles. It starts in lock with a late divider edge, with `uic` from the operating points of the oscillator side and the detector side. Two runs at tt, with `signoff sim signoff/madrona.toml loop_ten_cycle --corner tt`, gave the same figures. The count error is 0, so cycle_count is met at tt. correction_ok is 0, so correction_sign is not met. The phase error falls from 25.9 to 12.2 ps, but the bit mean is -0.4, the taps average 2.7 of 8, and the oscillator ends 286 kHz below its free-running frequency. Each run takes about 2 CPU hours, so the run stays out of CI, and it was not run at ss_hot or ff_cold.
+The ten-cycle run (bench loop_ten_cycle, `make loop-ten-cycle`, outside CI) holds every block on transistors for ten reference cycles. It starts in lock with a late divider edge, with `uic` from the operating points of the oscillator side and the detector side. Two runs at tt, with `signoff sim signoff/madrona.toml loop_ten_cycle --corner tt`, gave the same figures. The count error is 0, so cycle_count is met at tt. correction_ok is 0, so correction_sign is not met. The phase error falls from 25.9 to 12.2 ps, but the bit mean is -0.4, the taps average 2.7 of 8, and the oscillator ends 286 kHz below its free-running frequency. Those runs compiled the logic with a cancellation gain of 256 where 192 matches the widened DAC at tt, which is the likely cause. The bench now passes the corner's gain, and it has not been run again. Each run takes about 2 CPU hours, so the run stays out of CI, and it was not run at ss_hot or ff_cold.
 
 ### Blocks
 
