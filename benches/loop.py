@@ -68,7 +68,7 @@ class Corner:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
 
 
-def run_ngspice(corner, name, body, reuse=False):
+def run_ngspice(corner, name, body, reuse=False, seed=False):
     deck = corner.directory / f"{name}.sp"
     log = corner.directory / f"{name}.log"
     if reuse and log.exists():
@@ -89,11 +89,14 @@ def run_ngspice(corner, name, body, reuse=False):
     if result.returncode != 0 or errors or "Simulation interrupted" in text:
         raise RuntimeError(f"ngspice failed on {name}: " + "; ".join(errors[:3] or [result.stderr[-300:]]))
     # a fallback operating point depends on incidental settings, so the run has no defined start
-    fallbacks = [line.strip() for line in text.splitlines()
-                 if "stepping failed" in line.lower() or "transient op started" in line.lower()]
-    if fallbacks:
-        raise RuntimeError(f"the operating point of {name} fell back: " + "; ".join(fallbacks[:3]))
+    if fallbacks(text) and not seed:
+        raise RuntimeError(f"the operating point of {name} fell back: " + "; ".join(fallbacks(text)[:3]))
     return text, seconds
+
+
+def fallbacks(text):
+    return [line.strip() for line in text.splitlines()
+            if "stepping failed" in line.lower() or "transient op started" in line.lower()]
 
 
 class Preset:
@@ -245,10 +248,12 @@ def operating_point(corner, vvp, name, reuse):
     # keeps their charge as the current of a one henry inductor, which the shunt bypasses
     held.append(".options rshunt=1e9")
 
-    def solve(side, blocks):
-        part = f"{name}_{side}"
-        run_ngspice(corner, part, "\n".join(held + blocks + [".control", "set num_threads=1", "op",
-                                                             f"print all > {part}.txt", ".endc"]), reuse)
+    def solve(side, blocks, guess=None):
+        part = f"{name}_{side}" + ("_seeded" if guess else "")
+        nodeset = [f"v({node})={value:.10g}" for node, value in (guess or {}).items()]
+        nodeset = [".nodeset " + " ".join(nodeset[i:i + 16]) for i in range(0, len(nodeset), 16)]
+        text, _ = run_ngspice(corner, part, "\n".join(held + blocks + nodeset + [
+            ".control", "set num_threads=1", "op", f"print all > {part}.txt", ".endc"]), reuse, seed=not guess)
         nodes, inductors = {}, {}
         for line in (corner.directory / f"{part}.txt").read_text().splitlines():
             vector, equals, value = line.partition("=")
@@ -260,16 +265,25 @@ def operating_point(corner, vvp, name, reuse):
             # a name that ends in # is a kit cell's own node, and one with more after it is inside a device
             elif not any(mark in vector.rstrip("#") for mark in "#@()"):
                 nodes[vector] = float(value)
+        return nodes, inductors, bool(fallbacks(text))
+
+    def converged(side, blocks):
+        nodes, inductors, fell_back = solve(side, blocks)
+        if not fell_back:
+            return nodes, inductors
+        # at ff_cold the varactor models overflow in the first iterations and gmin stepping fails, so the
+        # source-stepped solution only seeds a second solve, which must converge with no failed stepping
+        nodes, inductors, _ = solve(side, blocks, guess=nodes)
         return nodes, inductors
 
     # oscillator side, then the detector side from its div
     detector_bias = {f"ibias{i}" for i in (BIAS["pump"], BIAS["cancel"], *BIAS["tdc"])}
-    oscillator, inductors = solve("oscillator", oscillator_and_divider() + bias_cell(
+    oscillator, inductors = converged("oscillator", oscillator_and_divider() + bias_cell(
         loads=True, keep=("vco", "buffer_out", "buffer_divider", "divider")) + ["vq_hold q 0 0"])
     detector_side = [line for line in detector_blocks(set()) if not line.startswith("xtune ")]
     detector_side += [line for line in bias_cell(loads=True)
                       if line.startswith("xbias_load") and line.split()[1] not in detector_bias]
-    detector, _ = solve("detector", detector_side + [f"vdivider_hold div 0 {oscillator['div']}"])
+    detector, _ = converged("detector", detector_side + [f"vdivider_hold div 0 {oscillator['div']}"])
 
     loop = {node: value for node, value in oscillator.items() if node not in detector_bias}
     for node, value in detector.items():
