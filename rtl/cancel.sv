@@ -1,3 +1,5 @@
+`timescale 1ps/1ps
+
 module cancel (
   input  logic               clk_ref,
   input  logic               rst_n,

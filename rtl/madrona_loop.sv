@@ -1,3 +1,5 @@
+`timescale 1ps/1ps
+
 module madrona_loop (
   input  logic               clk_ref,
   input  logic               clk_div,
@@ -11,6 +13,11 @@ module madrona_loop (
   input  logic               dither_enable,
   input  logic [3:0]         band_select,
   input  logic [2:0]         step_select,
+  input  logic               load,
+  input  logic signed [15:0] slope,
+  input  logic [7:0]         tap_mask,
+  input  logic [7:0]         tap_value,
+  input  logic               tdc_clear,
   output logic [7:0]         ptap,
   output logic [9:0]         dac_code,
   output logic [3:0]         mod,
@@ -20,13 +27,16 @@ module madrona_loop (
   output logic               loop_hold,
   output logic [3:0]         band,
   output logic [2:0]         pstep,
-  output logic signed [17:0] phase_error
+  output logic signed [17:0] phase_error,
+  output logic [25:0]        accumulator_value
 );
 
   logic [1:0]  ref_sync;
   logic        ref_rst_n;
   logic [1:0]  hold_count;
   logic        overload_reset;
+  logic        overload_hold;
+  logic [7:0]  fir_taps;
   logic [1:0]  div_sync;
   logic        div_rst_n;
   logic [4:0]  integer_ref;
@@ -61,17 +71,19 @@ module madrona_loop (
   end
 
   // overload
+  assign overload_hold = loop_hold | tdc_clear;
+
   overload detector (
     .clk     (clk_ref),
     .rst_n   (ref_rst_n),
-    .hold    (loop_hold),
+    .hold    (overload_hold),
     .tdc_bit (tdc_bit),
     .reset   (overload_reset)
   );
 
-  // the detector is cleared while the loop is held, so the two never change at the same clock edge
-  // and the or gate cannot glitch
-  assign tdc_rst = loop_hold | overload_reset;
+  // the detector is cleared while the loop is held or the tdc cleared, so no two of them change at
+  // the same clock edge and the or gate cannot glitch
+  assign tdc_rst = loop_hold | tdc_clear | overload_reset;
 
   // frequency word crossing
   // the word is taken on the reference's falling edge, which lies 4 ns or more from
@@ -104,8 +116,11 @@ module madrona_loop (
     .rst_n   (ref_rst_n),
     .hold    (loop_hold),
     .tdc_bit (tdc_bit),
-    .ptap    (ptap)
+    .ptap    (fir_taps)
   );
+
+  // forced taps for the trim
+  assign ptap = (fir_taps & ~tap_mask) | (tap_value & tap_mask);
 
   // integral path
   accumulator integral (
@@ -113,10 +128,13 @@ module madrona_loop (
     .rst_n   (ref_rst_n),
     .tdc_bit (tdc_bit),
     .gain    (gain),
-    .load    (loop_hold),
+    .slope   (slope),
+    .load    (loop_hold | load),
     .preset  (preset),
     .value   (accumulated)
   );
+
+  assign accumulator_value = accumulated;
 
   tune_dsm tune (
     .clk   (clk_ref),

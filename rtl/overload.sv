@@ -1,3 +1,5 @@
+`timescale 1ps/1ps
+
 module overload #(
   // the modulator's sample-level model gives runs of at most 13 equal bits up to the stable input,
   // 17 with the integrators' gain spread, and trips 30 to 35 cycles after a step beyond full scale

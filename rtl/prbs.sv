@@ -1,3 +1,5 @@
+`timescale 1ps/1ps
+
 module prbs (
   input  logic clk,
   input  logic rst_n,

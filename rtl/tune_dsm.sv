@@ -1,3 +1,5 @@
+`timescale 1ps/1ps
+
 module tune_dsm (
   input  logic        clk,
   input  logic        rst_n,

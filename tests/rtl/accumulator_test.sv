@@ -6,6 +6,7 @@ module accumulator_test;
   logic        rst_n = 1'b0;
   logic        tdc_bit = 1'b0;
   logic [15:0] gain = 16'd3840;
+  logic signed [15:0] slope = '0;
   logic        load = 1'b0;
   logic [25:0] preset = '0;
   logic [25:0] value;
@@ -65,6 +66,31 @@ module accumulator_test;
     check(value == 0, "saturates at the bottom");
     step(1'b1, 1'b0);
     check(value == 61440, "leaves the bottom");
+
+    // fed-forward slope, both signs, added to the bit's step
+    gain = 16'd1000;
+    slope = 16'sd300;
+    preset = 26'd5000000;
+    step(1'b0, 1'b1);
+    repeat (5) step(1'b1, 1'b0);
+    check(value == 5000000 + 5 * 1300, "slope with ones");
+    repeat (5) step(1'b0, 1'b0);
+    check(value == 5000000 + 5 * 1300 - 5 * 700, "slope with zeros");
+    slope = -16'sd2000;
+    repeat (2) step(1'b1, 1'b0);
+    check(value == 5000000 + 5 * 1300 - 5 * 700 - 2 * 1000, "negative slope");
+    slope = 16'sd32767;
+    gain = 16'd65535;
+    preset = 26'h3ffffff - 26'd10;
+    step(1'b1, 1'b1);
+    step(1'b1, 1'b0);
+    check(value == 26'h3ffffff, "slope saturates at the top");
+    slope = -16'sd32768;
+    preset = 26'd10;
+    step(1'b0, 1'b1);
+    step(1'b0, 1'b0);
+    check(value == 0, "slope saturates at the bottom");
+    slope = '0;
 
     // reset during operation
     rst_n = 1'b0;

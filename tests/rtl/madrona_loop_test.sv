@@ -14,6 +14,12 @@ module madrona_loop_test;
   logic               dither_enable = 1'b1;
   logic [3:0]         band_select = 4'd9;
   logic [2:0]         step_select = 3'd5;
+  logic               load = 1'b0;
+  logic signed [15:0] slope = '0;
+  logic [7:0]         tap_mask = '0;
+  logic [7:0]         tap_value = '0;
+  logic               tdc_clear = 1'b0;
+  logic [25:0]        accumulator_value;
   logic [7:0]         ptap;
   logic [9:0]         dac_code;
   logic [3:0]         mod;
@@ -75,7 +81,7 @@ module madrona_loop_test;
   logic  expected_overload = 1'b0;
 
   always @(posedge clk_ref) begin
-    if (loop_hold !== 1'b0) begin
+    if (loop_hold !== 1'b0 || tdc_clear) begin
       run_length = 0;
       expected_overload = 1'b0;
     end else begin
@@ -88,7 +94,7 @@ module madrona_loop_test;
     end
     counted_bit = tdc_bit;
     #1 if (rst_n === 1'b1)
-      check(tdc_rst == (loop_hold | expected_overload), "tdc reset from the hold and the overload");
+      check(tdc_rst == (loop_hold | tdc_clear | expected_overload), "tdc reset from the hold and the overload");
   end
 
   int    held_cycles;
@@ -182,6 +188,35 @@ module madrona_loop_test;
     end
 
     check(overload_resets >= 400 / RUN_LIMIT, "overload resets seen");
+
+    // forced taps, accumulator load, slope and tdc clear
+    @(negedge clk_ref);
+    tap_mask = 8'b0000_0011;
+    tap_value = 8'b1111_1101;
+    tdc_bit = 1'b0;
+    repeat (10) @(posedge clk_ref);
+    #1 check(ptap == 8'b0000_0001, "two taps forced, six follow the bit");
+    @(negedge clk_ref);
+    tap_mask = '0;
+    preset = 26'd20000000;
+    load = 1'b1;
+    @(posedge clk_ref);
+    #1 check(accumulator_value == 26'd20000000 && dut.accumulated == accumulator_value, "accumulator loaded");
+    @(negedge clk_ref);
+    load = 1'b0;
+    slope = 16'sd500;
+    tdc_bit = 1'b1;
+    repeat (4) @(posedge clk_ref);
+    #1 check(accumulator_value == 26'd20000000 + 4 * (3840 + 500), "slope added to the bit's step");
+    @(negedge clk_ref);
+    slope = '0;
+    tdc_clear = 1'b1;
+    @(posedge clk_ref);
+    #1 check(tdc_rst == 1'b1 && loop_hold == 1'b0, "tdc cleared on request");
+    @(negedge clk_ref);
+    tdc_clear = 1'b0;
+    @(posedge clk_ref);
+    #1 check(tdc_rst == 1'b0, "tdc released");
 
     if (errors != 0)
       $fatal(1, "madrona_loop: %0d mismatches", errors);

@@ -1,0 +1,307 @@
+Control logic and registers
+==========================
+
+``madrona_ctrl`` is the logic of madrona-sweep. It holds the loop's own logic (``madrona_loop``: FIR, accumulator, tune delta-sigma, MASH 1-1, cancellation, dither, overload) and around it the start-up sequencer, the band search, the loop-gain trim, the cancellation's LMS, lock and loss-of-lock detection, the chirp generator with its DAC path replica, and the register map. Everything but the MASH and the divider's edge counter runs on the 100 MHz reference. The register port is synchronous to the reference.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 62
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk_ref``
+     - in
+     - 1
+     - 100 MHz reference
+   * - ``clk_div``
+     - in
+     - 1
+     - divider output, which clocks the MASH and the band search's edge counter
+   * - ``rst_n``
+     - in
+     - 1
+     - chip reset, asynchronous, low active
+   * - ``tdc_bit``
+     - in
+     - 1
+     - quantizer bit, which changes just after the reference's falling edge
+   * - ``reg_write``, ``reg_address``, ``reg_wdata``
+     - in
+     - 1, 5, 16
+     - register write, taken on the reference's rising edge
+   * - ``reg_rdata``
+     - out
+     - 16
+     - combinational read of ``reg_address``
+   * - ``band``
+     - out
+     - 4
+     - capacitor bank code, 0 for the highest band in frequency
+   * - ``pstep``
+     - out
+     - 3
+     - proportional size code
+   * - ``ptap``
+     - out
+     - 8
+     - proportional varactor taps
+   * - ``dac_code``
+     - out
+     - 10
+     - tune DAC code, 0 for the lowest frequency of a band
+   * - ``mod``
+     - out
+     - 4
+     - divider modulus less 16, on the divider clock
+   * - ``cancel_code``
+     - out
+     - 7
+     - cancellation DAC code, two's complement, registered on the reference's falling edge
+   * - ``dither``
+     - out
+     - 1
+     - PRBS dither at the quantizer
+   * - ``tdc_rst``
+     - out
+     - 1
+     - TDC integrators held in reset
+   * - ``lock``, ``lol``, ``cal_fail``
+     - out
+     - 1 each
+     - status flags, as in the ``STATUS`` register
+
+Registers
+---------
+
+The frequency word is the output frequency over the reference, with 16 fraction bits (one LSB is 1.526 kHz). ``model/registers.py`` gives the same map to Python and builds the writes of each mode. Registers take writes from the first rising edge after the reset is released. An unused address reads 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 16 8 10 20 38
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+     - Meaning
+   * - 0x00
+     - ``CONTROL``
+     - rw
+     - 0x0002
+     - [0] run, [1] dither
+     - Run starts the sequence from the start step, and clearing it returns the logic to idle and clears every flag. Dither enables the PRBS at the quantizer.
+   * - 0x01
+     - ``START_INTEGER``
+     - rw
+     - 27
+     - [4:0]
+     - integer part of the start word
+   * - 0x02
+     - ``START_FRACTION``
+     - rw
+     - 0x8000
+     - [15:0]
+     - fraction of the start word
+   * - 0x03
+     - ``SLOPE``
+     - rw
+     - 1678
+     - [15:0]
+     - word change a reference cycle during a ramp, in units of 2^-24 of the reference (5.96 Hz), so 1678 is 10 kHz a cycle
+   * - 0x04
+     - ``RAMP``
+     - rw
+     - 10000
+     - [15:0]
+     - reference cycles of one ramp, 8 or more
+   * - 0x05
+     - ``CANCEL_START``
+     - rw
+     - 256
+     - [8:0]
+     - cancellation gain loaded before the LMS trains it, 256 for one
+   * - 0x06
+     - ``MODE``
+     - rw
+     - 0
+     - [1:0]
+     - 0 CW, 1 triangle, 2 sawtooth. A write of this register commits the start word, slope and ramp with it.
+   * - 0x10
+     - ``STATUS``
+     - r
+     - 0
+     - [0] lock, [1] lol, [2] cal_fail, [3] learning, [7:4] state
+     - Lock is set in the lock state once the last four 64-cycle blocks hold a bit mean within 0.25, and cleared by a loss of lock. Lol is set by a loss of lock and cleared by the next lock. Cal_fail is set when the search or the acquisition fails. Learning is set through the learning ramp before the first sawtooth. The states are 0 idle, 1 start, 2 search, 3 acquire, 4 fractional, 5 trim, 6 lock, 7 fail.
+   * - 0x11
+     - ``BAND``
+     - r
+     - 8
+     - [3:0]
+     - band chosen by the search
+   * - 0x12
+     - ``STEP``
+     - r
+     - 4
+     - [2:0]
+     - proportional size code set by the trim
+   * - 0x13
+     - ``INTEGRAL_GAIN``
+     - r
+     - 1024
+     - [15:0]
+     - accumulator gain in lock, in accumulator LSBs a cycle (65536 for one tune DAC code)
+   * - 0x14
+     - ``CANCEL_GAIN``
+     - r
+     - 0
+     - [8:0]
+     - cancellation gain from the LMS, 256 for one
+   * - 0x15
+     - ``TUNING_GAIN``
+     - r
+     - 0
+     - [15:0]
+     - accumulator change for the trim's 4 MHz word step, in 1/2048 of a tune DAC code
+   * - 0x16
+     - ``PROPORTIONAL``
+     - r
+     - 0
+     - [15:0]
+     - accumulator change for two taps forced high against low, in 1/2048 of a tune DAC code
+   * - 0x17
+     - ``ACCUMULATOR``
+     - r
+     - 0
+     - [15:0]
+     - accumulator bits 25 to 10
+   * - 0x18
+     - ``REPLICA``
+     - r
+     - 45
+     - [5:0]
+     - coefficient of the DAC path replica's first pole, 64 for one
+   * - 0x19
+     - ``COUNT_LOW``
+     - r
+     - 0
+     - [9:0]
+     - divider edges at 28 in 280 cycles, in the chosen band at tune code 0 (one count is 10 MHz)
+   * - 0x1a
+     - ``COUNT_HIGH``
+     - r
+     - 0
+     - [9:0]
+     - the same at tune code 1023
+   * - 0x1b
+     - ``WORD_INTEGER``
+     - r
+     - 28
+     - [4:0]
+     - integer part of the word at the MASH
+   * - 0x1c
+     - ``WORD_FRACTION``
+     - r
+     - 0
+     - [15:0]
+     - fraction of the word at the MASH
+
+Sequence
+--------
+
+The chip team writes the mode's registers and then ``CONTROL`` with run set, or the other way round, and waits for lock. ``model/registers.py`` gives ``cw(frequency_hz)``, ``triangle(start_hz, span_hz, period_s)`` and ``sawtooth(start_hz, span_hz, ramp_s)``, each a list of writes that ends with ``MODE``, and ``start()``. The sequencer then runs these steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 66 20
+
+   * - Step
+     - Action
+     - Cycles
+   * - start
+     - The TDC is held in reset and the accumulator at mid code while the ramp's end word is worked out from ``SLOPE`` and ``RAMP``.
+     - 100
+   * - search
+     - With the divider at 28 and the tune DAC at code 0, a binary search over four counts of divider edges in 140 cycles (20 MHz a count) finds the highest band in frequency that counts at or below the start less 40 MHz. The chosen band is then counted in 280 cycles (10 MHz a count) at code 0, where it must lie 10 MHz or more below the start, and at code 1023, where it must reach the higher of the chirp's end and the acquire frequency by 40 MHz. A target outside every band sets cal_fail and the logic stays in the fail state with the TDC held until run is cleared.
+     - 1216
+   * - acquire
+     - The word is the start word rounded up to an integer, or down when that lies 40 MHz or more above the band's bottom. The accumulator is preset from the tuning curve's shape (below) at the acquire frequency, and the tuning gain is the span's mean scaled by the shape's slope at the start. The TDC is released, with size code 4 and four times the accumulator gain (sixteen times until a block is aligned and through a run of 16 equal bits). A run of 16 equal bits moves the divider by one oscillator period, a one-cycle change of the integer word, and clears the TDC, which stands in for a restart of the divider. The step ends after three 64-cycle blocks in a row of bit mean within 0.8 with no such move.
+     - 256 or more
+   * - fractional
+     - The fractional word is applied through the replica with the accumulator preset by the word step, and the LMS is loaded from ``CANCEL_START`` and trains at an eighth of a code a cycle until the lock step, then at 1/64. The loop stays wide, and the divider moves as in acquire for 256 cycles. The step ends once the last four 64-cycle blocks, and the last one alone, hold a bit mean within 0.25.
+     - 128 or more
+   * - trim
+     - Each reading is the accumulator's mean over 64 cycles, taken after 128 cycles at four times the gain. The word first steps by 4 MHz with a preset, which gives the tuning gain. Then two taps are forced high and then low while six carry the bit, and four times the difference is the whole proportional path at code 4. The size code is set nearest 1.4 MHz for the whole path and the accumulator gain to 5 kHz a cycle. Three 10 MHz steps, up, down and up, each nudge the replica's first pole by the bit mean of the 32 cycles after it, and a fourth step returns the word.
+     - about 870
+   * - lock
+     - The trimmed size code and gain apply, with a preset for the size code's move of the proportional path's centre. The chirp starts, and lock is set once the last four blocks hold a bit mean within 0.25.
+     - 256 or more
+
+The tuning varactor's curve is an S, nearly flat over the bottom 20 MHz and the top 30 MHz of each band and steep between, and its shape is the same in every band. The sequencer holds it as a table over sixteen equal parts of a band's span between the two counts: the tune code at the middle of each part, and the slope there against the span's mean slope. The table comes from the sampled loop model's fits at tt (the oscillator bench at band 4, every tap low), as ``tests/cases/fits_tt.json`` holds them, and it is the reason for the search's 40 MHz margins.
+
+Loss of lock is a 64-cycle block with a bit mean beyond 0.8 in the lock state, outside the 164 cycles after a flyback. Before the lock flag is first set, blocks count only after 1,000 cycles, and a loop that has not locked after 4,000 cycles counts as lost. A loss of lock sets lol, clears lock, stops the chirp, clears the TDC for four cycles and reruns the band search, acquire, fractional and trim.
+
+The LMS correlates the bit with the running sum of the divider's error one window back, which leaks 1/64 a cycle, and raises the gain by a step when the two agree in sign and lowers it otherwise. The error itself is shaped to high frequencies, which the TDC's modulator passes poorly to its bit, so its running sum is the regressor. The LMS holds whenever the last block's bit mean lies beyond 0.25, because in a transient the loop's own response dominates the bit. Even so, the bit carries little of the residual, so the LMS moves the gain by only a few codes over the sequence and cannot train it from a start far off the pump's charge. ``CANCEL_START`` must therefore be written with the corner's matched gain, and the LMS holds it there.
+
+Modes
+-----
+
+In CW the word is the start word. In triangular chirp the word rises by ``SLOPE`` each cycle for ``RAMP`` cycles and falls for as many. In sawtooth chirp it rises for ``RAMP`` cycles and then flies back to the start word. The accumulator is fed the slope each cycle, scaled by the trimmed tuning gain, so that the integral path only corrects the curve's departure from a line.
+
+The feed is learned in eight segments of each ramp. At the end of a segment its feed moves by the accumulator's corrections over the segment divided by a power of two between its length and twice its length, so each ramp takes up half to all of the remaining error. A falling ramp uses the segments in reverse with the feed negated. The first ramp after a sawtooth is written is a learning ramp at half the slope over twice the cycles, whose segments are scaled for the full slope.
+
+At a flyback the accumulator is preset to the value stored at the ramp's start, refined after each flyback by the corrections that the loop made over the wide window. The word reaches the MASH through the replica of the DAC path, two first-order poles of which the first is refined after every flyback by the bit mean of the next 32 cycles. The preset waits one cycle for the word, because the word reaches the divider's count a cycle later than a preset reaches the oscillator. For 100 cycles the size code is 4 and the gain four times the trimmed gain, and loss-of-lock detection is blanked for 164 cycles.
+
+A write of ``MODE`` in the lock state takes effect at once. When the new start and end words lie inside the chosen band by the search's counts and margins, the chirp restarts at the new start word with an accumulator preset for the word step, and the loop stays wide with loss-of-lock detection blanked for 1,000 cycles. Otherwise the band search reruns, without lol. ``SLOPE`` and ``RAMP`` written without ``MODE`` wait for the next ``MODE`` write.
+
+Departures from the plan
+------------------------
+
+Wide mode keeps size code 4 and takes four times the gain, not size code 7 and sixteen times, because the sampled loop model's closed loop peaks strongly at size code 7. The trim aims the whole proportional path at 1.4 MHz and the accumulator at 5 kHz a cycle, and not at the plan's 2.3 MHz and 10 kHz, because the model's closed loop is far wider than the plan's estimate. Its linear closed loop (``closed_loop_transfer`` in ``model/loop.py``) at tt's fits in band 4 gives a -3 dB bandwidth of 0.96 to 1.05 MHz with 1.35 to 1.57 dB of peaking at size code 2 (1.33 to 1.48 MHz for the whole path) from 2.75 to 2.85 GHz, and 1.81 to 2.04 MHz at size code 3, past the specification's 1.5 MHz. The trim forces two taps and scales by four, as the second review's first case requires, where the plan forced all eight. The divider has no restart input, so acquire moves it by whole periods through the word. The band search keeps 40 MHz, not 10 MHz, from the bottom of the chosen band and from its top, because of the tuning curve's flat ends.
+
+Verification
+------------
+
+Each module has its unit testbench in ``tests/rtl``. The logic bench (``benches/logic.py``, bench ``logic``) runs the cocotb cases of ``tests/logic/cases.py`` on ``madrona_ctrl`` in Icarus with the loop closed around the sampled loop model by ``model/cosim.py``, at tt's fits. Each case writes ``CANCEL_START`` with the gain that matches the model's pump at its first start frequency. Its cases are a cold start to lock, a target below every band where cal_fail must rise, CW, a triangular chirp, a sawtooth with flybacks, a loss of lock after a 60 MHz shift of the tuning curve with recovery through a new band search, and register writes during a chirp. Its reset test (``tests/logic/reset_test.sv``) runs the logic through a power-up reset and a reset during the search and counts the outputs that were ever unknown.
+
+The figures below come from one run of ``signoff sim signoff/madrona.toml logic --corner tt``, with the logic in Icarus around the sampled loop model at the fits of ``tests/cases/fits_tt.json`` (model). The lock time is counted from the write of ``CONTROL``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Figure
+     - Value
+     - Case
+   * - lock time at 2.7813, 2.8137 and 2.7913 GHz CW (us)
+     - 35.0, 35.8, 38.2
+     - cold_start, cw, loss_of_lock
+   * - lock time with a chirp from 2.75 GHz (us)
+     - 39.6
+     - triangle, sawtooth, writes_during_chirp
+   * - frequency error in CW over 20 us (kHz)
+     - 0.14
+     - cw
+   * - triangle's rms deviation from a line, falling and rising ramps (kHz)
+     - 11.5, 12.6
+     - triangle
+   * - relock to 200 kHz after each of three flybacks (us)
+     - 1.43, 1.43, 1.44
+     - sawtooth
+   * - sawtooth ramps' rms deviation from a line (kHz)
+     - 14.8, 15.4, 23.3
+     - sawtooth
+   * - cal_fail after the start for a target at 2.3 GHz (us)
+     - 10.5
+     - cal_fail
+   * - lol after a 60 MHz shift of the tuning curve (us)
+     - 1.3
+     - loss_of_lock
+   * - failed checks, cases, outputs unknown after reset
+     - 0, 7, 0
+     - all

@@ -1,0 +1,953 @@
+`timescale 1ps/1ps
+
+module sequencer (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               run,
+  input  logic               commit,
+  input  logic [20:0]        start_word,
+  input  logic [1:0]         mode,
+  input  logic [15:0]        slope,
+  input  logic [15:0]        ramp,
+  input  logic               tdc_bit,
+  input  logic [9:0]         edge_count,
+  input  logic [25:0]        accumulator_value,
+  input  logic [25:0]        chirp_offset,
+  input  logic               flyback,
+  input  logic [25:0]        flyback_preset,
+  input  logic               wide,
+  input  logic               blank,
+  output logic [3:0]         state,
+  output logic [3:0]         band,
+  output logic [2:0]         step,
+  output logic [15:0]        gain,
+  output logic [15:0]        integral_gain,
+  output logic               load,
+  output logic [25:0]        preset,
+  output logic [7:0]         tap_mask,
+  output logic [7:0]         tap_value,
+  output logic               tdc_clear,
+  output logic [20:0]        word_target,
+  output logic               crossing_open,
+  output logic               replica_enable,
+  output logic               replica_faster,
+  output logic               replica_slower,
+  output logic               lms_load,
+  output logic               lms_enable,
+  output logic               lms_train,
+  output logic               chirp_run,
+  output logic               chirp_restart,
+  output logic signed [15:0] base_feed,
+  output logic               lock,
+  output logic               lol,
+  output logic               cal_fail,
+  output logic [15:0]        tuning_gain,
+  output logic [15:0]        proportional,
+  output logic [9:0]         count_low,
+  output logic [9:0]         count_high,
+  output logic [2:0]         trimmed_step,
+  output logic [1:0]         run_mode,
+  output logic [15:0]        run_slope,
+  output logic [15:0]        run_ramp,
+  output logic               slip_up,
+  output logic               slip_down
+);
+
+  localparam logic [3:0] IDLE       = 4'd0;
+  localparam logic [3:0] START      = 4'd1;
+  localparam logic [3:0] SEARCH     = 4'd2;
+  localparam logic [3:0] ACQUIRE    = 4'd3;
+  localparam logic [3:0] FRACTIONAL = 4'd4;
+  localparam logic [3:0] TRIM       = 4'd5;
+  localparam logic [3:0] LOCKED     = 4'd6;
+  localparam logic [3:0] FAIL       = 4'd7;
+
+  localparam logic [1:0] CW = 2'd0;
+
+  localparam int START_CYCLES   = 100;
+  localparam int SETTLE_CYCLES  = 16;
+  localparam int COUNT_CYCLES   = 280;
+  localparam int ACQUIRE_CYCLES = 256;
+  localparam int ACQUIRE_LIMIT  = 3000;
+  localparam int TRAIN_CYCLES   = 128;
+  localparam int TRIM_SETTLE    = 128;
+  localparam int STEP_WINDOW    = 32;
+  localparam int STEP_CYCLES    = 48;
+  localparam logic [2:0]  TRIM_STEP     = 3'd4;
+  // 4 MHz and 10 MHz in word LSBs of 1526 Hz
+  localparam logic [25:0] TUNING_STEP   = 26'd2621;
+  localparam logic [25:0] REPLICA_STEP  = 26'd6554;
+  // 4 MHz over a full tune span of 1023 codes, in accumulator LSBs, for each 10 MHz count across it
+  localparam logic [25:0] TUNING_ESTIMATE = 26'd26817331;
+  localparam logic [25:0] MIDDLE_CODE   = 26'd512 << 16;
+  // the bottom and top 20 to 30 MHz of a band are nearly flat on the tuning varactor, so the search keeps
+  // 40 MHz from either end
+  localparam int MARGIN_COUNTS = 4;
+  localparam logic [25:0] TOP_CODE      = 26'd1023 << 16;
+
+  // trim and search steps
+  typedef enum logic [4:0] {
+    SPAN, LIMITS, BAND_SET, BAND_COUNT, BAND_NEXT, TOP_SET, TOP_COUNT, TOP_CHECK, ESTIMATE, CODE,
+    TARGET_BIN, LOCAL_GAIN, ACQUIRING, STEP_MULTIPLY, TRAINING,
+    BASE_MEASURE, TUNING_MULTIPLY, TUNING_MEASURE, TAPS_HIGH, TAPS_LOW, SIZE, REPLICA_MULTIPLY, REPLICA_STEPS,
+    FEED, RUNNING, RETUNE_SPAN, RETUNE_CHECK, RETUNE_MULTIPLY
+  } phase_t;
+
+  phase_t              phase;
+  logic [15:0]         timer;
+  logic [3:0]          search_low;
+  logic [3:0]          search_bit;
+  logic                counted;
+  logic [9:0]          count_first;
+  logic [9:0]          counted_edges;
+  logic [9:0]          low_limit;
+  logic [9:0]          high_limit;
+  logic [20:0]         base_word;
+  logic [20:0]         end_word;
+  logic [4:0]          acquire_integer;
+  logic [25:0]         tuning_measured;
+  logic [15:0]         kacc;
+  logic [1:0]          aligned_blocks;
+  logic [31:0]         sum;
+  logic [25:0]         first_mean;
+  logic [25:0]         high_mean;
+  logic [2:0]          size_index;
+  logic signed [25:0]  two_taps;
+  logic signed [25:0]  taps_difference;
+  logic signed [29:0]  step_shift;
+  logic signed [29:0]  half_taps;
+  logic [28:0]         size_product;
+  logic [28:0]         size_limit;
+  logic [1:0]          replica_step;
+  logic [25:0]         replica_delta;
+  logic                pending;
+  logic                lost;
+  logic [3:0]          clamp;
+  logic                acquiring;
+  logic                lms_on;
+  logic [9:0]          retune_wait;
+  logic [4:0]          slip_run;
+  logic [2:0]          slip_wait;
+  logic                slip_bit;
+  logic                slipping;
+  logic                flyback_wide;
+  logic [15:0]         gain_four;
+  logic [15:0]         gain_sixteen;
+
+  logic                multiply_start;
+  logic signed [25:0]  multiplicand;
+  logic [15:0]         multiplier;
+  logic                multiply_busy;
+  logic signed [41:0]  product;
+  logic                divide_start;
+  logic [25:0]         numerator;
+  logic [9:0]          denominator;
+  logic                divide_busy;
+  logic [25:0]         quotient;
+
+  logic                detect_clear;
+  logic                block_done;
+  logic                aligned;
+  logic                steady;
+  logic                window_done;
+  logic                settled;
+
+  logic [5:0]          window_count;
+  logic [5:0]          window_ones;
+  logic                window_down;
+
+  logic [25:0]         mean;
+  logic [24:0]         ten_start;
+  logic [24:0]         ten_base;
+  logic [9:0]          acquire_count;
+  logic [9:0]          floor_count;
+  logic [9:0]          target_count;
+  logic [3:0]          acquire_bin;
+  logic [24:0]         ten_end;
+  logic [20:0]         upper_word;
+  logic [25:0]         chirp_word;
+  logic [31:0]         kacc_wide;
+  logic [31:0]         tuning_wide;
+  logic [31:0]         gain_wide;
+  logic [25:0]         step_delta;
+
+  serial_multiply multiply (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .start        (multiply_start),
+    .multiplicand (multiplicand),
+    .multiplier   (multiplier),
+    .busy         (multiply_busy),
+    .product      (product)
+  );
+
+  serial_divide divide (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .start       (divide_start),
+    .numerator   (numerator),
+    .denominator (denominator),
+    .busy        (divide_busy),
+    .quotient    (quotient)
+  );
+
+  lock_detect detector (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .clear       (detect_clear),
+    .tdc_bit     (tdc_bit),
+    .block_done  (block_done),
+    .aligned     (aligned),
+    .steady      (steady),
+    .window_done (window_done),
+    .settled     (settled)
+  );
+
+  // the tuning curve's shape, the same in every band: for each sixteenth of a band's span above its
+  // bottom, the code at its middle and 256 over the slope there against the span's mean slope, from
+  // the oscillator bench at band 4 and tt, as the sampled loop model's fits give it
+  function automatic logic [9:0] shape_code(input logic [3:0] bin);
+    case (bin)
+      4'd0:  return 10'd255;
+      4'd1:  return 10'd345;
+      4'd2:  return 10'd383;
+      4'd3:  return 10'd413;
+      4'd4:  return 10'd440;
+      4'd5:  return 10'd467;
+      4'd6:  return 10'd491;
+      4'd7:  return 10'd515;
+      4'd8:  return 10'd538;
+      4'd9:  return 10'd564;
+      4'd10: return 10'd593;
+      4'd11: return 10'd626;
+      4'd12: return 10'd663;
+      4'd13: return 10'd707;
+      4'd14: return 10'd764;
+      default: return 10'd856;
+    endcase
+  endfunction
+
+  function automatic logic [15:0] shape_gain(input logic [3:0] bin);
+    case (bin)
+      4'd0:  return 16'd776;
+      4'd1:  return 16'd184;
+      4'd2:  return 16'd129;
+      4'd3:  return 16'd114;
+      4'd4:  return 16'd109;
+      4'd5:  return 16'd102;
+      4'd6:  return 16'd94;
+      4'd7:  return 16'd92;
+      4'd8:  return 16'd97;
+      4'd9:  return 16'd110;
+      4'd10: return 16'd124;
+      4'd11: return 16'd138;
+      4'd12: return 16'd159;
+      4'd13: return 16'd197;
+      4'd14: return 16'd269;
+      default: return 16'd582;
+    endcase
+  endfunction
+
+  // counts are edges of the divider at 28 in 280 cycles, so one count is 10 MHz and equals ten times the word
+  assign ten_start  = {start_word, 3'b0} + {2'b0, start_word, 1'b0};
+  assign ten_base   = {base_word, 3'b0} + {2'b0, base_word, 1'b0};
+  assign target_count  = 10'(ten_base >> 16);
+  assign floor_count   = {2'b0, base_word[20:16], 3'b0} + {4'b0, base_word[20:16], 1'b0};
+  assign acquire_count = {2'b0, acquire_integer, 3'b0} + {4'b0, acquire_integer, 1'b0};
+  assign upper_word = (end_word > {acquire_integer, 16'b0}) ? end_word : {acquire_integer, 16'b0};
+  assign ten_end    = {upper_word, 3'b0} + {2'b0, upper_word, 1'b0};
+  assign mean       = sum[31:6];
+  assign chirp_word = {5'b0, base_word} + (chirp_offset >> 8);
+
+  // accumulator LSBs a word LSB, 1/128 for one, is 25/512 of the 4 MHz step, and the gain of
+  // 5 kHz a cycle is 41/32768 of it
+  assign tuning_wide = {6'b0, tuning_measured};
+  assign kacc_wide   = ((tuning_wide << 4) + (tuning_wide << 3) + tuning_wide) >> 9;
+  assign gain_wide   = ((tuning_wide << 5) + (tuning_wide << 3) + tuning_wide) >> 15;
+
+  // two taps forced high raise the oscillator, so the accumulator settles lower than with them low
+  assign taps_difference = $signed(mean - high_mean);
+  // half the two-tap difference for each code of the size code's move from 4, which spans -3 to 3
+  assign half_taps = 30'(two_taps >>> 1);
+  always_comb begin
+    case (trimmed_step)
+      3'd1:    step_shift = -(half_taps + (half_taps <<< 1));
+      3'd2:    step_shift = -(half_taps <<< 1);
+      3'd3:    step_shift = -half_taps;
+      3'd5:    step_shift = half_taps;
+      3'd6:    step_shift = half_taps <<< 1;
+      3'd7:    step_shift = half_taps + (half_taps <<< 1);
+      default: step_shift = '0;
+    endcase
+  end
+
+  // step of the word into accumulator LSBs
+  assign step_delta = 26'(product >>> 7);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      phase           <= SPAN;
+      timer           <= '0;
+      band            <= 4'd8;
+      trimmed_step    <= TRIM_STEP;
+      integral_gain   <= 16'd1024;
+      load            <= 1'b1;
+      preset          <= MIDDLE_CODE;
+      tap_mask        <= 8'hff;
+      tap_value       <= 8'b0101_0101;
+      tdc_clear       <= 1'b1;
+      base_word       <= {5'd28, 16'd0};
+      word_target     <= {5'd28, 16'd0};
+      end_word        <= '0;
+      crossing_open   <= 1'b1;
+      replica_enable  <= 1'b0;
+      replica_faster  <= 1'b0;
+      replica_slower  <= 1'b0;
+      lms_load        <= 1'b0;
+      lms_on          <= 1'b0;
+      lms_train       <= 1'b0;
+      chirp_run       <= 1'b0;
+      chirp_restart   <= 1'b0;
+      base_feed       <= '0;
+      lock            <= 1'b0;
+      lol             <= 1'b0;
+      cal_fail        <= 1'b0;
+      tuning_gain     <= '0;
+      proportional    <= '0;
+      tuning_measured <= '0;
+      kacc            <= '0;
+      count_low       <= '0;
+      count_high      <= '0;
+      search_low      <= '0;
+      search_bit      <= '0;
+      counted         <= 1'b0;
+      count_first     <= '0;
+      counted_edges   <= '0;
+      low_limit       <= '0;
+      high_limit      <= '0;
+      acquire_integer <= 5'd28;
+      acquire_bin     <= '0;
+      aligned_blocks  <= '0;
+      first_mean      <= '0;
+      high_mean       <= '0;
+      size_index      <= '0;
+      two_taps        <= '0;
+      size_product    <= '0;
+      size_limit      <= '0;
+      replica_step    <= '0;
+      replica_delta   <= '0;
+      pending         <= 1'b0;
+      clamp           <= '0;
+      lost            <= 1'b0;
+      run_mode        <= CW;
+      run_slope       <= '0;
+      run_ramp        <= '0;
+      multiply_start  <= 1'b0;
+      multiplicand    <= '0;
+      multiplier      <= '0;
+      divide_start    <= 1'b0;
+      numerator       <= '0;
+      denominator     <= '0;
+      detect_clear    <= 1'b1;
+      window_count    <= '0;
+      window_down     <= 1'b0;
+      slip_wait       <= '0;
+      retune_wait     <= '0;
+      slip_up         <= 1'b0;
+      slip_down       <= 1'b0;
+    end else begin
+      multiply_start <= 1'b0;
+      divide_start   <= 1'b0;
+      chirp_restart  <= 1'b0;
+      lms_load       <= 1'b0;
+      replica_faster <= 1'b0;
+      replica_slower <= 1'b0;
+      detect_clear   <= 1'b0;
+      load           <= 1'b0;
+      timer          <= timer + 1'b1;
+      if (commit)
+        pending <= 1'b1;
+
+      // ones in the 32 cycles after a word step, to refine the replica
+      if (window_count != 0)
+        window_count <= window_count - 1'b1;
+      if (window_count == 6'd1) begin
+        if ((window_ones > 6'd18) ^ window_down)
+          replica_slower <= window_ones > 6'd18 || window_ones < 6'd14;
+        else
+          replica_faster <= window_ones > 6'd18 || window_ones < 6'd14;
+      end
+
+      if (!run) begin
+        state          <= IDLE;
+        phase          <= SPAN;
+        timer          <= '0;
+        load           <= 1'b1;
+        preset         <= MIDDLE_CODE;
+        tap_mask       <= 8'hff;
+        tap_value      <= 8'b0101_0101;
+        tdc_clear      <= 1'b1;
+        word_target    <= {5'd28, 16'd0};
+        crossing_open  <= 1'b1;
+        replica_enable <= 1'b0;
+        lms_on         <= 1'b0;
+        lms_train      <= 1'b0;
+        chirp_run      <= 1'b0;
+        lock           <= 1'b0;
+        lol            <= 1'b0;
+        cal_fail       <= 1'b0;
+        pending        <= 1'b0;
+        detect_clear   <= 1'b1;
+        clamp          <= '0;
+        lost           <= 1'b0;
+      end else if (clamp != 0) begin
+        // loss of lock holds the tdc in reset for a few cycles before the band search
+        clamp     <= clamp - 1'b1;
+        tdc_clear <= 1'b1;
+        if (clamp == 4'd1) begin
+          state         <= SEARCH;
+          phase         <= BAND_SET;
+          timer         <= '0;
+          search_low    <= '0;
+          search_bit    <= 4'd8;
+          counted       <= 1'b0;
+          word_target   <= {5'd28, 16'd0};
+          crossing_open <= 1'b1;
+        end
+      end else begin
+        case (state)
+          IDLE: begin
+            load      <= 1'b1;
+            tdc_clear <= 1'b1;
+            state     <= START;
+            phase     <= SPAN;
+            timer     <= '0;
+            pending   <= 1'b0;
+          end
+
+          // tdc held, while the ramp's end word is worked out
+          START: begin
+            load      <= 1'b1;
+            tdc_clear <= 1'b1;
+            case (phase)
+              SPAN: begin
+                base_word       <= start_word;
+                run_mode        <= mode;
+                run_slope       <= slope;
+                run_ramp        <= ramp;
+                acquire_integer <= start_word[20:16] + (start_word[15:0] != 0);
+                multiplicand    <= 26'(slope);
+                multiplier      <= mode == CW ? 16'd0 : ramp;
+                multiply_start  <= 1'b1;
+                phase           <= LIMITS;
+              end
+              default: begin
+                if (!multiply_start && !multiply_busy && timer >= 16'(START_CYCLES)) begin
+                  end_word      <= start_word + 21'(product >>> 8);
+                  state         <= SEARCH;
+                  phase         <= LIMITS;
+                  timer         <= '0;
+                end
+              end
+            endcase
+          end
+
+          // binary search for the highest band at or below the start less 40 MHz, then the top code's count
+          SEARCH: begin
+            tdc_clear <= 1'b1;
+            load      <= 1'b1;
+            case (phase)
+              LIMITS: begin
+                low_limit   <= 10'(ten_base >> 16) - 10'(MARGIN_COUNTS);
+                high_limit  <= 10'((ten_end + 25'hffff) >> 16) + 10'(MARGIN_COUNTS);
+                search_low  <= '0;
+                search_bit  <= 4'd8;
+                counted     <= 1'b0;
+                phase       <= BAND_SET;
+                timer       <= '0;
+              end
+              BAND_SET: begin
+                band   <= search_low + search_bit - 1'b1;
+                preset <= '0;
+                phase  <= BAND_COUNT;
+                timer  <= '0;
+              end
+              // the search's counts take half the window, 20 MHz a count, and the chosen band's two
+              // counts the whole window
+              BAND_COUNT: begin
+                if (timer == 16'(SETTLE_CYCLES))
+                  count_first <= edge_count;
+                if (timer == 16'(SETTLE_CYCLES + (search_bit != 0 ? COUNT_CYCLES / 2 : COUNT_CYCLES))) begin
+                  counted_edges <= edge_count - count_first;
+                  phase         <= BAND_NEXT;
+                end
+              end
+              BAND_NEXT: begin
+                if (search_bit != 0) begin
+                  if ({counted_edges[8:0], 1'b0} > low_limit)
+                    search_low <= band + 1'b1;
+                  search_bit <= search_bit >> 1;
+                  phase      <= BAND_SET;
+                  if (search_bit == 4'd1)
+                    phase <= TOP_SET;
+                end else begin
+                  // the chosen band must hold the start 10 MHz above its bottom by the whole count
+                  count_low <= counted_edges;
+                  counted   <= 1'b1;
+                  phase     <= TOP_SET;
+                  if (counted_edges >= target_count) begin
+                    cal_fail <= 1'b1;
+                    phase    <= TOP_CHECK;
+                  end
+                end
+              end
+              TOP_SET: begin
+                if (cal_fail) begin
+                  state <= FAIL;
+                end else if (!counted) begin
+                  band   <= search_low;
+                  preset <= '0;
+                  phase  <= BAND_COUNT;
+                  timer  <= '0;
+                end else begin
+                  band   <= search_low;
+                  preset <= TOP_CODE;
+                  phase  <= TOP_COUNT;
+                  timer  <= '0;
+                end
+              end
+              TOP_COUNT: begin
+                preset <= TOP_CODE;
+                if (timer == 16'(SETTLE_CYCLES))
+                  count_first <= edge_count;
+                if (timer == 16'(SETTLE_CYCLES + COUNT_CYCLES)) begin
+                  count_high <= edge_count - count_first;
+                  phase      <= TOP_CHECK;
+                end
+              end
+              TOP_CHECK: begin
+                if (cal_fail || count_high < high_limit || count_high <= count_low) begin
+                  cal_fail <= 1'b1;
+                  state    <= FAIL;
+                end else begin
+                  numerator    <= TUNING_ESTIMATE;
+                  denominator  <= count_high - count_low;
+                  divide_start <= 1'b1;
+                  phase        <= ESTIMATE;
+                  // acquire at the nearer integer when it lies 40 MHz or more above the band's bottom,
+                  // which halves the fractional step
+                  if (base_word[15:0] != 0 && !base_word[15] && floor_count >= count_low + 10'(MARGIN_COUNTS))
+                    acquire_integer <= base_word[20:16];
+                  else
+                    acquire_integer <= base_word[20:16] + (base_word[15:0] != 0);
+                end
+              end
+              // the sixteenth of the band's span where the acquire frequency lies, and then the target
+              ESTIMATE: begin
+                if (!divide_start && !divide_busy) begin
+                  tuning_measured <= quotient;
+                  numerator       <= acquire_count > count_low ? 26'(acquire_count - count_low) << 4 : '0;
+                  divide_start    <= 1'b1;
+                  phase           <= CODE;
+                end
+              end
+              CODE: begin
+                if (!divide_start && !divide_busy) begin
+                  acquire_bin  <= quotient > 26'd15 ? 4'd15 : quotient[3:0];
+                  numerator    <= target_count > count_low ? 26'(target_count - count_low) << 4 : '0;
+                  divide_start <= 1'b1;
+                  phase        <= TARGET_BIN;
+                end
+              end
+              // the span's mean gain scaled to the curve's slope at the target
+              TARGET_BIN: begin
+                if (!divide_start && !divide_busy) begin
+                  multiplicand   <= $signed(tuning_measured);
+                  multiplier     <= shape_gain(quotient > 26'd15 ? 4'd15 : quotient[3:0]);
+                  multiply_start <= 1'b1;
+                  phase          <= LOCAL_GAIN;
+                end
+              end
+              LOCAL_GAIN: begin
+                if (!multiply_start && !multiply_busy) begin
+                  tuning_measured <= 26'(product >>> 8);
+                  phase           <= ACQUIRING;
+                end
+              end
+              default: begin
+                kacc           <= |kacc_wide[31:16] ? 16'hffff : kacc_wide[15:0];
+                integral_gain  <= |gain_wide[31:16] ? 16'hffff : gain_wide[15:0];
+                preset         <= 26'(shape_code(acquire_bin)) << 16;
+                word_target    <= {acquire_integer, 16'b0};
+                state          <= ACQUIRE;
+                timer          <= '0;
+                load           <= 1'b1;
+                tdc_clear      <= 1'b0;
+                tap_mask       <= '0;
+                detect_clear   <= 1'b1;
+                aligned_blocks <= '0;
+              end
+            endcase
+          end
+
+          // integer n, wide, until three blocks in a row are aligned
+          ACQUIRE: begin
+            tdc_clear <= 1'b0;
+            if (timer >= 16'(ACQUIRE_CYCLES) && aligned_blocks == 2'd3) begin
+              aligned_blocks <= '0;
+              state          <= FRACTIONAL;
+              phase          <= STEP_MULTIPLY;
+              timer          <= '0;
+              crossing_open  <= 1'b1;
+              replica_enable <= 1'b1;
+              multiplicand   <= $signed({5'b0, base_word}) - $signed({5'b0, acquire_integer, 16'b0});
+              multiplier     <= kacc;
+              multiply_start <= 1'b1;
+            end else if (timer == 16'(ACQUIRE_LIMIT)) begin
+              cal_fail <= 1'b1;
+              state    <= FAIL;
+            end
+          end
+
+          // the fractional word with its preset, wide for a while, and the cancellation trained
+          FRACTIONAL: begin
+            tdc_clear <= 1'b0;
+            case (phase)
+              STEP_MULTIPLY: begin
+                if (!multiply_start && !multiply_busy) begin
+                  load         <= 1'b1;
+                  preset       <= accumulator_value + step_delta;
+                  word_target  <= base_word;
+                  detect_clear <= 1'b1;
+                  lms_load     <= 1'b1;
+                  lms_on      <= 1'b1;
+                  lms_train   <= 1'b1;
+                  phase       <= TRAINING;
+                  timer       <= '0;
+                end
+              end
+              default: begin
+                if (timer > 16'(TRAIN_CYCLES) && window_done && settled && steady) begin
+                  state <= TRIM;
+                  phase <= BASE_MEASURE;
+                  timer <= 16'(TRIM_SETTLE);
+                end else if (timer == 16'(ACQUIRE_LIMIT)) begin
+                  lost <= 1'b1;
+                end
+              end
+            endcase
+          end
+
+          // tuning gain, proportional step, replica
+          TRIM: begin
+            case (phase)
+              BASE_MEASURE: begin
+                if (timer == 16'(TRIM_SETTLE + 64)) begin
+                  first_mean     <= mean;
+                  multiplicand   <= TUNING_STEP;
+                  multiplier     <= kacc;
+                  multiply_start <= 1'b1;
+                  phase          <= TUNING_MULTIPLY;
+                end
+              end
+              TUNING_MULTIPLY: begin
+                if (!multiply_start && !multiply_busy) begin
+                  load        <= 1'b1;
+                  preset      <= accumulator_value + step_delta;
+                  word_target <= base_word + 21'(TUNING_STEP);
+                  phase       <= TUNING_MEASURE;
+                  timer       <= '0;
+                end
+              end
+              TUNING_MEASURE: begin
+                if (timer == 16'(TRIM_SETTLE + 64)) begin
+                  tuning_measured <= mean - first_mean;
+                  load            <= 1'b1;
+                  preset          <= accumulator_value - (mean - first_mean);
+                  word_target     <= base_word;
+                  tap_mask        <= 8'b0000_0011;
+                  tap_value       <= 8'b0000_0011;
+                  phase           <= TAPS_HIGH;
+                  timer           <= '0;
+                end
+              end
+              TAPS_HIGH: begin
+                if (timer == 16'(TRIM_SETTLE + 64)) begin
+                  high_mean <= mean;
+                  tap_value <= 8'b0000_0000;
+                  phase     <= TAPS_LOW;
+                  timer     <= '0;
+                end
+              end
+              TAPS_LOW: begin
+                if (timer == 16'(TRIM_SETTLE + 64)) begin
+                  // two taps of eight, so the whole path is four times the difference
+                  proportional  <= 16'(taps_difference >>> 5);
+                  two_taps      <= taps_difference;
+                  size_product  <= 29'(taps_difference) * 29'd3;
+                  size_limit    <= 29'(tuning_measured >> 1) + 29'(tuning_measured >> 3)
+                                 + 29'(tuning_measured >> 4) + 29'(tuning_measured >> 7)
+                                 + 29'(tuning_measured >> 8);
+                  size_index    <= 3'd1;
+                  tuning_gain   <= 16'(tuning_measured >> 5);
+                  kacc          <= |kacc_wide[31:16] ? 16'hffff : kacc_wide[15:0];
+                  integral_gain <= |gain_wide[31:16] ? 16'hffff : gain_wide[15:0];
+                  tap_mask      <= '0;
+                  phase         <= SIZE;
+                end
+              end
+              // the size code is the count of k from 1 to 6 with (2k + 1) times the two-tap
+              // difference at or below 0.7 times the 4 MHz step, which aims the whole path at 1.4 MHz
+              SIZE: begin
+                if (size_index == 3'd7) begin
+                  multiplicand   <= REPLICA_STEP;
+                  multiplier     <= kacc;
+                  multiply_start <= 1'b1;
+                  replica_step   <= '0;
+                  phase          <= REPLICA_MULTIPLY;
+                end else begin
+                  if (size_product <= size_limit || size_product[28])
+                    trimmed_step <= size_index + 1'b1;
+                  else if (size_index == 3'd1)
+                    trimmed_step <= 3'd1;
+                  size_product <= size_product + 29'(two_taps) + 29'(two_taps);
+                  size_index   <= size_index + 1'b1;
+                end
+              end
+              REPLICA_MULTIPLY: begin
+                if (!multiply_start && !multiply_busy) begin
+                  replica_delta <= step_delta;
+                  phase         <= REPLICA_STEPS;
+                  timer         <= '0;
+                end
+              end
+              // up, down and up by 10 MHz, each refining the replica, then back
+              REPLICA_STEPS: begin
+                if (timer == 16'd0) begin
+                  load   <= 1'b1;
+                  if (replica_step[0]) begin
+                    preset      <= accumulator_value - replica_delta;
+                    word_target <= base_word;
+                  end else begin
+                    preset      <= accumulator_value + replica_delta;
+                    word_target <= base_word + 21'(REPLICA_STEP);
+                  end
+                  if (replica_step != 2'd3) begin
+                    window_count <= 6'(STEP_WINDOW + 1);
+                    window_down  <= replica_step[0];
+                  end
+                end
+                if (timer == 16'(STEP_CYCLES)) begin
+                  timer        <= '0;
+                  replica_step <= replica_step + 1'b1;
+                  if (replica_step == 2'd3) begin
+                    // the trimmed size code moves the centre of the proportional path by half the
+                    // two-tap difference a code, which the preset takes up
+                    load           <= 1'b1;
+                    preset         <= 26'($signed({1'b0, accumulator_value}) - step_shift);
+                    multiplicand   <= 26'(run_slope);
+                    multiplier     <= kacc;
+                    multiply_start <= 1'b1;
+                    state          <= LOCKED;
+                    phase          <= FEED;
+                    lms_train      <= 1'b0;
+                    detect_clear   <= 1'b1;
+                  end
+                end
+              end
+              default: ;
+            endcase
+          end
+
+          LOCKED: begin
+            case (phase)
+              // slope fed forward, 1/32768 of slope times kacc
+              FEED: begin
+                if (!multiply_start && !multiply_busy) begin
+                  base_feed     <= 16'(product >>> 15);
+                  chirp_run     <= 1'b1;
+                  chirp_restart <= 1'b1;
+                  phase         <= RUNNING;
+                end
+              end
+              RUNNING: begin
+                if (window_done && settled && !blank)
+                  lock <= 1'b1;
+                if (lock)
+                  lol <= 1'b0;
+                if (flyback) begin
+                  load         <= 1'b1;
+                  preset       <= flyback_preset;
+                  window_count <= 6'(STEP_WINDOW + 1);
+                  window_down  <= 1'b1;
+                end
+                // the first blocks after the trim may still carry its last step, so a block beyond the limit
+                // counts once locked or after 10 us, and a loop that never settles counts after 40 us
+                if ((block_done && !aligned && !blank && retune_wait == 0 && (lock || timer > 16'd1000))
+                    || (!lock && timer == 16'd4000))
+                  lost <= 1'b1;
+                else if (pending && !flyback) begin
+                  pending        <= 1'b0;
+                  multiplicand   <= 26'(slope);
+                  multiplier     <= mode == CW ? 16'd0 : ramp;
+                  multiply_start <= 1'b1;
+                  phase          <= RETUNE_SPAN;
+                end
+              end
+              // a new mode that the band holds starts at once with a preset, otherwise the band search reruns
+              RETUNE_SPAN: begin
+                if (!multiply_start && !multiply_busy) begin
+                  end_word        <= start_word + 21'(product >>> 8);
+                  acquire_integer <= start_word[20:16] + (start_word[15:0] != 0);
+                  phase           <= RETUNE_CHECK;
+                end
+              end
+              RETUNE_CHECK: begin
+                if (10'(ten_start >> 16) - 10'(MARGIN_COUNTS) < count_low
+                    || 10'((ten_end + 25'hffff) >> 16) + 10'(MARGIN_COUNTS) > count_high) begin
+                  lost <= 1'b1;
+                end else begin
+                  multiplicand   <= $signed({5'b0, start_word}) - $signed(chirp_word);
+                  multiplier     <= kacc;
+                  multiply_start <= 1'b1;
+                  phase          <= RETUNE_MULTIPLY;
+                end
+              end
+              RETUNE_MULTIPLY: begin
+                if (!multiply_start && !multiply_busy) begin
+                  load          <= 1'b1;
+                  preset        <= accumulator_value + step_delta;
+                  base_word     <= start_word;
+                  word_target   <= start_word;
+                  run_mode      <= mode;
+                  run_slope     <= slope;
+                  run_ramp      <= ramp;
+                  chirp_run     <= 1'b0;
+                  multiplicand  <= 26'(slope);
+                  multiplier    <= kacc;
+                  multiply_start <= 1'b1;
+                  retune_wait   <= 10'd1000;
+                  phase         <= FEED;
+                end
+              end
+              default: ;
+            endcase
+          end
+
+          default: begin
+            // calibration failed, the loop stays held until run is cleared
+            cal_fail  <= 1'b1;
+            tdc_clear <= 1'b1;
+            load      <= 1'b1;
+            chirp_run <= 1'b0;
+          end
+        endcase
+
+        if (state == LOCKED && phase == RUNNING)
+          word_target <= chirp_word[20:0];
+
+        // a new mode's word step settles wide, with loss of lock blanked, for 10 us
+        if (retune_wait != 0 && phase != RETUNE_MULTIPLY)
+          retune_wait <= retune_wait - 1'b1;
+
+        // while acquiring and after the fractional step, the divider is moved by one oscillator period
+        // against a run of 16 equal bits, which stands in for a restart of the divider. a shorter run
+        // would hold the phase at the cost of the bit's mean, which the accumulator needs to pull the
+        // frequency in. the tdc is cleared once the move has reached the detector, because its
+        // saturated integrators would hold the old sign for ten cycles
+        slip_up   <= 1'b0;
+        slip_down <= 1'b0;
+        if (slip_wait != 0)
+          slip_wait <= slip_wait - 1'b1;
+        if (slipping && slip_wait == 3'd5)
+          tdc_clear <= 1'b1;
+        if (slipping && slip_run == 5'd16 && slip_wait == 0) begin
+          slip_up        <= !tdc_bit;
+          slip_down      <= tdc_bit;
+          slip_wait      <= 3'd7;
+          aligned_blocks <= '0;
+        end else if (block_done && (state == ACQUIRE || state == FRACTIONAL)) begin
+          // whole blocks aligned with no move of the divider
+          if (aligned)
+            aligned_blocks <= aligned_blocks == 2'd3 ? 2'd3 : aligned_blocks + 1'b1;
+          else
+            aligned_blocks <= '0;
+        end
+      end
+
+      // loss of lock
+      if (lost) begin
+        lost           <= 1'b0;
+        lol            <= 1'b1;
+        lock           <= 1'b0;
+        clamp          <= 4'd4;
+        chirp_run      <= 1'b0;
+        lms_train      <= 1'b0;
+        replica_enable <= 1'b0;
+        tap_mask       <= 8'hff;
+        tap_value      <= 8'b0101_0101;
+        trimmed_step   <= TRIM_STEP;
+      end
+    end
+  end
+
+  // the divider moves only in the first 256 cycles after the fractional step, since later runs of
+  // equal bits come from the loop's own settling, which a move would only disturb
+  assign slipping = state == ACQUIRE || (state == FRACTIONAL && phase == TRAINING && timer < 16'd256);
+
+  // the lms holds unless the last block's bit mean was within 0.25, because in a transient the loop's
+  // own answer dominates the bit
+  assign lms_enable = lms_on && steady;
+
+  // run of equal bits
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      slip_bit <= 1'b0;
+      slip_run <= '0;
+    end else begin
+      slip_bit <= tdc_bit;
+      if (tdc_bit != slip_bit)
+        slip_run <= 5'd1;
+      else if (slip_run != 5'd16)
+        slip_run <= slip_run + 1'b1;
+    end
+  end
+
+  // ones after a step
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      window_ones <= '0;
+    else if (window_count == 6'(STEP_WINDOW + 1))
+      window_ones <= '0;
+    else if (window_count != 0)
+      window_ones <= window_ones + tdc_bit;
+  end
+
+  // wide through the acquire and the fractional step, and through the trim's settling, so that the
+  // accumulator takes up each step within its window
+  assign acquiring = state == ACQUIRE || state == FRACTIONAL || (state == LOCKED && retune_wait != 0)
+                   || (state == TRIM && timer < 16'(TRIM_SETTLE));
+
+  // the sampled loop model peaks strongly at size code 7 and at sixteen times the gain, so wide mode
+  // keeps the size code of the trim's measurement and takes four times the gain
+  assign gain_four    = |integral_gain[15:14] ? 16'hffff : {integral_gain[13:0], 2'b0};
+  assign flyback_wide = wide && state == LOCKED;
+  // sixteen times through a run of 16 equal bits while acquiring, and in the acquire until a block is
+  // aligned, when the oscillator is far off
+  assign gain_sixteen = |integral_gain[15:12] ? 16'hffff : {integral_gain[11:0], 4'b0};
+  assign gain = (slipping && (slip_run == 5'd16 || (state == ACQUIRE && !aligned))) ? gain_sixteen
+              : ((acquiring || flyback_wide) ? gain_four : integral_gain);
+  assign step = (acquiring || flyback_wide) ? TRIM_STEP : trimmed_step;
+
+  // accumulator mean over the last 64 cycles of each trim measurement
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      sum <= '0;
+    else if (timer == 16'(TRIM_SETTLE))
+      sum <= 32'(accumulator_value);
+    else if (timer > 16'(TRIM_SETTLE) && timer < 16'(TRIM_SETTLE + 64))
+      sum <= sum + 32'(accumulator_value);
+  end
+
+endmodule
