@@ -1,0 +1,510 @@
+import argparse
+import concurrent.futures
+import json
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+from loop import Corner, run_ngspice  # noqa: E402
+from model import cosim, measure, noise, registers  # noqa: E402
+from model import loop as loop_model  # noqa: E402
+
+JOBS = 2
+BANDS = loop_model.BANDS
+BAND_VTUNE = (0.2, 1.6)
+CURVE_VTUNE = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
+STEP_VTUNE = 0.9
+STEP_LOW_CODE = 4
+CHIRP_LOW_HZ, CHIRP_HIGH_HZ = 2.74e9, 2.86e9
+# the tank's first cycles run fast as its swing grows, so every run is counted over the same later cycles
+CYCLES = (6, 14, "tran 6.4p 6.5n 0 6.4p")
+OFFSET_PS = 40
+CANCEL_CODE = 32
+PERIOD_S = 10e-9
+BIAS_UA = 20
+
+CW_HZ = 2.78e9
+CHIRP_START_HZ = 2.75e9
+CHIRP_SPAN_HZ = 100e6
+TRIANGLE_PERIOD_S = 200e-6
+SAWTOOTH_RAMP_S = 50e-6
+LOCK_LIMIT_CYCLES = 20000
+NOISE_CYCLES = 4096
+SETTLE_CYCLES = 300
+TRIANGLE_PERIODS = 3
+SAWTOOTH_RAMPS = 6
+POLL_CYCLES = 10
+AVERAGE_CYCLES = 20
+TURNAROUND_SHARE = 0.05
+RELOCK_HZ = 200e3
+
+
+def oscillator_deck(corner, runs, cycles=CYCLES):
+    """The oscillator bench of vco_tune, with one transient for each (name, band, vtune, taps, step code)."""
+    deck = (ROOT / "benches" / "vco_tune.sp").read_text().split("\n", 1)[1]
+    deck = deck[:deck.index(".control")].replace("$ROOT", str(ROOT))
+    if ".param band_code" not in deck or "vvt vtsource" not in deck:
+        raise RuntimeError("benches/vco_tune.sp no longer has the sources that the fits set")
+    vdd = corner.vdd
+    lines = [deck, ".control", "set num_threads=1"]
+    for name, band, vtune, taps, step in runs:
+        for bit in range(4):
+            lines.append(f"alter vb{bit} dc = {vdd if band >> bit & 1 else 0}")
+        for bit in range(3):
+            lines.append(f"alter vs{bit} dc = {vdd if step >> bit & 1 else 0}")
+        first, last, transient = cycles
+        lines += [f"alter vvt dc = {vtune}", f"alter vtap dc = {vdd if taps else 0}", transient,
+                  f"meas tran first when v(tankp)=v(tankn) rise={first}",
+                  f"meas tran last when v(tankp)=v(tankn) rise={last}",
+                  f"let frequency = {last - first}/(last - first)",
+                  f"echo \"{name} = $&frequency\"", "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def band_runs(bands):
+    return [(f"f_band{band}_{end}", band, vtune, False, STEP_LOW_CODE)
+            for band in bands for end, vtune in zip(("low", "high"), BAND_VTUNE)]
+
+
+def curve_runs(band, vdd):
+    points = list(CURVE_VTUNE) + [vdd]
+    return [(f"f_curve{k}", band, vtune, False, STEP_LOW_CODE) for k, vtune in enumerate(points)]
+
+
+def step_runs(band):
+    return [(f"f_taps_{level}{code}", band, STEP_VTUNE, level == "high", code)
+            for code in range(1, loop_model.STEP_CODES) for level in ("low", "high")]
+
+
+def block_deck(name):
+    deck = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+    return deck.replace("$ROOT", str(ROOT)).replace(".end\n", "\n")
+
+
+def charge_deck(name, parameter, values, transient):
+    """A block bench's circuit, with the differential charge of its last cycle at two values of a parameter."""
+    deck = block_deck(name)
+    if f".param {parameter}=" not in deck or "vgroundp" not in deck:
+        raise RuntimeError(f"benches/{name}.sp no longer has the parameter and sources that the fits use")
+    lines = [deck[:deck.index(".control")], ".control", "set num_threads=1"]
+    for index, value in enumerate(values):
+        lines += [f"alterparam {parameter} = {value}", "reset", transient,
+                  "let chargep = integ(i(vgroundp))", "let chargen = integ(i(vgroundn))",
+                  "let femto = (chargep[length(chargep)-1] - chargen[length(chargen)-1])/2*1e15",
+                  f"echo \"charge{index} = $&femto\"", "destroy all"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def tune_dac_deck(corner):
+    """The tune DAC bench's levels at the end codes and its step response, without its ripple run."""
+    deck = block_deck("tune_dac")
+    control = deck[deck.index(".control"):]
+    start, stop = control.find("* msb step at 5 ns"), control.find("* ripple and supply")
+    if start < 0 or stop < start or "tran 50p 460n" not in control:
+        raise RuntimeError("benches/tune_dac.sp no longer has the step run that the fits use")
+    lines = [deck[:deck.index(".control")], ".control", "set num_threads=1", "op", "let level = v(vdd)",
+             "set supply = \"$&level\""]
+    for code in (0, loop_model.DAC_CODES - 1):
+        lines += [f"alter vcode{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(10)]
+        lines += ["op", f"echo \"out_v_{code} = $&v(out)\""]
+    # the step ends at 160 ns, where the code starts to toggle
+    lines += [control[start:stop].replace("tran 50p 460n", "tran 50p 165n"), ".endc"]
+    return "\n".join(lines)
+
+
+def feedback_deck(corner):
+    # the first feedback DAC of the TDC, its differential current for each bit
+    return "\n".join([
+        "vsupply vdd 0 {vdd}",
+        f"ibias vdd ibias {BIAS_UA}u",
+        "vd d 0 {vdd}",
+        "vdb db 0 0",
+        "xdac d db outp outn ibias vdd 0 fb_dac",
+        "vgroundp outp 0 0.9",
+        "vgroundn outn 0 0.9",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let high = (i(vgroundp) - i(vgroundn))/2",
+        "echo \"feedback_high = $&high\"",
+        "alter vd dc = 0",
+        f"alter vdb dc = {corner.vdd}",
+        "op",
+        "let low = (i(vgroundp) - i(vgroundn))/2",
+        "echo \"feedback_low = $&low\"",
+        ".endc",
+    ])
+
+
+def simulate(corner, jobs):
+    """Run (name, deck) pairs two at a time, and give each one's figures and the CPU seconds."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = {name: pool.submit(run_ngspice, corner, name, deck) for name, deck in jobs}
+        return {name: future.result()[0] for name, future in futures.items()}
+
+
+def chirp_band(low_hz, high_hz):
+    # the band with the widest margin around the chirp, as bench vco chooses it
+    margins = [min(CHIRP_LOW_HZ - low, high - CHIRP_HIGH_HZ) for low, high in zip(low_hz, high_hz)]
+    return int(np.argmax(margins))
+
+
+def block_fits(corner):
+    """Fits of the corner from its block benches."""
+    half = BANDS // 2
+    logs = simulate(corner, [
+        ("model_bands_low", oscillator_deck(corner, band_runs(range(half)))),
+        ("model_bands_high", oscillator_deck(corner, band_runs(range(half, BANDS)))),
+        ("model_tune_dac", tune_dac_deck(corner)),
+        ("model_pfd_cp", charge_deck("pfd_cp", "offset", [-OFFSET_PS * 1e-12, OFFSET_PS * 1e-12],
+                                     "tran 1p 21n 11n 5p")),
+        ("model_cancel_dac", charge_deck("cancel_dac", "code", [-CANCEL_CODE, CANCEL_CODE], "tran 1p 31n 21n 10p")),
+        ("model_feedback", feedback_deck(corner)),
+    ])
+    names = [name for name, *_ in band_runs(range(BANDS))]
+    bands = measure.read_figures(logs["model_bands_low"] + logs["model_bands_high"], names)
+    low_hz = [bands[f"f_band{band}_low"] for band in range(BANDS)]
+    high_hz = [bands[f"f_band{band}_high"] for band in range(BANDS)]
+    band = chirp_band(low_hz, high_hz)
+
+    curve = curve_runs(band, corner.vdd)
+    steps = step_runs(band)
+    runs = curve + steps
+    logs.update(simulate(corner, [("model_oscillator_first", oscillator_deck(corner, runs[0::2])),
+                                  ("model_oscillator_second", oscillator_deck(corner, runs[1::2]))]))
+    oscillator = logs["model_oscillator_first"] + logs["model_oscillator_second"]
+    points = measure.read_figures(oscillator, [name for name, *_ in curve])
+    # the band ends come from another deck, and mixed into the curve's flat bottom they can break its rise
+    tuning = sorted((vtune, points[name]) for name, _, vtune, _, _ in curve)
+    step_figures = measure.read_figures(oscillator, [name for name, *_ in steps])
+    codes = range(1, loop_model.STEP_CODES)
+    step_hz = [0.0] + [step_figures[f"f_taps_high{code}"] - step_figures[f"f_taps_low{code}"] for code in codes]
+    taps_low = step_figures[f"f_taps_low{STEP_LOW_CODE}"]
+
+    dac = measure.read_figures(logs["model_tune_dac"], ["out_v_0", "out_v_1023", "tune_tau_ns", "tune_tau2_ns"])
+    pump = measure.read_figures(logs["model_pfd_cp"], ["charge0", "charge1"])
+    pump_fc_per_ps = (pump["charge1"] - pump["charge0"]) / (2 * OFFSET_PS)
+    cancel = measure.read_figures(logs["model_cancel_dac"], ["charge0", "charge1"])
+    feedback = measure.read_figures(logs["model_feedback"], ["feedback_high", "feedback_low"])
+    feedback_fc = (feedback["feedback_high"] - feedback["feedback_low"]) / 2 * PERIOD_S * 1e15
+    return loop_model.Fits(
+        corner=corner.name,
+        vdd=corner.vdd,
+        band=band,
+        vtune_points=[vtune for vtune, _ in tuning],
+        curve_hz=[frequency for _, frequency in tuning],
+        band_vtune=list(BAND_VTUNE),
+        band_low_hz=low_hz,
+        band_high_hz=high_hz,
+        step_codes=list(range(loop_model.STEP_CODES)),
+        step_hz=step_hz,
+        step_reference_hz=taps_low,
+        dac_zero_v=dac["out_v_0"],
+        dac_lsb_v=(dac["out_v_1023"] - dac["out_v_0"]) / (loop_model.DAC_CODES - 1),
+        dac_tau_s=[dac["tune_tau_ns"] * 1e-9, dac["tune_tau2_ns"] * 1e-9],
+        pump_fc_per_ps=pump_fc_per_ps,
+        cancel_lsb_fc=(cancel["charge1"] - cancel["charge0"]) / (2 * CANCEL_CODE),
+        tdc_full_scale_ps=abs(feedback_fc) / pump_fc_per_ps,
+        made_by=f"python3 benches/model.py under signoff sim signoff/madrona.toml model --corner {corner.name}",
+        sources={
+            "bands": "benches/vco_tune.sp's oscillator at each band, vtune 0.2 and 1.6 V, every tap low",
+            "curve": f"the same at band {band}, every tap low",
+            "steps": f"the same at band {band} and {STEP_VTUNE} V, every tap high against low at each code",
+            "tune_dac": "benches/tune_dac.sp's end codes and step",
+            "pump": f"benches/pfd_cp.sp at -{OFFSET_PS} and +{OFFSET_PS} ps",
+            "cancel": f"benches/cancel_dac.sp at codes -{CANCEL_CODE} and +{CANCEL_CODE}",
+            "tdc": "the first feedback DAC's charge a cycle against the pump's charge per ps",
+        },
+    )
+
+
+def block_averages(values, size=AVERAGE_CYCLES):
+    count = len(values) // size
+    return np.asarray(values[:count * size], dtype=float).reshape(count, size).mean(axis=1)
+
+
+def turnarounds(frequency, smooth=25, spacing=100):
+    """Blocks where a triangular chirp turns, from the sign of its smoothed slope."""
+    kernel = np.ones(smooth) / smooth
+    smoothed = np.convolve(frequency, kernel, mode="same")
+    slope = np.sign(np.diff(smoothed))
+    turns = []
+    for k in range(smooth, len(slope) - smooth):
+        if slope[k] != 0 and slope[k - 1] != 0 and slope[k] != slope[k - 1]:
+            if not turns or k - turns[-1] > spacing:
+                turns.append(k)
+    return turns
+
+
+def ramp_rms(frequency, start, stop, share=TURNAROUND_SHARE):
+    """rms deviation from a straight line of one ramp, less a share of its length at each end."""
+    if stop - start < 20:
+        raise ValueError("a ramp of under 20 points")
+    margin = int(math.ceil(share * (stop - start)))
+    points = np.arange(start + margin, stop - margin)
+    values = np.asarray(frequency, dtype=float)[points]
+    fitted = np.polyval(np.polyfit(points, values, 1), points)
+    return float(np.sqrt(np.mean((values - fitted) ** 2)))
+
+
+def chirp_rms(frequency, skip_ramps=2):
+    """Worst ramp rms of a triangular chirp after the first ramps, from frequencies averaged over blocks."""
+    turns = turnarounds(frequency)
+    if len(turns) < skip_ramps + 2:
+        raise ValueError(f"{len(turns)} turnarounds, too few for a ramp after {skip_ramps} ramps")
+    ramps = list(zip(turns[skip_ramps:-1], turns[skip_ramps + 1:]))
+    return max(ramp_rms(frequency, start, stop) for start, stop in ramps), len(ramps)
+
+
+def flybacks(frequency, drop_hz, spacing=10):
+    """First blocks after each fall of more than drop_hz, which may take two blocks."""
+    frequency = np.asarray(frequency, dtype=float)
+    found = []
+    for k in range(1, len(frequency) - 1):
+        if frequency[k - 1] - frequency[k + 1] > drop_hz and (not found or k - found[-1] > spacing):
+            # the first block that has fallen by a tenth of the limit
+            found.append(k if frequency[k - 1] - frequency[k] > drop_hz / 10 else k + 1)
+    return found
+
+
+def relock_blocks(frequency, start, stop, limit_hz, fit_share=0.5):
+    """Blocks from a flyback at start until the frequency stays within limit_hz of the ramp's line."""
+    fit_start = start + int((stop - start) * (1 - fit_share))
+    points = np.arange(fit_start, stop - 1)
+    line = np.polyfit(points, np.asarray(frequency, dtype=float)[points], 1)
+    error = np.abs(np.asarray(frequency[start:stop], dtype=float) - np.polyval(line, np.arange(start, stop)))
+    outside = np.nonzero(error > limit_hz)[0]
+    if outside.size and outside[-1] >= len(error) - 2:
+        raise ValueError("the ramp never settles within the limit")
+    return int(outside[-1]) + 1 if outside.size else 0
+
+
+async def start_and_lock(harness, mode, frequency_hz):
+    """Cold start in a mode, with polls of the sequencer's state, until the lock flag."""
+    await harness.reset()
+    # the lms does not train the cancellation in the model, so its start gain is the corner's matched one
+    matched = round(loop_model.matched_cancel_gain(harness.loop.fits, frequency_hz))
+    for address, value in [(registers.CANCEL_START, matched), *mode]:
+        await harness.write(address, value)
+    start = harness.cycle
+    for address, value in registers.start():
+        await harness.write(address, value)
+    before = None
+    for _ in range(LOCK_LIMIT_CYCLES // POLL_CYCLES):
+        await harness.run(POLL_CYCLES)
+        state = registers.status(await harness.read(registers.STATUS))
+        if state["cal_fail"]:
+            raise AssertionError(f"calibration failed in state {state['state']}")
+        if state["state"] == "fractional":
+            before = {name: await harness.read(registers.READ[name]) for name in ("step", "integral_gain")}
+        if state["lock"]:
+            break
+    else:
+        raise AssertionError(f"no lock within {LOCK_LIMIT_CYCLES} cycles, the sequencer is in {state['state']}")
+    if before is None:
+        raise AssertionError("the sequencer was never seen in its fractional state")
+    # the status is read just after a rising edge, ahead of that cycle's row of the trace
+    await harness.run(1)
+    raised = np.nonzero(np.asarray(harness.trace["lock"]))[0]
+    if raised.size == 0:
+        raise AssertionError("the status shows lock, but the lock output never rose")
+    first = int(raised[0])
+    codes = {name: await harness.read(address) for name, address in registers.READ.items()}
+    return (first - start) * loop_model.PERIOD, codes, before
+
+
+def scenario_setup(dut):
+    fits = loop_model.Fits.load(os.environ["MODEL_FITS"])
+    harness = cosim.Harness(dut, loop_model.Loop(fits))
+    return harness, Path(os.environ["MODEL_RESULTS"])
+
+
+def save_results(path, name, values):
+    path.mkdir(parents=True, exist_ok=True)
+    (path / f"{name}.json").write_text(json.dumps(values, indent=1))
+
+
+@cocotb.test()
+async def cold_start(dut):
+    harness, results = scenario_setup(dut)
+    lock_time, codes, before = await start_and_lock(harness, registers.cw(CW_HZ), CW_HZ)
+    await harness.run(SETTLE_CYCLES)
+    harness.clear_trace()
+    await harness.run(NOISE_CYCLES)
+    trace = harness.trace
+    # output time error against the ideal count of the word, with the loop's static offset taken out
+    word = registers.word(CW_HZ) / (1 << registers.FRACTION_BITS)
+    count = np.arange(len(trace["cycles"])) * word
+    phase = (trace["cycles"] - count) / CW_HZ
+    phase = phase - np.polyval(np.polyfit(np.arange(len(phase)), phase, 1), np.arange(len(phase)))
+    save_results(results, "cold_start", {"lock_time_s": lock_time, "codes": codes, "before": before,
+                                         "tdc_phase_s": phase.tolist(), "bit_mean": float(np.mean(trace["bit"]))})
+
+@cocotb.test()
+async def triangle(dut):
+    harness, results = scenario_setup(dut)
+    _, codes, _ = await start_and_lock(harness, registers.triangle(CHIRP_START_HZ, CHIRP_SPAN_HZ,
+                                                                   TRIANGLE_PERIOD_S), CHIRP_START_HZ)
+    harness.clear_trace()
+    gains = []
+    cycles = round(TRIANGLE_PERIODS * TRIANGLE_PERIOD_S / loop_model.PERIOD)
+    for _ in range(cycles // 100):
+        await harness.run(100)
+        gains.append(await harness.read(registers.READ["integral_gain"]))
+    trace = harness.trace
+    frequency = block_averages(trace["frequency"])
+    rms, ramps = chirp_rms(frequency)
+    samples = block_averages(trace["frequency"], 100)
+    # the trimmed gain where the chirp passes its start, middle and end, in the last period
+    last = samples[-len(samples) // TRIANGLE_PERIODS:]
+    gains_last = np.asarray(gains[-len(last):])
+    points = {}
+    for name, target in (("start", CHIRP_START_HZ), ("middle", CHIRP_START_HZ + CHIRP_SPAN_HZ / 2),
+                         ("end", CHIRP_START_HZ + CHIRP_SPAN_HZ)):
+        nearest = int(np.argmin(np.abs(last - target)))
+        points[name] = {"frequency_hz": target, "integral_gain": int(gains_last[nearest])}
+    save_results(results, "triangle", {"chirp_rms_hz": rms, "ramps": ramps, "codes": codes, "points": points})
+
+@cocotb.test()
+async def sawtooth(dut):
+    harness, results = scenario_setup(dut)
+    await start_and_lock(harness, registers.sawtooth(CHIRP_START_HZ, CHIRP_SPAN_HZ, SAWTOOTH_RAMP_S),
+                         CHIRP_START_HZ)
+    harness.clear_trace()
+    await harness.run(round(SAWTOOTH_RAMPS * SAWTOOTH_RAMP_S / loop_model.PERIOD))
+    frequency = block_averages(harness.trace["frequency"])
+    drops = flybacks(frequency, CHIRP_SPAN_HZ / 2)
+    if len(drops) < 3:
+        raise AssertionError(f"{len(drops)} flybacks seen, too few")
+    # the first flyback follows the learning ramp, so it is left out
+    # each ramp is judged up to 1 us before the next flyback, which the replica may start early
+    margin = round(1e-6 / (AVERAGE_CYCLES * loop_model.PERIOD))
+    times = [relock_blocks(frequency, start, stop - margin, RELOCK_HZ) * AVERAGE_CYCLES * loop_model.PERIOD
+             for start, stop in zip(drops[1:-1], drops[2:])]
+    save_results(results, "sawtooth", {"relock_s": max(times), "flybacks": len(times)})
+
+
+def scenarios(directory, fits_path):
+    """Build the logic and run the three cocotb scenarios, two at a time."""
+    build = directory / "logic"
+    cosim.build(build)
+    results = directory / "results"
+    environment = {"MODEL_FITS": str(fits_path), "MODEL_RESULTS": str(results)}
+    cases = ("triangle", "sawtooth", "cold_start")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = [pool.submit(cosim.run, build, "benches.model", case, environment) for case in cases]
+        for future in futures:
+            future.result()
+    return {case: json.loads((results / f"{case}.json").read_text()) for case in cases}
+
+
+def bandwidths(fits, codes, points):
+    """Worst -3 dB points and peaking over the chirp's points, with the codes given."""
+    corners, peaks = [], []
+    for point in points:
+        trim = {"band": codes["band"], "step": codes["step"], "integral_gain": point["integral_gain"],
+                "frequency_hz": point["frequency_hz"]}
+        corner, peak = loop_model.bandwidth(loop_model.closed_loop_transfer(fits, trim))
+        corners.append(corner)
+        peaks.append(peak)
+    return min(corners), max(corners), max(peaks)
+
+
+def noise_figures(corner, fits, codes, tdc_phase):
+    trim = {"band": codes["band"], "step": codes["step"], "integral_gain": codes["integral_gain"],
+            "frequency_hz": CW_HZ}
+    directory = corner.directory / "noise"
+    directory.mkdir(exist_ok=True)
+    return noise.estimate(directory, corner.header, corner.netlist, corner.name,
+                          loop_model.closed_loop_transfer(fits, trim), tdc_phase=np.asarray(tdc_phase))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--write-fits", type=Path, help="write the corner's fits to this JSON file and stop")
+    parser.add_argument("--fits", type=Path, help="take the fits from this JSON file in place of the block benches")
+    arguments = parser.parse_args()
+    corner = Corner()
+
+    fits = loop_model.Fits.load(arguments.fits) if arguments.fits else block_fits(corner)
+    fits_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if arguments.write_fits:
+        fits.made_by = (f"MODEL_ARGS='--write-fits {arguments.write_fits}' "
+                        f"signoff sim signoff/madrona.toml model --corner {corner.name}")
+        fits.save(arguments.write_fits)
+        print(f"fits_cpu_s = {fits_cpu.ru_utime + fits_cpu.ru_stime:.1f}")
+        return 0
+    fits_path = corner.directory / "fits.json"
+    fits.save(fits_path)
+
+    results = scenarios(corner.directory, fits_path)
+    cold, triangle_run, sawtooth_run = results["cold_start"], results["triangle"], results["sawtooth"]
+    points = list(triangle_run["points"].values())
+    after = bandwidths(fits, triangle_run["codes"], points)
+    before_codes = dict(triangle_run["codes"], step=cold["before"]["step"])
+    before = bandwidths(fits, before_codes, [dict(point, integral_gain=cold["before"]["integral_gain"])
+                                             for point in points])
+    figures = {
+        "lock_time_us": cold["lock_time_s"] * 1e6,
+        "relock_us": sawtooth_run["relock_s"] * 1e6,
+        "chirp_rms_khz": triangle_run["chirp_rms_hz"] / 1e3,
+        "bw_min_mhz": after[0] / 1e6,
+        "bw_max_mhz": after[1] / 1e6,
+        "peaking_db": after[2],
+        "untrimmed_bw_min_mhz": before[0] / 1e6,
+        "untrimmed_bw_max_mhz": before[1] / 1e6,
+        "untrimmed_peaking_db": before[2],
+        "trim_band": triangle_run["codes"]["band"],
+        "trim_step": triangle_run["codes"]["step"],
+        "trim_integral_gain": triangle_run["codes"]["integral_gain"],
+        "trim_cancel_gain": triangle_run["codes"]["cancel_gain"],
+        "untrimmed_step": cold["before"]["step"],
+        "untrimmed_integral_gain": cold["before"]["integral_gain"],
+        "fit_band": fits.band,
+        "tdc_full_scale_ps": fits.tdc_full_scale_ps,
+    }
+    print("# every figure comes from the loop model, fitted at this corner to the block benches on the schematic,")
+    print("# with the oscillator's benches on the extracted core, and run through the logic in Icarus")
+    print("# lock_time_us: cold start to the lock flag, band search and trim included, CW at 2.78 GHz")
+    print("# relock_us: worst flyback of a 100 MHz sawtooth over 50 us, after trim")
+    print("# chirp_rms_khz: worst ramp of a triangular chirp of 100 MHz in 200 us, after trim and learning")
+    print("# bw_min_mhz, bw_max_mhz, peaking_db: after trim, at the chirp's start, middle and end")
+    print("# untrimmed_bw_min_mhz, untrimmed_bw_max_mhz, untrimmed_peaking_db: before trim, with the codes "
+          "the logic holds before its trim")
+    print("# trim_band, trim_step, trim_integral_gain, trim_cancel_gain: the logic's codes after its trim, in the chirp")
+    print("# untrimmed_step, untrimmed_integral_gain: the logic's codes before its trim, in the cold start")
+    print("# fit_band, tdc_full_scale_ps: from the block fits; fits_cpu_s and model_cpu_s: CPU time of the two parts")
+    swing_ps = float(np.std(cold["tdc_phase_s"])) * 1e12
+    if swing_ps > fits.tdc_full_scale_ps:
+        # a loop that drifts past the tdc's range is out of lock, whatever its flag says, and has no jitter
+        print(f"# no jitter or phase noise figure: the loop drifted {swing_ps:.4g} ps rms in the noise run after "
+              "its lock flag rose, past the TDC's full scale")
+    else:
+        noise = noise_figures(corner, fits, cold["codes"], cold["tdc_phase_s"])
+        print("# jitter_ps, pn_100k_dbc and jitter_*_ps by source: estimates in lock after trim at 2.78 GHz, from .noise,")
+        print("# impulse sensitivity and the model's TDC-side time error, never from a noiseless run")
+        figures["jitter_ps"] = noise["jitter_ps"]
+        figures["pn_100k_dbc"] = noise["pn_100k_dbc"]
+        for source, value in noise["breakdown_ps"].items():
+            figures[f"jitter_{source}_ps"] = value
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["fits_cpu_s"] = fits_cpu.ru_utime + fits_cpu.ru_stime
+    figures["model_cpu_s"] = usage.ru_utime + usage.ru_stime - figures["fits_cpu_s"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
