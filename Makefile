@@ -65,4 +65,14 @@ build/rtl/loop_cosim.vvp: benches/loop_cosim.sv $(RTL_SOURCES)
 
 rtl-test:
 	python3 -m pytest -q tests/test_rtl.py
-# end logic
+
+# the logic closed around the loop model, and its reset test
+.PHONY: logic
+logic:
+	signoff sim signoff/madrona.toml logic --corner tt
+
+# block benches at the crossings of the ranges, outside CI (CROSSINGS_ARGS="-j 1 --out DIR" for example)
+.PHONY: crossings
+
+crossings: all
+	signoff sim $(CROSSINGS_ARGS) benches/crossings.toml vco vco_tune divider pfd_cp cancel_dac bias ota tdc tune_dac

@@ -294,3 +294,29 @@ Oscillator layout
    * - The oscillator's row was judged on the schematic although the core was extracted.
      - The bench's buffers were cells of the configuration with no layout.
      - The buffers are loads of the bench, included as SPICE like the coil, and are judged in the madrona configuration.
+
+Logic and model
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the plan's trim targets, 2.3 MHz peak to peak on the proportional path and 10 kHz a cycle on the integral path, the model's closed loop reached 1.8 to 2.7 MHz.
+     - The FIR's 4.5 cycles and the modulator's signal transfer, about 4.6 cycles more, delay the bit, and the plan's crossover did not count the second.
+     - The trim aims at 1.4 MHz peak to peak (two taps forced high against low, times four) and 5 kHz a cycle, and wide mode keeps size code 4 with four times the gain.
+   * - The band search chose bands in which the chirp start sat on the flat foot of the tuning curve, and acquisition from there was slow.
+     - The tuning curve is S-shaped, nearly flat over the bottom 20 MHz and the top 30 MHz of a band.
+     - The search keeps 40 MHz from each end of a band, where the plan kept 10 MHz.
+   * - The sign-sign LMS left the cancellation gain at 252 to 261 in the model, where the block benches give 166 to 172 at tt, and the TDC side of the jitter estimate reached 1.64 ps.
+     - In the model the bit carries little of the cancellation's residual, so the correlation moves the gain by a few codes over the whole sequence.
+     - Not mended. The gain register ``CANCEL_START`` is written with the corner's matched gain, and the bench model and the logic bench both write it from the fits.
+   * - The bench model stopped at ff_cold because the chosen band's curve did not rise with vtune.
+     - The band's ends came from another deck and were mixed into the curve, and on the flat foot of the curve the two decks differ by about 1 MHz.
+     - The chosen band's curve is taken from its own runs alone, from 0 V to the supply.
+   * - The sawtooth case failed although each ramp relocked.
+     - The next flyback could start before the ramp's last cycle, so the ramp's end was judged during the flyback.
+     - Each ramp is judged up to 1 us before the next flyback.
