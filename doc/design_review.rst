@@ -24,7 +24,7 @@ First review
      - The 1.1 MHz bandwidth was the crossover, which gives a closed-loop -3 dB point of 1.55 to 2.1 MHz after trim and chirp spread.
      - blocker
      - Crossover near 0.77 MHz, proportional step 2.3 MHz peak to peak at the middle code, accumulator about 10 kHz a cycle, trim aimed at the -3 dB point.
-     - Not yet covered. The bandwidth rows need the loop model and the trim, which are not built. Bench vco prints the proportional step.
+     - Rows bandwidth_low, bandwidth_high and peaking of bench model, after the logic's trim. In the model the plan's targets gave 1.8 to 2.7 MHz, so the trim aims at 1.4 MHz peak to peak and 5 kHz a cycle.
    * - 3
      - With four taps the TDC side of the jitter budget integrates to 1.25 to 1.6 ps.
      - serious
@@ -39,27 +39,27 @@ First review
      - A sawtooth flyback through a first-order replica leaves 71 to 107 ps at the TDC at ss_hot.
      - serious
      - A replica of the whole DAC path fitted at trim and refined after each flyback, wide mode for 1 us, loss of lock blanked.
-     - Not yet covered. The chirp generator is not built.
+     - ``rtl/chirp.sv`` and ``rtl/replica.sv`` with their unit benches, the sawtooth case of the logic bench, and row relock of bench model.
    * - 6
      - The word could change only with the lock flag set, but the trim steps come before the flag.
      - serious
      - The crossing is gated on phase alignment after acquire, and every word step comes with an accumulator preset.
-     - Not yet covered. The sequencer is not built.
+     - ``rtl/sequencer.sv`` and its unit bench, and the cold start and chirp cases of the logic bench.
    * - 7
      - A band search at mid code could choose a band that reaches only 2.76 to 2.77 GHz.
      - serious
      - Search at the lowest-frequency code, then count the other end and raise cal_fail if short.
-     - Not yet covered. The band search is not built.
+     - The case of the logic bench with a target outside every band, which must raise cal_fail. The search keeps 40 MHz from each band end, because the tuning curve is flat near both.
    * - 8
      - Reading the proportional step from one unit misreads the path by 24 to 53%.
      - serious
      - Read the whole path from the accumulator difference.
-     - Not yet covered. The trim is not built. See case 1 of the second review.
+     - ``rtl/sequencer.sv``, whose trim forces two taps (case 1 of the second review), and the bandwidth rows of bench model after trim.
    * - 9
      - The trim ran at fractional N before the cancellation was trained.
      - serious
      - Acquire at integer N, apply the fractional word, train the LMS, then trim.
-     - Not yet covered. The sequencer is not built.
+     - ``rtl/sequencer.sv`` and ``rtl/lms.sv`` with their unit benches, and row cold_start of bench model. The LMS does not train in the model, which stands in the pending list.
    * - 10
      - The simulation cost per device was taken as 8 us a step, not the 12 to 21 us timed.
      - minor
@@ -87,22 +87,22 @@ Second review
      - Forcing all eight taps during the trim leaves two integrators and no zero, so the accumulator swings between zero and twice the step and the size code is set from a wrong reading.
      - serious
      - Force two taps high and then low while the other six carry the bit, and scale the settled accumulator difference by four.
-     - Not built yet. The rule stands in the sequencer item of the pending list.
+     - ``rtl/sequencer.sv`` forces two taps and scales by four, and the cold start case of the logic bench checks the trimmed size code against the model's best.
    * - 2
      - Loss of lock never repeats the band search, so a drift of 0.2% after a cold start can push the ramp's end out of the chosen band for good.
      - serious
      - Rerun the band search on loss of lock, before acquire, with a logic case that shifts the tuning curve after lock.
-     - Not built yet. The rule stands in the sequencer item of the pending list.
+     - The loss-of-lock case of the logic bench shifts the tuning curve by 60 MHz after lock and checks the new band search and relock.
    * - 3
      - The first sawtooth ramp needs a bit mean of -0.89 when the tuning gain in mid-chirp is 1.8 times the trimmed value, past the loss-of-lock limit, so learning never begins.
      - serious
      - Run one learning ramp at the triangle's slope before the first sawtooth and scale its segments, and test with the chirp start at the band's edge.
-     - Not built yet. The rule stands in the sequencer item of the pending list.
+     - ``rtl/chirp.sv`` runs one learning ramp before the first sawtooth, and the sawtooth case of the logic bench starts at 2.75 GHz.
    * - 4
      - The two half-cycle paths between the reference and divider clocks have 4 ns each, and asynchronous clock groups would drop them from the slack rows.
      - serious
      - Constrain both crossings to 4 ns less the clock-tree skew, with hold checks, and allow no asynchronous group or false path on them.
-     - Not built yet. The rule stands in the crossings item of the pending list.
+     - Not built yet. The rule stands in the clock_crossings item of the pending list.
 
 Review of the first loop
 ------------------------

@@ -62,7 +62,61 @@ The full sweep of the same bench, `signoff sim signoff/madrona.toml tdc_fraction
 | largest state at -80 ps (V) | 0.52 | 0.55 | 0.74 |
 | CPU time of the sweep (minutes) | 51 | 43 | 58 |
 
-The ten-cycle run (bench loop_ten_cycle, `make loop-ten-cycle`, outside CI) holds every block on transistors for ten reference cycles. It starts in lock with a late divider edge, with `uic` from the operating points of the oscillator side and the detector side. Two runs at tt, with `signoff sim signoff/madrona.toml loop_ten_cycle --corner tt`, gave the same figures. The count error is 0, so cycle_count is met at tt. correction_ok is 0, so correction_sign is not met. The phase error falls from 25.9 to 12.2 ps, but the bit mean is -0.4, the taps average 2.7 of 8, and the oscillator ends 286 kHz below its free-running frequency. Those runs compiled the logic with a cancellation gain of 256 where 192 matches the widened DAC at tt, which is the likely cause. The bench now passes the corner's gain, and it has not been run again. Each run takes about 2 CPU hours, so the run stays out of CI, and it was not run at ss_hot or ff_cold.
+The ten-cycle run (bench loop_ten_cycle, `make loop-ten-cycle`, outside CI) holds every block on transistors for ten reference cycles. It starts in lock with a late divider edge, with `uic` from the operating points of the oscillator side and the detector side. Where gmin stepping fails on a side, as on the oscillator side at ff_cold, its source-stepped solution seeds a second operating point, which must converge without a failed stepping. The figures below come from one run a corner of `signoff sim signoff/madrona.toml loop_ten_cycle --corner CORNER` at the corner's cancellation gain.
+
+| Figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| count error over ten cycles | 0 | 10 | 0 |
+| correction_ok | 0 | 0 | 0 |
+| phase error at the first and last cycle (ps) | 25.9, 14.0 | 6.9, -2817 | 40.6, -758 |
+| bit mean | -0.4 | -1.0 | -1.0 |
+| taps high, mean of 8 | 2.5 | 1.2 | 0.6 |
+| oscillator against its free-running frequency (kHz) | -377 | -1147 | -1079 |
+| CPU time of the run (minutes) | 137 | 131 | 146 |
+
+At tt the count is right, but both paths slow the oscillator. Over the run's twelve reference edges, the divider edge less the modulator's error stays 12 to 33 ps late, yet the bit reads early in 8 of the 9 cycles in which the cancellation acts and late in the 3 cycles in which it does not, so the pump and cancellation leave a net early charge whenever the cancellation acts. An earlier pair of runs with a cancellation gain of 256 gave the same picture, so the gain is not the cause. At ff_cold the same happens from a start of 41 ps late, and the phase runs away to 758 ps early. At ss_hot the divider loses count in the whole loop, although its own bench counts every modulus there. Neither cause is found yet, and both rows stand in `signoff/pending`.
+
+### Loop model
+
+The loop model (`model/loop.py`) is a sampled z-domain model of the loop at the reference rate: the oscillator from its tuning curves and proportional step, the divider with the MASH error that the logic itself produces, the detector and pump with the cancellation's residual, the third-order modulator of the TDC with its dither, and the tune DAC with its two filter poles. Bench model (`benches/model.py`) fits it at the corner to runs of the block circuits through the corner's header and netlist: the band ends of all 16 bands, the chosen band's curve from 0 V to the supply, the proportional step at every size code, the tune DAC, the pump, the cancellation DAC and the first feedback DAC, whose charge over the pump gain gives the TDC's full scale. It then runs the logic in Icarus through cocotb (`model/cosim.py`), closed around the model sample by sample, for a cold start in CW, a triangular chirp and a sawtooth chirp. Bandwidth and peaking come from the linear closed loop at the codes that the logic's trim chose, at the chirp's start, middle and end. The jitter and phase noise are estimates (`model/noise.py`): the oscillator's impulse sensitivity from 20 kicks of 20 fC in one transient and its device noise from .noise at 16 points of its cycle, the pump, first integrator and feedback DAC from .noise, the tune DAC from .noise, and the TDC side from the model's own time error in lock, each taken through the closed loop. They are never taken from a noiseless run.
+
+The figures below come from `signoff sim signoff/madrona.toml model --corner CORNER` at each corner, run before CI. At ss_hot the bench stops in its sawtooth case, where a ramp never settles within 200 kHz after its flyback, so it prints no figure there.
+
+| Figure | tt | ff_cold |
+| --- | --- | --- |
+| cold start to lock, search and trim included (us) | 38.2 | 45.3 |
+| relock after a sawtooth flyback (us) | 1.2 | 1.2 |
+| triangular chirp, rms from a linear fit (kHz) | 11.7 | 15.3 |
+| bandwidth before trim, least and greatest (MHz) | 2.59, 2.75 | 2.95, 3.06 |
+| peaking before trim (dB) | 1.98 | 4.61 |
+| bandwidth after trim, least and greatest (MHz) | 0.96, 1.10 | 1.43, 1.66 |
+| peaking after trim (dB) | 1.79 | 1.22 |
+| band, size code, integral gain and cancellation gain after trim | 2, 2, 633, 171 | 5, 2, 640, 225 |
+| integrated jitter, 10 kHz to 50 MHz, estimate (ps) | 0.99 | 0.80 |
+| of which oscillator, detector, tune DAC and TDC side (ps) | 0.51, 0.22, 0.59, 0.55 | 0.16, 0.22, 0.33, 0.67 |
+| phase noise at 100 kHz, estimate (dBc/Hz) | -96.9 | -95.8 |
+| CPU time of the fits and of the model runs (minutes) | 17.1, 12.7 | 18.4, 13.5 |
+
+Cold start misses its 40 us at ff_cold and the greatest bandwidth misses its 1.5 MHz there. The in-band phase noise misses its stretch goal of -100 dBc/Hz at both corners. Each row that is not met at every corner stands in `signoff/pending`. The phase noise by source at tt (`doc/phase_noise.png`, drawn by `doc/plot_phase_noise.py`) comes from an earlier run of the estimate with a stand-in loop of the plan's loop parameters, not from the model's closed loop.
+
+The trim aims lower than the plan's loop parameters. In the model the FIR's 4.5 cycles and the modulator's signal transfer, about 4.6 cycles more, delay the bit, and the plan's 2.3 MHz peak to peak and 10 kHz a cycle gave 1.8 to 2.7 MHz of bandwidth. The trim therefore aims at 1.4 MHz peak to peak and 5 kHz a cycle. The settling run of bench loop still starts from the plan's codes.
+
+### Logic
+
+The logic (`rtl/`, top `madrona_ctrl`) holds the loop's own filter and modulators, the start-up sequencer, the band search, the loop-gain trim, the cancellation's LMS, lock and loss-of-lock detection, the chirp generator with its replica of the DAC path, and the register map. `doc/registers.rst` gives its ports, registers and sequence. Each module has its Icarus unit bench in `tests/rtl/`. Bench logic (`benches/logic.py`, `make logic`) runs seven cocotb cases against the loop model at tt's fits (`tests/cases/fits_tt.json`, written by `MODEL_ARGS='--write-fits tests/cases/fits_tt.json' signoff sim signoff/madrona.toml model --corner tt`), and a reset test in Icarus that fails on any unknown output.
+
+| Case | Result in `signoff sim signoff/madrona.toml logic`, before CI |
+| --- | --- |
+| cold start, CW at 2.7813 GHz | passed |
+| CW at 2.8137 GHz | passed |
+| triangular chirp from 2.75 GHz | passed |
+| sawtooth chirp from 2.75 GHz, three flybacks | passed |
+| target at 2.3 GHz, outside every band | passed, cal_fail raised |
+| loss of lock after a 60 MHz shift of the tuning curve | passed, band search rerun |
+| register writes during a chirp | passed |
+| failures, cases, unknown outputs after reset | 0, 7, 0 |
+
+The run took 231 CPU seconds. Yosys maps the logic to 13,588 cells of sky130_fd_sc_hd, against about 3,000 in the plan, and the sign-sign LMS does not train the cancellation gain in the model, so `CANCEL_START` is written with the corner's matched gain. Both stand in `signoff/pending`.
 
 ### Blocks
 
@@ -142,11 +196,11 @@ and the tests that CI runs with
 
     signoff run signoff/vco_core.toml
 
-and the layout plot is remade with `make plots`.
+the logic bench runs with `make logic`, the block benches at the crossings of the specification's ranges with `make crossings` (`doc/crossings.rst`), and the layout plot is remade with `make plots`.
 
 ## Tools
 
-The project needs ngspice 45 with its XSPICE code models and the Icarus shim for `d_cosim`, Icarus Verilog, xschem, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (the layout plot also needs KLayout's Python module), and `signoff`, the sign-off command of this machine, which runs Magic, netgen and KLayout for the drawn core. `signoff run signoff/madrona.toml` judges every row of the specification but the drawn core's, and `signoff run signoff/vco_core.toml` judges that one. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every row that failed stands in `signoff/pending` with its reason.
+The project needs ngspice 45 with its XSPICE code models and the Icarus shim for `d_cosim`, Icarus Verilog, xschem, Magic, the SKY130 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (cocotb runs the logic in Icarus for the logic and model benches, and the layout plot also needs KLayout's Python module), and `signoff`, the sign-off command of this machine, which runs Magic, netgen and KLayout for the drawn core. `signoff run signoff/madrona.toml` judges every row of the specification but the drawn core's, and `signoff run signoff/vco_core.toml` judges that one. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every row that failed stands in `signoff/pending` with its reason.
 
 ## Layout of the repository
 
@@ -156,8 +210,8 @@ The project needs ngspice 45 with its XSPICE code models and the Icarus shim for
 | `spice/` | hand-written SPICE above the leaves: TDC, divider chain, PFD of kit cells, coil |
 | `benches/` | ngspice decks, the loop bench and its behavioural stand-ins |
 | `layout/` | the Magic script of the oscillator core, and the merge of its extracted fingers |
-| `rtl/` | SystemVerilog of the loop logic |
-| `model/` | fits and measurements of the loop bench |
-| `tests/` | pytest and Icarus unit benches |
+| `rtl/` | SystemVerilog of the logic, top `madrona_ctrl` |
+| `model/` | the loop model, its cosimulation harness, the jitter estimate, the register map in Python, and the fits and measurements of the loop bench |
+| `tests/` | pytest, Icarus unit benches, the cocotb cases of the logic bench, test inputs in `tests/cases` and faults in `tests/faults` |
 | `signoff/` | the configuration, the copied limits and the pending list |
-| `doc/` | design review, failure notes |
+| `doc/` | register map, design review, failure notes, crossings, plots |
