@@ -36,10 +36,10 @@ The loop locks at every corner in the settling run of bench loop. The figures be
 | preset band and proportional size code | 4, 4 | 4, 7 | 5, 3 |
 | preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.894, 1020 | 0.928, 1994 | 0.976, 942 |
 | cancellation gain (256 for one) | 192 | 169 | 253 |
-| CPU time of the settling run (minutes) | 36 | 32 | 37 |
-| CPU time of the oscillator and tune DAC runs of the fit (minutes) | 7.6 | 7.8 | 7.9 |
+| CPU time of the settling run (minutes) | 37 | 33 | 39 |
+| CPU time of the oscillator and tune DAC runs of the fit (minutes) | 10.8 | 10.7 | 7.9 |
 
-A run of `signoff sim signoff/madrona.toml loop` at each corner, before CI, gave the same figures to the last printed digit. CI's madrona step took 45 minutes, with other runs sharing the eight cores.
+A run of `signoff sim signoff/madrona.toml loop` at each corner, before CI, gave the same figures to the last printed digit. The last clean run of `.ci/run` reached the madrona step's verdict on its rows after 59 minutes (3,562 s), with the loop, model and logic benches sharing the eight cores, before the runs of the faults.
 
 The bench first finds the preset codes at the corner: a band and a proportional size code from two runs of the oscillator, and the tune DAC code from two operating points of the tune DAC. The settling run starts at N = 27.8 with a phase error of 30 ps from a converged operating point, in which the chip's reset holds the TDC in reset. The logic holds the loop until 135 ns, and the bench fails when vtune is then more than 0.5 mV from its preset or when the operating point fell back. Lock is held when, over the last 0.5 us of the 0.8 us run, the bit mean is within 0.25 and the phase stays within 56 ps of its mean.
 
@@ -80,7 +80,7 @@ At tt the count is right, but both paths slow the oscillator. Over the run's twe
 
 The loop model (`model/loop.py`) is a sampled z-domain model of the loop at the reference rate: the oscillator from its tuning curves and proportional step, the divider with the MASH error that the logic itself produces, the detector and pump with the cancellation's residual, the third-order modulator of the TDC with its dither, and the tune DAC with its two filter poles. Bench model (`benches/model.py`) fits it at the corner to runs of the block circuits through the corner's header and netlist: the band ends of all 16 bands, the chosen band's curve from 0 V to the supply, the proportional step at every size code, the tune DAC, the pump, the cancellation DAC and the first feedback DAC, whose charge over the pump gain gives the TDC's full scale. It then runs the logic in Icarus through cocotb (`model/cosim.py`), closed around the model sample by sample, for a cold start in CW, a triangular chirp and a sawtooth chirp. Bandwidth and peaking come from the linear closed loop at the codes that the logic's trim chose, at the chirp's start, middle and end. The jitter and phase noise are estimates (`model/noise.py`): the oscillator's impulse sensitivity from 20 kicks of 20 fC in one transient and its device noise from .noise at 16 points of its cycle, the pump, first integrator and feedback DAC from .noise, the tune DAC from .noise, and the TDC side from the model's own time error in lock, each taken through the closed loop. They are never taken from a noiseless run.
 
-The figures below come from `signoff sim signoff/madrona.toml model --corner CORNER` at each corner, run before CI. At ss_hot the bench stops in its sawtooth case, where a ramp never settles within 200 kHz after its flyback, so it prints no figure there.
+The figures below come from the run of `.ci/run` on a clean clone at the commit that added the model, whose `signoff run signoff/madrona.toml` ran bench model at each corner. Runs of `signoff sim signoff/madrona.toml model --corner CORNER` before it gave the same figures to the last printed digit. At ss_hot the bench stops in its sawtooth case, where a ramp never settles within 200 kHz after its flyback, so it prints no figure there.
 
 | Figure | tt | ff_cold |
 | --- | --- | --- |
@@ -95,7 +95,7 @@ The figures below come from `signoff sim signoff/madrona.toml model --corner COR
 | integrated jitter, 10 kHz to 50 MHz, estimate (ps) | 0.99 | 0.80 |
 | of which oscillator, detector, tune DAC and TDC side (ps) | 0.51, 0.22, 0.59, 0.55 | 0.16, 0.22, 0.33, 0.67 |
 | phase noise at 100 kHz, estimate (dBc/Hz) | -96.9 | -95.8 |
-| CPU time of the fits and of the model runs (minutes) | 17.1, 12.7 | 18.4, 13.5 |
+| CPU time of the fits and of the model runs (minutes) | 14.0, 9.6 | 14.8, 9.8 |
 
 Cold start misses its 40 us at ff_cold and the greatest bandwidth misses its 1.5 MHz there. The in-band phase noise misses its stretch goal of -100 dBc/Hz at both corners. Each row that is not met at every corner stands in `signoff/pending`. The phase noise by source at tt (`doc/phase_noise.png`, drawn by `doc/plot_phase_noise.py`) comes from an earlier run of the estimate with a stand-in loop of the plan's loop parameters, not from the model's closed loop.
 
@@ -105,7 +105,7 @@ The trim aims lower than the plan's loop parameters. In the model the FIR's 4.5 
 
 The logic (`rtl/`, top `madrona_ctrl`) holds the loop's own filter and modulators, the start-up sequencer, the band search, the loop-gain trim, the cancellation's LMS, lock and loss-of-lock detection, the chirp generator with its replica of the DAC path, and the register map. `doc/registers.rst` gives its ports, registers and sequence. Each module has its Icarus unit bench in `tests/rtl/`. Bench logic (`benches/logic.py`, `make logic`) runs seven cocotb cases against the loop model at tt's fits (`tests/cases/fits_tt.json`, written by `MODEL_ARGS='--write-fits tests/cases/fits_tt.json' signoff sim signoff/madrona.toml model --corner tt`), and a reset test in Icarus that fails on any unknown output.
 
-| Case | Result in `signoff sim signoff/madrona.toml logic`, before CI |
+| Case | Result in the same run of `.ci/run` |
 | --- | --- |
 | cold start, CW at 2.7813 GHz | passed |
 | CW at 2.8137 GHz | passed |
@@ -116,7 +116,7 @@ The logic (`rtl/`, top `madrona_ctrl`) holds the loop's own filter and modulator
 | register writes during a chirp | passed |
 | failures, cases, unknown outputs after reset | 0, 7, 0 |
 
-The run took 231 CPU seconds. Yosys maps the logic to 13,588 cells of sky130_fd_sc_hd, against about 3,000 in the plan, and the sign-sign LMS does not train the cancellation gain in the model, so `CANCEL_START` is written with the corner's matched gain. Both stand in `signoff/pending`.
+The bench took 162 CPU seconds in that run. Yosys maps the logic to 13,588 cells of sky130_fd_sc_hd, against about 3,000 in the plan, and the sign-sign LMS does not train the cancellation gain in the model, so `CANCEL_START` is written with the corner's matched gain. Both stand in `signoff/pending`.
 
 ### Blocks
 
@@ -129,7 +129,7 @@ Each block figure comes from its own bench on the schematic, run as `signoff sim
 | pump gain over +-80 ps (fC/ps) | 0.258 | 0.257 | 0.252 | pfd_cp |
 | detector reset pulse (ps) | 385 | 540 | 280 | pfd_cp |
 | cancellation window (ns) | 1.93 | 1.55 | 1.40 | pfd_cp |
-| cancellation LSB (fC) | 1.40 | 1.70 | 0.98 | cancel_dac |
+| cancellation LSB (fC), tt from the crossings run, the other corners not rerun since the DAC was widened | 2.26 | not rerun | not rerun | cancel_dac |
 | TDC gain with the real detector and pump (1/ps) | 0.0120 | not run | not run | tdc |
 | TDC bit mean at -60, -30, 0, 30, 60 ps | -0.719, -0.355, 0.022, 0.398, 0.706 | not run | not run | tdc |
 | OTA gain (dB) and unity-gain frequency (MHz) | 38.1, 1683 | 36.9, 1326 | 37.9, 1937 | ota |
