@@ -1,13 +1,16 @@
 * behavioural stand-ins with the ports of the transistor blocks
 
-.subckt beh_pfd ref div up upb dn dnb win vdd vss
-aref [ref div] [dref ddiv] bridge_in
+.subckt beh_pfd ref div hold up upb dn dnb win vdd vss
+aref [ref div hold] [dref ddiv dhold] bridge_in
 aone one one_source
 aup one dref null reset_both dup null dff
 adn one ddiv null reset_both ddn null dff
-areset [dup ddn] reset_both and_reset
+areset [dup ddn] reset_pair and_reset
+* the hold resets both flip-flops and closes the window
+aresethold [reset_pair dhold] reset_both or_hold
+aholdb dhold dholdb invert
 aref_late dref dref_late window_delay
-awin [dref dref_late] dwin and_window
+awin [dref dref_late dholdb] dwin and_window
 aout [dup ddn dwin] [up dn win] bridge_out
 aupb dup dupb invert
 adnb ddn ddnb invert
@@ -20,6 +23,7 @@ aoutb2 [dupb ddnb] [upb dnb] bridge_out
 .model and_reset d_and(rise_delay=150e-12 fall_delay=50e-12)
 .model window_delay d_inverter(rise_delay=2e-9 fall_delay=2e-9)
 .model and_window d_and(rise_delay=50e-12 fall_delay=50e-12)
+.model or_hold d_or(rise_delay=1e-12 fall_delay=1e-12)
 .model invert d_inverter(rise_delay=1e-12 fall_delay=1e-12)
 .ends
 

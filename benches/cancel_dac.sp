@@ -17,7 +17,8 @@ xrefbuffer refdrive 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xdivbuffer divdrive 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 
 * window from the pfd, whose switch outputs drive the pump into its own fixture
-xpfd ref div up upb dn dnb win vdd 0 pfd
+* no tdc here, so the hold is tied low
+xpfd ref div 0 up upb dn dnb win vdd 0 pfd
 xpump up upb dn dnb pumpp pumpn ibiaspump vdd 0 charge_pump
 vpumpp pumpp 0 0.9
 vpumpn pumpn 0 0.9

@@ -40,7 +40,7 @@ xbufferreset resetin vss vss logic logic rst sky130_fd_sc_hd__buf_2
 
 * phase detector and charge pump on their own supply source, so that the
 * supply current figure stays the tdc's alone
-xpfd ref div up upb dn dnb win vddpump vss pfd
+xpfd ref div rst up upb dn dnb win vddpump vss pfd
 xpump up upb dn dnb inp inn ibias8 vddpump vss charge_pump
 
 * prbs dither from the logic, changing 0.3 ns after each reference rise

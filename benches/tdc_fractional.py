@@ -274,7 +274,7 @@ def frozen_deck(corner, vvp, offset_ps, stop_ns, step_at_ns=None, step_to_ps=Non
     lines += [f"xbias_load{i} ibias{i} ibias{i} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1" for i in unused]
     lines += [
         "* pump and cancellation reach the TDC input through sense sources of their own",
-        "xpfd ref_pfd div up upb dn dnb win vdd 0 pfd",
+        "xpfd ref_pfd div tdc_rst up upb dn dnb win vdd 0 pfd",
         f"xpump up upb dn dnb pump_p pump_n ibias{BIAS['pump']} vdd 0 charge_pump",
         f"xcancel {CANCEL} win cancel_p cancel_n ibias{BIAS['cancel']} vdd 0 cancel_dac",
         "vsense_pump_p pump_p tdc_p 0",

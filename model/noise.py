@@ -537,7 +537,7 @@ def detector_lines(vdd):
         "redgediv edgesource edgediv 50",
         "xrefbuffer edgeref 0 0 vdd vdd pulseref sky130_fd_sc_hd__buf_2",
         "xdivbuffer edgediv 0 0 vdd vdd pulsediv sky130_fd_sc_hd__buf_2",
-        "xpfd pulseref pulsediv pulseup pulseupb pulsedn pulsednb pulsewin vdd 0 pfd",
+        "xpfd pulseref pulsediv 0 pulseup pulseupb pulsedn pulsednb pulsewin vdd 0 pfd",
         f"ipulsebias vdd pulsebias {DETECTOR_BIAS}",
         "xpulsepump pulseup pulseupb pulsedn pulsednb pulsep pulsen pulsebias vdd 0 charge_pump",
         f"vpulsep pulsep 0 dc {half}",

@@ -1,4 +1,4 @@
-.subckt pfd ref div up upb dn dnb win vdd vss
+.subckt pfd ref div hold up upb dn dnb win vdd vss
 
 * input buffers
 * the window has its own buffer and div drives a matching spare one, so that both flip-flops see equal loads and edges
@@ -14,12 +14,13 @@ xdivspareload2 vss divspare vss vss vdd vdd divsparegate sky130_fd_sc_hd__and2b_
 xupff refi vdd resetb vss vss vdd vdd qup qupb sky130_fd_sc_hd__dfrbp_1
 xdnff divi vdd resetb vss vss vdd vdd qdn qdnb sky130_fd_sc_hd__dfrbp_1
 
-* delayed reset
+* delayed reset, and held while hold is high
 * one delay gate keeps both outputs high for at least 0.15 ns at ff_cold, so the pump has no dead zone
-xboth qup qdn vss vss vdd vdd both sky130_fd_sc_hd__nand2_1
+* the hold enters the same and-or-invert gate as the two outputs, so the reset stays one gate and one delay
+xboth qup qdn hold vss vss vdd vdd both sky130_fd_sc_hd__a21oi_1
 xresetdelay both vss vss vdd vdd resetb sky130_fd_sc_hd__dlygate4sd1_1
-* spare gate with swapped inputs, so that each flip-flop drives one A and one B input
-xbothspare qdn qup vss vss vdd vdd bothspare sky130_fd_sc_hd__nand2_1
+* spare gate with swapped inputs, so that each flip-flop drives one A1 and one A2 input
+xbothspare qdn qup hold vss vss vdd vdd bothspare sky130_fd_sc_hd__a21oi_1
 
 * switch drivers
 xupbuf qup vss vss vdd vdd up sky130_fd_sc_hd__buf_2
@@ -35,5 +36,6 @@ xwindelay3 refd2 vss vss vdd vdd refd3 sky130_fd_sc_hd__dlygate4sd3_1
 xwindelay4 refd3 vss vss vdd vdd refd4 sky130_fd_sc_hd__dlygate4sd3_1
 xwindelay5 refd4 vss vss vdd vdd refd5 sky130_fd_sc_hd__dlygate4sd3_1
 xwingate refd5 refw vss vss vdd vdd wini sky130_fd_sc_hd__and2b_1
-xwinout wini vss vss vdd vdd win sky130_fd_sc_hd__buf_2
+* the window's driver is an and gate of buf_2's strength, so the hold closes it without moving its edges
+xwinout hold wini vss vss vdd vdd win sky130_fd_sc_hd__and2b_2
 .ends
