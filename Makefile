@@ -39,7 +39,7 @@ doc/vco_core_layout.png: build/layout/vco_core.gds doc/plot_layout.py
 clean:
 	rm -rf build
 
-.PHONY: test loop-typical loop-ten-cycle loop-transistor
+.PHONY: test loop-typical ten-cycle
 
 test: all
 	python3 -m pytest -q
@@ -47,12 +47,8 @@ test: all
 loop-typical: all
 	signoff sim signoff/madrona.toml loop --corner tt
 
-loop-ten-cycle: all
-	signoff sim signoff/madrona.toml loop_ten_cycle --corner tt
-
-# about 45 CPU minutes a simulated microsecond
-loop-transistor: all
-	signoff sim signoff/madrona.toml loop_transistor --corner tt
+ten-cycle: all
+	signoff sim signoff/madrona.toml ten_cycle --corner tt
 
 # logic
 RTL_SOURCES := $(wildcard rtl/*.sv)

@@ -25,13 +25,8 @@ INTEGRAL_HZ_PER_CYCLE = 10e3
 INITIAL_PHASE_PS = 30.0
 # the tune DAC's ladder starts from code 0 in the operating point, and the reset lasts until its filter settles
 RESET_RELEASE_NS = 80
-TEN_CYCLE_RELEASE_NS = 10
 SETTLING_STEP_NS = 0.1
-STEPS_PER_CYCLE = 50
 LOCK_WINDOW_US = 0.5
-REFERENCE_BUFFER_NS = 0.1
-MODULUS_SAMPLE_NS = 2.0
-TEN_CYCLES = 10
 LEVELS = ("tdc", "divider", "coil")
 # the cancellation's gain at each corner, 256 for one, from bench tdc_fractional until the LMS trains it
 CANCEL_GAIN = {"tt": 192, "ss_hot": 169, "ff_cold": 253}
@@ -48,8 +43,11 @@ OUTPUTS = (
     + [f"cancel{i}" for i in range(6, -1, -1)]
     + ["dither", "tdc_rst"]
     + [f"e{i}" for i in range(17, -1, -1)]
+    + [f"a{i}" for i in range(25, 9, -1)]
 )
-BUFFERED = [name for name in OUTPUTS if not name.startswith("e")]
+# the modulator's error and the accumulator reach only the phase-domain divider and the bench
+UNBUFFERED = ("e", "a")
+BUFFERED = [name for name in OUTPUTS if not name.startswith(UNBUFFERED)]
 PTAPS = " ".join(f"ptap{i}" for i in range(7, -1, -1))
 CODES = " ".join(f"code{i}" for i in range(9, -1, -1))
 CANCEL = " ".join(f"cancel{i}" for i in range(6, -1, -1))
@@ -99,29 +97,29 @@ def fallbacks(text):
             if "stepping failed" in line.lower() or "transient op started" in line.lower()]
 
 
+FIT_POINTS = (0.6, 0.8, 1.0, 1.2, 1.4)
+
+
 class Preset:
     """Band, step size and codes that the band search and trim would leave, found from the oscillator's own runs."""
 
     def __init__(self, corner, reuse):
-        first, first_seconds = self.tuning(corner, FIRST_BAND, FIRST_PSTEP, "oscillator_first", reuse)
-        middle = np.interp(0.9, fits.VTUNE_POINTS, first["tuning"])
-        self.band = int(np.clip(FIRST_BAND + round((middle - CARRIER_HZ) / BAND_STEP_HZ), 0, 15))
-        tap_hz = (first["high"] - first["low"]) / 8
-        self.pstep = int(np.clip(round(FIRST_PSTEP * PROPORTIONAL_HZ / (8 * tap_hz)), 1, 7))
-        final, seconds = self.tuning(corner, self.band, self.pstep, "oscillator_fit", reuse)
-        self.cpu_seconds = first_seconds + seconds
+        tuning, seconds = self.tuning(corner, reuse)
+        self.band, self.pstep = tuning["band"], tuning["pstep"]
+        self.cpu_seconds = seconds
 
         # the tuning points are taken with every tap low, and the loop holds four taps high on average
-        tap_hz = (final["high"] - final["low"]) / 8
-        self.fit = fits.OscillatorFit(fits.VTUNE_POINTS, final["tuning"], final["high"], final["low"],
+        tap_hz = (tuning["high"] - tuning["low"]) / 8
+        self.fit = fits.OscillatorFit(FIT_POINTS, tuning["tuning"], tuning["high"], tuning["low"],
                                       CARRIER_HZ - 4 * tap_hz)
         self.vtune = self.fit.vtune_for(CARRIER_HZ - 4 * self.fit.tap_hz)
         zero, lsb, dac_seconds = self.tune_dac(corner, round(self.vtune / corner.vdd * 1024), reuse)
         self.cpu_seconds += dac_seconds
+        self.zero, self.lsb = zero, lsb
         self.accumulator = round((self.vtune - zero) / lsb * 65536)
         self.vtune_held = zero + lsb * (self.accumulator >> 16)
-        dac_step_hz = self.fit.gain(self.vtune) * lsb
-        self.gain = round(INTEGRAL_HZ_PER_CYCLE / dac_step_hz * 65536)
+        self.dac_step_hz = self.fit.gain(self.vtune) * lsb
+        self.gain = round(INTEGRAL_HZ_PER_CYCLE / self.dac_step_hz * 65536)
 
     @staticmethod
     def tune_dac(corner, code, reuse):
@@ -143,57 +141,108 @@ class Preset:
         return figures["tune_v0"] - lsb * codes[0], lsb, seconds
 
     @staticmethod
-    def tuning(corner, band, pstep, name, reuse):
+    def tuning(corner, reuse):
+        """The oscillator bench's circuit in one session: the band and size code from band 8 at 0.9 V, then the
+        chosen band's curve near the middle of the range."""
         deck = (ROOT / "benches" / "vco_tune.sp").read_text().split("\n", 1)[1]
-        default = ".param band_code=8 pstep_code=4"
-        if default not in deck:
-            raise RuntimeError("benches/vco_tune.sp no longer sets band_code and pstep_code as expected")
-        deck = deck.replace("$ROOT", str(ROOT)).replace(".end\n", "\n")
-        deck = deck.replace(default, f".param band_code={band} pstep_code={pstep}")
-        text, seconds = run_ngspice(corner, name, deck, reuse)
-        figures = measure.read_figures(text, fits.tuning_names() + ["f_taps_high_ghz", "f_taps_low_ghz"])
+        if ".control" not in deck or "vvt vtsource" not in deck or "vtap tap" not in deck:
+            raise RuntimeError("benches/vco_tune.sp no longer has the sources that the preset drives")
+        circuit = deck.replace("$ROOT", str(ROOT)).split(".control")[0]
+        names = [f"f_fit{index}" for index in range(len(FIT_POINTS))] + ["f_taps_low", "f_taps_high"]
+        lines = [circuit, ".control", "set num_threads=1", "setplot new", "set results = $curplot",
+                 f"let frequency = vector({len(names) + 2})*0", "let run = 0"]
+
+        def codes(band, step):
+            return [f"let bit{b} = supply*(floor({band}/{2 ** b}) - 2*floor({band}/{2 ** (b + 1)}))" for b in range(4)] + [
+                f"alter vb{b} dc = $&bit{b}" for b in range(4)] + [
+                f"let step{b} = supply*(floor({step}/{2 ** b}) - 2*floor({step}/{2 ** (b + 1)}))" for b in range(3)] + [
+                f"alter vs{b} dc = $&step{b}" for b in range(3)]
+
+        def oscillator(tune, taps):
+            return [
+                f"let tune = {tune}", f"let taps = supply*{taps}", "alter vvt dc = $&tune", "alter vtap dc = $&taps",
+                "tran 6.4p 13n 0 6.4p",
+                "* frequency from rising zero crossings of the tank after 5 ns",
+                "let vd = v(tankp) - v(tankn)", "let last = length(vd) - 1", "let before = last - 1",
+                "let va = vd[0,$&before]", "let vb = vd[1,$&last]", "let ta = time[0,$&before]",
+                "let tb = time[1,$&last]", "let crossing = (va lt 0) * (vb ge 0) * (ta gt 5n)",
+                "let tc = ta - va*(tb - ta)/(vb - va + 1e-30)", "let count = mean(crossing)*length(crossing)",
+                "let first = vecmin(crossing*tc + (1 - crossing))", "let final = vecmax(crossing*tc)",
+                f"let f = ((count - 1)/(final - first) - {CARRIER_HZ})/1e6", "set fvalue = \"$&f\"", "set tranplot = $curplot",
+                "setplot $results", "destroy $tranplot", "let frequency[$&run] = $fvalue", "let run = run + 1"]
+
+        # band 8 and size code 4, every tap low and then high
+        lines += codes(8, 4) + oscillator(0.9, 0) + oscillator(0.9, 1)
+        lines += [
+            f"let band = 8 + floor(frequency[0]/{BAND_STEP_HZ / 1e6} + 0.5)",
+            "if band lt 0", "let band = 0", "end", "if band gt 15", "let band = 15", "end",
+            f"let pstep = floor({4 * PROPORTIONAL_HZ / 8e6}/((frequency[1] - frequency[0])/8) + 0.5)",
+            "if pstep lt 1", "let pstep = 1", "end", "if pstep gt 7", "let pstep = 7", "end",
+            "echo preset_band = $&band", "echo preset_pstep = $&pstep"]
+        lines += codes("band", "pstep")
+        for tune in FIT_POINTS:
+            lines += oscillator(tune, 0)
+        lines += oscillator(0.9, 0) + oscillator(0.9, 1)
+        # each frequency is kept as its offset from the carrier in MHz, since a string holds six digits
+        for index, name in enumerate(names):
+            lines += [f"let value = frequency[{index + 2}]", f"echo {name} = $&value"]
+        lines.append(".endc")
+        text, seconds = run_ngspice(corner, "oscillator_fit", "\n".join(lines), reuse)
+        figures = measure.read_figures(text, names + ["preset_band", "preset_pstep"])
         return {
-            "tuning": [figures[n] * 1e9 for n in fits.tuning_names()],
-            "high": figures["f_taps_high_ghz"] * 1e9,
-            "low": figures["f_taps_low_ghz"] * 1e9,
+            "band": int(figures["preset_band"]),
+            "pstep": int(figures["preset_pstep"]),
+            "tuning": [CARRIER_HZ + 1e6 * figures[name] for name in names[:len(FIT_POINTS)]],
+            "high": CARRIER_HZ + 1e6 * figures["f_taps_high"],
+            "low": CARRIER_HZ + 1e6 * figures["f_taps_low"],
         }, seconds
 
 
-def compile_logic(corner, preset, sampled, cancel_gain=256):
+def compile_logic(corner, preset, sampled, cancel_gain=256, accumulator=None, ramp=0, slope=0):
     vvp = corner.directory / f"loop_cosim_{'sampled' if sampled else 'direct'}.vvp"
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches" / "loop_cosim.sv")]
-    parameters = {"INTEGER": INTEGER, "FRACTION": FRACTION, "GAIN": preset.gain, "PRESET": preset.accumulator,
+    parameters = {"INTEGER": INTEGER, "FRACTION": FRACTION, "GAIN": preset.gain,
+                  "PRESET": preset.accumulator if accumulator is None else accumulator,
                   "BAND": preset.band, "PSTEP": preset.pstep, "CANCEL": cancel_gain, "DITHER": 1,
-                  "SAMPLED": int(sampled)}
+                  "SAMPLED": int(sampled), "RAMP": ramp, "SLOPE": slope}
     command = ["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(vvp)]
     command += [f"-Ploop_cosim.{key}={value}" for key, value in parameters.items()]
     subprocess.run(command + sources, check=True, capture_output=True, text=True)
     return vvp
 
 
-def common(corner, vvp, reference_delay_ns, loaded):
+def common(corner, vvp, reference, loaded, reset_release_ns=RESET_RELEASE_NS, clock="ref"):
+    """The reference, the chip's reset and the logic with its output buffers. reference is the source's delay
+    in ns, or a whole source line; with a clock other than ref the reference buffers are the PLL's own."""
     vdd = corner.vdd
+    if not isinstance(reference, str):
+        reference = f"vreference reference_source 0 pulse(0 {{vdd}} {reference}n 100p 100p 4.9n 10n)"
     lines = [
         f".param vdd={vdd}",
         f".include {ROOT}/benches/behavioural.spice",
         "vsupply vdd 0 {vdd}",
         "* reference through its source impedance",
-        f"vreference reference_source 0 pulse(0 {{vdd}} {reference_delay_ns}n 100p 100p 4.9n 10n)",
+        reference,
         "rreference reference_source reference_in 50",
-        "* the detector, the modulator and the logic each take the reference from a buffer of their own,",
-        "* so the modulator's clock load does not delay the detector's edge",
-        "xreference reference_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
-        "xreference_pfd reference_in 0 0 vdd vdd ref_pfd sky130_fd_sc_hd__buf_2",
-        "xreference_tdc reference_in 0 0 vdd vdd ref_tdc sky130_fd_sc_hd__buf_2",
-        f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS}n 0 {RESET_RELEASE_NS + 0.1}n {{vdd}})",
+    ]
+    if clock == "ref":
+        lines += [
+            "* the detector, the modulator and the logic each take the reference from a buffer of their own,",
+            "* so the modulator's clock load does not delay the detector's edge",
+            "xreference reference_in 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2",
+            "xreference_pfd reference_in 0 0 vdd vdd ref_pfd sky130_fd_sc_hd__buf_2",
+            "xreference_tdc reference_in 0 0 vdd vdd ref_tdc sky130_fd_sc_hd__buf_2",
+        ]
+    lines += [
+        f"vreset reset_source 0 pwl(0 0 {reset_release_ns}n 0 {reset_release_ns + 0.1}n {{vdd}})",
         "* logic",
-        "abridge_in [ref div reset_source q] [d_ref d_div d_reset d_bit] bridge_in",
+        f"abridge_in [{clock} div reset_source q] [d_ref d_div d_reset d_bit] bridge_in",
         f"acosim [d_ref d_div d_reset d_bit] [{' '.join('d_' + n for n in OUTPUTS)}] null cosim",
         f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
         f'.model cosim d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=1e-12)',
         "* logic outputs through kit buffers",
         f"abridge_out [{' '.join('d_' + n for n in OUTPUTS)}] "
-        f"[{' '.join(n if n.startswith('e') else 'l_' + n for n in OUTPUTS)}] bridge_out",
+        f"[{' '.join(n if n.startswith(UNBUFFERED) else 'l_' + n for n in OUTPUTS)}] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50e-12 t_fall=50e-12)",
     ]
     for name in BUFFERED:
@@ -220,77 +269,6 @@ def bias_cell(loads=False, keep=()):
     return lines
 
 
-def operating_point(corner, vvp, name, reuse):
-    """The state of every node while the logic holds the loop in reset, for runs that start with uic.
-
-    The whole loop's operating point fails even with the logic's outputs held at their reset levels, while the
-    oscillator side and the detector side each converge on their own once every node has a shunt to ground.
-    The sides meet at div, which the detector side takes from the oscillator side, and at the bias cell's outputs,
-    where each side loads the other side's outputs with stand-ins whose values are left out of the whole loop.
-    """
-    lines = common(corner, vvp, 5, set(BUFFERED))
-
-    # reset levels of the logic's outputs
-    bridge = next(line for line in lines if line.startswith("abridge_out"))
-    outputs = bridge.split("[")[2].split("]")[0].split()
-    deck = lines + ["vdivider_hold div 0 0", "vq_hold q 0 0", ".control", "set num_threads=1", "tran 1p 1n",
-                    "set wr_singlescale", "set wr_vecnames",
-                    f"wrdata {name}_logic.txt " + " ".join(f"v({node})" for node in outputs), ".endc"]
-    run_ngspice(corner, f"{name}_logic", "\n".join(deck), reuse)
-    table = measure.read_table(corner.directory / f"{name}_logic.txt")
-    levels = {node: table[f"v({node})"][-1] for node in outputs}
-    unknown = [node for node, level in levels.items() if 0.01 * corner.vdd < level < 0.99 * corner.vdd]
-    if unknown:
-        raise RuntimeError("the logic leaves " + ", ".join(unknown) + " unknown in reset")
-    held = [line for line in lines if not line.startswith(("abridge", "acosim", ".model bridge", ".model cosim"))]
-    held += [f"vlogic_{node} {node} 0 {corner.vdd if level > corner.vdd / 2 else 0}" for node, level in levels.items()]
-    # the shunt stays out of the runs, where it would take out the varactors above 160 MHz: the kit's model
-    # keeps their charge as the current of a one henry inductor, which the shunt bypasses
-    held.append(".options rshunt=1e9")
-
-    def solve(side, blocks, guess=None):
-        part = f"{name}_{side}" + ("_seeded" if guess else "")
-        nodeset = [f"v({node})={value:.10g}" for node, value in (guess or {}).items()]
-        nodeset = [".nodeset " + " ".join(nodeset[i:i + 16]) for i in range(0, len(nodeset), 16)]
-        text, _ = run_ngspice(corner, part, "\n".join(held + blocks + nodeset + [
-            ".control", "set num_threads=1", "op", f"print all > {part}.txt", ".endc"]), reuse, seed=not guess)
-        nodes, inductors = {}, {}
-        for line in (corner.directory / f"{part}.txt").read_text().splitlines():
-            vector, equals, value = line.partition("=")
-            vector = vector.strip()
-            if not equals or not vector[:1].isalpha():
-                continue
-            if vector.startswith("l") and vector.endswith("#branch"):
-                inductors[vector.removesuffix("#branch")] = float(value)
-            # a name that ends in # is a kit cell's own node, and one with more after it is inside a device
-            elif not any(mark in vector.rstrip("#") for mark in "#@()"):
-                nodes[vector] = float(value)
-        return nodes, inductors, bool(fallbacks(text))
-
-    def converged(side, blocks):
-        nodes, inductors, fell_back = solve(side, blocks)
-        if not fell_back:
-            return nodes, inductors
-        # at ff_cold the varactor models overflow in the first iterations and gmin stepping fails, so the
-        # source-stepped solution only seeds a second solve, which must converge with no failed stepping
-        nodes, inductors, _ = solve(side, blocks, guess=nodes)
-        return nodes, inductors
-
-    # oscillator side, then the detector side from its div
-    detector_bias = {f"ibias{i}" for i in (BIAS["pump"], BIAS["cancel"], *BIAS["tdc"])}
-    oscillator, inductors = converged("oscillator", oscillator_and_divider() + bias_cell(
-        loads=True, keep=("vco", "buffer_out", "buffer_divider", "divider")) + ["vq_hold q 0 0"])
-    detector_side = [line for line in detector_blocks(set()) if not line.startswith("xtune ")]
-    detector_side += [line for line in bias_cell(loads=True)
-                      if line.startswith("xbias_load") and line.split()[1] not in detector_bias]
-    detector, _ = converged("detector", detector_side + [f"vdivider_hold div 0 {oscillator['div']}"])
-
-    loop = {node: value for node, value in oscillator.items() if node not in detector_bias}
-    for node, value in detector.items():
-        loop.setdefault(node, value)
-    return {"oscillator": oscillator, "loop": loop, "inductors": inductors}
-
-
 STAND_INS = ("pfd", "charge_pump", "cancel_dac", "tdc", "tune_dac")
 
 
@@ -302,7 +280,8 @@ def detector_blocks(behavioural):
         "vsense_n charge_n tdc_n 0",
     ]
     choices = {
-        "pfd": ("xpfd ref_pfd div up upb dn dnb win vdd 0 beh_pfd", "xpfd ref_pfd div up upb dn dnb win vdd 0 pfd"),
+        "pfd": ("xpfd ref_pfd div tdc_rst up upb dn dnb win vdd 0 beh_pfd",
+                "xpfd ref_pfd div tdc_rst up upb dn dnb win vdd 0 pfd"),
         "charge_pump": (f"xpump up upb dn dnb charge_p charge_n ibias{BIAS['pump']} vdd 0 beh_charge_pump",
                         f"xpump up upb dn dnb charge_p charge_n ibias{BIAS['pump']} vdd 0 charge_pump"),
         "cancel_dac": (f"xcancel {CANCEL} win charge_p charge_n ibias{BIAS['cancel']} vdd 0 beh_cancel_dac",
@@ -381,199 +360,11 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
     }
 
 
-def oscillator_and_divider():
-    tune = next(line for line in detector_blocks(set()) if line.startswith("xtune "))
-    return [
-        "* oscillator, coil, buffers, divider and tune DAC on transistors",
-        "xcoil coilp coiln vdd coil",
-        f"xvco outp outn coilp coiln vtune {BANDS} {PTAPS} {PSTEPS} ibias{BIAS['vco']} vdd 0 vco_core",
-        f"xbuffer_out outp outn pad_p pad_n ibias{BIAS['buffer_out']} vdd 0 cml_buf",
-        "cpad_p pad_p 0 150f",
-        "cpad_n pad_n 0 150f",
-        f"xbuffer_divider outp outn clock_p clock_n ibias{BIAS['buffer_divider']} vdd 0 cml_buf",
-        f"xdivider clock_p clock_n {MODS} div ibias{BIAS['divider']} vdd 0 divider",
-        tune,
-    ]
-
-
-def ten_cycle_deck(corner, vvp, start, reference_delay_ns, stop_ns, name, align=False):
-    """The whole loop on transistors, or for the alignment run the oscillator side alone, from the state that
-    operating_point gives.
-
-    While the TDC is held in reset the taps and the tune code are constant, so the oscillator side runs exactly
-    as in the whole loop, and the alignment run leaves out the detector side. After that the alignment run
-    goes on as the free running oscillator.
-    """
-    loaded = set(BUFFERED) if not align else {
-        n for n in BUFFERED if n.startswith(("ptap", "band", "pstep", "mod", "code"))}
-    lines = common(corner, vvp, reference_delay_ns, loaded)
-    lines[lines.index(next(line for line in lines if line.startswith("vreset")))] = (
-        f"vreset reset_source 0 pwl(0 0 {TEN_CYCLE_RELEASE_NS}n 0 {TEN_CYCLE_RELEASE_NS + 0.1}n {{vdd}})")
-    lines += oscillator_and_divider()
-    if align:
-        # the bit toggles each cycle, so that taps and code stay at their preset once the logic lets the loop go
-        period_ns = 1e9 / REFERENCE_HZ
-        lines += bias_cell(loads=True, keep=("vco", "buffer_out", "buffer_divider", "divider"))
-        lines.append(f"vq_toggle q 0 pulse(0 {{vdd}} {reference_delay_ns + period_ns / 2}n 50p 50p "
-                     f"{period_ns - 0.05}n {2 * period_ns}n)")
-        nodes = dict(start["oscillator"])
-    else:
-        lines += [line for line in detector_blocks(set()) if not line.startswith("xtune ")]
-        nodes = dict(start["loop"])
-    # the tank is kicked so it starts at once
-    nodes.update(coilp=corner.vdd + 0.2, coiln=corner.vdd - 0.2)
-    items = [f"v({node})={value:.10g}" for node, value in nodes.items()]
-    lines += [
-        "* the reset state of every node, since the whole loop's operating point does not converge",
-        *[".ic " + " ".join(items[i:i + 16]) for i in range(0, len(items), 16)],
-        "* d_cosim shows every output low until its first step, so each bridge output falls and rises once at the",
-        "* start, and the kit buffers pass on a dip of under 0.2 V",
-        "* the step is short enough that the detector's pulses are timed well at the default tolerance",
-        ".options method=trap",
-        f".tran 1n {stop_ns}n 0 {1e9 / CARRIER_HZ / STEPS_PER_CYCLE:.4f}n uic",
-        ".control",
-        "set num_threads=1",
-        "* the inductors start at their reset currents, which in the varactor models are the varactors' charges",
-        *[f"alter @{inductor}[ic] = {current:.10g}" for inductor, current in start["inductors"].items()],
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.txt v(ref) v(div) v(outp) v(outn) v(q) v(tdc_rst) v(vtune) i(vsupply) "
-        + " ".join(f"v({n})" for n in ["ptap7", "ptap6", "ptap5", "ptap4", "ptap3", "ptap2", "ptap1", "ptap0"])
-        + " " + " ".join(f"v({n})" for n in MODS.split())
-        + " " + " ".join(f"v({n})" for n in CODES.split())
-        + " " + " ".join(f"v({n})" for n in ERRORS.split()),
-        ".endc",
-    ]
-    return "\n".join(lines)
-
-
-def word_at(table, names, at, vdd, signed=False):
-    value = np.zeros(len(at), dtype=int)
-    for name in names:
-        value = 2 * value + measure.bits(table["time"], table[f"v({name})"], at, vdd)
-    if signed:
-        value = np.where(value >= 2 ** (len(names) - 1), value - 2 ** len(names), value)
-    return value
-
-
-def transistor_run(corner, vvp, cycles, name, reuse, free_running=False):
-    """Every block on transistors, with the reference placed so the run starts in lock with a known phase error.
-
-    With free_running the alignment run lasts as long as the loop's, so that it gives the free running
-    oscillator over the same cycles.
-    """
-    vdd = corner.vdd
-    period_ns = 1e9 / REFERENCE_HZ
-    before = os.times()
-    start = operating_point(corner, vvp, f"{name}_operating_point", reuse)
-
-    # alignment run: the divider's edges before the loop acts do not depend on the reference phase
-    first_ns = TEN_CYCLE_RELEASE_NS + 9 * period_ns
-    stop = first_ns + ((cycles + 2.5) * period_ns if free_running else period_ns + 2)
-    run_ngspice(corner, f"{name}_align", ten_cycle_deck(corner, vvp, start, 5, stop, f"{name}_align", align=True),
-                reuse)
-    free = measure.read_table(corner.directory / f"{name}_align.txt")
-    divider = measure.crossings(free["time"], free["v(div)"], vdd / 2)
-    first = divider[divider > first_ns * 1e-9][0]
-    error = word_at(free, ERRORS.split(), [first - 0.2e-9], vdd, signed=True)[0] / 65536
-
-    # the loop sees the divider edge less the modulator's error, which the cancellation takes out
-    loop_edge = first - error / CARRIER_HZ
-    reference_delay_ns = (loop_edge * 1e9 - INITIAL_PHASE_PS / 1000 - REFERENCE_BUFFER_NS) % period_ns
-    stop = first * 1e9 + (cycles + 1.5) * period_ns
-    run_ngspice(corner, name, ten_cycle_deck(corner, vvp, start, reference_delay_ns, stop, name), reuse)
-    table = measure.read_table(corner.directory / f"{name}.txt")
-    after = os.times()
-    cpu_seconds = after.children_user + after.children_system - before.children_user - before.children_system
-    return table, first, free, cpu_seconds
-
-
-def loop_phases(table, vdd, start, cycles):
-    """Phase error at each reference edge from the transistor waveforms, with the modulator's error taken out."""
-    t = table["time"]
-    reference = measure.crossings(t, table["v(ref)"], vdd / 2)
-    divider = measure.crossings(t, table["v(div)"], vdd / 2)
-    reference = reference[reference > start - 2e-9][:cycles]
-    if len(reference) < cycles:
-        raise RuntimeError("the transistor run has too few reference edges")
-    nearest = divider[np.argmin(np.abs(divider[None, :] - reference[:, None]), axis=1)]
-    errors = word_at(table, ERRORS.split(), nearest - 0.2e-9, vdd, signed=True) / 65536
-    return reference, divider, (nearest - reference - errors / CARRIER_HZ) * 1e12
-
-
-def ten_cycles(corner, preset, vvp, reuse):
-    """Ten reference cycles on transistors alone, started in lock with a known phase error."""
-    vdd = corner.vdd
-    table, first, free, seconds = transistor_run(corner, vvp, TEN_CYCLES, "ten_cycle", reuse, free_running=True)
-    t = table["time"]
-    reference, divider, phase_ps = loop_phases(table, vdd, first, TEN_CYCLES + 1)
-    divider = divider[divider > first - 1e-9][:TEN_CYCLES + 2]
-    oscillator = measure.crossings(t, table["v(outp)"] - table["v(outn)"], 0.0)
-    if len(divider) < TEN_CYCLES + 2:
-        raise RuntimeError("the ten-cycle run has too few divider edges")
-
-    # count: the modulus presented after one divider edge sets the cycle that starts at the next
-    counts = measure.cycle_counts(oscillator, divider[1:])
-    moduli = 16 + word_at(table, MODS.split(), divider[:-2] + MODULUS_SAMPLE_NS * 1e-9, vdd)
-    count_error = int(np.sum(np.abs(counts - moduli)))
-
-    # a late divider edge asks for a faster oscillator from both paths
-    after = reference[:-1] + 1e-9
-    bits = measure.bits(t, table["v(q)"], after, vdd)
-    taps = sum(measure.bits(t, table[f"v(ptap{i})"], after, vdd) for i in range(8))
-    codes = word_at(table, CODES.split(), after, vdd)
-    late = oscillator[(oscillator > reference[-4]) & (oscillator < reference[-1])]
-    late_hz = (len(late) - 1) / (late[-1] - late[0])
-
-    # the free running oscillator over the same cycles, since vtune is still settling from the tank's start
-    free_running = measure.crossings(free["time"], free["v(outp)"] - free["v(outn)"], 0.0)
-    free_running = free_running[(free_running > reference[-4]) & (free_running < reference[-1])]
-    free_hz = (len(free_running) - 1) / (free_running[-1] - free_running[0])
-    sign = np.sign(phase_ps[0])
-    checks = {
-        "detector": np.sign(2 * np.mean(bits) - 1) == sign,
-        "proportional": np.sign(np.mean(taps[2:]) - 4) == sign,
-        "integral": np.sign(np.mean(codes[-3:]) - preset.accumulator / 65536) == sign,
-        "oscillator": np.sign(late_hz - free_hz) == sign,
-    }
-    return {
-        "count_error": count_error,
-        "correction_ok": int(all(checks.values())),
-        "ten_cycle_phase_first_ps": phase_ps[0],
-        "ten_cycle_phase_last_ps": phase_ps[-1],
-        "ten_cycle_bit_mean": 2 * np.mean(bits) - 1,
-        "ten_cycle_taps_mean": np.mean(taps),
-        "ten_cycle_code_change": np.mean(codes[-3:]) - preset.accumulator / 65536,
-        "ten_cycle_frequency_change_khz": (late_hz - free_hz) / 1e3,
-        "ten_cycle_cpu_s": seconds,
-    }
-
-
-def transistor_settling(corner, preset, vvp, cycles, reuse):
-    """The whole loop on transistors from the same start, held long enough to settle."""
-    vdd = corner.vdd
-    table, first, _, seconds = transistor_run(corner, vvp, cycles, "transistor_settling", reuse)
-    reference, divider, phase_ps = loop_phases(table, vdd, first, cycles)
-    bits = measure.bits(table["time"], table["v(q)"], reference + 1e-9, vdd)
-    window = reference > reference[-1] - LOCK_WINDOW_US * 1e-6
-    return {
-        "transistor_lock_held": int(measure.lock_held(bits[window], phase_ps[window])),
-        "transistor_phase_first_ps": phase_ps[0],
-        "transistor_phase_final_ps": float(np.mean(phase_ps[window])),
-        "transistor_phase_rms_ps": float(np.std(phase_ps[window])),
-        "transistor_settling_time_us": (measure.settling_time(reference, phase_ps, 20.0, np.mean(phase_ps[window]))
-                                        - reference[0]) * 1e6,
-        "transistor_cpu_s": seconds,
-    }
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="blocks run as stand-ins, from " + ", ".join(STAND_INS))
     parser.add_argument("--stop-us", type=float, default=4.0)
     parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run in the same folder")
-    parser.add_argument("--runs", default="settling")
     parser.add_argument("--cancel-gain", type=int, help="the cancellation's gain, 256 for one, in place of the corner's")
     arguments = parser.parse_args()
     behavioural = {block for block in arguments.behavioural.split(",") if block}
@@ -590,22 +381,11 @@ def main():
     }
     cancel_gain = arguments.cancel_gain or CANCEL_GAIN[corner.name]
     figures["cancel_gain"] = cancel_gain
-    runs = arguments.runs.split(",")
-    if "settling" in runs:
-        vvp = compile_logic(corner, preset, sampled=True, cancel_gain=cancel_gain)
-        figures.update(settling(corner, preset, vvp, behavioural, arguments.stop_us, arguments.reuse))
-        others = ", ".join(sorted(behavioural)) + " as stand-ins and the rest" if behavioural else "every other block"
-        print("# lock_held and every settling figure come from the settling run: oscillator and divider in the phase")
-        print(f"# domain, fitted at this corner, with {others} on transistors")
-    if "ten_cycle" in runs:
-        vvp = compile_logic(corner, preset, sampled=False, cancel_gain=cancel_gain)
-        figures.update(ten_cycles(corner, preset, vvp, arguments.reuse))
-        print("# count_error, correction_ok and every ten_cycle figure come from the ten-cycle run, every block on")
-        print("# transistors, started in lock with a phase error")
-    if "transistor_settling" in runs:
-        vvp = compile_logic(corner, preset, sampled=False, cancel_gain=cancel_gain)
-        figures.update(transistor_settling(corner, preset, vvp, round(arguments.stop_us * 100), arguments.reuse))
-        print("# every transistor figure comes from the whole loop on transistors, started as the ten-cycle run")
+    vvp = compile_logic(corner, preset, sampled=True, cancel_gain=cancel_gain)
+    figures.update(settling(corner, preset, vvp, behavioural, arguments.stop_us, arguments.reuse))
+    others = ", ".join(sorted(behavioural)) + " as stand-ins and the rest" if behavioural else "every other block"
+    print("# lock_held and every settling figure come from the settling run: oscillator and divider in the phase")
+    print(f"# domain, fitted at this corner, with {others} on transistors")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -9,11 +9,16 @@ module loop_cosim #(
   parameter PSTEP    = 4,
   parameter CANCEL   = 256,
   parameter DITHER   = 1,
-  parameter SAMPLED  = 1
+  parameter SAMPLED  = 1,
+  // a rising chirp from the release: the fraction's step a cycle in 1/256 of its LSB, and the
+  // accumulator's fed-forward slope that matches it
+  parameter RAMP     = 0,
+  parameter SLOPE    = 0
 ) (
   input  logic [3:0]  in,
   output logic [25:0] out_high,
-  output logic [30:0] out_low
+  output logic [30:0] out_low,
+  output logic [15:0] out_accumulator
 );
 
   logic [7:0]         ptap;
@@ -26,6 +31,16 @@ module loop_cosim #(
   logic [3:0]         band;
   logic [2:0]         pstep;
   logic signed [17:0] phase_error;
+  logic [25:0]        accumulator_value;
+  logic [23:0]        ramp;
+
+  // chirp
+  always_ff @(posedge in[3] or negedge in[1]) begin
+    if (!in[1])
+      ramp <= '0;
+    else if (!loop_hold)
+      ramp <= ramp + 24'(RAMP);
+  end
 
   madrona_loop loop (
     .clk_ref       (in[3]),
@@ -33,7 +48,7 @@ module loop_cosim #(
     .rst_n         (in[1]),
     .tdc_bit       (in[0]),
     .word_integer  (5'(INTEGER)),
-    .word_fraction (16'(FRACTION)),
+    .word_fraction (16'(FRACTION) + ramp[23:8]),
     .gain          (16'(GAIN)),
     .preset        (26'(PRESET)),
     .cancel_gain   (9'(CANCEL)),
@@ -41,7 +56,7 @@ module loop_cosim #(
     .band_select   (4'(BAND)),
     .step_select   (3'(PSTEP)),
     .load          (1'b0),
-    .slope         (16'sd0),
+    .slope         (loop_hold ? 16'sd0 : 16'(SLOPE)),
     .tap_mask      (8'h00),
     .tap_value     (8'h00),
     .tdc_clear     (1'b0),
@@ -54,7 +69,8 @@ module loop_cosim #(
     .loop_hold     (loop_hold),
     .band          (band),
     .pstep         (pstep),
-    .phase_error   (phase_error)
+    .phase_error   (phase_error),
+    .accumulator_value (accumulator_value)
   );
 
   // the phase-domain divider reads the error on the reference's falling edge, as the cancellation
@@ -71,5 +87,6 @@ module loop_cosim #(
   // take two ports; nodes map across them in this order, most significant first, as one vector would
   assign out_high = {loop_hold, band, pstep, ptap, dac_code};
   assign out_low  = {mod, cancel_code, dither, tdc_rst, shown_error};
+  assign out_accumulator = accumulator_value[25:10];
 
 endmodule
