@@ -269,6 +269,15 @@ def bias_cell(loads=False, keep=()):
     return lines
 
 
+def word_at(table, names, at, vdd, signed=False):
+    value = np.zeros(len(at), dtype=int)
+    for name in names:
+        value = 2 * value + measure.bits(table["time"], table[f"v({name})"], at, vdd)
+    if signed:
+        value = np.where(value >= 2 ** (len(names) - 1), value - 2 ** len(names), value)
+    return value
+
+
 STAND_INS = ("pfd", "charge_pump", "cancel_dac", "tdc", "tune_dac")
 
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.loop import (  # noqa: E402
     BANDS, BUFFERED, CANCEL, CANCEL_GAIN, CARRIER_HZ, CODES, ERRORS, INTEGRAL_HZ_PER_CYCLE, MODS, PSTEPS, PTAPS,
-    REFERENCE_HZ, Corner, Preset, common, compile_logic, fallbacks, run_ngspice)
+    REFERENCE_HZ, Corner, Preset, common, compile_logic, fallbacks, run_ngspice, word_at)
 from model import measure  # noqa: E402
 
 PERIOD_NS = 1e9 / REFERENCE_HZ
@@ -23,8 +23,9 @@ PHASE_PS = 45.0
 CYCLES = 10
 STEPS_PER_CYCLE = 50
 FREQUENCY_LIMIT_HZ = 0.5e6
-ALIGNMENT_NS = 35.0
-ALIGNMENT_TRIES = 4
+# the first run measures the charge that the tank's start moves onto vtune, and the later runs start without it
+ALIGNMENT_NS = (35.0, 20.0)
+ALIGNMENT_TRIES = 5
 # the bit settles within a few cycles of the release, through the modulator's signal transfer
 MODULATOR_DELAY = 2
 MODULUS_SAMPLE_NS = 2.0
@@ -114,15 +115,6 @@ def bias_loads(madrona, keep):
     return [f"xbias_load_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1" for net in sorted(used - half)]
 
 
-def word_at(table, names, at, vdd, signed=False):
-    value = np.zeros(len(at), dtype=int)
-    for name in names:
-        value = 2 * value + measure.bits(table["time"], table[f"v({name})"], at, vdd)
-    if signed:
-        value = np.where(value >= 2 ** (len(names) - 1), value - 2 ** len(names), value)
-    return value
-
-
 def frequency(time, differential, start, stop):
     edges = measure.crossings(time, differential, 0.0)
     edges = edges[(edges > start) & (edges < stop)]
@@ -158,8 +150,10 @@ class Start:
         """
         code, self.offset = self.preset.accumulator >> 16, 0.0
         tried = {}
+        trusted = {}
         for attempt in range(ALIGNMENT_TRIES):
             level = self.preset.zero + self.preset.lsb * code
+            length_ns = ALIGNMENT_NS[min(attempt, 1)]
             # the divider is left out for its cost, and its clock input's load stands in
             lines = supplies(self.corner) + loads() + self.controls(code) + self.madrona.half("xbias")
             lines += self.madrona.opened("xsynthesizer", leave=("xdivider",)) + bias_loads(self.madrona, ("xsynthesizer",))
@@ -169,14 +163,14 @@ class Start:
                 "* the tank is kicked so it starts at once",
                 f".ic v(coil_p)={self.corner.vdd + 0.2} v(coil_n)={self.corner.vdd - 0.2} v(vtune)={level - self.offset}",
                 ".options method=trap",
-                f".tran 1n {ALIGNMENT_NS}n 0 {PERIOD_NS / CARRIER_HZ * REFERENCE_HZ / STEPS_PER_CYCLE:.4f}n",
+                f".tran 1n {length_ns}n 0 {PERIOD_NS / CARRIER_HZ * REFERENCE_HZ / STEPS_PER_CYCLE:.4f}n",
                 ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata alignment_{attempt}.txt v(out_p) v(out_n) v(vtune)", ".endc",
             ]
             run_ngspice(self.corner, f"alignment_{attempt}", "\n".join(lines), self.reuse)
             table = measure.read_table(self.corner.directory / f"alignment_{attempt}.txt")
             t, differential = table["time"], table["v(out_p)"] - table["v(out_n)"]
-            starts = np.arange(5.0, ALIGNMENT_NS - 4.9, 5.0) * 1e-9
+            starts = np.arange(5.0, length_ns - 4.9, 5.0) * 1e-9
             frequencies = np.array([frequency(t, differential, start, start + 5e-9) for start in starts])
             means = np.array([np.mean(table["v(vtune)"][(t >= start) & (t < start + 5e-9)]) for start in starts])
 
@@ -193,21 +187,23 @@ class Start:
             error = tried[code] - CARRIER_HZ
             print(f"# alignment {attempt}: code {code}, steady frequency {error / 1e6:+.3f} MHz from N times the "
                   f"reference, vtune {(means[-1] - level) * 1e3:+.1f} mV from its level at the end")
-            settled = abs(means[-1] - level) < 3e-3
-            if abs(error) <= FREQUENCY_LIMIT_HZ and settled:
-                return code, 0.0, tried[code], tried[code]
+            # a run whose vtune has not settled gives only the next code
+            if abs(means[-1] - level) < 3e-3:
+                trusted[code] = tried[code]
+                if abs(error) <= FREQUENCY_LIMIT_HZ:
+                    return code, 0.0, tried[code], tried[code]
             # where the next codes lie on either side, the fraction of the accumulator takes the loop between them
-            below = [c for c, f in tried.items() if f < CARRIER_HZ]
-            above = [c for c, f in tried.items() if f >= CARRIER_HZ]
-            if settled and below and above and min(above) - max(below) == 1:
+            below = [c for c, f in trusted.items() if f < CARRIER_HZ]
+            above = [c for c, f in trusted.items() if f >= CARRIER_HZ]
+            if below and above and min(above) - max(below) == 1:
                 low, high = max(below), min(above)
-                fraction = (CARRIER_HZ - tried[low]) / (tried[high] - tried[low])
-                return low, fraction, tried[low], CARRIER_HZ
-            # the fitted gain until two codes give a slope of their own
+                fraction = (CARRIER_HZ - trusted[low]) / (trusted[high] - trusted[low])
+                return low, fraction, trusted[low], CARRIER_HZ
+            # the fitted gain until two settled codes give a slope of their own
             step = self.preset.dac_step_hz
-            if len(tried) > 1:
-                (low, f_low), (high, f_high) = sorted(tried.items(), key=lambda item: abs(item[0] - code))[:2]
-                step = (f_high - f_low) / (high - low) if high != low else step
+            if len(trusted) > 1:
+                (low, f_low), (high, f_high) = sorted(trusted.items(), key=lambda item: abs(item[0] - code))[:2]
+                step = (f_high - f_low) / (high - low)
             following = int(np.clip(code - round(error / step), 0, 1023))
             if following == code:
                 following += 1 if error < 0 else -1
@@ -277,8 +273,11 @@ class Start:
 
         synthesizer = ("xbias", "xsynthesizer")
         detector = ("xbias", "xreference", "xreference_pfd", "xreference_tdc", "xdetector")
+        # vtune starts below its level by the charge that the tank's start moves onto it, and since the varactor
+        # model keeps its charge in an inductor's current, it is set in the operating point and not by .ic
+        level = self.preset.zero + self.preset.lsb * self.code - self.offset
         oscillator, inductors = converged("oscillator", loads() + madrona.half(*synthesizer) + bias_loads(
-            madrona, synthesizer[1:]) + ["vq_hold q 0 0", "vclock_hold clock 0 0"])
+            madrona, synthesizer[1:]) + ["vq_hold q 0 0", "vclock_hold clock 0 0", f"vtune_start vtune 0 {level}"])
         # the clock net is the reference buffer's own output on the detector side
         detector_nodes, _ = converged("detector", madrona.half(*detector) + bias_loads(madrona, detector[1:]) + [
             f"vdivider_hold div 0 {oscillator['div']}"])
@@ -323,10 +322,8 @@ def deck(start, vvp, state, stop_ns, name, reference=None, whole=True):
                      f"{PERIOD_NS - 0.05}n {2 * PERIOD_NS}n)")
         nodes = {node.removeprefix("xpll."): value for node, value in state["oscillator"].items()}
         probes = ["reference_pfd", "vtune", "tdc_rst"]
-    # the tank is kicked so it starts at once, and vtune starts below its level by the charge the start moves onto it
+    # the tank is kicked so it starts at once
     nodes.update(coil_p=corner.vdd + 0.2, coil_n=corner.vdd - 0.2)
-    tune = "xpll.vtune" if whole else "vtune"
-    nodes[tune] -= start.offset
     items = [f"v({node})={value:.10g}" for node, value in nodes.items()]
     inductors = state["inductors"] if whole else {
         inductor.replace(".xpll.", "."): current for inductor, current in state["inductors"].items()}
