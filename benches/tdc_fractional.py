@@ -10,10 +10,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import (BIAS, BUFFERED, CANCEL, CANCEL_GAIN, CARRIER_HZ, ERRORS, Corner, bias_cell, common,  # noqa: E402
-                  compile_logic, run_ngspice, word_at)
+from benches.loop import (BIAS, BUFFERED, CANCEL, CANCEL_GAIN, CARRIER_HZ, ERRORS, Corner, bias_cell,  # noqa: E402
+                          common, compile_logic, run_ngspice)
+from benches.ten_cycle import word_at  # noqa: E402
 from model import measure  # noqa: E402
 
 UNITY_GAIN = 256  # the cancel gain of rtl/cancel.sv that cancels one VCO period of error exactly
@@ -371,9 +371,10 @@ def simulate(corner, name, lines, reuse=False):
 
 
 def release_estimate_ns():
-    """The reference edge on which the TDC leaves reset: two edges to sync the reset, four more to release it.
+    """The rising reference edge on which the logic ends its hold: two edges to sync the reset, four more to release it.
 
-    The reset falls just after this edge, so the first cycle measured from the release starts on the next one.
+    The TDC's reset falls on the falling edge half a cycle later, so the first cycle measured from the release
+    starts on the next rising edge.
     """
     first = REFERENCE_DELAY_NS + 0.05
     edges = first + 10 * np.arange(20)

@@ -33,6 +33,16 @@ def test_reference_cycles_start_after_release_and_window_between_falling_edges()
     assert swapped[0] == pytest.approx(120.05e-9) and abs(swapped[0] - starts[0]) > 1e-9
 
 
+def test_reference_cycles_from_a_release_on_the_falling_edge():
+    # the logic releases the tdc on the falling edge after its hold ends, which gives the same cycles as a
+    # release just after the rising edge before it
+    rising, falling = reference_edges(40)
+    on_falling, _ = bench.reference_cycles(rising, falling, release=falling[6], settle=5, count=10)
+    after_rising, _ = bench.reference_cycles(rising, falling, release=rising[6] + 0.2e-9, settle=5, count=10)
+    assert np.array_equal(on_falling, after_rising)
+    assert on_falling[0] == pytest.approx(rising[12])
+
+
 def test_reference_cycles_fail_when_short_or_swapped():
     rising, falling = reference_edges(20)
     with pytest.raises(ValueError):
