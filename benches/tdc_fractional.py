@@ -12,8 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.loop import (BIAS, BUFFERED, CANCEL, CANCEL_GAIN, CARRIER_HZ, ERRORS, Corner, bias_cell,  # noqa: E402
-                          common, compile_logic, run_ngspice)
-from benches.ten_cycle import word_at  # noqa: E402
+                          common, compile_logic, run_ngspice, word_at)
 from model import measure  # noqa: E402
 
 UNITY_GAIN = 256  # the cancel gain of rtl/cancel.sv that cancels one VCO period of error exactly
