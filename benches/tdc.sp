@@ -4,6 +4,7 @@ tdc bit mean against the phase offset at the phase detector
 .include $ROOT/spice/tdc.spice
 .option method=trap reltol=1e-4
 .param offset=0
+.param slide=0 slide_start=0 lock_time=0 release=56n
 
 vsupply vdd 0 {vdd}
 vpump vddpump 0 {vdd}
@@ -26,20 +27,25 @@ ibias8 fixture ibias8 20u
 * because the clock buffer's load would delay the reference by about 45 ps
 vreference referencesource 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
 rreference referencesource ref 50
-vdivider dividersource 0 pulse(0 {vdd} {1n + offset} 100p 100p 4.9n 10n)
+vlocked lockedsource 0 pulse(0 {vdd} {1n + offset} 100p 100p 4.9n 10n)
 rdivider dividersource div 50
+
+* divider sliding against the reference until the lock time, as at the idle modulus while the tdc
+* is held, and locked to it after; both sources are low at that time
+vsliding slidingsource 0 pulse(0 {vdd} {1n + slide_start} 100p 100p 4.9n {10n + slide})
+bdivider dividersource 0 v = time < {lock_time} ? v(slidingsource) : v(lockedsource)
 
 * tdc clock from the reference through a kit buffer
 rclock referencesource clockin 50
 xbufferclock clockin vss vss logic logic clk sky130_fd_sc_hd__buf_2
 
-* integrator reset for the first 50 ns
-vreset resetsource 0 pwl(0 {vdd} 51n {vdd} 51.1n 0)
+* integrator reset, released on a falling reference edge as the logic releases it
+vreset resetsource 0 pwl(0 {vdd} {release} {vdd} {release + 0.1n} 0)
 rreset resetsource resetin 50
 xbufferreset resetin vss vss logic logic rst sky130_fd_sc_hd__buf_2
 
 * phase detector and charge pump on their own supply source, so that the
-* supply current figure stays the tdc's alone
+* supply current figure stays the tdc's alone, the detector held by the tdc's reset
 xpfd ref div rst up upb dn dnb win vddpump vss pfd
 xpump up upb dn dnb inp inn ibias8 vddpump vss charge_pump
 
@@ -132,6 +138,29 @@ foreach value -60 -30 0 30 60
   wrdata tdc_bit_$case$extension v(q) state1 state2 state3
   destroy all
 end
+
+* hold
+* the divider slides 0.3 ns a cycle from 2.6 ns late for 20 held cycles, the reset falls on the falling edge
+* at 206.05 ns, and the divider locks to the reference at 208.5 ns, before its next edge
+alterparam offset = 0
+alterparam slide = 3e-10
+alterparam slide_start = 2.6e-9
+alterparam lock_time = 2.085e-7
+alterparam release = 2.06e-7
+reset
+tran 20p 211n 0 200p
+let finish = time[length(time) - 1]
+set finished = "$&finish"
+if $finished >= 2.1e-7
+  * the first integrator's mean over the nanosecond 4 ns after the release, before the first
+  * reference edge that the detector passes
+  let state1 = v(xtdc.state1p) - v(xtdc.state1n)
+  let inside = (time ge 209.55e-9) * (time le 210.55e-9)
+  let area = integ(state1 * inside)
+  let tdc_release_state1_mv = 1e3 * area[length(area) - 1] / 1e-9
+  print tdc_release_state1_mv
+end
+destroy all
 
 * least-squares slope over -60 to 60 ps
 let tdc_gain_per_ps = (60 * ($keep_p60 - $keep_m60) + 30 * ($keep_p30 - $keep_m30)) / 9000

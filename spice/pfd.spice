@@ -17,10 +17,14 @@ xdnff divi vdd resetb vss vss vdd vdd qdn qdnb sky130_fd_sc_hd__dfrbp_1
 * delayed reset, and held while hold is high
 * one delay gate keeps both outputs high for at least 0.15 ns at ff_cold, so the pump has no dead zone
 * the hold enters the same and-or-invert gate as the two outputs, so the reset stays one gate and one delay
-xboth qup qdn hold vss vss vdd vdd both sky130_fd_sc_hd__a21oi_1
+* each flip-flop reaches the gate through a buffer of its own: the gate's output swings when the trailing
+* flip-flop rises, and on a bare output its Miller charge slowed the trailing edge by 5 to 9 ps
+xupsense qup vss vss vdd vdd qupsense sky130_fd_sc_hd__buf_1
+xdnsense qdn vss vss vdd vdd qdnsense sky130_fd_sc_hd__buf_1
+xboth qupsense qdnsense hold vss vss vdd vdd both sky130_fd_sc_hd__a21oi_1
 xresetdelay both vss vss vdd vdd resetb sky130_fd_sc_hd__dlygate4sd1_1
-* spare gate with swapped inputs, so that each flip-flop drives one A1 and one A2 input
-xbothspare qdn qup hold vss vss vdd vdd bothspare sky130_fd_sc_hd__a21oi_1
+* spare gate with swapped inputs, so that each buffer drives one A1 and one A2 input
+xbothspare qdnsense qupsense hold vss vss vdd vdd bothspare sky130_fd_sc_hd__a21oi_1
 
 * switch drivers
 xupbuf qup vss vss vdd vdd up sky130_fd_sc_hd__buf_2
