@@ -198,13 +198,13 @@ class Preset:
         }, seconds
 
 
-def compile_logic(corner, preset, sampled, cancel_gain=256, accumulator=None, ramp=0, slope=0):
+def compile_logic(corner, preset, sampled, cancel_gain=256, accumulator=None, ramp=0, slope=0, ramp_start=0):
     vvp = corner.directory / f"loop_cosim_{'sampled' if sampled else 'direct'}.vvp"
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches" / "loop_cosim.sv")]
     parameters = {"INTEGER": INTEGER, "FRACTION": FRACTION, "GAIN": preset.gain,
                   "PRESET": preset.accumulator if accumulator is None else accumulator,
                   "BAND": preset.band, "PSTEP": preset.pstep, "CANCEL": cancel_gain, "DITHER": 1,
-                  "SAMPLED": int(sampled), "RAMP": ramp, "SLOPE": slope}
+                  "SAMPLED": int(sampled), "RAMP": ramp, "SLOPE": slope, "RAMP_START": ramp_start}
     command = ["iverilog", "-g2012", "-s", "loop_cosim", "-o", str(vvp)]
     command += [f"-Ploop_cosim.{key}={value}" for key, value in parameters.items()]
     subprocess.run(command + sources, check=True, capture_output=True, text=True)

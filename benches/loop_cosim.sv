@@ -10,10 +10,11 @@ module loop_cosim #(
   parameter CANCEL   = 256,
   parameter DITHER   = 1,
   parameter SAMPLED  = 1,
-  // a rising chirp from the release: the fraction's step a cycle in 1/256 of its LSB, and the
-  // accumulator's fed-forward slope that matches it
-  parameter RAMP     = 0,
-  parameter SLOPE    = 0
+  // a rising chirp from RAMP_START cycles after the release: the fraction's step a cycle in 1/256
+  // of its LSB, and the accumulator's fed-forward slope that matches it
+  parameter RAMP       = 0,
+  parameter SLOPE      = 0,
+  parameter RAMP_START = 0
 ) (
   input  logic [3:0]  in,
   output logic [25:0] out_high,
@@ -33,13 +34,22 @@ module loop_cosim #(
   logic signed [17:0] phase_error;
   logic [25:0]        accumulator_value;
   logic [23:0]        ramp;
+  logic [15:0]        released;
+  logic               ramping;
 
   // chirp
+  assign ramping = !loop_hold && released >= 16'(RAMP_START);
+
   always_ff @(posedge in[3] or negedge in[1]) begin
-    if (!in[1])
-      ramp <= '0;
-    else if (!loop_hold)
-      ramp <= ramp + 24'(RAMP);
+    if (!in[1]) begin
+      ramp     <= '0;
+      released <= '0;
+    end else if (!loop_hold) begin
+      if (released != '1)
+        released <= released + 1'b1;
+      if (ramping)
+        ramp <= ramp + 24'(RAMP);
+    end
   end
 
   madrona_loop loop (
@@ -56,7 +66,7 @@ module loop_cosim #(
     .band_select   (4'(BAND)),
     .step_select   (3'(PSTEP)),
     .load          (1'b0),
-    .slope         (loop_hold ? 16'sd0 : 16'(SLOPE)),
+    .slope         (ramping ? 16'(SLOPE) : 16'sd0),
     .tap_mask      (8'h00),
     .tap_value     (8'h00),
     .tdc_clear     (1'b0),

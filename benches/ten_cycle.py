@@ -26,11 +26,14 @@ FREQUENCY_LIMIT_HZ = 0.5e6
 # the first run measures the charge that the tank's start moves onto vtune, and the later runs start without it
 ALIGNMENT_NS = (35.0, 20.0)
 ALIGNMENT_TRIES = 5
+PLACEMENT_TRIES = 2
+OFFSET_GUESS_V = 0.047
 # the bit settles within a few cycles of the release, through the modulator's signal transfer
 MODULATOR_DELAY = 2
 MODULUS_SAMPLE_NS = 2.0
-# the triangular chirp's ramp, 100 MHz in 100 us
+# the triangular chirp's ramp, 100 MHz in 100 us, which starts after the judged cycles for the power's cycles
 CHIRP_HZ_PER_CYCLE = 100e6 / 10000
+POWER_CYCLES = 3
 SUPPLIES = ("oscillator", "buffer", "divider", "detector", "tdc", "tune")
 ACCUMULATOR = " ".join(f"a{i}" for i in range(25, 9, -1))
 MADRONA = ROOT / "spice" / "madrona.spice"
@@ -129,7 +132,7 @@ class Start:
     def __init__(self, corner, preset, reuse):
         self.corner, self.preset, self.reuse = corner, preset, reuse
         self.madrona = Madrona()
-        self.code, self.fraction, self.hold_hz, self.average_hz = self.align()
+        self.code, self.hold_hz, self.average_hz = self.align()
 
     def controls(self, code):
         """The logic's outputs while it holds the loop, as sources."""
@@ -148,13 +151,15 @@ class Start:
         The tank's start moves charge onto the tuning node, which then drains through the tune DAC's filter for
         tens of ns, so each run also measures the offset that vtune must start below its level to start settled.
         """
-        code, self.offset = self.preset.accumulator >> 16, 0.0
+        # the first guess of the offset is the one measured at tt, which each run then corrects
+        code, self.offset = self.preset.accumulator >> 16, OFFSET_GUESS_V
         tried = {}
         trusted = {}
         for attempt in range(ALIGNMENT_TRIES):
             level = self.preset.zero + self.preset.lsb * code
             length_ns = ALIGNMENT_NS[min(attempt, 1)]
-            # the divider is left out for its cost, and its clock input's load stands in
+            # the divider is left out for its cost and because its operating point fails without a shunt, and its
+            # clock input's load stands in. The placement run measures the loop's own oscillator side after it.
             lines = supplies(self.corner) + loads() + self.controls(code) + self.madrona.half("xbias")
             lines += self.madrona.opened("xsynthesizer", leave=("xdivider",)) + bias_loads(self.madrona, ("xsynthesizer",))
             lines += ["cdivider_p clock_p 0 40f", "cdivider_n clock_n 0 40f",
@@ -184,32 +189,55 @@ class Start:
             # the steady frequency, from the last window with vtune's remaining offset taken out at the drift's gain
             gain = np.polyfit(means, frequencies, 1)[0] if np.ptp(means) > 2e-3 else 0.0
             tried[code] = frequencies[-1] + gain * (level - means[-1])
-            error = tried[code] - CARRIER_HZ
-            print(f"# alignment {attempt}: code {code}, steady frequency {error / 1e6:+.3f} MHz from N times the "
+            print(f"# alignment {attempt}: code {code}, steady frequency {(tried[code] - CARRIER_HZ) / 1e6:+.3f} MHz from N times the "
                   f"reference, vtune {(means[-1] - level) * 1e3:+.1f} mV from its level at the end")
             # a run whose vtune has not settled gives only the next code
             if abs(means[-1] - level) < 3e-3:
                 trusted[code] = tried[code]
-                if abs(error) <= FREQUENCY_LIMIT_HZ:
-                    return code, 0.0, tried[code], tried[code]
-            # where the next codes lie on either side, the fraction of the accumulator takes the loop between them
-            below = [c for c, f in trusted.items() if f < CARRIER_HZ]
-            above = [c for c, f in trusted.items() if f >= CARRIER_HZ]
-            if below and above and min(above) - max(below) == 1:
-                low, high = max(below), min(above)
-                fraction = (CARRIER_HZ - trusted[low]) / (trusted[high] - trusted[low])
-                return low, fraction, trusted[low], CARRIER_HZ
             # the fitted gain until two settled codes give a slope of their own
             step = self.preset.dac_step_hz
             if len(trusted) > 1:
                 (low, f_low), (high, f_high) = sorted(trusted.items(), key=lambda item: abs(item[0] - code))[:2]
                 step = (f_high - f_low) / (high - low)
+            # the accumulator's fraction of one half puts the loop's average half a code above the hold code
+            error = tried[code] + step / 2 - CARRIER_HZ
+            if code in trusted and abs(error) <= FREQUENCY_LIMIT_HZ:
+                return code, tried[code], tried[code] + step / 2
             following = int(np.clip(code - round(error / step), 0, 1023))
             if following == code:
                 following += 1 if error < 0 else -1
             code = following
         raise RuntimeError("the preset's tune code leaves the oscillator " + ", ".join(
             f"{(f - CARRIER_HZ) / 1e6:+.2f} MHz at code {c}" for c, f in tried.items()) + " from N times the reference")
+
+    def solve(self, part, lines):
+        """Node voltages and inductor currents of an operating point, with a shunt on every node."""
+        def once(guess=None):
+            name = part + ("_seeded" if guess else "")
+            nodeset = [f"v({node})={value:.10g}" for node, value in (guess or {}).items()]
+            nodeset = [".nodeset " + " ".join(nodeset[i:i + 16]) for i in range(0, len(nodeset), 16)]
+            text, _ = run_ngspice(self.corner, name, "\n".join(lines + nodeset + [
+                ".control", "set num_threads=1", "op", f"print all > {name}.txt", ".endc"]), self.reuse,
+                seed=not guess)
+            nodes, inductors = {}, {}
+            for line in (self.corner.directory / f"{name}.txt").read_text().splitlines():
+                vector, equals, value = line.partition("=")
+                vector = vector.strip()
+                if not equals or not vector[:1].isalpha():
+                    continue
+                if vector.startswith("l") and vector.endswith("#branch"):
+                    inductors[vector.removesuffix("#branch")] = float(value)
+                # a name that ends in # is a kit cell's own node, and one with more after it is inside a device
+                elif not any(mark in vector.rstrip("#") for mark in "#@()"):
+                    nodes[vector] = float(value)
+            return nodes, inductors, bool(fallbacks(text))
+
+        nodes, inductors, fell_back = once()
+        if fell_back:
+            # at ff_cold the varactor models overflow in the first iterations and gmin stepping fails, so the
+            # source-stepped solution only seeds a second solve, which must converge with no failed stepping
+            nodes, inductors, _ = once(guess=nodes)
+        return nodes, inductors
 
     def operating_point(self, vvp, name):
         """The state of every node while the logic holds the loop in reset, for runs that start with uic.
@@ -242,32 +270,8 @@ class Start:
         # keeps their charge as the current of a one henry inductor, which the shunt bypasses
         held.append(".options rshunt=1e9")
 
-        def solve(side, blocks, guess=None):
-            part = f"{name}_{side}" + ("_seeded" if guess else "")
-            nodeset = [f"v({node})={value:.10g}" for node, value in (guess or {}).items()]
-            nodeset = [".nodeset " + " ".join(nodeset[i:i + 16]) for i in range(0, len(nodeset), 16)]
-            text, _ = run_ngspice(corner, part, "\n".join(held + blocks + nodeset + [
-                ".control", "set num_threads=1", "op", f"print all > {part}.txt", ".endc"]), self.reuse,
-                seed=not guess)
-            nodes, inductors = {}, {}
-            for line in (corner.directory / f"{part}.txt").read_text().splitlines():
-                vector, equals, value = line.partition("=")
-                vector = vector.strip()
-                if not equals or not vector[:1].isalpha():
-                    continue
-                if vector.startswith("l") and vector.endswith("#branch"):
-                    inductors[vector.removesuffix("#branch")] = float(value)
-                # a name that ends in # is a kit cell's own node, and one with more after it is inside a device
-                elif not any(mark in vector.rstrip("#") for mark in "#@()"):
-                    nodes[vector] = float(value)
-            return nodes, inductors, bool(fallbacks(text))
-
         def converged(side, blocks):
-            nodes, inductors, fell_back = solve(side, blocks)
-            if fell_back:
-                # at ff_cold the varactor models overflow in the first iterations and gmin stepping fails, so the
-                # source-stepped solution only seeds a second solve, which must converge with no failed stepping
-                nodes, inductors, _ = solve(side, blocks, guess=nodes)
+            nodes, inductors = self.solve(f"{name}_{side}", held + blocks)
             return ({madrona.whole(node): value for node, value in nodes.items()},
                     {madrona.whole(inductor): current for inductor, current in inductors.items()})
 
@@ -362,30 +366,42 @@ class Run:
     """Every block on transistors from the reset state, the reference placed from a run of the oscillator side
     so that the loop meets its first judged divider edge late by the start's phase error."""
 
-    def __init__(self, corner, preset, cancel_gain, cycles, chirp, reuse):
+    def __init__(self, corner, preset, cancel_gain, cycles, reuse):
         vdd = corner.vdd
         before = cpu_seconds()
         self.start = Start(corner, preset, reuse)
-        ramp = slope = 0
-        if chirp:
-            ramp = round(CHIRP_HZ_PER_CYCLE / REFERENCE_HZ * 65536 * 256)
-            slope = round(CHIRP_HZ_PER_CYCLE / preset.dac_step_hz * 65536)
-        self.accumulator = (self.start.code << 16) + round(self.start.fraction * 65536)
+        ramp = round(CHIRP_HZ_PER_CYCLE / REFERENCE_HZ * 65536 * 256)
+        slope = round(CHIRP_HZ_PER_CYCLE / preset.dac_step_hz * 65536)
         self.slope = slope
-        vvp = compile_logic(corner, preset, sampled=False, cancel_gain=cancel_gain, accumulator=self.accumulator,
-                            ramp=ramp, slope=slope)
-        state = self.start.operating_point(vvp, "operating_point")
+        step_hz = 2 * (self.start.average_hz - self.start.hold_hz)
+        for placement_run in range(PLACEMENT_TRIES):
+            self.accumulator = (self.start.code << 16) + (1 << 15)
+            vvp = compile_logic(corner, preset, sampled=False, cancel_gain=cancel_gain, accumulator=self.accumulator,
+                                ramp=ramp, slope=slope, ramp_start=cycles)
+            name = f"placement_{placement_run}"
+            state = self.start.operating_point(vvp, f"{name}_operating_point")
 
-        # placement: the oscillator side is the same in the whole loop until the logic lets the tdc go
-        stop_ns = RESET_RELEASE_NS + 7 * PERIOD_NS + 6
-        run_ngspice(corner, "placement", deck(self.start, vvp, state, stop_ns, "placement", whole=False), reuse)
-        placement = measure.read_table(corner.directory / "placement.txt")
-        t = placement["time"]
-        releases = measure.crossings(t, placement["v(tdc_rst)"], vdd / 2, rising=False)
-        references = measure.crossings(t, placement["v(reference_pfd)"], vdd / 2)
-        if len(releases) == 0 or not np.any(references > releases[0]):
-            raise RuntimeError("the tdc is not released within the placement run")
-        first = references[references > releases[0]][0]
+            # placement: the oscillator side is the same in the whole loop until the logic lets the tdc go
+            stop_ns = RESET_RELEASE_NS + 7 * PERIOD_NS + 6
+            run_ngspice(corner, name, deck(self.start, vvp, state, stop_ns, name, whole=False), reuse)
+            placement = measure.read_table(corner.directory / f"{name}.txt")
+            t = placement["time"]
+            releases = measure.crossings(t, placement["v(tdc_rst)"], vdd / 2, rising=False)
+            references = measure.crossings(t, placement["v(reference_pfd)"], vdd / 2)
+            if len(releases) == 0 or not np.any(references > releases[0]):
+                raise RuntimeError("the tdc is not released within the placement run")
+            first = references[references > releases[0]][0]
+            # the loop's free-running frequency: the hold code's, and half the step to the next code, which the
+            # accumulator's fraction adds on average once the logic lets the loop go
+            self.hold_hz = frequency(t, placement["v(out_p)"] - placement["v(out_n)"], first - 20e-9, first)
+            self.free_hz = self.hold_hz + step_hz / 2
+            error = self.free_hz - CARRIER_HZ
+            print(f"# placement {placement_run}: code {self.start.code}, free-running frequency {error / 1e6:+.3f} MHz "
+                  "from N times the reference")
+            if abs(error) <= FREQUENCY_LIMIT_HZ or placement_run == PLACEMENT_TRIES - 1:
+                break
+            # the divider and the logic's drivers pull the oscillator from the alignment runs' frequency
+            self.start.code -= round(error / step_hz) or (1 if error < 0 else -1)
         divider = measure.crossings(t, placement["v(div)"], vdd / 2)
         errors = word_at(placement, ERRORS.split(), divider - 0.2e-9, vdd, signed=True) / 65536
         edges = divider - errors / CARRIER_HZ
@@ -394,15 +410,11 @@ class Run:
             raise RuntimeError("the placement run ends before the first judged divider edge")
         shift_ns = (edges[nearest] - PHASE_PS * 1e-12 - first) * 1e9
         index = round((first * 1e9 - REFERENCE_DELAY_NS) / PERIOD_NS)
-        # the loop's free-running frequency: the hold code's as the placement run gives it, and the step to the
-        # next code that the accumulator's fraction adds on average once the logic lets the loop go
-        self.hold_hz = frequency(t, placement["v(out_p)"] - placement["v(out_n)"], first - 20e-9, first)
-        self.free_hz = self.hold_hz + (self.start.average_hz - self.start.hold_hz)
         self.release_ns, self.shift_ns = releases[0] * 1e9, shift_ns
 
         # the whole loop
-        reference = reference_source(vdd, shift_ns, index - 2, index + cycles + 3)
-        stop_ns = (first * 1e9 + shift_ns) + cycles * PERIOD_NS + 1.5
+        reference = reference_source(vdd, shift_ns, index - 2, index + cycles + POWER_CYCLES + 3)
+        stop_ns = (first * 1e9 + shift_ns) + (cycles + POWER_CYCLES) * PERIOD_NS + 1.5
         text, self.run_seconds = run_ngspice(corner, "whole", deck(self.start, vvp, state, stop_ns, "whole", reference),
                                              reuse)
         self.table = measure.read_table(corner.directory / "whole.txt")
@@ -416,9 +428,11 @@ class Run:
         table, vdd, cycles = self.table, self.start.corner.vdd, self.cycles
         t = table["time"]
         reference = measure.crossings(t, table["v(xpll.reference_pfd)"], vdd / 2)
-        reference = reference[reference > self.first - 1e-9][:cycles + 1]
-        if len(reference) < cycles + 1:
+        reference = reference[reference > self.first - 1e-9][:cycles + POWER_CYCLES + 1]
+        if len(reference) < cycles + POWER_CYCLES + 1:
             raise RuntimeError("the run has too few reference edges")
+        chirp = reference[cycles:]
+        reference = reference[:cycles + 1]
         divider = measure.crossings(t, table["v(div)"], vdd / 2)
         nearest = np.array([np.argmin(np.abs(divider - edge)) for edge in reference])
         if nearest[0] < 1 or np.any(np.diff(nearest) != 1):
@@ -429,6 +443,8 @@ class Run:
         accumulator = word_at(table, ACCUMULATOR.split(), after, vdd) * 1024
         return {
             "reference": reference,
+            "chirp": chirp,
+            "accumulator_start": word_at(table, ACCUMULATOR.split(), reference[:1] + 1e-9, vdd)[0] * 1024,
             "divider": divider[nearest[0] - 1:nearest[-1] + 1],
             "phase_ps": phase_ps,
             "bits": measure.bits(t, table["v(q)"], before, vdd),
@@ -461,18 +477,17 @@ def ten_cycles(run):
     moduli = 16 + word_at(table, MODS.split(), divider[:-2] + MODULUS_SAMPLE_NS * 1e-9, vdd)
     count_error = int(np.sum(np.abs(counts - moduli)))
 
-    # a late divider edge asks for a faster oscillator from both paths; the chirp's own ramp is taken out
+    # a late divider edge asks for a faster oscillator from both paths, and the chirp's first step at the last
+    # edge is taken out of the accumulator
     reference, bits, taps = cycle["reference"], cycle["bits"], cycle["taps"]
     late_hz = frequency(t, table["v(out_p)"] - table["v(out_n)"], reference[-4], reference[-1])
-    # the tune path lags the accumulator by the modulator's cycle and the filter, about three cycles in all
-    chirp_hz = CHIRP_HZ_PER_CYCLE * (run.cycles - 1.5 - 3) if run.slope else 0.0
-    integral = cycle["accumulator"][-1] - run.accumulator - run.slope * run.cycles
+    integral = cycle["accumulator"][-1] - cycle["accumulator_start"] - run.slope
     sign = np.sign(cycle["phase_ps"][0])
     checks = {
         "detector": np.sign(2 * np.mean(bits[MODULATOR_DELAY:]) - 1) == sign,
         "proportional": np.sign(np.mean(taps[MODULATOR_DELAY:]) - 4) == sign,
         "integral": np.sign(integral) == sign,
-        "oscillator": np.sign(late_hz - run.free_hz - chirp_hz) == sign,
+        "oscillator": np.sign(late_hz - run.free_hz) == sign,
     }
     for k in range(run.cycles):
         print(f"# cycle {k}: phase {cycle['phase_ps'][k]:.1f} ps, bit {bits[k]}, taps {taps[k]}, "
@@ -487,14 +502,14 @@ def ten_cycles(run):
         "bit_mean": 2 * np.mean(bits[MODULATOR_DELAY:]) - 1,
         "taps_mean": np.mean(taps[MODULATOR_DELAY:]),
         "integral_change_lsb": integral / 65536,
-        "frequency_change_khz": (late_hz - run.free_hz - chirp_hz) / 1e3,
+        "frequency_change_khz": (late_hz - run.free_hz) / 1e3,
     }
 
 
 def power(run):
-    """Supply power of each block over the judged cycles, in the chirp."""
+    """Supply power of each block over the cycles of the chirp."""
     table, vdd = run.table, run.start.corner.vdd
-    reference = run.cycle_figures()["reference"]
+    reference = run.cycle_figures()["chirp"]
     window = (table["time"] >= reference[0]) & (table["time"] <= reference[-1])
     figures = {}
     for name in SUPPLIES + ("",):
@@ -525,13 +540,12 @@ def main():
     before = cpu_seconds()
     preset = Preset(corner, arguments.reuse)
     cancel_gain = arguments.cancel_gain or CANCEL_GAIN[corner.name]
-    run = Run(corner, preset, cancel_gain, arguments.cycles, chirp=True, reuse=arguments.reuse)
+    run = Run(corner, preset, cancel_gain, arguments.cycles, reuse=arguments.reuse)
     figures = {
         "preset_band": preset.band,
         "preset_pstep": preset.pstep,
         "preset_code": run.start.code,
         "cancel_gain": cancel_gain,
-        "preset_fraction": run.start.fraction,
         "hold_offset_mhz": (run.hold_hz - CARRIER_HZ) / 1e6,
         "free_running_offset_mhz": (run.free_hz - CARRIER_HZ) / 1e6,
         "release_ns": run.release_ns,
@@ -541,7 +555,8 @@ def main():
     analog = sum(value for name, value in figures.items() if name.startswith("power_"))
     figures["analog_power_mw"] = analog
     print("# count_error, correction_ok and every figure above come from the ten-cycle run, every block on")
-    print("# transistors through spice/madrona.spice, started in lock with a phase error in a rising chirp")
+    print("# transistors through spice/madrona.spice, started in lock with a phase error, and the power over the")
+    print(f"# {POWER_CYCLES} cycles of a rising triangular chirp that follow")
     # the power row is set at the typical corner
     if corner.name == "tt":
         figures.update(logic_power(corner))

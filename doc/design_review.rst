@@ -158,3 +158,78 @@ The first loop was reviewed as built, from its cells, benches and logic and the 
      - minor
      - Draw the oscillator core, the block that is laid out, with wires, and the rest as they are reworked.
      - ``cells/vco_core.sch`` and the layout's LVS against it in ``signoff run signoff/vco_core.toml``.
+
+Review of the third landing
+---------------------------
+
+The third landing was reviewed as built, from its settling decks, the ten-cycle run's code, the divider, TDC and oscillator netlists, the drawn core and its extraction, the sequencer and LMS, and the waveforms of one clean CI run. It found that the loop was shown only with a behavioural oscillator and divider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I
+     - Driven through cml_buf at 2.78 GHz at ss_hot, the divider's first 2/3 cell missed its swallow in 18 of 19 cycles, because the swallow enable came back round the level shift, cell 1's flip-flop and cell 0's NAND after the decision edge.
+     - blocker
+     - Keep cell 0's swallow loop fast, with cell 1 in CML too and the level shift after it.
+     - Bench divider drives the chain through cml_buf at 2.73, 2.80 and 2.87 GHz from the bias cell and prints the count errors and the swallow's setup at every corner. ``make crossings`` runs it at the four crossings. ``count_error`` of bench ten_cycle counts the whole loop at every corner in CI.
+   * - J
+     - The detector kept pumping into the held TDC, which left its reset with its first integrator at -391 mV at tt and +660 mV at ff_cold.
+     - blocker
+     - Hold the PFD and the cancellation window with the TDC, release all three on one reference cycle, widen the first integrator's reset switches, read each decision before the next edge, and start in lock in frequency too.
+     - The PFD's hold input and the logic's reset on the reference's falling edge, with ``tests/rtl/madrona_loop_hold_test.sv``. Bench ten_cycle prints the first integrator's state at release as ``release_state_mv``, reads each bit 0.2 ns before the next rising edge, and sets the preset's tune code from runs of the oscillator with vtune behind the tune DAC.
+   * - K
+     - vtune carries the tank's second harmonic, 123 to 189 mV peak to peak behind the tune DAC, and the oscillator runs 4 to 10 MHz from its curve fitted through 50 Ohm.
+     - serious
+     - A decoupling capacitor on vtune at the varactors, with the tune DAC's second resistor scaled to keep its poles.
+     - Not yet covered: the core is unchanged. Bench ten_cycle works round the effect on its start, and its alignment runs give the loop's own tuning curve near the preset.
+   * - L
+     - The lock detector's settled test checks only the four blocks' total, so a false flag stops bench model at ss_hot.
+     - serious
+     - Each block within its bound, the x16 gain in acquire only, settling time before each trim window, and an acquire preset measured by a count.
+     - Not yet covered. The model rows at ss_hot stand in ``signoff/pending``.
+   * - M
+     - The LMS compares the bit with the error one cycle back, while the modulator's signal transfer peaks at a lag of 6 cycles, so it holds its start.
+     - serious
+     - Correlate through a low pass that matches the signal transfer, with a unit bench whose plant has that transfer.
+     - Not yet covered. The lms item of ``signoff/pending``.
+   * - N
+     - No 3-bit size code gives 0.8 to 1.5 MHz at ff_cold.
+     - serious
+     - Trim the size code and the number of live taps together.
+     - Not yet covered. Row bandwidth_high stands in ``signoff/pending``.
+   * - O
+     - Capacitance-only extraction leaves out 9 to 30 Ohm of bank wiring in series with switches of 15 to 118 Ohm, and the rings reach ground through the tail's strap.
+     - serious
+     - Widen the bank's tracks with via arrays, tie the rings on their own, and make the coil buses equal.
+     - Not yet covered: the layout is unchanged.
+   * - P
+     - The licon.16 row's reason names the wrong cause.
+     - minor
+     - Correct the reason, and check in the stand-in test that every tap holds a licon.
+     - Not yet covered.
+   * - Q
+     - The in-band phase noise is one bin of one periodogram on an unexplained hump below 150 kHz.
+     - minor
+     - Average segments of a long run and trace the hump.
+     - Not yet covered.
+   * - R
+     - The PLL existed only as strings in the loop bench, and the sequencer and register map were not split as a chip team would keep them.
+     - serious
+     - One subcircuit of the whole analog PLL, included by every transistor deck, the sequencer split, and the register map from one source.
+     - ``spice/madrona.spice`` holds the PLL as subcircuit madrona, of a synthesizer half and a detector half, with separate supplies for each block group. Bench ten_cycle runs it whole and runs its halves for the operating points and the placement run. The settling run keeps its phase-domain stand-ins. The sequencer's split and the register map's single source are not yet covered.
+   * - S
+     - The bias cell gives 0.59 to 2.0 times its typical current at the crossings, while every block bench there was fed a fixed 20 uA.
+     - serious
+     - Rerun the consuming benches at the crossings from the bias cell, and trim or cancel where an absolute current matters.
+     - Bench divider takes its current and its buffer's from the bias cell at every corner and crossing. The other consuming benches are not yet covered, and the corner_crossings item of ``signoff/pending`` lists them.
+   * - T
+     - The PFD's trailing output is slower than its leading one, so cycles in which the divider leads read about 15 ps earlier than cycles in which it lags.
+     - serious
+     - Measure it against the spur row, and keep the detector in one polarity or make both reset paths identical if the row is short.
+     - Bench pfd_cp prints the detector's delay against the order of its inputs. The spur row waits for the spur bench.

@@ -193,6 +193,38 @@ Loop bench
      - Bench pfd_cp and bench cancel_dac measure into ideal 0.9 V sources. In the loop the virtual ground swings by about 120 mV under the pump's pulse (bench tdc_fractional), and the cancellation's charge, set by a resistor and a MIM capacitor, spreads with their corners while the pump's follows the bias current.
      - The cancellation has a gain register, set at each corner from bench tdc_fractional until the LMS trains it, and the DAC's full code reaches 1.6 oscillator periods at typical, so the gains of 169 to 253 (256 for one) stay inside the code at an error of 0.8 period.
 
+Transistor loop
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The ten-cycle run took 131 to 146 CPU minutes a corner, and a run of its alignment deck at tt was stopped after 38 minutes without finishing.
+     - The alignment run simulated the oscillator side with the divider and the logic for 225 ns, to give the free-running oscillator over the same cycles as the loop, and the whole loop ran 100 ns before its first judged edge.
+     - Bench ten_cycle measures the free-running frequency in short runs of the oscillator, its buffers and the tune DAC without the divider, releases the TDC on the cycle of the first judged edge, 61 ns in, and places the reference from a run of the oscillator side that ends at that release, by moving the reference's edges while the logic still holds the loop.
+   * - In the whole loop the oscillator drifted by about 2 MHz over the judged cycles.
+     - The tank's start moves charge onto vtune, whose mean then sits about 47 mV high at tt and drains through the tune DAC's 7.5 kOhm with a time constant of about 33 ns.
+     - The alignment runs measure that offset from the decay of vtune's mean, and the oscillator side's operating point holds vtune below its level by it, so vtune starts settled.
+   * - Lowering vtune with ``.ic`` in a run started with ``uic`` changed nothing.
+     - The kit's varactor model keeps its charge as the current of a one henry inductor, which the run takes from the operating point.
+     - vtune is held at its start value by a source in the operating point of the oscillator side, so every varactor's charge matches it.
+   * - The operating point of the alignment deck fell back when the deck held the divider.
+     - Gmin stepping failed with the CML divider's nodes in the deck.
+     - The alignment deck leaves the divider out and loads the divider buffer with 40 fF a side, as bench vco_tune does.
+   * - The preset's tune code left the oscillator 2.8 MHz fast at tt and 19.4 MHz fast at ff_cold with vtune behind the tune DAC.
+     - The preset fits the oscillator with vtune driven through 50 Ohm, while behind the DAC vtune carries the tank's second harmonic (finding K), and the tuning gain there is 0.3 to 0.9 MHz a code against the fit's 0.64.
+     - The code is set from the alignment runs, with the slope between two settled codes, until the loop's mean frequency lies within 0.5 MHz of N times the reference.
+   * - The preset fit gave the proportional step as exactly 312.5 kHz a tap.
+     - The oscillator bench passes each frequency through a string of six digits, 10 kHz at 2.8 GHz.
+     - The preset's session keeps each frequency as its offset from the carrier in MHz.
+   * - The integral path's check in the ten-cycle run read the tune DAC's code, which its second-order modulator moves by a whole code on many cycles.
+     - Over ten cycles the accumulator moves by a fraction of one code, far below the modulator's own steps.
+     - The check reads the accumulator through a port of the bench's logic wrapper, and the preset's fraction of one half keeps the modulator's pattern regular.
+
 Logic and cosimulation
 ----------------------
 

@@ -6,7 +6,7 @@ xrefbuf ref vss vss vdd vdd refi sky130_fd_sc_hd__buf_2
 xdivbuf div vss vss vdd vdd divi sky130_fd_sc_hd__buf_2
 xwinbuf ref vss vss vdd vdd refw sky130_fd_sc_hd__buf_1
 xdivspare div vss vss vdd vdd divspare sky130_fd_sc_hd__buf_1
-xdivspareload1 divspare vss vss vdd vdd divsparedelay sky130_fd_sc_hd__dlygate4sd3_1
+xdivspareload1 divspare vss vss vdd vdd divsparedelay sky130_fd_sc_hd__clkdlybuf4s50_1
 xdivspareload2 vss divspare vss vss vdd vdd divsparegate sky130_fd_sc_hd__and2b_1
 
 * phase flip-flops
@@ -33,12 +33,13 @@ xdnbuf qdn vss vss vdd vdd dn sky130_fd_sc_hd__buf_2
 xdnbbuf qdnb vss vss vdd vdd dnb sky130_fd_sc_hd__buf_2
 
 * cancellation window
-* dlygate4sd3 varies least of the kit delay cells from ss_hot to ff_cold, and five give about 2 ns
-xwindelay1 refw vss vss vdd vdd refd1 sky130_fd_sc_hd__dlygate4sd3_1
-xwindelay2 refd1 vss vss vdd vdd refd2 sky130_fd_sc_hd__dlygate4sd3_1
-xwindelay3 refd2 vss vss vdd vdd refd3 sky130_fd_sc_hd__dlygate4sd3_1
-xwindelay4 refd3 vss vss vdd vdd refd4 sky130_fd_sc_hd__dlygate4sd3_1
-xwindelay5 refd4 vss vss vdd vdd refd5 sky130_fd_sc_hd__dlygate4sd3_1
+* five clkdlybuf4s50 give about 1.9 ns at tt. dlygate4sd3 stays out, because its 0.42 by 0.5 um hvt pfet
+* fails the BSIM4 parameter check at ss and 125 °C, which aborts the analysis
+xwindelay1 refw vss vss vdd vdd refd1 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwindelay2 refd1 vss vss vdd vdd refd2 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwindelay3 refd2 vss vss vdd vdd refd3 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwindelay4 refd3 vss vss vdd vdd refd4 sky130_fd_sc_hd__clkdlybuf4s50_1
+xwindelay5 refd4 vss vss vdd vdd refd5 sky130_fd_sc_hd__clkdlybuf4s50_1
 xwingate refd5 refw vss vss vdd vdd wini sky130_fd_sc_hd__and2b_1
 * the window's driver is an and gate of buf_2's strength, so the hold closes it without moving its edges
 xwinout hold wini vss vss vdd vdd win sky130_fd_sc_hd__and2b_2

@@ -196,7 +196,7 @@ and the tests that CI runs with
 
     signoff run signoff/vco_core.toml
 
-the logic bench runs with `make logic`, the block benches at the crossings of the specification's ranges with `make crossings` (`doc/crossings.rst`), and the layout plot is remade with `make plots`.
+the ten-cycle run with every block on transistors at typical with `make ten-cycle`, the logic bench with `make logic`, the block benches at the crossings of the specification's ranges with `make crossings` (`doc/crossings.rst`), and the layout plot is remade with `make plots`.
 
 ## Tools
 
@@ -207,7 +207,7 @@ The project needs ngspice 45 with its XSPICE code models and the Icarus shim for
 | Folder | Holds |
 | --- | --- |
 | `cells/` | xschem leaf schematics, one block a file |
-| `spice/` | hand-written SPICE above the leaves: TDC, divider chain, PFD of kit cells, coil |
+| `spice/` | hand-written SPICE above the leaves: the whole PLL as one subcircuit, TDC, divider chain, PFD of kit cells, coil |
 | `benches/` | ngspice decks, the loop bench and its behavioural stand-ins |
 | `layout/` | the Magic script of the oscillator core, and the merge of its extracted fingers |
 | `rtl/` | SystemVerilog of the logic, top `madrona_ctrl` |
