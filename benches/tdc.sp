@@ -152,12 +152,13 @@ tran 20p 211n 0 200p
 let finish = time[length(time) - 1]
 set finished = "$&finish"
 if $finished >= 2.1e-7
-  * the first integrator's mean from 0.3 to 0.5 ns after the reset's fall, once the switches are open;
-  * the feedback dac moves it by 3 mV a nanosecond after that, so a later window would read the dac
+  * the first integrator's mean over the nanosecond 4 ns after the release, before the first reference
+  * edge that the detector passes; it is read this late because charge left on the input capacitors reaches
+  * the state only after the release, and the feedback dac adds up to 12 mV by then
   let state1 = v(xtdc.state1p) - v(xtdc.state1n)
-  let inside = (time ge 206.35e-9) * (time le 206.55e-9)
+  let inside = (time ge 209.55e-9) * (time le 210.55e-9)
   let area = integ(state1 * inside)
-  let tdc_release_state1_mv = 1e3 * area[length(area) - 1] / 0.2e-9
+  let tdc_release_state1_mv = 1e3 * area[length(area) - 1] / 1e-9
   print tdc_release_state1_mv
 end
 destroy all
