@@ -249,49 +249,44 @@ The largest device voltage, 1.946 V at ff_slow_passives, keeps 34 mV below the 1
 Divider
 -------
 
-Bench divider counts each static modulus from 26 to 30 and a changing sequence at 2.9 GHz, then the sequence alone at 3.3 GHz, with the chain loaded by a detector flip-flop.
+Bench divider drives the chain through the real cml_buf from a tank-like source at 2.73, 2.80 and 2.87 GHz, with both taking their current from the bias cell. It counts every modulus from 16 to 31 and a changing sequence, and prints the least setup of the first cell's swallow at its decision edge. The figures below come from one run a corner of ``signoff sim`` with the divider whose first two cells are CML. A crossing whose measure failed is void in signoff, and its figures come from the run's log.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 14 16 16
+   :widths: 28 18 18 18 18
 
-   * - Figure
-     - Target
-     - tt
-     - ss_cold
-     - ss_fast_passives
-   * - cycles counted at moduli 26, 27, 28, 29 and 30
-     - the modulus
-     - 26, 27, 28, 29, 30
-     - 26, 29, 28, 31, 30
+   * - Corner
+     - count errors at 2.73, 2.80, 2.87 GHz
+     - sequence errors at the same
+     - least swallow setup (ps)
+     - bias cell's current (uA)
+   * - tt
+     - 0, 0, 0
+     - 0, 0, 0
+     - 403.6
+     - 20
+   * - ff_slow_passives
+     - 0, 0, 0
+     - 0, 0, 0
+     - 380.1
+     - 11.8
+   * - ss_cold
+     - 314, 344, 320
+     - 6, 6, 6
+     - none valid
+     - 12.45
+   * - ss_fast_passives
      - no output edge
-   * - count errors over the static moduli
-     - 0
-     - 0
-     - 8
-     - 5
-   * - sequence errors at 2.9 GHz
-     - 0
-     - 0
-     - 4
-     - 1
-   * - sequence errors at 3.3 GHz
-     - 0
-     - 0
-     - 23
-     - 1
-   * - delay, clock to output (ps)
-     -
-     - 1057
-     - 1426
      - no output edge
-   * - divider supply current (mA)
-     -
-     - 1.87
-     - 1.78
-     - 1.44
+     - none
+     - 40.1
+   * - ff_hot
+     - no output edge
+     - no output edge
+     - none
+     - 36.5
 
-The tt and ss_cold columns come from run 3 and ss_fast_passives from run 4. The divider stops working at ss_fast_passives and miscounts at ss_cold. It was not run at ff_hot or ff_slow_passives. With no output edge, the bench's counts read 0 and the missing moduli count as errors. At ss_hot, which differs from ss_fast_passives only in its passives, the divider counts right with a delay of 1314 ps (README, Blocks), and ss_cold, with the same high resistors as ss_hot, still divides, so the low resistors are what stop it. The chain is slower at ss_cold than at ss_hot, so at 1.71 V the kit's slow transistors are slower cold than hot.
+The swallow loop itself holds wherever the CML cells toggle. At ss_cold the bias cell's 12.45 uA gives tails of about 150 uA and a swing of about 0.2 V, and the first cell divides wrongly, giving 31.5 to 39 cycles for the moduli 16 to 19 at 2.8 GHz. At ss_fast_passives and ff_hot it gives 40.1 and 36.5 uA, so the tails reach about 480 uA into the low resistors, the first cell toggles, and the second stays stuck, most likely because its latch devices leave saturation. Halving the loads stopped ss_cold and ss_fast_passives altogether, so it was not kept. The CML tails need a current referenced to their load resistors, or a trim of the reference, and the item stands in ``signoff/pending``.
 
 Amplifier
 ---------

@@ -177,12 +177,12 @@ The third landing was reviewed as built, from its settling decks, the ten-cycle 
      - Driven through cml_buf at 2.78 GHz at ss_hot, the divider's first 2/3 cell missed its swallow in 18 of 19 cycles, because the swallow enable came back round the level shift, cell 1's flip-flop and cell 0's NAND after the decision edge.
      - blocker
      - Keep cell 0's swallow loop fast, with cell 1 in CML too and the level shift after it.
-     - Bench divider drives the chain through cml_buf at 2.73, 2.80 and 2.87 GHz from the bias cell and prints the count errors and the swallow's setup at every corner. ``make crossings`` runs it at the four crossings. ``count_error`` of bench ten_cycle counts the whole loop at every corner in CI.
+     - Bench divider drives the chain through cml_buf at 2.73, 2.80 and 2.87 GHz from the bias cell and prints the count errors and the swallow's setup: no error and at least 354 ps at tt, ss_hot and ff_cold, and at ff_slow_passives. At the other three crossings the bias current takes the CML cells out of range (finding S). ``count_error`` of bench ten_cycle counts the whole loop at every corner in CI.
    * - J
      - The detector kept pumping into the held TDC, which left its reset with its first integrator at -391 mV at tt and +660 mV at ff_cold.
      - blocker
      - Hold the PFD and the cancellation window with the TDC, release all three on one reference cycle, widen the first integrator's reset switches, read each decision before the next edge, and start in lock in frequency too.
-     - The PFD's hold input and the logic's reset on the reference's falling edge, with ``tests/rtl/madrona_loop_hold_test.sv``. Bench ten_cycle prints the first integrator's state at release as ``release_state_mv``, reads each bit 0.2 ns before the next rising edge, and sets the preset's tune code from runs of the oscillator with vtune behind the tune DAC.
+     - The PFD's hold input and the logic's reset on the reference's falling edge, with ``tests/rtl/madrona_loop_hold_test.sv``. Bench tdc slides the divider 0.3 ns a cycle against a held detector and prints the first integrator 4 ns after release: -2.3, -12.7 and +7.9 mV, against +527, +791 and +466 mV without the hold. Bench ten_cycle prints the first integrator's state at release as ``release_state_mv``, reads each bit 0.2 ns before the next rising edge, and sets the preset's tune code from runs of the oscillator with vtune behind the tune DAC.
    * - K
      - vtune carries the tank's second harmonic, 123 to 189 mV peak to peak behind the tune DAC, and the oscillator runs 4 to 10 MHz from its curve fitted through 50 Ohm.
      - serious
@@ -232,4 +232,4 @@ The third landing was reviewed as built, from its settling decks, the ten-cycle 
      - The PFD's trailing output is slower than its leading one, so cycles in which the divider leads read about 15 ps earlier than cycles in which it lags.
      - serious
      - Measure it against the spur row, and keep the detector in one polarity or make both reset paths identical if the row is short.
-     - Bench pfd_cp prints the detector's delay against the order of its inputs. The spur row waits for the spur bench.
+     - Each flip-flop reaches the reset gate through a buffer of its own, and bench pfd_cp prints the detector's delay against the order of its inputs and the step between the lead and lag lines, -0.15, 0.55 and -1.71 ps. The spur row waits for the spur bench.

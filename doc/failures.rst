@@ -98,6 +98,24 @@ Phase detector, pump and cancellation DAC
    * - Failure
      - Cause
      - Fix
+   * - The TDC left its reset with its first integrator at +527, +791 and +466 mV (tt, ss_hot, ff_cold), 4 ns after the release, in bench tdc with the divider sliding 0.3 ns a cycle while held (finding J).
+     - The detector went on pumping 0.6 to 2 pC a cycle into the held TDC, which reset switches of W 1 um could not absorb.
+     - The PFD has a hold input, on the net that resets the TDC, which holds both flip-flops in reset and closes the window, and the first integrator's reset switches are 4 um wide. The state 4 ns after release is then -2.3, -12.7 and +7.9 mV. At ss_hot about -9.5 mV of it is the first feedback DAC's 2 uA through the closed switches.
+   * - A release on the reference's rising edge could let a divider edge through before its reference edge, a pump pulse of a whole cycle.
+     - In lock the divider edge lies within tens of ps of the reference edge that clocked the release.
+     - The logic changes ``tdc_rst`` on the reference's falling edge, 5 ns from either edge.
+   * - After each release the logic counted a bit that the TDC had decided on a zero state.
+     - The half-cycle shift of the release leaves one decision between the release and the next rising edge.
+     - The FIR and the accumulator hold one more cycle at start-up, and the overload count skips the two bits after each reset, so a constant bit gives a reset every 26 cycles.
+   * - Cycles in which the divider led read 4 to 5 ps earlier in charge than cycles in which it lagged, with the trailing output of the PFD 6 to 9 ps slower than the leading one (finding T).
+     - The reset gate's output moves when the trailing flip-flop rises, and its Miller charge slowed that flip-flop's output.
+     - Each flip-flop reaches the reset gate through a buf_1 of its own. bench pfd_cp prints ``order_offset_ps``, now -0.15, 0.55 and -1.71 ps, and the reset pulse is 19% wider. The pump's 7% more charge a picosecond near zero was this effect.
+   * - A three-input window gate narrowed the window by 105 ps.
+     - The nor3b's rise passes an inverter and three series PMOS.
+     - The hold gates the window's output driver, an and2b_2.
+   * - Every deck holding the PFD at ss_hot aborted its first analysis on this machine's ngspice and kit.
+     - The 0.42 by 0.5 um hvt pfet of sky130_fd_sc_hd__dlygate4sd3_1 fails the BSIM4 parameter check at ss and 125 °C (Dsub and Pclm negative), which is fatal. A bench whose sweep runs several analyses printed figures from the later ones, and the message went to standard error.
+     - The window's five delay cells and the matching spare load are clkdlybuf4s50_1, which give 1.86 ns against 1.86 ns at tt and 1.42 ns against 1.35 ns at ff_cold for five cells, and 2.43 ns at ss_hot, where the old cell cannot be simulated.
    * - The pump gave 3.2 fC at zero offset.
      - The reference flip-flop's clock buffer also drove the window chain, so the divider input led by about 13 ps.
      - The window has its own input buffer, and the divider input drives a matching spare load.
@@ -127,6 +145,18 @@ Divider
    * - Failure
      - Cause
      - Fix
+   * - Driven through cml_buf at 2.78 GHz at ss_hot, the first 2/3 cell missed its swallow in 18 of 19 cycles, and the old divider in the new bench gives 8, 5 and 0 count errors at 2.73, 2.80 and 2.87 GHz there (finding I).
+     - The swallow enable came back through the level shift, a TSPC flip-flop and a CMOS NAND, and reached the CML latch after the decision edge. The old bench passed because it ran at 2.9 and 3.3 GHz from a stand-in source.
+     - The second cell is CML too, clocked by the first cell's outputs, and its CML modulus flip-flop drives the first cell's swallow pair through pass gates. The level shift follows the second cell. The least setup is then 354 ps at the locked corners.
+   * - Bench divider counted 27 sequence errors and ngspice stopped at ss_hot at 2.80 GHz.
+     - The edge count, a mean times a length, fell just short of an integer, so one measure ran past the last edge.
+     - The count is rounded.
+   * - The operating point of bench divider failed at ss_cold once the transient fallback was turned off.
+     - Source stepping met a singular matrix at the level shift's self-biased node, which floats while the supply steps up.
+     - ``.option gshunt=1e-12`` in the bench.
+   * - The divider miscounts at ss_cold and gives no output at ss_fast_passives and ff_hot, fed by the bias cell.
+     - The bias cell gives 12.45, 40.1 and 36.5 uA there, so the CML swing is about 0.2 V at ss_cold and the latch devices leave saturation at the other two.
+     - Not mended. Halving the loads stopped two crossings altogether. The tails need a current referenced to their load resistors, or a trimmed reference, and the case stands in ``signoff/pending``.
    * - The latches of the CML cell stayed near 0.1 V differential and never regenerated.
      - Data pairs 2 um wide gave a pair gain of about 1.6.
      - Data pairs of 5 um, cross pairs of 3 um and loads of about 1.6 kOhm.

@@ -120,22 +120,28 @@ The bench took 162 CPU seconds in that run. Yosys maps the logic to 13,588 cells
 
 ### Blocks
 
-Each block figure comes from its own bench on the schematic, run as `signoff sim signoff/madrona.toml BENCH --corner CORNER`.
+Each block figure comes from its own bench on the schematic, run as `signoff sim signoff/madrona.toml BENCH --corner CORNER` once the divider, the detector hold and the buffered reset gate were in. The window's delay cells changed after those runs, so the two figures that depend on the window were not rerun.
 
 | Figure | tt | ss_hot | ff_cold | Bench |
 | --- | --- | --- | --- | --- |
-| count error over moduli 26 to 30 and a changing sequence | 0 | 0 | 0 | divider |
-| divider delay, clock to output (ps) | 1057 | 1314 | 841 | divider |
-| pump gain over +-80 ps (fC/ps) | 0.258 | 0.257 | 0.252 | pfd_cp |
-| detector reset pulse (ps) | 385 | 540 | 280 | pfd_cp |
-| cancellation window (ns) | 1.93 | 1.55 | 1.40 | pfd_cp |
-| cancellation LSB (fC), tt from the crossings run, the other corners not rerun since the DAC was widened | 2.26 | not rerun | not rerun | cancel_dac |
-| TDC gain with the real detector and pump (1/ps) | 0.0120 | not run | not run | tdc |
-| TDC bit mean at -60, -30, 0, 30, 60 ps | -0.719, -0.355, 0.022, 0.398, 0.706 | not run | not run | tdc |
+| count errors over moduli 16 to 31 and a changing sequence, through cml_buf at 2.73, 2.80 and 2.87 GHz | 0 | 0 | 0 | divider |
+| least setup of the swallow at the decision edge over the three frequencies (ps) | 403.6 | 354.6 | 469.2 | divider |
+| divider delay, clock to output (ps) | 880 | 1078 | 703 | divider |
+| divider supply current at 2.80 GHz (mA) | 2.48 | 2.63 | not printed | divider |
+| pump gain (fC/ps) | 0.2394 | 0.2503 | 0.2201 | pfd_cp |
+| detector reset pulse (ps) | 460 | 640 | 335 | pfd_cp |
+| step between the lead and lag lines of the charge (ps) | -0.15 | 0.55 | -1.71 | pfd_cp |
+| cancellation window (ns), with the earlier delay cells | 1.95 | 1.575 | 1.41 | pfd_cp |
+| cancellation LSB (fC), with the earlier delay cells | 2.2617 | 2.6867 | 1.5943 | cancel_dac |
+| TDC gain with the real detector and pump (1/ps) | 0.01098 | 0.01043 | 0.01110 | tdc |
+| TDC bit mean at -60, -30, 0, 30, 60 ps | -0.656, -0.310, 0.018, 0.351, 0.661 | -0.612, -0.293, 0.007, 0.322, 0.644 | -0.687, -0.309, 0.003, 0.330, 0.658 | tdc |
+| first integrator 4 ns after the TDC's release from a held detector (mV) | -2.3 | -12.7 | 7.9 | tdc |
 | OTA gain (dB) and unity-gain frequency (MHz) | 38.1, 1683 | 36.9, 1326 | 37.9, 1937 | ota |
 | tune DAC LSB (mV) and step at the major carries (LSB) | 1.758, 0.070 | 1.670, -0.054 | 1.846, 0.084 | tune_dac |
 | tune DAC filter time constants (ns) | 20.0, 3.0 | 23.7, 4.5 | 16.6, 2.1 | tune_dac |
 | bias output (uA) and supply sensitivity for 5% (%) | 19.97, 1.12 | 21.34, 1.15 | 19.53, 1.19 | bias |
+
+The divider's first two 2/3 cells are CML, so the first cell's swallow loop stays in CML, and the level shift follows the second cell. At the crossings the divider counts at ff_slow_passives with at least 380 ps of setup, but it miscounts at ss_cold and gives no output at ss_fast_passives and ff_hot, where the bias cell's current moves the CML swing out of range (`signoff/pending`, corner_crossings).
 
 ### Oscillator core
 
