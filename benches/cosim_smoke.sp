@@ -62,14 +62,13 @@ let mod_value = (8 * v(mod3) + 4 * v(mod2) + 2 * v(mod1) + v(mod0)) / 1.8
 let dac_value = (512 * v(dac9) + 256 * v(dac8) + 128 * v(dac7) + 64 * v(dac6) + 32 * v(dac5)
 + + 16 * v(dac4) + 8 * v(dac3) + 4 * v(dac2) + 2 * v(dac1) + v(dac0)) / 1.8
 
-* ptap0 after each rising edge against the bit before it, cycles 5 to 369, from the second cycle after
-* the loop's release, because the taps skip the bit that the tdc decided at its release
+* ptap0 after each rising edge against the bit before it, cycles 5 to 369, once the loop is released
 let mismatches = 0
 let cycle = 5
 while cycle < 370
   let before = floor((10e-9 * cycle - 0.95e-9) / step + 0.5)
   let after = floor((10e-9 * cycle + 4.05e-9) / step + 0.5)
-  if v(loop_hold)[before] < 0.9 & v(loop_hold)[before - 500] < 0.9
+  if v(loop_hold)[before] < 0.9
     if abs(v(ptap0)[after] - v(tdc_bit)[before]) > 0.9
       let mismatches = mismatches + 1
     end
@@ -113,8 +112,7 @@ if v(loop_hold)[floor(300e-9 / step)] < 0.9 & v(tdc_rst)[floor(300e-9 / step)] <
   let tdc_released = 1
 end
 
-* the 250 ones give an overload reset of the tdc every 26 cycles, 24 counted bits and the two that the tdc
-* decided while reset and at its release, 9 in all, and the loop stays released
+* the 250 ones give an overload reset of the tdc every 24 cycles, 10 in all, and the loop stays released
 let overload_resets = 0
 let hold_after_release = 0
 let cycle = 120
@@ -131,7 +129,7 @@ end
 
 * 250 ones at 15/256 of a code each give 14.6 codes
 let cosim_ok = 0
-if mismatches = 0 & mod_min >= 10 & mod_max <= 14 & abs(mod_mean - 11.8) <= 0.02 & dac_rise >= 12 & dac_rise <= 17 & tdc_released & overload_resets = 9 & hold_after_release = 0
+if mismatches = 0 & mod_min >= 10 & mod_max <= 14 & abs(mod_mean - 11.8) <= 0.02 & dac_rise >= 12 & dac_rise <= 17 & tdc_released & overload_resets = 10 & hold_after_release = 0
   let cosim_ok = 1
 end
 

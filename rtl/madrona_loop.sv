@@ -36,11 +36,6 @@ module madrona_loop (
   logic [1:0]  hold_count;
   logic        overload_reset;
   logic        overload_hold;
-  logic        reset_request;
-  logic        reset_seen;
-  logic        bit_invalid;
-  logic        hold_late;
-  logic        start_hold;
   logic [7:0]  fir_taps;
   logic [1:0]  div_sync;
   logic        div_rst_n;
@@ -76,9 +71,7 @@ module madrona_loop (
   end
 
   // overload
-  // the detector counts only bits that the tdc decided on a whole cycle of charge, so it is
-  // cleared while the loop is held, the tdc cleared, or either bit of the tdc reset pipeline set
-  assign overload_hold = loop_hold | tdc_clear | bit_invalid;
+  assign overload_hold = loop_hold | tdc_clear;
 
   overload detector (
     .clk     (clk_ref),
@@ -88,40 +81,9 @@ module madrona_loop (
     .reset   (overload_reset)
   );
 
-  assign reset_request = loop_hold | tdc_clear | overload_reset;
-
-  // tdc and detector reset
-  // the reset changes on the reference's falling edge, 5 ns from the divider edge in lock, so the
-  // detector that it also holds is never released between a divider edge and its reference edge
-  always_ff @(negedge clk_ref or negedge ref_rst_n) begin
-    if (!ref_rst_n)
-      tdc_rst <= 1'b1;
-    else
-      tdc_rst <= reset_request;
-  end
-
-  // bit validity
-  // the bit read at a rising edge was decided after the falling edge before it on the charge of the
-  // reference edge before that, so it is good only when the reset was low at both falling edges
-  always_ff @(posedge clk_ref or negedge ref_rst_n) begin
-    if (!ref_rst_n)
-      reset_seen <= 1'b1;
-    else
-      reset_seen <= tdc_rst;
-  end
-
-  assign bit_invalid = tdc_rst | reset_seen;
-
-  // the proportional and integral paths stay held one cycle past the start-up hold, for the bit
-  // that the tdc decided at its release
-  always_ff @(posedge clk_ref or negedge ref_rst_n) begin
-    if (!ref_rst_n)
-      hold_late <= 1'b1;
-    else
-      hold_late <= loop_hold;
-  end
-
-  assign start_hold = loop_hold | hold_late;
+  // the detector is cleared while the loop is held or the tdc cleared, so no two of them change at
+  // the same clock edge and the or gate cannot glitch
+  assign tdc_rst = loop_hold | tdc_clear | overload_reset;
 
   // frequency word crossing
   // the word is taken on the reference's falling edge, which lies 4 ns or more from
@@ -152,7 +114,7 @@ module madrona_loop (
   prop_fir fir (
     .clk     (clk_ref),
     .rst_n   (ref_rst_n),
-    .hold    (start_hold),
+    .hold    (loop_hold),
     .tdc_bit (tdc_bit),
     .ptap    (fir_taps)
   );
@@ -167,7 +129,7 @@ module madrona_loop (
     .tdc_bit (tdc_bit),
     .gain    (gain),
     .slope   (slope),
-    .load    (start_hold | load),
+    .load    (loop_hold | load),
     .preset  (preset),
     .value   (accumulated)
   );

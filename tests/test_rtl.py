@@ -31,19 +31,11 @@ def compile_verilog(top, sources, image):
     assert messages == "", messages
 
 
-def bench_module(bench, modules):
-    # a module's second bench adds a word to its name, as madrona_loop_hold for madrona_loop
-    name = bench.stem.removesuffix("_test")
-    owners = [module for module in modules if name == module or name.startswith(module + "_")]
-    return max(owners, key=len) if owners else None
-
-
 def test_every_module_has_a_bench():
     assert RTL, "no rtl sources"
     modules = {path.stem for path in RTL}
-    owners = {bench.stem: bench_module(bench, modules) for bench in BENCHES}
-    assert all(owners.values()), [name for name, owner in owners.items() if owner is None]
-    assert modules == set(owners.values())
+    benches = {path.stem.removesuffix("_test") for path in BENCHES}
+    assert modules == benches
 
 
 @pytest.mark.parametrize("bench", BENCHES, ids=lambda path: path.stem)

@@ -73,18 +73,15 @@ module madrona_loop_test;
     end
   end
 
-  // expected tdc reset: the start-up hold, a clear or an overload reset, taken on the falling edge, with
-  // the run of equal bits counted afresh from the second bit decided after each release
+  // expected tdc reset, the start-up hold or a run of equal bits counted afresh after each overload reset
   localparam int RUN_LIMIT = 24;
   int    run_length = 0;
   int    overload_resets = 0;
   logic  counted_bit = 1'b0;
   logic  expected_overload = 1'b0;
-  logic  expected_reset = 1'b1;
-  logic  reset_before = 1'b1;
 
   always @(posedge clk_ref) begin
-    if (loop_hold !== 1'b0 || tdc_clear || expected_reset || reset_before) begin
+    if (loop_hold !== 1'b0 || tdc_clear) begin
       run_length = 0;
       expected_overload = 1'b0;
     end else begin
@@ -96,13 +93,8 @@ module madrona_loop_test;
       end
     end
     counted_bit = tdc_bit;
-    reset_before = expected_reset;
-  end
-
-  always @(negedge clk_ref) begin
-    expected_reset = rst_n === 1'b1 ? loop_hold | tdc_clear | expected_overload : 1'b1;
     #1 if (rst_n === 1'b1)
-      check(tdc_rst == expected_reset, "tdc reset from the hold and the overload");
+      check(tdc_rst == (loop_hold | tdc_clear | expected_overload), "tdc reset from the hold and the overload");
   end
 
   int    held_cycles;
@@ -141,12 +133,6 @@ module madrona_loop_test;
     end
     check(held_cycles == 6 && $realtime == 86.0, "hold length");
 
-    // the tdc is released half a cycle after the hold, and the taps skip the bit decided at the release
-    @(negedge clk_ref);
-    #1 check(tdc_rst == 1'b0, "tdc released on the falling edge after the hold");
-    @(posedge clk_ref);
-    #1 check(ptap == 8'b0101_0101, "taps held for the bit decided at the release");
-
     // proportional taps follow the bit
     history = ptap;
     repeat (200) begin
@@ -171,14 +157,12 @@ module madrona_loop_test;
       @(posedge clk_ref);
       #1 dac_before += dac_code;
     end
-    // and an overload reset every 24 of them, and two bits after each that the tdc decided while reset or
-    // at its release, leave the taps, the accumulator and the dac code alone
+    // and an overload reset every 24 of them leaves the taps, the accumulator and the dac code alone
     @(negedge clk_ref) tdc_bit = 1'b1;
     for (ones = 1; ones <= 400; ones++) begin
       accumulated_before = dut.accumulated;
       @(posedge clk_ref);
-      #1 check(dut.overload_reset == (ones % (RUN_LIMIT + 2) == RUN_LIMIT) && loop_hold == 1'b0,
-               "overload reset every 24 ones");
+      #1 check(tdc_rst == (ones % RUN_LIMIT == 0) && loop_hold == 1'b0, "overload reset every 24 ones");
       check(ones < 8 || ptap == 8'hff, "taps not held by an overload reset");
       check(dut.accumulated == accumulated_before + gain, "accumulator not loaded by an overload reset");
       check(dac_code == dut.tuned_code, "tune code through an overload reset");
@@ -203,7 +187,7 @@ module madrona_loop_test;
       div_offset = -0.9;
     end
 
-    check(overload_resets >= 400 / (RUN_LIMIT + 2), "overload resets seen");
+    check(overload_resets >= 400 / RUN_LIMIT, "overload resets seen");
 
     // forced taps, accumulator load, slope and tdc clear
     @(negedge clk_ref);
@@ -224,16 +208,14 @@ module madrona_loop_test;
     tdc_bit = 1'b1;
     repeat (4) @(posedge clk_ref);
     #1 check(accumulator_value == 26'd20000000 + 4 * (3840 + 500), "slope added to the bit's step");
-    // the clear comes from the sequencer's rising-edge flops, and reaches the tdc on the falling edge
     @(negedge clk_ref);
     slope = '0;
+    tdc_clear = 1'b1;
     @(posedge clk_ref);
-    #1 tdc_clear = 1'b1;
-    @(negedge clk_ref);
     #1 check(tdc_rst == 1'b1 && loop_hold == 1'b0, "tdc cleared on request");
-    @(posedge clk_ref);
-    #1 tdc_clear = 1'b0;
     @(negedge clk_ref);
+    tdc_clear = 1'b0;
+    @(posedge clk_ref);
     #1 check(tdc_rst == 1'b0, "tdc released");
 
     if (errors != 0)
