@@ -370,6 +370,8 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
 
 
 def main():
+    # the settling run yields the cores to the ten-cycle runs, the longest of a signoff run
+    os.nice(5)
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="blocks run as stand-ins, from " + ", ".join(STAND_INS))
     parser.add_argument("--stop-us", type=float, default=4.0)

@@ -431,6 +431,8 @@ def noise_figures(corner, fits, codes, tdc_phase):
 
 
 def main():
+    # the model's runs yield the cores to the ten-cycle runs, the longest of a signoff run
+    os.nice(5)
     parser = argparse.ArgumentParser()
     parser.add_argument("--write-fits", type=Path, help="write the corner's fits to this JSON file and stop")
     parser.add_argument("--fits", type=Path, help="take the fits from this JSON file in place of the block benches")
