@@ -22,28 +22,28 @@ Every figure names its run and its source. The schematic figures come from the b
 
 ### Closed loop
 
-The loop locks at every corner in the settling run of bench loop. The figures below come from the clean run of `.ci/run` (settling run: oscillator and divider in the phase domain, fitted to the extracted core's runs at that corner, every other block on its schematic, the logic in Icarus through `d_cosim`).
+The loop locks at every corner in the settling run of bench loop. The figures below come from the run of `.ci/run` on a clean clone at the commit that took the falling-edge release back (settling run: oscillator and divider in the phase domain, fitted to the extracted core's runs at that corner, every other block on its schematic, the logic in Icarus through `d_cosim`).
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
 | lock held over the last 0.5 us | 1 | 1 | 1 |
-| bit mean over the last 0.5 us | 0.04 | 0.06 | 0.04 |
-| mean phase error over the last 0.5 us (ps) | 6.2 | 5.9 | 9.9 |
-| phase error swing, rms over the last 0.5 us (ps) | 9.0 | 8.4 | 5.9 |
-| settling time to within 20 ps of the final phase (us) | 0.34 | 0.23 | 0.30 |
-| residual at the modulator input, rms (ps) | 11.3 | 11.5 | 11.7 |
-| vtune at the TDC's release, from its preset (mV) | 0.07 | -0.09 | -0.04 |
+| bit mean over the last 0.5 us | -0.06 | -0.04 | -0.02 |
+| mean phase error over the last 0.5 us (ps) | 0.5 | -0.8 | 4.1 |
+| phase error swing, rms over the last 0.5 us (ps) | 5.1 | 4.3 | 1.3 |
+| settling time to within 20 ps of the final phase (us) | 0.29 | 0.27 | 0.24 |
+| residual at the modulator input, rms (ps) | 11.8 | 37.8 | 8.7 |
+| vtune at the TDC's release, from its preset (mV) | 0.07 | -0.09 | 0.02 |
 | preset band and proportional size code | 4, 4 | 4, 7 | 5, 3 |
-| preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.894, 1020 | 0.928, 1994 | 0.976, 942 |
+| preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.894, 1020 | 0.928, 1994 | 0.971, 1096 |
 | cancellation gain (256 for one) | 192 | 169 | 253 |
-| CPU time of the settling run (minutes) | 37 | 33 | 39 |
-| CPU time of the oscillator and tune DAC runs of the fit (minutes) | 10.8 | 10.7 | 7.9 |
+| CPU time of the settling run (minutes) | 40 | 38 | 42 |
+| CPU time of the oscillator and tune DAC runs of the fit (minutes) | 6.9 | 6.9 | 7.4 |
 
-A run of `signoff sim signoff/madrona.toml loop` at each corner, before CI, gave the same figures to the last printed digit. The last clean run of `.ci/run` reached the madrona step's verdict on its rows after 59 minutes (3,562 s), with the loop, model and logic benches sharing the eight cores, before the runs of the faults.
+The residual at ss_hot rose from 11.5 to 37.8 ps rms when the window's delay cells changed, because its cancellation gain was matched to the earlier window (`signoff/pending`, cancel_gain_stale). The fit's oscillator runs are one ngspice session, which chooses the band and size code from two runs at band 8 and then takes five points of the chosen band and both tap states. The CPU times were taken with the other benches sharing the cores.
 
-The bench first finds the preset codes at the corner: a band and a proportional size code from two runs of the oscillator, and the tune DAC code from two operating points of the tune DAC. The settling run starts at N = 27.8 with a phase error of 30 ps from a converged operating point, in which the chip's reset holds the TDC in reset. The logic holds the loop until 135 ns, and the bench fails when vtune is then more than 0.5 mV from its preset or when the operating point fell back. Lock is held when, over the last 0.5 us of the 0.8 us run, the bit mean is within 0.25 and the phase stays within 56 ps of its mean.
+The bench first finds the preset codes at the corner: a band and a proportional size code from one session of oscillator runs, and the tune DAC code from two operating points of the tune DAC. The settling run starts at N = 27.8 with a phase error of 30 ps from a converged operating point, in which the chip's reset holds the TDC in reset. The logic holds the loop until 135 ns, and the bench fails when vtune is then more than 0.5 mV from its preset or when the operating point fell back. Lock is held when, over the last 0.5 us of the 0.8 us run, the bit mean is within 0.25 and the phase stays within 56 ps of its mean.
 
-The cancellation's gain comes from bench tdc_fractional (`benches/tdc_fractional.py`), which runs the detector side of the settling deck with the oscillator frozen at a fixed phase offset and measures the pump's and the cancellation's charge per unit modulator error apart over the same cycles. The gains below are from its runs at zero offset (`--offsets 0 --no-step`) with the header and netlist that `signoff sim` wrote for each corner. The virtual ground swings by about 120 mV under the pump's pulse, and the residual left at matched gain comes from the code's truncation and the two charges' different timing.
+The cancellation's gain comes from bench tdc_fractional (`benches/tdc_fractional.py`), which runs the detector side of the settling deck with the oscillator frozen at a fixed phase offset and measures the pump's and the cancellation's charge per unit modulator error apart over the same cycles. The gains below are from its runs at zero offset (`--offsets 0 --no-step`) with the header and netlist that `signoff sim` wrote for each corner, before the detector hold, the buffered reset gate and the window's new delay cells, and were not repeated since. The virtual ground swings by about 120 mV under the pump's pulse, and the residual left at matched gain comes from the code's truncation and the two charges' different timing.
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
@@ -80,24 +80,25 @@ At tt the count is right, but both paths slow the oscillator. Over the run's twe
 
 The loop model (`model/loop.py`) is a sampled z-domain model of the loop at the reference rate: the oscillator from its tuning curves and proportional step, the divider with the MASH error that the logic itself produces, the detector and pump with the cancellation's residual, the third-order modulator of the TDC with its dither, and the tune DAC with its two filter poles. Bench model (`benches/model.py`) fits it at the corner to runs of the block circuits through the corner's header and netlist: the band ends of all 16 bands, the chosen band's curve from 0 V to the supply, the proportional step at every size code, the tune DAC, the pump, the cancellation DAC and the first feedback DAC, whose charge over the pump gain gives the TDC's full scale. It then runs the logic in Icarus through cocotb (`model/cosim.py`), closed around the model sample by sample, for a cold start in CW, a triangular chirp and a sawtooth chirp. Bandwidth and peaking come from the linear closed loop at the codes that the logic's trim chose, at the chirp's start, middle and end. The jitter and phase noise are estimates (`model/noise.py`): the oscillator's impulse sensitivity from 20 kicks of 20 fC in one transient and its device noise from .noise at 16 points of its cycle, the pump, first integrator and feedback DAC from .noise, the tune DAC from .noise, and the TDC side from the model's own time error in lock, each taken through the closed loop. They are never taken from a noiseless run.
 
-The figures below come from the run of `.ci/run` on a clean clone at the commit that added the model, whose `signoff run signoff/madrona.toml` ran bench model at each corner. Runs of `signoff sim signoff/madrona.toml model --corner CORNER` before it gave the same figures to the last printed digit. At ss_hot the bench stops in its sawtooth case, where a ramp never settles within 200 kHz after its flyback, so it prints no figure there.
+The figures below come from the same run of `.ci/run` as the closed-loop figures, whose `signoff run signoff/madrona.toml` ran bench model at each corner. Bench model now prints every figure at ss_hot too: the fits there follow the pump after the detector's reset gate was buffered.
 
-| Figure | tt | ff_cold |
-| --- | --- | --- |
-| cold start to lock, search and trim included (us) | 38.2 | 45.3 |
-| relock after a sawtooth flyback (us) | 1.2 | 1.2 |
-| triangular chirp, rms from a linear fit (kHz) | 11.7 | 15.3 |
-| bandwidth before trim, least and greatest (MHz) | 2.59, 2.75 | 2.95, 3.06 |
-| peaking before trim (dB) | 1.98 | 4.61 |
-| bandwidth after trim, least and greatest (MHz) | 0.96, 1.10 | 1.43, 1.66 |
-| peaking after trim (dB) | 1.79 | 1.22 |
-| band, size code, integral gain and cancellation gain after trim | 2, 2, 633, 171 | 5, 2, 640, 225 |
-| integrated jitter, 10 kHz to 50 MHz, estimate (ps) | 0.99 | 0.80 |
-| of which oscillator, detector, tune DAC and TDC side (ps) | 0.51, 0.22, 0.59, 0.55 | 0.16, 0.22, 0.33, 0.67 |
-| phase noise at 100 kHz, estimate (dBc/Hz) | -96.9 | -95.8 |
-| CPU time of the fits and of the model runs (minutes) | 14.0, 9.6 | 14.8, 9.8 |
+| Figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| cold start to lock, search and trim included (us) | 37.57 | 49.73 | 43.33 |
+| relock after a sawtooth flyback (us) | 1.4 | 1.4 | 1.2 |
+| triangular chirp, rms from a linear fit (kHz) | 12.3 | 22.0 | 14.7 |
+| bandwidth before trim, least and greatest (MHz) | 2.33, 2.53 | 0.82, 0.91 | 2.71, 2.85 |
+| peaking before trim (dB) | 1.12 | 1.57 | 2.66 |
+| bandwidth after trim, least and greatest (MHz) | 0.83, 0.95 | 1.85, 2.09 | 1.13, 1.31 |
+| peaking after trim (dB) | 1.89 | 1.00 | 1.30 |
+| band, size code, integral gain and cancellation gain after trim | 2, 2, 632, 161 | 0, 7, 710, 127 | 5, 2, 640, 197 |
+| TDC full scale (ps) | 83.9 | 79.7 | 92.6 |
+| integrated jitter, 10 kHz to 50 MHz, estimate (ps) | 1.01 | 2.50 | 0.86 |
+| of which oscillator, detector, tune DAC and TDC side (ps) | 0.54, 0.22, 0.61, 0.53 | 2.13, 0.22, 0.96, 0.85 | 0.16, 0.22, 0.34, 0.74 |
+| phase noise at 100 kHz, estimate (dBc/Hz) | -99.1 | -88.2 | -104.6 |
+| CPU time of the fits and of the model runs (minutes) | 11.3, 8.1 | 11.0, 8.1 | 11.8, 8.8 |
 
-Cold start misses its 40 us at ff_cold and the greatest bandwidth misses its 1.5 MHz there. The in-band phase noise misses its stretch goal of -100 dBc/Hz at both corners. Each row that is not met at every corner stands in `signoff/pending`. The phase noise by source at tt (`doc/phase_noise.png`, drawn by `doc/plot_phase_noise.py`) comes from an earlier run of the estimate with a stand-in loop of the plan's loop parameters, not from the model's closed loop.
+Cold start misses its 40 us at ss_hot and ff_cold, the greatest bandwidth misses its 1.5 MHz at ss_hot, where the trim chose the largest size code, and the jitter misses its 2 ps at ss_hot. The in-band phase noise meets its stretch goal of -100 dBc/Hz at ff_cold alone. Each row that is not met at every corner stands in `signoff/pending`. The phase noise by source at tt (`doc/phase_noise.png`, drawn by `doc/plot_phase_noise.py`) comes from an earlier run of the estimate with a stand-in loop of the plan's loop parameters, not from the model's closed loop.
 
 The trim aims lower than the plan's loop parameters. In the model the FIR's 4.5 cycles and the modulator's signal transfer, about 4.6 cycles more, delay the bit, and the plan's 2.3 MHz peak to peak and 10 kHz a cycle gave 1.8 to 2.7 MHz of bandwidth. The trim therefore aims at 1.4 MHz peak to peak and 5 kHz a cycle. The settling run of bench loop still starts from the plan's codes.
 
