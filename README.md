@@ -62,19 +62,23 @@ The full sweep of the same bench, `signoff sim signoff/madrona.toml tdc_fraction
 | largest state at -80 ps (V) | 0.52 | 0.55 | 0.74 |
 | CPU time of the sweep (minutes) | 51 | 43 | 58 |
 
-The ten-cycle run (bench loop_ten_cycle, `make loop-ten-cycle`, outside CI) holds every block on transistors for ten reference cycles. It starts in lock with a late divider edge, with `uic` from the operating points of the oscillator side and the detector side. Where gmin stepping fails on a side, as on the oscillator side at ff_cold, its source-stepped solution seeds a second operating point, which must converge without a failed stepping. The figures below come from one run a corner of `signoff sim signoff/madrona.toml loop_ten_cycle --corner CORNER` at the corner's cancellation gain.
+The ten-cycle run (bench ten_cycle, `benches/ten_cycle.py`, `make ten-cycle` at tt) holds every block on transistors through `spice/madrona.spice` for ten judged reference cycles, in CI at every corner. It first sets the preset's tune code with vtune behind the tune DAC on transistors, as in the loop: short runs of the oscillator, its buffers and the tune DAC at the logic's hold levels give the steady frequency at a code, and the code moves, with the slope between two settled codes, until the loop's mean frequency with the accumulator's fraction of one half lies within 0.5 MHz of N times the reference. The tank's start moves about 47 mV onto vtune at tt, which drains through the tune DAC's filter for tens of ns, so the runs also measure that offset and the start holds vtune below its level by it. A run of the oscillator side with the divider and the logic, from the same operating point as the whole loop, then measures the free-running frequency while the logic holds the loop, moves the code once more where the divider pulls the oscillator outside the limit, and gives the divider edge that the first judged reference edge meets. The whole loop then starts from the operating points of its two halves with `uic`, and its reference edges move while the logic still holds the loop, so that the TDC and the detector leave their hold on the cycle of the first judged edge with the divider edge 45 ps late. Each bit is read 0.2 ns before the next rising edge, the taps, the code and the accumulator just after it, and the detector, the proportional path and the integral path are judged from the third cycle on, after the modulator's delay. After the ten cycles a rising triangular chirp of 10 kHz a cycle starts, and the power is taken over its three cycles.
 
-| Figure | tt | ss_hot | ff_cold |
-| --- | --- | --- | --- |
-| count error over ten cycles | 0 | 10 | 0 |
-| correction_ok | 0 | 0 | 0 |
-| phase error at the first and last cycle (ps) | 25.9, 14.0 | 6.9, -2817 | 40.6, -758 |
-| bit mean | -0.4 | -1.0 | -1.0 |
-| taps high, mean of 8 | 2.5 | 1.2 | 0.6 |
-| oscillator against its free-running frequency (kHz) | -377 | -1147 | -1079 |
-| CPU time of the run (minutes) | 137 | 131 | 146 |
+Bench ten_cycle runs in `.ci/run` at every corner. The clean run at this state had not finished its ten-cycle runs when this page was written, and its figures are not given here. A development run at tt with an earlier form of the alignment (`signoff sim signoff/madrona.toml ten_cycle --corner tt`, every block on transistors) gave a count error of 0 over the ten cycles, a first phase error of 42.2 ps against the 45 ps aimed, and the first integrator at -6.3 mV at the release. Its supply power over the judged cycles, the logic's from `benches/logic_power.py` (Yosys on the kit's typical Liberty, the synthesised netlist at gate level through the logic bench's triangular chirp, OpenSTA's `report_power` over 5,000 cycles in lock), is given below. The routed netlist's figure waits for the flow.
 
-At tt the count is right, but both paths slow the oscillator. Over the run's twelve reference edges, the divider edge less the modulator's error stays 12 to 33 ps late, yet the bit reads early in 8 of the 9 cycles in which the cancellation acts and late in the 3 cycles in which it does not, so the pump and cancellation leave a net early charge whenever the cancellation acts. An earlier pair of runs with a cancellation gain of 256 gave the same picture, so the gain is not the cause. At ff_cold the same happens from a start of 41 ps late, and the phase runs away to 758 ps early. At ss_hot the divider loses count in the whole loop, although its own bench counts every modulus there. Neither cause is found yet, and both rows stand in `signoff/pending`.
+| Block | Power at tt (mW) |
+| --- | --- |
+| oscillator core and coil | 9.09 |
+| output and divider buffers | 10.75 |
+| divider | 4.44 |
+| reference buffers, detector, pump and cancellation DAC | 1.56 |
+| TDC | 1.55 |
+| tune DAC and bias cell | 1.01 |
+| the logic's output drivers in the bench | 0.02 |
+| logic, synthesised netlist, triangular chirp | 10.32 |
+| total | 38.7 |
+
+The alignment runs found the tuning gain with vtune behind the tune DAC at 0.51 MHz a code at tt, about 0.3 at ss_hot and 0.6 at ff_cold, and the preset's code from the 50 Ohm fit 1.8, 25 and 19 MHz from N times the reference. The divider pulls the oscillator about 1.4 MHz below the alignment runs' frequency at tt, so the placement run moves the code once.
 
 ### Loop model
 
