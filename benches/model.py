@@ -402,11 +402,19 @@ def scenarios(directory, fits_path):
     results = directory / "results"
     environment = {"MODEL_FITS": str(fits_path), "MODEL_RESULTS": str(results)}
     cases = ("triangle", "sawtooth", "cold_start")
+    found = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = [pool.submit(cosim.run, build, "benches.model", case, environment) for case in cases]
-        for future in futures:
-            future.result()
-    return {case: json.loads((results / f"{case}.json").read_text()) for case in cases}
+        futures = {case: pool.submit(cosim.run, build, "benches.model", case, environment) for case in cases}
+        for case, future in futures.items():
+            # a failed scenario gives none of its figures, so its rows fail for want of a value, while the rows
+            # of the other scenarios are still judged
+            try:
+                future.result()
+            except RuntimeError as error:
+                print(f"# scenario {case} failed: {error}")
+                continue
+            found[case] = json.loads((results / f"{case}.json").read_text())
+    return found
 
 
 def bandwidths(fits, codes, points):
@@ -451,31 +459,26 @@ def main():
     fits.save(fits_path)
 
     results = scenarios(corner.directory, fits_path)
-    cold, triangle_run, sawtooth_run = results["cold_start"], results["triangle"], results["sawtooth"]
-    points = list(triangle_run["points"].values())
-    after = bandwidths(fits, triangle_run["codes"], points)
-    before_codes = dict(triangle_run["codes"], step=cold["before"]["step"])
-    before = bandwidths(fits, before_codes, [dict(point, integral_gain=cold["before"]["integral_gain"])
-                                             for point in points])
-    figures = {
-        "lock_time_us": cold["lock_time_s"] * 1e6,
-        "relock_us": sawtooth_run["relock_s"] * 1e6,
-        "chirp_rms_khz": triangle_run["chirp_rms_hz"] / 1e3,
-        "bw_min_mhz": after[0] / 1e6,
-        "bw_max_mhz": after[1] / 1e6,
-        "peaking_db": after[2],
-        "untrimmed_bw_min_mhz": before[0] / 1e6,
-        "untrimmed_bw_max_mhz": before[1] / 1e6,
-        "untrimmed_peaking_db": before[2],
-        "trim_band": triangle_run["codes"]["band"],
-        "trim_step": triangle_run["codes"]["step"],
-        "trim_integral_gain": triangle_run["codes"]["integral_gain"],
-        "trim_cancel_gain": triangle_run["codes"]["cancel_gain"],
-        "untrimmed_step": cold["before"]["step"],
-        "untrimmed_integral_gain": cold["before"]["integral_gain"],
-        "fit_band": fits.band,
-        "tdc_full_scale_ps": fits.tdc_full_scale_ps,
-    }
+    cold, triangle_run, sawtooth_run = (results.get(case) for case in ("cold_start", "triangle", "sawtooth"))
+    figures = {"fit_band": fits.band, "tdc_full_scale_ps": fits.tdc_full_scale_ps}
+    if cold:
+        figures.update(lock_time_us=cold["lock_time_s"] * 1e6, untrimmed_step=cold["before"]["step"],
+                       untrimmed_integral_gain=cold["before"]["integral_gain"])
+    if sawtooth_run:
+        figures["relock_us"] = sawtooth_run["relock_s"] * 1e6
+    if triangle_run:
+        codes = triangle_run["codes"]
+        points = list(triangle_run["points"].values())
+        after = bandwidths(fits, codes, points)
+        figures.update(chirp_rms_khz=triangle_run["chirp_rms_hz"] / 1e3, bw_min_mhz=after[0] / 1e6,
+                       bw_max_mhz=after[1] / 1e6, peaking_db=after[2], trim_band=codes["band"],
+                       trim_step=codes["step"], trim_integral_gain=codes["integral_gain"],
+                       trim_cancel_gain=codes["cancel_gain"])
+        if cold:
+            before = bandwidths(fits, dict(codes, step=cold["before"]["step"]),
+                                [dict(point, integral_gain=cold["before"]["integral_gain"]) for point in points])
+            figures.update(untrimmed_bw_min_mhz=before[0] / 1e6, untrimmed_bw_max_mhz=before[1] / 1e6,
+                           untrimmed_peaking_db=before[2])
     print("# every figure comes from the loop model, fitted at this corner to the block benches on the schematic,")
     print("# with the oscillator's benches on the extracted core, and run through the logic in Icarus")
     print("# lock_time_us: cold start to the lock flag, band search and trim included, CW at 2.78 GHz")
@@ -487,8 +490,10 @@ def main():
     print("# trim_band, trim_step, trim_integral_gain, trim_cancel_gain: the logic's codes after its trim, in the chirp")
     print("# untrimmed_step, untrimmed_integral_gain: the logic's codes before its trim, in the cold start")
     print("# fit_band, tdc_full_scale_ps: from the block fits; fits_cpu_s and model_cpu_s: CPU time of the two parts")
-    swing_ps = float(np.std(cold["tdc_phase_s"])) * 1e12
-    if swing_ps > fits.tdc_full_scale_ps:
+    swing_ps = float(np.std(cold["tdc_phase_s"])) * 1e12 if cold else None
+    if swing_ps is None:
+        print("# no jitter or phase noise figure: the cold start failed")
+    elif swing_ps > fits.tdc_full_scale_ps:
         # a loop that drifts past the tdc's range is out of lock, whatever its flag says, and has no jitter
         print(f"# no jitter or phase noise figure: the loop drifted {swing_ps:.4g} ps rms in the noise run after "
               "its lock flag rose, past the TDC's full scale")
