@@ -379,3 +379,6 @@ Logic and model
    * - The sawtooth case failed although each ramp relocked.
      - The next flyback could start before the ramp's last cycle, so the ramp's end was judged during the flyback.
      - Each ramp is judged up to 1 us before the next flyback.
+   * - With the pump's reference device doubled (the planted pump fault), ``signoff run`` did not catch the fault, because the bench model gave no figure at ss_hot.
+     - The sawtooth scenario failed to relock under the fault, and the bench stopped on the first failed scenario, so bandwidth_low had no value rather than a failing one.
+     - A failed scenario now withholds only its own figures and prints why. Under the fault at ss_hot the bench gives 0.35 MHz of bandwidth after trim, against the row's 0.8 MHz, and no relock figure.
