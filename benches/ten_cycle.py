@@ -21,13 +21,18 @@ RESET_RELEASE_NS = 1.0
 REFERENCE_DELAY_NS = 1.5
 PHASE_PS = 45.0
 CYCLES = 10
-STEPS_PER_CYCLE = 50
-FREQUENCY_LIMIT_HZ = 0.5e6
-# the first run measures the charge that the tank's start moves onto vtune, and the later runs start without it
+# at 10 ps the trapezoidal rule runs the oscillator about 0.27% slow, alike in every run of the bench, so the
+# alignment takes it up
+STEPS_PER_CYCLE = 35
+# the first run measures the charge that the tank's start moves onto vtune, and the second starts without it.
+# Both read the frequency over the same window after the start, since it drifts while the varactors' bias
+# network settles.
 ALIGNMENT_NS = (35.0, 20.0)
-ALIGNMENT_TRIES = 5
-PLACEMENT_TRIES = 2
+ALIGNMENT_WINDOW_NS = (15.0, 20.0)
 OFFSET_GUESS_V = 0.047
+PLACEMENT_TRIES = 2
+# a code move after the placement run up to this change of frequency is placed by prediction, with no second run
+PREDICTED_HZ = 1.5e6
 # the bit settles within a few cycles of the release, through the modulator's signal transfer
 MODULATOR_DELAY = 2
 MODULUS_SAMPLE_NS = 2.0
@@ -132,7 +137,7 @@ class Start:
     def __init__(self, corner, preset, reuse):
         self.corner, self.preset, self.reuse = corner, preset, reuse
         self.madrona = Madrona()
-        self.code, self.hold_hz, self.average_hz = self.align()
+        self.code, self.step_hz = self.align()
 
     def controls(self, code):
         """The logic's outputs while it holds the loop, as sources."""
@@ -145,21 +150,20 @@ class Start:
         return [f"vcontrol_{name} {name} 0 {vdd * level}" for name, level in levels.items()]
 
     def align(self):
-        """The steady frequency at the preset's code with vtune behind the tune DAC, as in the loop, and the code
-        moved until it lies within the limit of N times the reference.
+        """The code whose frequency with vtune behind the tune DAC, as in the loop, lies half a code below N times
+        the reference, from two short runs of the oscillator side, and the tuning gain between their codes.
 
         The tank's start moves charge onto the tuning node, which then drains through the tune DAC's filter for
-        tens of ns, so each run also measures the offset that vtune must start below its level to start settled.
+        tens of ns, so the first run also measures the offset that vtune must start below its level to start
+        settled. The placement run measures the loop's own oscillator side after these runs.
         """
-        # the first guess of the offset is the one measured at tt, which each run then corrects
         code, self.offset = self.preset.accumulator >> 16, OFFSET_GUESS_V
-        tried = {}
-        trusted = {}
-        for attempt in range(ALIGNMENT_TRIES):
+        gain = self.preset.dac_step_hz / self.preset.lsb
+        measured = {}
+        for attempt, length_ns in enumerate(ALIGNMENT_NS):
             level = self.preset.zero + self.preset.lsb * code
-            length_ns = ALIGNMENT_NS[min(attempt, 1)]
             # the divider is left out for its cost and because its operating point fails without a shunt, and its
-            # clock input's load stands in. The placement run measures the loop's own oscillator side after it.
+            # clock input's load stands in
             lines = supplies(self.corner) + loads() + self.controls(code) + self.madrona.half("xbias")
             lines += self.madrona.opened("xsynthesizer", leave=("xdivider",)) + bias_loads(self.madrona, ("xsynthesizer",))
             lines += ["cdivider_p clock_p 0 40f", "cdivider_n clock_n 0 40f",
@@ -174,41 +178,30 @@ class Start:
             ]
             run_ngspice(self.corner, f"alignment_{attempt}", "\n".join(lines), self.reuse)
             table = measure.read_table(self.corner.directory / f"alignment_{attempt}.txt")
-            t, differential = table["time"], table["v(out_p)"] - table["v(out_n)"]
-            starts = np.arange(5.0, length_ns - 4.9, 5.0) * 1e-9
-            frequencies = np.array([frequency(t, differential, start, start + 5e-9) for start in starts])
-            means = np.array([np.mean(table["v(vtune)"][(t >= start) & (t < start + 5e-9)]) for start in starts])
-
-            # the offset left at the start, from its decay over the windows
-            excess = means - level
-            if np.all(excess > 1e-3) or np.all(excess < -1e-3):
-                slope, intercept = np.polyfit(starts + 2.5e-9, np.log(np.abs(excess)), 1)
-                self.offset += np.sign(excess[0]) * np.exp(intercept)
-            else:
-                self.offset += excess[0]
-            # the steady frequency, from the last window with vtune's remaining offset taken out at the drift's gain
-            gain = np.polyfit(means, frequencies, 1)[0] if np.ptp(means) > 2e-3 else 0.0
-            tried[code] = frequencies[-1] + gain * (level - means[-1])
-            print(f"# alignment {attempt}: code {code}, steady frequency {(tried[code] - CARRIER_HZ) / 1e6:+.3f} MHz from N times the "
-                  f"reference, vtune {(means[-1] - level) * 1e3:+.1f} mV from its level at the end")
-            # a run whose vtune has not settled gives only the next code
-            if abs(means[-1] - level) < 3e-3:
-                trusted[code] = tried[code]
-            # the fitted gain until two settled codes give a slope of their own
+            t, differential, vtune = table["time"], table["v(out_p)"] - table["v(out_n)"], table["v(vtune)"]
+            if attempt == 0:
+                # the offset left at the start, from its decay over 5 ns windows
+                starts = np.arange(5.0, length_ns - 4.9, 5.0) * 1e-9
+                excess = np.array([np.mean(vtune[(t >= start) & (t < start + 5e-9)]) for start in starts]) - level
+                if np.all(excess > 1e-3) or np.all(excess < -1e-3):
+                    _, intercept = np.polyfit(starts + 2.5e-9, np.log(np.abs(excess)), 1)
+                    self.offset += np.sign(excess[0]) * np.exp(intercept)
+                else:
+                    self.offset += excess[0]
+            # the frequency over the window, with vtune's remaining offset taken out at the fitted gain
+            window = [edge * 1e-9 for edge in ALIGNMENT_WINDOW_NS]
+            mean = np.mean(vtune[(t >= window[0]) & (t < window[1])])
+            measured[code] = frequency(t, differential, *window) + gain * (level - mean)
+            print(f"# alignment {attempt}: code {code}, {(measured[code] - CARRIER_HZ) / 1e6:+.3f} MHz from N times the "
+                  f"reference, vtune {(mean - level) * 1e3:+.1f} mV from its level in the window", flush=True)
             step = self.preset.dac_step_hz
-            if len(trusted) > 1:
-                (low, f_low), (high, f_high) = sorted(trusted.items(), key=lambda item: abs(item[0] - code))[:2]
+            if len(measured) > 1:
+                (low, f_low), (high, f_high) = sorted(measured.items())
                 step = (f_high - f_low) / (high - low)
-            # the accumulator's fraction of one half puts the loop's average half a code above the hold code
-            error = tried[code] + step / 2 - CARRIER_HZ
-            if code in trusted and abs(error) <= FREQUENCY_LIMIT_HZ:
-                return code, tried[code], tried[code] + step / 2
-            following = int(np.clip(code - round(error / step), 0, 1023))
-            if following == code:
-                following += 1 if error < 0 else -1
+            following = int(np.clip(code + round((CARRIER_HZ - step / 2 - measured[code]) / step), 0, 1023))
+            if following == code or attempt == len(ALIGNMENT_NS) - 1:
+                return following, step
             code = following
-        raise RuntimeError("the preset's tune code leaves the oscillator " + ", ".join(
-            f"{(f - CARRIER_HZ) / 1e6:+.2f} MHz at code {c}" for c, f in tried.items()) + " from N times the reference")
 
     def solve(self, part, lines):
         """Node voltages and inductor currents of an operating point, with a shunt on every node."""
@@ -373,10 +366,10 @@ class Run:
         ramp = round(CHIRP_HZ_PER_CYCLE / REFERENCE_HZ * 65536 * 256)
         slope = round(CHIRP_HZ_PER_CYCLE / preset.dac_step_hz * 65536)
         self.slope = slope
-        step_hz = 2 * (self.start.average_hz - self.start.hold_hz)
+        step_hz = self.start.step_hz
         for placement_run in range(PLACEMENT_TRIES):
-            self.accumulator = (self.start.code << 16) + (1 << 15)
-            vvp = compile_logic(corner, preset, sampled=False, cancel_gain=cancel_gain, accumulator=self.accumulator,
+            code = self.start.code
+            vvp = compile_logic(corner, preset, sampled=False, cancel_gain=cancel_gain, accumulator=code << 16,
                                 ramp=ramp, slope=slope, ramp_start=cycles)
             name = f"placement_{placement_run}"
             state = self.start.operating_point(vvp, f"{name}_operating_point")
@@ -391,26 +384,37 @@ class Run:
             if len(releases) == 0 or not np.any(references > releases[0]):
                 raise RuntimeError("the tdc is not released within the placement run")
             first = references[references > releases[0]][0]
-            # the loop's free-running frequency: the hold code's, and half the step to the next code, which the
-            # accumulator's fraction adds on average once the logic lets the loop go
-            self.hold_hz = frequency(t, placement["v(out_p)"] - placement["v(out_n)"], first - 20e-9, first)
-            self.free_hz = self.hold_hz + step_hz / 2
-            error = self.free_hz - CARRIER_HZ
-            print(f"# placement {placement_run}: code {self.start.code}, free-running frequency {error / 1e6:+.3f} MHz "
-                  "from N times the reference")
-            if abs(error) <= FREQUENCY_LIMIT_HZ or placement_run == PLACEMENT_TRIES - 1:
+            hold_hz = frequency(t, placement["v(out_p)"] - placement["v(out_n)"], first - 20e-9, first)
+            # the code and the accumulator's fraction that put the loop's mean frequency on N times the reference
+            position = code + (CARRIER_HZ - hold_hz) / step_hz
+            self.start.code = int(np.floor(position))
+            self.fraction = position - self.start.code
+            moved_hz = (self.start.code - code) * step_hz
+            print(f"# placement {placement_run}: code {code}, held frequency {(hold_hz - CARRIER_HZ) / 1e6:+.3f} MHz "
+                  f"from N times the reference, code {self.start.code} and fraction {self.fraction:.3f} to follow",
+                  flush=True)
+            if abs(moved_hz) <= PREDICTED_HZ:
                 break
-            # the divider and the logic's drivers pull the oscillator from the alignment runs' frequency
-            self.start.code -= round(error / step_hz) or (1 if error < 0 else -1)
+            if placement_run == PLACEMENT_TRIES - 1:
+                raise RuntimeError(f"the placement runs leave the held frequency {(hold_hz - CARRIER_HZ) / 1e6:+.3f} "
+                                   f"MHz from N times the reference at code {code}")
+        self.hold_hz = hold_hz + moved_hz
+        self.free_hz = self.hold_hz + step_hz * self.fraction
         divider = measure.crossings(t, placement["v(div)"], vdd / 2)
         errors = word_at(placement, ERRORS.split(), divider - 0.2e-9, vdd, signed=True) / 65536
-        edges = divider - errors / CARRIER_HZ
+        # a moved code moves every divider edge by its share of the frequency's change since the start
+        edges = (divider - errors / CARRIER_HZ) * (1 - moved_hz / CARRIER_HZ)
         nearest = np.argmin(np.abs(edges - first))
         if divider[nearest] > t[-1] - 1e-9:
             raise RuntimeError("the placement run ends before the first judged divider edge")
         shift_ns = (edges[nearest] - PHASE_PS * 1e-12 - first) * 1e9
         index = round((first * 1e9 - REFERENCE_DELAY_NS) / PERIOD_NS)
         self.release_ns, self.shift_ns = releases[0] * 1e9, shift_ns
+        self.accumulator = (self.start.code << 16) + round(self.fraction * 65536)
+        vvp = compile_logic(corner, preset, sampled=False, cancel_gain=cancel_gain, accumulator=self.accumulator,
+                            ramp=ramp, slope=slope, ramp_start=cycles)
+        if moved_hz:
+            state = self.start.operating_point(vvp, "whole_operating_point")
 
         # the whole loop
         reference = reference_source(vdd, shift_ns, index - 2, index + cycles + POWER_CYCLES + 3)
