@@ -251,6 +251,12 @@ Transistor loop
    * - The integral path's check in the ten-cycle run read the tune DAC's code, which its second-order modulator moves by a whole code on many cycles.
      - Over ten cycles the accumulator moves by a fraction of one code, far below the modulator's own steps.
      - The check reads the accumulator through a port of the bench's logic wrapper, and the preset's fraction of one half keeps the modulator's pattern regular.
+   * - In the ten-cycle run at tt the oscillator ran 678 kHz below its free-running frequency over the last judged cycles, so the phase error grew from 42.6 to 70.9 ps with the proportional and integral paths correcting the right way, and at ss_hot it ran 995 kHz above.
+     - The oscillator drifts through the whole run, about 1.8 MHz over 100 ns at tt in a run of the oscillator side alone. The varactors' coupling nodes and their bias divider reach their level through 100 kOhm over hundreds of ns after the start, and the placement run reads the frequency 30 to 50 ns in, so the free-running frequency that the check uses is already stale at the judged cycles. A current kick in place of the tank's voltage step kept the coupling nodes balanced but left the same drift, since the bias divider itself rises about 20 mV.
+     - Not mended. The start must hold the settled levels of the coupling nodes and the bias divider in its operating point, as it holds vtune's, and the case stands in ``signoff/pending`` under correction_sign.
+   * - Bench ten_cycle's alignment took four and five runs at ff_cold and ss_hot.
+     - Each run read the frequency at its own end and took out vtune's drift at the slope of the drifting frequency against vtune, which the bias network's drift made up to four times the tuning gain.
+     - Two runs read the frequency over the same window, take out vtune's offset at the fitted tuning gain, and give the code and the gain between the two codes. The placement run's frequency then sets the code and the accumulator's fraction.
 
 Logic and cosimulation
 ----------------------
