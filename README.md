@@ -64,7 +64,7 @@ The full sweep of the same bench, `signoff sim signoff/madrona.toml tdc_fraction
 
 The ten-cycle run (bench ten_cycle, `benches/ten_cycle.py`, `make ten-cycle` at tt) holds every block on transistors through `spice/madrona.spice` for ten judged reference cycles, in CI at every corner. It first sets the preset's tune code with vtune behind the tune DAC on transistors, as in the loop. Two short runs of the oscillator, its buffers and the tune DAC at the logic's hold levels, the first at the preset's code, read the frequency over the same window 15 to 20 ns after the start and give the code that lies half a code below N times the reference and the tuning gain between the two codes. The tank's start moves about 47 mV onto vtune at tt, which drains through the tune DAC's filter for tens of ns, so the first run also measures that offset and the later runs hold vtune below its level by it. A run of the oscillator side with the divider and the logic, from the same operating point as the whole loop, then measures the frequency while the logic holds the loop and gives the divider edge that the first judged reference edge meets. The code and the accumulator's fraction that put the loop's mean frequency on N times the reference follow from it. Where that moves the code by up to 1.5 MHz, every divider edge is moved by its share of the change since the start, and a larger move takes a second run. The whole loop then starts from the operating points of its two halves with `uic`, and its reference edges move while the logic still holds the loop, so that the TDC and the detector leave their hold on the cycle of the first judged edge with the divider edge 45 ps late. Each bit is read 0.2 ns before the next rising edge, the taps, the code and the accumulator just after it, and the detector, the proportional path and the integral path are judged from the third cycle on, after the modulator's delay. After the ten cycles a rising triangular chirp of 10 kHz a cycle starts, and the power is taken over its three cycles. Every run of the bench takes a 10 ps step, which gave the same bits and taps, and phases within 3.0 ps, as a 7 ps step at tt and cut the whole loop's CPU time by 27%.
 
-The development runs below, `signoff sim -j 1 signoff/madrona.toml ten_cycle --corner CORNER` with every block on transistors on the schematic, ran with other simulations sharing the cores. The run at tt is the form before the placement's prediction (two placement runs, 10 ps step), the run at ss_hot is the committed form with a 7 ps step. Both count right. The detector, the proportional path and the integral path correct the right way at tt, and the oscillator does not: its frequency drifts down through the whole run, about 1.8 MHz over 100 ns in a run of the oscillator side alone, because the varactors' coupling nodes and their bias divider settle through 100 kOhm over hundreds of ns after the start. At ss_hot the drift runs the other way and the bit mean over the judged cycles is zero, so correction_sign stays open (`signoff/pending`).
+The development runs below, `signoff sim -j 1 signoff/madrona.toml ten_cycle --corner CORNER` with every block on transistors on the schematic, ran with other simulations sharing the cores. The run at tt is the form before the placement's prediction (two placement runs, 10 ps step), the run at ss_hot is the committed form with a 7 ps step. Both count right. The detector, the proportional path and the integral path correct the right way at tt, and the oscillator does not: its frequency drifts down through the whole run, 6.2 MHz over 800 ns in a run of the oscillator side alone at tt, while the bank's and the varactors' bias dividers and the varactors' coupling nodes settle through 50 to 170 kOhm after the start (`doc/failures.rst`, Transistor loop). At ss_hot the drift runs the other way and the bit mean over the judged cycles is zero, so correction_sign stays open (`signoff/pending`).
 
 | Figure | tt | ss_hot |
 | --- | --- | --- |
