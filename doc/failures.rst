@@ -252,8 +252,8 @@ Transistor loop
      - Over ten cycles the accumulator moves by a fraction of one code, far below the modulator's own steps.
      - The check reads the accumulator through a port of the bench's logic wrapper, and the preset's fraction of one half keeps the modulator's pattern regular.
    * - In the ten-cycle run at tt the oscillator ran 678 kHz below its free-running frequency over the last judged cycles, so the phase error grew from 42.6 to 70.9 ps with the proportional and integral paths correcting the right way, and at ss_hot it ran 995 kHz above.
-     - The oscillator drifts through the whole run. A run of the oscillator side alone at tt, 800 ns with a 25 ps step, moved 6.2 MHz down, 3.4 MHz of it from 100 to 750 ns, while vtune held within 1.5 mV. Its slow nodes are the bank's bias divider, which rose 36 mV from its operating point in the first 90 ns and then fell 48 mV over 650 ns, the varactors' bias divider, 21 mV up and then 10 mV down, and the coupling nodes of the tuning and proportional varactors, which swing about 8 mV against each other with a period near 400 ns. Each of them reaches its level through 50 to 170 kOhm. The placement run reads the frequency 30 to 50 ns in, so the free-running frequency that the check uses is stale at the judged cycles. A current kick in place of the tank's voltage step kept the coupling nodes balanced but left the same drift.
-     - Not mended. The start must hold the settled levels of these nodes in its operating point, as it holds vtune's, or the bias dividers must settle within the hold, and the case stands in ``signoff/pending`` under correction_sign. The same settling follows every band switch in the band search.
+     - The oscillator drifts through the whole run. A run of the oscillator side alone at tt, 800 ns with a 25 ps step, moved 6.2 MHz down, 3.4 MHz of it from 100 to 750 ns, while vtune held within 1.5 mV. Its slow nodes are the bank's bias divider, which rose 36 mV from its operating point in the first 90 ns and then fell 48 mV over 650 ns, the varactors' bias divider, 21 mV up and then 10 mV down, and the coupling nodes of the tuning and proportional varactors, which swing about 8 mV against each other with a period near 400 ns. Each of them reaches its level through 50 to 170 kOhm. The placement run reads the frequency 30 to 50 ns in, so the free-running frequency that the check uses is stale at the judged cycles. A current kick in place of the tank's voltage step kept the coupling nodes balanced but left the same drift. With the levels at 750 ns held in the operating point, the run still drifted 2.7 MHz over 110 ns and the varactors' bias divider rose 19 mV again, so the tank's start itself moves these nodes.
+     - Not mended. The bias dividers must settle within the hold, with their resistance weighed against the tank's Q, or the run must start from the oscillator's settled state, and the case stands in ``signoff/pending`` under correction_sign. The same settling follows every band switch in the band search.
    * - Bench ten_cycle's alignment took four and five runs at ff_cold and ss_hot.
      - Each run read the frequency at its own end and took out vtune's drift at the slope of the drifting frequency against vtune, which the bias network's drift made up to four times the tuning gain.
      - Two runs read the frequency over the same window, take out vtune's offset at the fitted tuning gain, and give the code and the gain between the two codes. The placement run's frequency then sets the code and the accumulator's fraction.
