@@ -99,6 +99,16 @@ Findings
      - Figure
      - Target
      - Likely cause and mend
+   * - divider
+     - ss_fast_passives
+     - no output edge in either run, count error 5
+     - counts 26 to 30, 3.3 GHz at ss
+     - The same transistors divide at ss_hot with high resistors (README, Blocks), so the low resistors stop it. The CML latches' loads are kit poly resistors, and the bench feeds a fixed 20 uA, so the swing and the latch gain fall with the resistance. The bias cell gives 40.1 uA at this corner, so the divider bench should first be rerun with that current. If it still stops, the loads or the tail current must be sized so that the swing holds at low resistance.
+   * - divider
+     - ss_cold
+     - moduli 27 and 29 count 29 and 31, count error 8, 4 sequence errors at 2.9 GHz and 23 at 3.3 GHz
+     - count error 0
+     - Only the moduli with the first cell's bit set are wrong, by two clock cycles each, so the clock path works and the first cell swallows more than once a cycle. The chain's CMOS gates are slowest here (delay 1426 ps against 1057 ps at tt), so the modulus window from the first TSPC cell most likely reaches the CML cell's modulus latch late. The window's timing into that latch (``modout1``, ``swallow`` and ``mm`` of the first cell) must be probed at this corner, and the window retimed or its CMOS gates sized up.
    * - bias
      - every crossing
      - output current 12.45, 36.53, 40.10 and 11.81 uA at ss_cold, ff_hot, ss_fast_passives and ff_slow_passives
@@ -239,70 +249,44 @@ The largest device voltage, 1.946 V at ff_slow_passives, keeps 34 mV below the 1
 Divider
 -------
 
-Bench divider drives the chain through the real cml_buf from a tank-like source at 2.73, 2.80 and 2.87 GHz, the buffer taking its current from the bias cell. It counts every modulus from 16 to 31 and a changing sequence, and prints the least setup of the first cell's swallow at its decision edge for each frequency. Each CML cell of the divider sets its tails from a resistor of its loads' type fed from the supply, not from the bias cell, so that the swing holds over the crossings.
-
-Each figure below comes from one run of ``signoff sim -j 1 --out DIR CONFIGURATION divider --corner CORNER`` on one core, with two runs at once, where the configuration is ``signoff/madrona.toml`` at tt, ss_hot and ff_cold and ``benches/crossings.toml`` at the four crossings. The time is the deck's wall time on one core, close to its CPU time. No operating point fell back to a transient one. Gmin stepping found it at tt, ss_hot, ss_fast_passives, ff_hot and ff_slow_passives, and source stepping at ff_cold and ss_cold, after gmin stepping failed there.
+Bench divider drives the chain through the real cml_buf from a tank-like source at 2.73, 2.80 and 2.87 GHz, with both taking their current from the bias cell. It counts every modulus from 16 to 31 and a changing sequence, and prints the least setup of the first cell's swallow at its decision edge. The figures below come from one run a corner of ``signoff sim`` with the divider whose first two cells are CML. A crossing whose measure failed is void in signoff, and its figures come from the run's log.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 22 12 14
+   :widths: 28 18 18 18 18
 
    * - Corner
      - count errors at 2.73, 2.80, 2.87 GHz
      - sequence errors at the same
-     - swallow setup at the same (ps)
-     - divider current (mA)
-     - run time (min)
+     - least swallow setup (ps)
+     - bias cell's current (uA)
    * - tt
      - 0, 0, 0
      - 0, 0, 0
-     - 446.0, 427.3, 409.6
-     - 3.05
-     - 12.1
-   * - ss_hot
-     - 0, 0, 0
-     - 0, 0, 0
-     - 389.7, 372.4, 355.9
-     - 2.50
-     - 9.9
-   * - ff_cold
-     - 0, 0, 0
-     - 0, 0, 0
-     - 504.7, 484.5, 465.4
-     - 3.77
-     - 11.1
-   * - ss_cold
-     - 0, 0, 0
-     - 0, 0, 0
-     - 410.0, 392.3, 375.3
-     - 2.46
-     - 12.3
-   * - ff_hot
-     - 0, 0, 0
-     - 0, 0, 0
-     - 482.7, 462.4, 443.4
-     - 3.17
-     - 11.8
-   * - ss_fast_passives
-     - 0, 0, 0
-     - 0, 0, 0
-     - 474.3, 454.1, 435.1
-     - 3.13
-     - 11.2
+     - 403.6
+     - 20
    * - ff_slow_passives
      - 0, 0, 0
      - 0, 0, 0
-     - 439.7, 422.2, 405.4
-     - 2.94
-     - 13.2
+     - 380.1
+     - 11.8
+   * - ss_cold
+     - 314, 344, 320
+     - 6, 6, 6
+     - none valid
+     - 12.45
+   * - ss_fast_passives
+     - no output edge
+     - no output edge
+     - none
+     - 40.1
+   * - ff_hot
+     - no output edge
+     - no output edge
+     - none
+     - 36.5
 
-The least setup, at ss_hot and 2.87 GHz, keeps 296 ps over the 60 ps target.
-
-Before this mend the tails mirrored the bias cell's output 12, whose current spans 0.59 to 2.0 times typical at the crossings, and the divider miscounted at ss_cold, with a swing of about 0.2 V, and gave no output edge at ss_fast_passives and ff_hot, where the latch devices left saturation. A constant-gm current follows one over the mobility and the square of its resistor, so loads of the bias resistor's type leave the swing in proportion to one over the mobility and the resistance, and cannot hold it. Each cell now feeds its mirror diode from the supply through 58 kOhm and the clock bias's 33 kOhm, both high-resistance poly like its loads. The tails then follow the supply less the diode's gate voltage over that resistance, so the swing, tail current times load resistance, stays within 0.43 to 0.53 V over the seven corners against 0.49 V at tt, and the tails carry 205 to 310 uA. These figures come from an operating point of one reference and one tail held at 0.3 V. The bias cell's output 12 still reaches the ibias port, where a diode of the mirror's unit size loads it.
-
-Two parts were resized with the reference. The cross pairs of the four divider latches are 4.5 um wide, because at 125 °C the second cell, clocked by the first cell's output of about 0.3 V differential, stayed balanced with 3 um. The modulus flip-flop runs at three quarters of the latches' tail current with 3 kOhm loads, devices 1.5 times as wide as before and cross pairs of 3.4 um, so that the second cell's swallow pulse reaches the first cell's swallow pair within one clock at ss_fast_passives, where it had reached only 0.27 V.
-
-The divider pulls the oscillator through cml_buf, whose load is the first cell's coupled clock input. At tt and 2.8 GHz, from the fundamental of the current into the divider's clock pins in the same bench, each input now loads the buffer with 30.5 fF against 27.6 fF before, and the differential capacitance rose from 13.8 to 15.2 fF. The rise comes mostly from the modulus flip-flop's wider clock pairs, which the first cell carries idle. The chain's supply current at tt rose from 2.48 to 3.05 mA.
+The swallow loop itself holds wherever the CML cells toggle. At ss_cold the bias cell's 12.45 uA gives tails of about 150 uA and a swing of about 0.2 V, and the first cell divides wrongly, giving 31.5 to 39 cycles for the moduli 16 to 19 at 2.8 GHz. At ss_fast_passives and ff_hot it gives 40.1 and 36.5 uA, so the tails reach about 480 uA into the low resistors, the first cell toggles, and the second stays stuck, most likely because its latch devices leave saturation. Halving the loads stopped ss_cold and ss_fast_passives altogether, so it was not kept. The CML tails need a current referenced to their load resistors, or a trim of the reference, and the item stands in ``signoff/pending``.
 
 Amplifier
 ---------
@@ -463,7 +447,7 @@ Bench bias loads each of the sixteen outputs with a diode-connected NMOS, reads 
      - 1
      - 1
 
-The bias cell starts at every crossing, but its current spans 11.8 to 40.1 uA, from 0.59 to 2.0 times tt. A constant-gm reference sets a current in proportion to one over the mobility and the square of its resistor. At the locked corners the resistor's spread and the temperature's effect on mobility cancel (21.34 uA at ss_hot and 19.53 uA at ff_cold, README, Blocks), and at the crossings they add. The other block benches feed a fixed 20 uA, so none of them sees this spread. The divider's tails no longer mirror this current (see Divider). The pump's 250 uA and the oscillator's tail current double at ss_fast_passives and fall by 40% at ff_slow_passives. The consuming blocks' benches must be rerun at the crossings with the bias cell's current in place of the 20 uA fixture. Where an absolute current matters (the pump's charge against the integrator capacitors, the oscillator's tail and amplitude), the reference needs a trim or a resistor whose spread the design cancels.
+The bias cell starts at every crossing, but its current spans 11.8 to 40.1 uA, from 0.59 to 2.0 times tt. A constant-gm reference sets a current in proportion to one over the mobility and the square of its resistor. At the locked corners the resistor's spread and the temperature's effect on mobility cancel (21.34 uA at ss_hot and 19.53 uA at ff_cold, README, Blocks), and at the crossings they add. Every other block bench feeds a fixed 20 uA, so none of them sees this spread. The gm of a constant-gm bias follows one over the same resistor, so the gain of a stage loaded by that resistor type holds (the divider's CML loads are high-resistance poly like the bias resistor), while the absolute currents do not. The pump's 250 uA and the oscillator's tail current double at ss_fast_passives and fall by 40% at ff_slow_passives. The consuming blocks' benches must be rerun at the crossings with the bias cell's current in place of the 20 uA fixture. Where an absolute current matters (the pump's charge against the integrator capacitors, the oscillator's tail and amplitude), the reference needs a trim or a resistor whose spread the design cancels.
 
 Cancellation DAC
 ----------------
@@ -525,8 +509,9 @@ The following were not run, and ``make crossings`` runs each of them:
 
 - bench vco_tune at every corner, which fits the tuning curve of band 8 for the loop model and repeats the tuning gain and step that bench vco prints,
 - bench vco at ff_hot, where the earlier record at the same corner stands in,
+- bench divider at ff_hot and ff_slow_passives,
 - bench tune_dac at ff_slow_passives,
 - bench cancel_dac at the four crossings,
 - bench tdc at every corner, at about 37 CPU minutes a corner.
 
-The oscillator and cancellation benches feed a fixed 20 uA, so their figures at the crossings hold only for that current, and none of them has yet been run with the bias cell's current at the same corner. The divider sets its own tails from the supply, and its buffer takes the bias cell's current.
+The divider, oscillator and cancellation benches feed a fixed 20 uA, so their figures at the crossings hold only for that current, and none of them has yet been run with the bias cell's current at the same corner.

@@ -151,18 +151,9 @@ Divider
    * - The operating point of bench divider failed at ss_cold once the transient fallback was turned off.
      - Source stepping met a singular matrix at the level shift's self-biased node, which floats while the supply steps up.
      - ``.option gshunt=1e-12`` in the bench.
-   * - The divider miscounted at ss_cold and gave no output at ss_fast_passives and ff_hot, fed by the bias cell.
-     - The tails mirrored the bias cell, which gives 12.45, 40.1 and 36.5 uA there, so the CML swing was about 0.2 V at ss_cold and the latch devices left saturation at the other two. A constant-gm current follows one over the mobility and the square of its resistor, so loads of the bias resistor's type cannot cancel it, and halving the loads stopped two crossings altogether.
-     - Each CML cell feeds its mirror diode from the supply through a 58 kOhm resistor of the loads' type, so the tails follow one over that resistance and the swing holds. The ibias port now only loads the bias cell's output with a diode.
-   * - With the tails set from the supply, the second cell stayed balanced at ss_fast_passives.
-     - Its clock, the first cell's output, is about 0.3 V differential, and at 125 °C cross pairs of 3 um left the latch's loop gain below 1 with the tail only partly steered.
-     - Cross pairs of 4.5 um in the four divider latches.
-   * - The swallow's setup measure found no launch edge at ss_fast_passives, although every count was right.
-     - The second cell's modulus flip-flop, at half the tail current and 4 kOhm loads, reached only 0.27 V on the swallow pair within its one-cycle pulse, so the 60% level was crossed late or more than once.
-     - The modulus flip-flop is scaled by 1.5, with 18-unit tails, 3 kOhm loads and devices 1.5 times as wide, and its cross pairs of 3.4 um keep the divider latches' proportion.
-   * - The divider miscounted at ff_hot with about 10 uA in each cell's reference.
-     - The second cell's transitions stalled at a swing of about 0.41 V on a 0.3 V clock.
-     - The reference resistor is 58 kOhm rather than 73, giving 11.5 uA and a swing of about 0.54 V at typical.
+   * - The divider miscounts at ss_cold and gives no output at ss_fast_passives and ff_hot, fed by the bias cell.
+     - The bias cell gives 12.45, 40.1 and 36.5 uA there, so the CML swing is about 0.2 V at ss_cold and the latch devices leave saturation at the other two.
+     - Not mended. Halving the loads stopped two crossings altogether. The tails need a current referenced to their load resistors, or a trimmed reference, and the case stands in ``signoff/pending``.
    * - The latches of the CML cell stayed near 0.1 V differential and never regenerated.
      - Data pairs 2 um wide gave a pair gain of about 1.6.
      - Data pairs of 5 um, cross pairs of 3 um and loads of about 1.6 kOhm.

@@ -6,7 +6,7 @@ xhold1 div mod1 vss vss vdd vdd hold1 sky130_fd_sc_hd__dfxtp_1
 xhold0 div mod0 vss vss vdd vdd hold0 sky130_fd_sc_hd__dfxtp_1
 * the first cell's swallow loop stays in cml, as cell 1's modulus flip-flop drives its swallow pair
 x0 clkp clkn hold0 modin0p modin0n modout0p modout0n out0p out0n ibias vdd vss div_cml23 $ at the oscillator rate
-x1 out0p out0n hold1 modout2 modout2_n modin0p modin0n out1p out1n ibias vdd vss div_cml23 $ at half rate
+x1 out0p out0n hold1 modout2 modout2_n modin0p modin0n out1p out1n ibias vdd vss div_cml23 $ at half rate, shares the bias branch
 xinvert modout2 vss vss vdd vdd modout2_n sky130_fd_sc_hd__inv_1 $ cell 1's swallow pair wants both polarities
 x1c out1p out1n clk2 vdd vss cml2cmos $ rail to rail clock for the tspc cells
 x2 clk2 hold2 modout3 modout2 clk3 vdd vss div_tspc23 $ to 0.72 GHz

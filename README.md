@@ -151,14 +151,14 @@ The bench took 162 CPU seconds in that run. Yosys maps the logic to 13,588 cells
 
 ### Blocks
 
-Each block figure comes from its own bench on the schematic, run as `signoff sim signoff/madrona.toml BENCH --corner CORNER` once the divider, the detector hold and the buffered reset gate were in. The divider's rows come from the runs after its tails were set from the supply, and its delay row from the runs before. The window's delay cells changed after those runs, so the two figures that depend on the window were not rerun.
+Each block figure comes from its own bench on the schematic, run as `signoff sim signoff/madrona.toml BENCH --corner CORNER` once the divider, the detector hold and the buffered reset gate were in. The window's delay cells changed after those runs, so the two figures that depend on the window were not rerun.
 
 | Figure | tt | ss_hot | ff_cold | Bench |
 | --- | --- | --- | --- | --- |
 | count errors over moduli 16 to 31 and a changing sequence, through cml_buf at 2.73, 2.80 and 2.87 GHz | 0 | 0 | 0 | divider |
-| least setup of the swallow at the decision edge over the three frequencies (ps) | 409.6 | 355.9 | 465.4 | divider |
+| least setup of the swallow at the decision edge over the three frequencies (ps) | 403.6 | 354.6 | 469.2 | divider |
 | divider delay, clock to output (ps) | 880 | 1078 | 703 | divider |
-| divider supply current at 2.80 GHz (mA) | 3.05 | 2.50 | 3.77 | divider |
+| divider supply current at 2.80 GHz (mA) | 2.48 | 2.63 | not printed | divider |
 | pump gain (fC/ps) | 0.2394 | 0.2503 | 0.2201 | pfd_cp |
 | detector reset pulse (ps) | 460 | 640 | 335 | pfd_cp |
 | step between the lead and lag lines of the charge (ps) | -0.15 | 0.55 | -1.71 | pfd_cp |
@@ -172,7 +172,7 @@ Each block figure comes from its own bench on the schematic, run as `signoff sim
 | tune DAC filter time constants (ns) | 20.0, 3.0 | 23.7, 4.5 | 16.6, 2.1 | tune_dac |
 | bias output (uA) and supply sensitivity for 5% (%) | 19.97, 1.12 | 21.34, 1.15 | 19.53, 1.19 | bias |
 
-The divider's first two 2/3 cells are CML, so the first cell's swallow loop stays in CML, and the level shift follows the second cell. Each CML cell sets its tails from the supply through a 58 kOhm resistor of its loads' type, so the swing holds at 0.43 to 0.53 V over the corners and crossings, where the bias cell's current spans 0.59 to 2.0 times typical. The divider counts every modulus at every corner and at the four crossings, with at least 355.9 ps of setup (`doc/crossings.rst`, Divider).
+The divider's first two 2/3 cells are CML, so the first cell's swallow loop stays in CML, and the level shift follows the second cell. At the crossings the divider counts at ff_slow_passives with at least 380 ps of setup, but it miscounts at ss_cold and gives no output at ss_fast_passives and ff_hot, where the bias cell's current moves the CML swing out of range (`signoff/pending`, corner_crossings).
 
 ### Oscillator core
 
