@@ -155,7 +155,7 @@ Divider
      - The bias cell gives 12.45, 40.1 and 36.5 uA there, so the CML swing is about 0.2 V at ss_cold and the latch devices leave saturation at the other two.
      - Not mended. Halving the loads stopped two crossings altogether. The tails need a current referenced to their load resistors, or a trimmed reference, and the case stands in ``signoff/pending``.
    * - The divider with its CML tails set from the supply through 58 kOhm, cross pairs of 4.5 um and a modulus flip-flop scaled by 1.5 counted every modulus and sequence in bench divider at the three corners and the four crossings, with at least 355.9 ps of setup, but the ten-cycle run at ss_hot counted one cycle wrong with it.
-     - Not traced. The ten-cycle run's tank swing and clock buffer differ from the bench's 1.0 V source.
+     - At the release the cycle meant to count 27 counted 26 and the next, meant to count 29, counted 30, and every later cycle counted right. The logic presents the new modulus about 0.5 ns after the divider edge, and with the faster cells part of it reached the chain within the cycle that the edge ended. Bench divider changes the modulus only through its own register and did not show the race.
      - Taken back, so the divider again mirrors the bias cell and miscounts at three crossings (``signoff/pending``, corner_crossings).
    * - The latches of the CML cell stayed near 0.1 V differential and never regenerated.
      - Data pairs 2 um wide gave a pair gain of about 1.6.
