@@ -64,30 +64,30 @@ The full sweep of the same bench, `signoff sim signoff/madrona.toml tdc_fraction
 
 The ten-cycle run (bench ten_cycle, `benches/ten_cycle.py`, `make ten-cycle` at tt) holds every block on transistors through `spice/madrona.spice` for ten judged reference cycles, in CI at every corner. It first sets the preset's tune code with vtune behind the tune DAC on transistors, as in the loop. Two short runs of the oscillator, its buffers and the tune DAC at the logic's hold levels, the first at the preset's code, read the frequency over the same window 15 to 20 ns after the start and give the code that lies half a code below N times the reference and the tuning gain between the two codes. The tank's start moves about 47 mV onto vtune at tt, which drains through the tune DAC's filter for tens of ns, so the first run also measures that offset and the later runs hold vtune below its level by it. A run of the oscillator side with the divider and the logic, from the same operating point as the whole loop, then measures the frequency while the logic holds the loop and gives the divider edge that the first judged reference edge meets. The code and the accumulator's fraction that put the loop's mean frequency on N times the reference follow from it. Where that moves the code by up to 1.5 MHz, every divider edge is moved by its share of the change since the start, and a larger move takes a second run. The whole loop then starts from the operating points of its two halves with `uic`, and its reference edges move while the logic still holds the loop, so that the TDC and the detector leave their hold on the cycle of the first judged edge with the divider edge 45 ps late. Each bit is read 0.2 ns before the next rising edge, the taps, the code and the accumulator just after it, and the detector, the proportional path and the integral path are judged from the third cycle on, after the modulator's delay. After the ten cycles a rising triangular chirp of 10 kHz a cycle starts, and the power is taken over its three cycles. Every run of the bench takes a 10 ps step, which in development runs at tt gave the same bits and taps, and phases within 3.0 ps, as a 7 ps step and cut the whole loop's CPU time by 27%.
 
-The figures below come from bench ten_cycle in a clean run of `.ci/run` at this state (`signoff run signoff/madrona.toml`, every block on transistors on the schematic), with the other benches sharing the cores. Its run at ff_cold had not finished when this page was written. Both corners count right. The detector, the proportional path and the integral path correct the right way at tt, and the oscillator does not: its frequency drifts down through the whole run, 6.2 MHz over 800 ns in a run of the oscillator side alone at tt, while the bank's and the varactors' bias dividers and the varactors' coupling nodes settle through 50 to 170 kOhm after the start (`doc/failures.rst`, Transistor loop). At ss_hot the drift runs the other way and the bit mean over the judged cycles is zero, so correction_sign stays open (`signoff/pending`). The placement run at tt and at ss_hot moved the code by two codes and placed the reference by prediction, which left the first phase error 4.2 and 8.1 ps short of the 45 ps aimed. At ff_cold the first placement run lay 4.7 MHz below N times the reference, so a second one ran.
+The figures below come from bench ten_cycle in a clean run of `.ci/run` at this state (`signoff run signoff/madrona.toml`, every block on transistors on the schematic), with the other benches sharing the cores. Every corner counts right. The detector, the proportional path and the integral path correct the right way at tt and ff_cold, and the oscillator does not: its frequency drifts down through the whole run, 6.2 MHz over 800 ns in a run of the oscillator side alone at tt, while the bank's and the varactors' bias dividers and the varactors' coupling nodes settle through 50 to 170 kOhm after the start (`doc/failures.rst`, Transistor loop). At ss_hot the drift runs the other way and the bit mean over the judged cycles is zero, so correction_sign stays open (`signoff/pending`). The placement run at tt and at ss_hot moved the code by two codes and placed the reference by prediction, which left the first phase error 4.2 and 8.1 ps short of the 45 ps aimed. At ff_cold the first placement run lay 4.7 MHz below N times the reference, so a second one ran.
 
-| Figure | tt | ss_hot |
-| --- | --- | --- |
-| count error over the ten cycles | 0 | 0 |
-| phase error of the first judged cycle (ps) | 40.8 | 36.9 |
-| first integrator at the release (mV) | -6.2 | 1.0 |
-| bit mean and taps mean from the third cycle | 0.5, 4.38 | 0, 4.13 |
-| oscillator over the last three cycles against its free-running frequency (kHz) | -635 | +1106 |
-| checks that fail | oscillator | detector |
-| CPU time of the bench and of the whole loop's run (minutes) | 56.7, 37.2 | 55.1, 36.5 |
+| Figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| count error over the ten cycles | 0 | 0 | 0 |
+| phase error of the first judged cycle (ps) | 40.8 | 36.9 | 43.6 |
+| first integrator at the release (mV) | -6.2 | 1.0 | -1.7 |
+| bit mean and taps mean from the third cycle | 0.5, 4.38 | 0, 4.13 | 0.5, 4.75 |
+| oscillator over the last three cycles against its free-running frequency (kHz) | -635 | +1106 | -2494 |
+| checks that fail | oscillator | detector | oscillator |
+| CPU time of the bench and of the whole loop's run (minutes) | 56.7, 37.2 | 55.1, 36.5 | 66.5, 35.7 |
 
-| Cycle | tt phase (ps), bit, taps, code | ss_hot phase (ps), bit, taps, code |
-| --- | --- | --- |
-| 0 | 40.8, 1, 4, 520 | 36.9, 1, 5, 643 |
-| 1 | 57.6, 0, 4, 520 | 51.8, 0, 5, 645 |
-| 2 | 49.4, 0, 3, 518 | 41.2, 0, 4, 643 |
-| 3 | 64.1, 1, 4, 519 | 51.7, 1, 5, 643 |
-| 4 | 54.6, 1, 4, 520 | 38.5, 0, 4, 645 |
-| 5 | 51.2, 0, 4, 519 | 30.3, 1, 5, 643 |
-| 6 | 67.9, 1, 4, 519 | 40.8, 0, 4, 644 |
-| 7 | 59.4, 1, 5, 519 | 26.9, 1, 4, 644 |
-| 8 | 75.0, 1, 5, 520 | 35.4, 0, 3, 643 |
-| 9 | 65.3, 1, 6, 518 | 20.7, 1, 4, 645 |
+| Cycle | tt phase (ps), bit, taps, code | ss_hot phase (ps), bit, taps, code | ff_cold phase (ps), bit, taps, code |
+| --- | --- | --- | --- |
+| 0 | 40.8, 1, 4, 520 | 36.9, 1, 5, 643 | 43.6, 1, 4, 502 |
+| 1 | 57.6, 0, 4, 520 | 51.8, 0, 5, 645 | 62.9, 0, 4, 502 |
+| 2 | 49.4, 0, 3, 518 | 41.2, 0, 4, 643 | 54.4, 1, 4, 503 |
+| 3 | 64.1, 1, 4, 519 | 51.7, 1, 5, 643 | 72.1, 0, 4, 503 |
+| 4 | 54.6, 1, 4, 520 | 38.5, 0, 4, 645 | 65.0, 1, 4, 503 |
+| 5 | 51.2, 0, 4, 519 | 30.3, 1, 5, 643 | 66.2, 1, 5, 502 |
+| 6 | 67.9, 1, 4, 519 | 40.8, 0, 4, 644 | 87.8, 1, 5, 502 |
+| 7 | 59.4, 1, 5, 519 | 26.9, 1, 4, 644 | 83.3, 0, 5, 504 |
+| 8 | 75.0, 1, 5, 520 | 35.4, 0, 3, 643 | 105.7, 1, 5, 501 |
+| 9 | 65.3, 1, 6, 518 | 20.7, 1, 4, 645 | 101.7, 1, 6, 504 |
 
 The supply power over the chirp's cycles at tt, the logic's from `benches/logic_power.py` (Yosys on the kit's typical Liberty, the synthesised netlist at gate level through the logic bench's triangular chirp, OpenSTA's `report_power` over 5,000 cycles in lock), is given below from a development run at tt with two placement runs, which totals 38.8 mW against 38.7 mW in the clean run. The routed netlist's figure waits for the flow.
 
