@@ -410,8 +410,8 @@ class Run:
         shift_ns = (edges[nearest] - PHASE_PS * 1e-12 - first) * 1e9
         index = round((first * 1e9 - REFERENCE_DELAY_NS) / PERIOD_NS)
         self.release_ns, self.shift_ns = releases[0] * 1e9, shift_ns
-        self.accumulator = (self.start.code << 16) + round(self.fraction * 65536)
-        vvp = compile_logic(corner, preset, sampled=False, cancel_gain=cancel_gain, accumulator=self.accumulator,
+        accumulator = (self.start.code << 16) + round(self.fraction * 65536)
+        vvp = compile_logic(corner, preset, sampled=False, cancel_gain=cancel_gain, accumulator=accumulator,
                             ramp=ramp, slope=slope, ramp_start=cycles)
         if moved_hz:
             state = self.start.operating_point(vvp, "whole_operating_point")
