@@ -3,10 +3,15 @@ cancellation dac, charge per reference cycle against code
 .param unsigned={code+64*(1-sgn(code+0.5))}
 .option method=trap
 
-* supply and bias fixtures
+* supply
 vsupply vdd 0 {vdd}
-ibiasdac vdd ibiasdac 20u
-ibiaspump vdd ibiaspump 20u
+
+* bias fixtures, 20 uA each unless the configuration's include defines bias_pump_cancel first
+.subckt bias_pump_cancel pump cancel vdd
+ibiasdac vdd cancel 20u
+ibiaspump vdd pump 20u
+.ends bias_pump_cancel
+xbias ibiaspump ibiasdac vdd bias_pump_cancel
 
 * reference and divider in phase, behind 50 ohm and a kit buffer each
 vref refsource 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)

@@ -2,9 +2,14 @@ pfd and charge pump, charge per reference cycle against phase offset
 .param offset=0
 .option method=trap
 
-* supply and bias fixture
+* supply
 vsupply vdd 0 {vdd}
-ibias vdd ibias 20u
+
+* bias fixture, 20 uA unless the configuration's include defines bias_pump first
+.subckt bias_pump pump vdd
+ibias vdd pump 20u
+.ends bias_pump
+xbias ibias vdd bias_pump
 
 * reference and divider edges behind 50 ohm and a kit buffer
 vref refsource 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)

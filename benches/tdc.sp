@@ -12,15 +12,18 @@ vground vss 0 0
 vlogic logic 0 {vdd}
 vfixture fixture 0 {vdd}
 
-* bias currents, bench fixtures standing in for the bias cell
-ibias1 fixture ibias1 20u
-ibias2 fixture ibias2 20u
-ibias3 fixture ibias3 20u
-ibias4 fixture ibias4 20u
-ibias5 fixture ibias5 20u
-ibias6 fixture ibias6 20u
-ibias7 fixture ibias7 20u
-ibias8 fixture ibias8 20u
+* bias fixtures, 20 uA each unless the configuration's include defines bias_pump_tdc first
+.subckt bias_pump_tdc pump tdc1 tdc2 tdc3 tdc4 tdc5 tdc6 tdc7 vdd
+ibias1 vdd tdc1 20u
+ibias2 vdd tdc2 20u
+ibias3 vdd tdc3 20u
+ibias4 vdd tdc4 20u
+ibias5 vdd tdc5 20u
+ibias6 vdd tdc6 20u
+ibias7 vdd tdc7 20u
+ibias8 vdd pump 20u
+.ends bias_pump_tdc
+xbias ibias8 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 fixture bias_pump_tdc
 
 * reference and divider, 100 MHz behind 50 ohm, the divider later by the offset
 * the pfd takes the reference through its own 50 ohm and not from the tdc clock,

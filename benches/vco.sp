@@ -6,9 +6,14 @@ vco bench, band coverage, tuning and proportional step
 * supplies, the core on its own source for its current
 vcore vddcore 0 {vdd}
 vsupply vdd 0 {vdd}
-ibv vdd ibv 20u
-ibo vdd ibo 20u
-ibd vdd ibd 20u
+
+* bias fixture, 20 uA each unless the configuration's include defines bias_oscillator first
+.subckt bias_oscillator vco buffer_out buffer_divider vdd
+ibv vdd vco 20u
+ibo vdd buffer_out 20u
+ibd vdd buffer_divider 20u
+.ends bias_oscillator
+xbias ibv ibo ibd vdd bias_oscillator
 
 * oscillator, coil and both buffers
 xcoil tankp tankn vddcore coil
