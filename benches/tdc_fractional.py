@@ -39,6 +39,10 @@ PARALLEL = 3
 OFFSETS = "-80,-60,-40,0,40,60,80"
 KEPT = [f"cancel{i}" for i in range(6, -1, -1)] + ["dither", "tdc_rst"]
 STATES = [("state1p", "state1n"), ("state2p", "state2n"), ("state3p", "state3n")]
+# the start of a run is undefined when a node of its operating point lies this far outside the rails
+RAIL_MARGIN_V = 0.3
+# the phase model's nodes carry frequency, phase and time, not volts
+PHASE_MODEL = "xoscillator."
 CLAMPS = {index + 1: (f"@m.xtdc.xclamp{index + 1}p.msky130_fd_pr__nfet_01v8[id]",
                       f"@m.xtdc.xclamp{index + 1}n.msky130_fd_pr__nfet_01v8[id]") for index in range(3)}
 
@@ -287,9 +291,14 @@ def frozen_deck(corner, vvp, offset_ps, stop_ns, step_at_ns=None, step_to_ps=Non
     vectors += ["i(vsense_pump_p)", "i(vsense_pump_n)", "i(vsense_cancel_p)", "i(vsense_cancel_n)"]
     vectors += [f"v({name})" for name in ERRORS.split() + CANCEL.split()]
     vectors += [probe for pair in CLAMPS.values() for probe in pair]
+    middle = corner.vdd / 2
+    integrators = ["tdc_p", "tdc_n", "xtdc.common"] + [f"xtdc.{node}" for pair in STATES for node in pair]
+    integrators += [f"xtdc.ground{index}{side}" for index in (2, 3) for side in "pn"]
     lines += [
         "* a start near the common mode keeps the hold resistors' model from overflowing in the first iterations",
-        f".nodeset v(tdc_p)={corner.vdd / 2} v(tdc_n)={corner.vdd / 2} v(xtdc.common)={corner.vdd / 2}",
+        "* and every integrator there too, because gmin stepping alone can reach a false solution that the kit's",
+        "* xhigh_po resistor allows with over 12 V across it, where its body resistance turns negative",
+        ".nodeset " + " ".join(f"v({node})={middle}" for node in integrators),
         ".options method=trap klu",
         ".save " + " ".join(vectors),
         f".tran 1n {stop_ns:.1f}n 0 0.1n",
@@ -356,6 +365,37 @@ class Run:
         return vground_mv, states, clamps
 
 
+def operating_point(text):
+    """Node voltages of the transient's initial solution, from the table that ngspice prints in the log."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if "Initial Transient Solution" in line]
+    if not starts:
+        raise RuntimeError("the log holds no initial transient solution")
+    nodes = {}
+    for line in lines[starts[0] + 1:]:
+        fields = line.split()
+        if not fields:
+            if nodes:
+                break
+            continue
+        # branch currents carry a # in their names
+        if len(fields) != 2 or "#" in fields[0]:
+            continue
+        try:
+            nodes[fields[0]] = float(fields[1])
+        except ValueError:
+            continue
+    if not nodes:
+        raise RuntimeError("the initial transient solution lists no node")
+    return nodes
+
+
+def outside_rails(nodes, vdd, margin=RAIL_MARGIN_V):
+    """The nodes of a circuit's operating point that lie more than the margin outside the rails."""
+    return {node: value for node, value in nodes.items()
+            if not node.startswith(PHASE_MODEL) and not -margin <= value <= vdd + margin}
+
+
 def simulate(corner, name, lines, reuse=False):
     body = "\n".join(lines).replace("{name}", name)
     if reuse:
@@ -366,6 +406,13 @@ def simulate(corner, name, lines, reuse=False):
     text, seconds = run_ngspice(corner, name, body, reuse)
     if "mismatched" in text.lower():
         raise RuntimeError("the logic's outputs do not match the deck's nodes")
+    outside = outside_rails(operating_point(text), corner.vdd)
+    if outside:
+        named = sorted(outside.items(), key=lambda item: -max(-item[1], item[1] - corner.vdd))
+        raise RuntimeError(f"the operating point has {len(outside)} nodes more than {RAIL_MARGIN_V} V outside the "
+                           f"rails, so the run has no defined start: "
+                           + ", ".join(f"{node} at {value:.3f} V" for node, value in named[:4])
+                           + f" on a {corner.vdd} V supply")
     return measure.read_table(corner.directory / f"{name}.txt"), seconds
 
 

@@ -318,3 +318,34 @@ def test_check_phase_holds_the_offset():
         bench.check_phase(run, np.array([100, 100, 100, -40]))
     with pytest.raises(ValueError):
         bench.check_phase(types.SimpleNamespace(name="x", phase_ps=np.array([np.nan])), np.array([0.0]))
+
+
+LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+xtdc.state3p                           1.98053
+xtdc.state3n                           3.39338
+xtdc.xquantizer.gaten                 -9.49585
+xoscillator.sawtooth                        -5
+vsupply#branch                       0.0194275
+
+
+No. of Data Rows : 9661
+"""
+
+
+def test_operating_point_reads_the_nodes_of_the_initial_solution():
+    nodes = bench.operating_point(LOG)
+    assert nodes["xtdc.state3n"] == pytest.approx(3.39338)
+    assert "vsupply#branch" not in nodes and "Node" not in nodes and len(nodes) == 5
+    with pytest.raises(RuntimeError):
+        bench.operating_point("No. of Data Rows : 9661\n")
+
+
+def test_outside_rails_flags_nodes_beyond_the_margin_but_not_the_phase_model():
+    nodes = bench.operating_point(LOG)
+    assert bench.outside_rails(nodes, 1.8) == {"xtdc.state3n": 3.39338, "xtdc.xquantizer.gaten": -9.49585}
+    assert bench.outside_rails({"xtdc.state1p": -0.29, "xtdc.state1n": 2.09}, 1.8) == {}
