@@ -28,8 +28,12 @@ RESET_RELEASE_NS = 80
 SETTLING_STEP_NS = 0.1
 LOCK_WINDOW_US = 0.5
 LEVELS = ("tdc", "divider", "coil")
+# the logic's outputs move one clock to output after its clock edge: the kit's dfxtp_1 at its least transition and
+# load, in the Liberty nearest each corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95). With 1 ps the modulus bits
+# reached the divider's hold flip-flops 0.11 ns after their clock and raced them at ss_hot.
+CLOCK_TO_OUTPUT_NS = {"tt": 0.27, "ss_hot": 0.57, "ff_cold": 0.17}
 # the cancellation's gain at each corner, 256 for one, from bench tdc_fractional until the LMS trains it
-CANCEL_GAIN = {"tt": 192, "ss_hot": 169, "ff_cold": 253}
+CANCEL_GAIN = {"tt": 185, "ss_hot": 142, "ff_cold": 252}
 STANDARD_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BIAS = {"pump": 0, "cancel": 1, "tdc": range(2, 9), "vco": 9, "buffer_out": 10, "buffer_divider": 11, "divider": 12}
 
@@ -239,7 +243,7 @@ def common(corner, vvp, reference, loaded, reset_release_ns=RESET_RELEASE_NS, cl
         f"abridge_in [{clock} div reset_source q] [d_ref d_div d_reset d_bit] bridge_in",
         f"acosim [d_ref d_div d_reset d_bit] [{' '.join('d_' + n for n in OUTPUTS)}] null cosim",
         f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)",
-        f'.model cosim d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=1e-12)',
+        f'.model cosim d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay={CLOCK_TO_OUTPUT_NS[corner.name]}e-9)',
         "* logic outputs through kit buffers",
         f"abridge_out [{' '.join('d_' + n for n in OUTPUTS)}] "
         f"[{' '.join(n if n.startswith(UNBUFFERED) else 'l_' + n for n in OUTPUTS)}] bridge_out",

@@ -35,6 +35,8 @@ PLACEMENT_TRIES = 2
 PREDICTED_HZ = 1.5e6
 # the bit settles within a few cycles of the release, through the modulator's signal transfer
 MODULATOR_DELAY = 2
+# the logic lets the tdc go just after the sixth reference edge, and the first judged edge follows
+FIRST_EDGE = 6
 MODULUS_SAMPLE_NS = 2.0
 # the triangular chirp's ramp, 100 MHz in 100 us, which starts after the judged cycles for the power's cycles
 CHIRP_HZ_PER_CYCLE = 100e6 / 10000
@@ -42,6 +44,9 @@ POWER_CYCLES = 3
 SUPPLIES = ("oscillator", "buffer", "divider", "detector", "tdc", "tune")
 ACCUMULATOR = " ".join(f"a{i}" for i in range(25, 9, -1))
 MADRONA = ROOT / "spice" / "madrona.spice"
+# the tank starts from a charge put into it, since a start from unequal coil nodes leaves the step on every node
+# that a capacitor couples to the tank, and those drain through 100 kOhm for hundreds of ns
+KICK = "ikick coil_n coil_p pulse(0 20m 0 10p 10p 30p 1)"
 
 
 def subcircuits(text):
@@ -169,8 +174,8 @@ class Start:
             lines += ["cdivider_p clock_p 0 40f", "cdivider_n clock_n 0 40f",
                       "xbias_load_divider ibias12 ibias12 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1"]
             lines += [
-                "* the tank is kicked so it starts at once",
-                f".ic v(coil_p)={self.corner.vdd + 0.2} v(coil_n)={self.corner.vdd - 0.2} v(vtune)={level - self.offset}",
+                KICK,
+                f".ic v(vtune)={level - self.offset}",
                 ".options method=trap",
                 f".tran 1n {length_ns}n 0 {PERIOD_NS / CARRIER_HZ * REFERENCE_HZ / STEPS_PER_CYCLE:.4f}n",
                 ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
@@ -319,8 +324,7 @@ def deck(start, vvp, state, stop_ns, name, reference=None, whole=True):
                      f"{PERIOD_NS - 0.05}n {2 * PERIOD_NS}n)")
         nodes = {node.removeprefix("xpll."): value for node, value in state["oscillator"].items()}
         probes = ["reference_pfd", "vtune", "tdc_rst"]
-    # the tank is kicked so it starts at once
-    nodes.update(coil_p=corner.vdd + 0.2, coil_n=corner.vdd - 0.2)
+    lines.append(KICK)
     items = [f"v({node})={value:.10g}" for node, value in nodes.items()]
     inductors = state["inductors"] if whole else {
         inductor.replace(".xpll.", "."): current for inductor, current in state["inductors"].items()}
@@ -374,8 +378,10 @@ class Run:
             name = f"placement_{placement_run}"
             state = self.start.operating_point(vvp, f"{name}_operating_point")
 
-            # placement: the oscillator side is the same in the whole loop until the logic lets the tdc go
-            stop_ns = RESET_RELEASE_NS + 7 * PERIOD_NS + 6
+            # placement: the oscillator side is the same in the whole loop until the logic lets the tdc go. The first
+            # run goes on to the last judged cycle, so that it also gives the open loop's frequency over the window
+            # in which the whole loop's correction is judged
+            stop_ns = REFERENCE_DELAY_NS + (FIRST_EDGE + (cycles if placement_run == 0 else 1)) * PERIOD_NS + 6
             run_ngspice(corner, name, deck(self.start, vvp, state, stop_ns, name, whole=False), reuse)
             placement = measure.read_table(corner.directory / f"{name}.txt")
             t = placement["time"]
@@ -390,6 +396,8 @@ class Run:
             self.start.code = int(np.floor(position))
             self.fraction = position - self.start.code
             moved_hz = (self.start.code - code) * step_hz
+            if placement_run == 0:
+                self.placement = placement
             print(f"# placement {placement_run}: code {code}, held frequency {(hold_hz - CARRIER_HZ) / 1e6:+.3f} MHz "
                   f"from N times the reference, code {self.start.code} and fraction {self.fraction:.3f} to follow",
                   flush=True)
@@ -484,14 +492,23 @@ def ten_cycles(run):
     # a late divider edge asks for a faster oscillator from both paths, and the chirp's first step at the last
     # edge is taken out of the accumulator
     reference, bits, taps = cycle["reference"], cycle["bits"], cycle["taps"]
-    late_hz = frequency(t, table["v(out_p)"] - table["v(out_n)"], reference[-4], reference[-1])
+    # the oscillator's change from the cycles before the first judged edge to the last three, against its change
+    # over the same windows in the first placement run, where the loop is open, so that the drift common to both
+    # runs and the code between them drop out
+    windows = ((run.first - 20e-9, run.first), (reference[-4], reference[-1]))
+    opened = run.placement
+    if opened["time"][-1] < reference[-1]:
+        raise RuntimeError("the placement run ends before the last judged cycle")
+    closed_hz = [frequency(t, table["v(out_p)"] - table["v(out_n)"], *window) for window in windows]
+    open_hz = [frequency(opened["time"], opened["v(out_p)"] - opened["v(out_n)"], *window) for window in windows]
+    change_hz = (closed_hz[1] - closed_hz[0]) - (open_hz[1] - open_hz[0])
     integral = cycle["accumulator"][-1] - cycle["accumulator_start"] - run.slope
     sign = np.sign(cycle["phase_ps"][0])
     checks = {
         "detector": np.sign(2 * np.mean(bits[MODULATOR_DELAY:]) - 1) == sign,
         "proportional": np.sign(np.mean(taps[MODULATOR_DELAY:]) - 4) == sign,
         "integral": np.sign(integral) == sign,
-        "oscillator": np.sign(late_hz - run.free_hz) == sign,
+        "oscillator": np.sign(change_hz) == sign,
     }
     for k in range(run.cycles):
         print(f"# cycle {k}: phase {cycle['phase_ps'][k]:.1f} ps, bit {bits[k]}, taps {taps[k]}, "
@@ -506,7 +523,8 @@ def ten_cycles(run):
         "bit_mean": 2 * np.mean(bits[MODULATOR_DELAY:]) - 1,
         "taps_mean": np.mean(taps[MODULATOR_DELAY:]),
         "integral_change_lsb": integral / 65536,
-        "frequency_change_khz": (late_hz - run.free_hz) / 1e3,
+        "frequency_change_khz": change_hz / 1e3,
+        "open_drift_khz": (open_hz[1] - open_hz[0]) / 1e3,
     }
 
 

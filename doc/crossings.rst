@@ -39,6 +39,10 @@ The locked corners pair slow transistors with heat, low supply and slow passives
 
 The configuration ``benches/crossings.toml`` lists these corners with the library, cells and benches of ``signoff/madrona.toml`` and no row, so it judges nothing. CI runs ``signoff run`` on the configurations in ``signoff/`` alone and never reads it. ``make crossings`` runs the nine block benches (vco, vco_tune, divider, pfd_cp, cancel_dac, bias, ota, tdc and tune_dac) at all five corners, and ``CROSSINGS_ARGS`` passes options to ``signoff sim``, for example ``-j 1 --out DIR``. The oscillator benches simulate the extracted core with its buffers on the schematic, and every other figure below comes from the schematic.
 
+The oscillator, its two buffers, the pump, the cancellation DAC and the TDC take their currents from the bias cell at every corner of this configuration, tt included, through the loop's output map: pump 0, cancellation DAC 1, TDC 2 to 8, oscillator 9, output buffer 10 and divider buffer 11. Their decks (vco, vco_tune, pfd_cp, cancel_dac and tdc) define their 20 uA sources as a subcircuit, named bias_oscillator, bias_pump, bias_pump_cancel or bias_pump_tdc. The configuration's ``[spice] include`` adds ``benches/crossings_bias.spice``, which defines the same four names with the bias cell inside and its unused outputs shorted. The include comes ahead of the deck, and ngspice keeps the first definition of a name and warns of the second, so here the bias cell feeds the blocks, while ``signoff/madrona.toml`` and ``signoff/vco_core.toml``, whose headers lack the include, still feed 20 uA and the loop model's fits do not move. signoff supplies only the cells that a deck instantiates itself, so the include reads the bias cell's schematic netlist inside a wrapper of its own, which keeps it apart from the copy that bench divider is given. ngspice's ``.if`` cannot make this choice, because a deck that holds any ``.if`` stops at tt on the kit's resistor models, whose parameters such as ``rrdl`` the typical corner leaves undefined. Bench divider takes its current from the bias cell in every configuration, and bench ota keeps its fixture.
+
+Under ``signoff/madrona.toml`` bench vco_tune at tt (run 9) printed the same ten frequencies, to all six digits of its log, as the deck did before the change. The decks that this configuration generates for vco, pfd_cp, cancel_dac and tdc at tt hold the 20 uA sources, and an operating point of each read 20 uA in every fixture.
+
 Runs
 ----
 
@@ -87,8 +91,179 @@ The whole list costs about 7 CPU hours, because bench vco takes 11 to 15 CPU min
 
 No operating point fell back. The divider's logs show dynamic gmin stepping failing and true gmin stepping completing, which is a converged operating point.
 
+Runs 9 onwards come after the consuming benches moved onto the bias cell. Each is ``signoff sim -j 1 --out DIR CONFIGURATION BENCH --corner CORNER``, one bench at one corner with at most two at once, where madrona is ``signoff/madrona.toml``, crossings is ``benches/crossings.toml``, and fixtures is a copy of crossings without its include, which feeds the decks' 20 uA and tells the bias cell's effect from the corner's. The bias cell's output in each run was read from an operating point of the deck that the run generated, with a zero-volt source in each output, and lies within 0.2 uA of bench bias at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 14 22 12 32
+
+   * - Run
+     - Configuration
+     - Bench
+     - Corner
+     - CPU minutes
+     - Result
+   * - 9
+     - madrona
+     - vco_tune
+     - tt
+     - 2.0
+     - check of the fixture
+   * - 10
+     - crossings
+     - vco_tune
+     - tt
+     - 2.7
+     - figures
+   * - 11
+     - crossings
+     - vco_tune
+     - ss_cold
+     - 2.6
+     - figures
+   * - 12
+     - crossings
+     - vco_tune
+     - ff_hot
+     - 2.9
+     - figures
+   * - 13
+     - crossings
+     - vco_tune
+     - ss_fast_passives
+     - 2.8
+     - figures
+   * - 14
+     - crossings
+     - vco_tune
+     - ff_slow_passives
+     - 2.7
+     - figures
+   * - 15
+     - crossings
+     - cancel_dac
+     - ss_cold
+     - 4.2
+     - figures
+   * - 16
+     - crossings
+     - cancel_dac
+     - ff_hot
+     - 4.0
+     - figures
+   * - 17
+     - crossings
+     - cancel_dac
+     - ss_fast_passives
+     - 4.1
+     - figures
+   * - 18
+     - crossings
+     - cancel_dac
+     - ff_slow_passives
+     - 4.5
+     - figures
+   * - 19
+     - crossings
+     - pfd_cp
+     - ss_cold
+     - 6.7
+     - figures
+   * - 20
+     - crossings
+     - pfd_cp
+     - ff_hot
+     - 6.6
+     - figures
+   * - 21
+     - crossings
+     - pfd_cp
+     - ss_fast_passives
+     - 6.4
+     - figures
+   * - 22
+     - crossings
+     - pfd_cp
+     - ff_slow_passives
+     - 6.8
+     - figures
+   * - 23
+     - crossings
+     - tdc
+     - ss_cold
+     - 7.3
+     - failed, see TDC
+   * - 24
+     - crossings
+     - tdc
+     - ss_fast_passives
+     - 27.3
+     - figures
+   * - 25
+     - crossings
+     - pfd_cp
+     - tt
+     - 5.8
+     - figures
+   * - 26
+     - crossings
+     - cancel_dac
+     - tt
+     - 4.0
+     - figures
+   * - 27
+     - fixtures
+     - cancel_dac
+     - ss_cold
+     - 3.7
+     - figures
+   * - 28
+     - fixtures
+     - cancel_dac
+     - ff_hot
+     - 3.4
+     - figures
+   * - 29
+     - crossings
+     - vco
+     - ff_slow_passives
+     - 9.6
+     - figures
+   * - 30
+     - crossings
+     - vco
+     - ss_fast_passives
+     - 9.6
+     - figures
+   * - 31
+     - crossings
+     - vco
+     - ss_cold
+     - 10.8
+     - figures
+   * - 32
+     - crossings
+     - vco
+     - ff_hot
+     - 11.4
+     - figures
+   * - 33
+     - crossings
+     - tdc
+     - ff_hot
+     - 29.7
+     - no valid figure, stopped at the time-out
+   * - 34
+     - crossings
+     - tdc
+     - ff_slow_passives
+     - 29.9
+     - stopped at the time-out before the 60 ps case
+
 Findings
 --------
+
+The rows below are the crossings' misses of the architecture's design targets and of the specification's oscillator rows. The rows for the divider are its bench's, and every other row comes from a run with the bias cell.
 
 .. list-table::
    :header-rows: 1
@@ -100,46 +275,66 @@ Findings
      - Target
      - Likely cause and mend
    * - divider
+     - ss_cold, ss_fast_passives, ff_hot
+     - count errors 978 at ss_cold, no output edge at the other two
+     - count error 0, swallow setup 60 ps or more
+     - Not mended on this state. The CML tails mirror the bias cell, whose current spreads from 0.59 to 2.0 times typical, so the swing falls to about 0.2 V at ss_cold and the latch devices leave saturation at the other two. A mend that sets each CML cell's tails from a resistor of its loads' type fed from the supply counted at all seven corners in bench divider, but in the whole loop at ss_hot it took a modulus in the wrong cycle, so it was not kept, and the item stands in ``signoff/pending`` (Divider, below).
+   * - vco_core
+     - ff_hot, ss_fast_passives
+     - largest device voltage 2.340 and 2.569 V (runs 32 and 30)
+     - 1.98 V or less
+     - The tail mirrors the bias cell's current, so the core draws 1.75 and 1.86 times the fixtures' current at these corners, and the current-limited tank's amplitude rises with it. The tail needs a current that holds over the bias cell's spread, from a trimmed reference or an amplitude loop.
+   * - vco_core
      - ss_fast_passives
-     - no output edge in either run, count error 5
-     - counts 26 to 30, 3.3 GHz at ss
-     - The same transistors divide at ss_hot with high resistors (README, Blocks), so the low resistors stop it. The CML latches' loads are kit poly resistors, and the bench feeds a fixed 20 uA, so the swing and the latch gain fall with the resistance. The bias cell gives 40.1 uA at this corner, so the divider bench should first be rerun with that current. If it still stops, the loads or the tail current must be sized so that the swing holds at low resistance.
-   * - divider
+     - proportional step at size code 4 of 1.11 MHz in the chirp band (run 30) and 1.09 MHz in band 8 (run 13)
+     - 2.3 MHz at the middle code, after trim
+     - The large amplitude drives the proportional varactors across more of their curve, so each tap changes less capacitance. With the step in proportion to the code, code 7 gives about 1.9 MHz, so the trim cannot reach the target. The same mend as for the device voltage applies.
+   * - vco_core
      - ss_cold
-     - moduli 27 and 29 count 29 and 31, count error 8, 4 sequence errors at 2.9 GHz and 23 at 3.3 GHz
-     - count error 0
-     - Only the moduli with the first cell's bit set are wrong, by two clock cycles each, so the clock path works and the first cell swallows more than once a cycle. The chain's CMOS gates are slowest here (delay 1426 ps against 1057 ps at tt), so the modulus window from the first TSPC cell most likely reaches the CML cell's modulus latch late. The window's timing into that latch (``modout1``, ``swallow`` and ``mm`` of the first cell) must be probed at this corner, and the window retimed or its CMOS gates sized up.
+     - narrowest band 169.4 MHz, band 15 (run 31)
+     - 170 MHz
+     - The lowest band has the most bank capacitance, so the tuning varactor's share of the tank is smallest there, as with the fixtures. The band lies below the chirp's range, and coverage and overlap keep wide margins, so no mend is needed unless the target is to hold for every band.
+   * - charge_pump
+     - every crossing
+     - gain 0.1583, 0.4337, 0.4519 and 0.1284 fC/ps at ss_cold, ff_hot, ss_fast_passives and ff_slow_passives (runs 19 to 22)
+     - 0.25 fC/ps (250 uA)
+     - The pump mirrors the bias cell's current, and its gain per uA of bias stays within 10% of tt's, so the gain follows the bias cell's spread. The TDC's full scale is the ratio of its feedback current to the pump's, which the bias cell moves together, so the loop sees far less of it (see TDC). A trimmed reference, or one whose resistor spread the design cancels, would hold the pump's absolute charge.
+   * - cancel_dac
+     - ff_hot
+     - code 0 gives -2.57 fC and codes -1 and +1 give -0.38 and +0.38 fC, worst deviation 1.27 LSB (run 16)
+     - monotonic, linear
+     - The same corner with 20 uA is linear within 0.08 LSB (run 28), so the bias cell's 36.53 uA drives the DAC out of its range. The node that leaves its range was not traced. The DAC's reference current or its ladder must hold over the bias cell's spread.
+   * - cancel_dac
+     - ss_cold
+     - worst deviation 2.14 LSB, LSB 0.656 fC (run 15)
+     - linear
+     - The same corner with 20 uA deviates by 5.99 LSB (run 27), so the DAC bends at slow, cold transistors whatever its current. Its cause was not traced.
+   * - tdc
+     - ss_cold, ff_hot
+     - no valid figure, the operating point is not physical (runs 23 and 33)
+     - a figure
+     - At both corners the operating point that the bench reaches puts the TDC's common node tens of volts outside the supplies. At ss_cold the deck with its fixtures finds a proper point, so the bias cell upsets the convergence, while at ff_hot the fixtures' deck reaches the same wrong point, so that corner fails whatever the current. The TDC itself was not measured. An initial guess for the TDC's nodes should let the bench run, once it is shown to leave the locked corners' figures unchanged.
+   * - tdc
+     - ss_fast_passives
+     - gain 0.009266 per ps (run 24)
+     - full scale ±80 ps, about 0.011 per ps at tt
+     - The gain is 16% under tt's with the fixture. The pump's gain per uA falls 6% from tt's at this corner, and the rest was not traced, because the TDC has not run at this corner with its fixtures. The loop model must be fitted at this gain before the loop's bandwidth can be judged here.
    * - bias
      - every crossing
      - output current 12.45, 36.53, 40.10 and 11.81 uA at ss_cold, ff_hot, ss_fast_passives and ff_slow_passives
      - 20 uA
-     - The constant-gm current follows one over the mobility and the resistor squared, and at the crossings the resistor's spread and the temperature no longer cancel. The consuming benches must be rerun with the bias cell's current, and the blocks that need an absolute current need a trimmed reference.
-   * - vco_core
-     - ff_slow_passives
-     - highest frequency 2.870 GHz, chirp band margin 10 MHz
-     - 2.87 GHz (met by 30 kHz)
-     - High capacitors and fast transistors pull the top band down by 156 MHz from tt. The top band lies 64 MHz under the architecture's 3.09 GHz at tt, and the bottom keeps 123 MHz or more of margin, so the fixed tank MIM can shrink by about 4%.
-   * - pfd_cp
-     - ss_cold
-     - cancellation window 1.305 ns
-     - about 2 ns
-     - The window is narrowest at the two cold corners with high resistors (1.305 and 1.395 ns), and its path was not traced. Its effect on the cancellation's gain is not known until bench tdc_fractional runs at this corner.
-   * - vco_core
-     - ss_cold
-     - narrowest band 167.3 MHz (band 15)
-     - 170 MHz
-     - The lowest band has the most bank capacitance, so the tuning varactor's share of the tank is smallest there. The band lies at 2.38 to 2.54 GHz, outside the chirp's range, and coverage and overlap keep wide margins, so no mend is needed unless the target is to hold for every band.
+     - The constant-gm current follows one over the mobility and the resistor squared, and at the crossings the resistor's spread and the temperature no longer cancel. The rows above for the oscillator, pump and cancellation DAC follow from it. The blocks that need an absolute current need a trimmed reference.
 
 Oscillator
 ----------
 
-Bench vco sweeps the sixteen bands at vtune 0.2 and 1.6 V, then the chirp band and the proportional step at size code 4. The narrowest band and the largest step between adjacent bands (the larger of the steps at either end of vtune) are read from the band lines that the bench prints. The oscillator rows of the specification are met at every crossing that was run.
+Bench vco sweeps the sixteen bands at vtune 0.2 and 1.6 V, then the chirp band and the proportional step at size code 4. The narrowest band and the largest step between adjacent bands (the larger of the steps at either end of vtune) are read from the band lines that the bench prints. The first table below comes from the 20 uA fixtures, before the benches moved onto the bias cell, and the oscillator rows of the specification are met at every crossing in it.
 
 .. list-table::
    :header-rows: 1
    :widths: 30 12 10 10 10 10 10
 
-   * - Figure
+   * - Figure, 20 uA fixtures
      - Target
      - tt
      - ss_cold
@@ -246,6 +441,159 @@ The proportional step at size code 4 spreads from 1.50 to 3.58 MHz over the cros
 
 The largest device voltage, 1.946 V at ff_slow_passives, keeps 34 mV below the 1.98 V target.
 
+The second table feeds the oscillator and both buffers from the bias cell. The tank is current-limited, so its amplitude follows the bias cell's current through the core's tail. The range, overlap, chirp band and band steps hold at every crossing, and the low amplitude at ff_slow_passives lifts the top band by 34 MHz over the fixtures' run, which clears the thin margin that run left there. Two rows fail at the two hot corners with low resistors, where the bias cell gives the most current: the largest device voltage at ff_hot and ss_fast_passives, and the proportional step at ss_fast_passives, which the trim's largest code cannot bring to target (see Findings). At ss_cold the narrowest band misses as it did with the fixtures, in band 15 below the chirp's range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 12 12 12 12
+
+   * - Figure, bias cell
+     - Target
+     - ss_cold (run 31)
+     - ff_hot (run 32)
+     - ss_fast_passives (run 30)
+     - ff_slow_passives (run 29)
+   * - bias cell's current (uA)
+     -
+     - 12.45
+     - 36.53
+     - 40.10
+     - 11.81
+   * - lowest frequency reached (GHz)
+     - 2.73 or less
+     - 2.373
+     - 2.517
+     - 2.597
+     - 2.305
+   * - highest frequency reached (GHz)
+     - 2.87 or more
+     - 2.967
+     - 3.070
+     - 3.117
+     - 2.904
+   * - least band overlap (%)
+     - 25 or more
+     - 87.4
+     - 91.3
+     - 87.9
+     - 90.0
+   * - chirp band code
+     -
+     - 1
+     - 6
+     - 9
+     - 0
+   * - chirp band on vtune alone (GHz)
+     - 2.74 or less to 2.86 or more
+     - 2.689 to 2.934
+     - 2.669 to 2.924
+     - 2.704 to 2.898
+     - 2.617 to 2.904
+   * - chirp band margin around 2.74 to 2.86 GHz (MHz)
+     - above 0
+     - 50.93
+     - 63.65
+     - 35.88
+     - 44.46
+   * - narrowest band for vtune 0.2 to 1.6 V (MHz)
+     - 170 or more
+     - 169.4
+     - 218.1
+     - 177.3
+     - 198.3
+   * - largest step between adjacent bands (MHz)
+     - 45 or less
+     - 34.2
+     - 26.7
+     - 27.6
+     - 32.2
+   * - tuning gain in the chirp band (MHz/V)
+     -
+     - 254
+     - 305
+     - 159
+     - 239
+   * - proportional step, eight taps at size code 4 (MHz)
+     - 2.3 at the middle code, after trim
+     - 1.86
+     - 2.14
+     - 1.11
+     - 4.14
+   * - tank amplitude, differential peak (V)
+     -
+     - 0.95
+     - 1.54
+     - 1.81
+     - 0.63
+   * - oscillator core current (mA)
+     -
+     - 3.61
+     - 8.12
+     - 9.27
+     - 3.36
+   * - largest voltage across a device (V)
+     - 1.98 or less
+     - 1.771
+     - 2.340
+     - 2.569
+     - 1.930
+
+Bench vco_tune runs band 8 at size code 4 from vtune 0.2 to 1.6 V in steps of 0.2 V, then sets every tap low and then high at 0.9 V, for the loop model's fits. It ran for the first time at the crossings, all with the bias cell. At tt the bias cell's run (run 10) moved no frequency by more than 0.1 MHz from the fixtures' (run 9). The span meets the band's target at every crossing. The curve flattens above 1.2 V at ss_cold and below 0.6 V at ff_slow_passives, and the loop model, which fits each corner's curve, must hold its tuning gain over those ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 12 12
+
+   * - Figure, band 8, bias cell
+     - Target
+     - tt (run 10)
+     - ss_cold (run 11)
+     - ff_hot (run 12)
+     - ss_fast_passives (run 13)
+     - ff_slow_passives (run 14)
+   * - frequency at vtune 0.2 V (GHz)
+     -
+     - 2.5773
+     - 2.5133
+     - 2.6309
+     - 2.7223
+     - 2.4332
+   * - frequency at vtune 0.9 V, every tap low (GHz)
+     -
+     - 2.6843
+     - 2.6787
+     - 2.7534
+     - 2.8533
+     - 2.4527
+   * - frequency at vtune 1.6 V (GHz)
+     -
+     - 2.8086
+     - 2.7157
+     - 2.8760
+     - 2.9188
+     - 2.6671
+   * - span for vtune 0.2 to 1.6 V (MHz)
+     - 170 or more
+     - 231.3
+     - 202.5
+     - 245.1
+     - 196.5
+     - 233.9
+   * - slope from vtune 0.8 to 1.0 V (MHz/V)
+     -
+     - 353
+     - 225
+     - 302
+     - 159
+     - 177
+   * - step as every tap rises at size code 4 (MHz)
+     -
+     - 2.52
+     - 1.57
+     - 2.10
+     - 1.09
+     - 3.40
+
 Divider
 -------
 
@@ -346,7 +694,7 @@ Bench ota runs the amplifier open loop with the first integrator's load. The uni
      - 250
      - 259
 
-The output common mode ranges from 0.856 to 0.944 V against the 0.9 V that the integrators' virtual grounds sit at. The bench feeds a fixed 20 uA in place of the bias cell.
+The output common mode ranges from 0.856 to 0.944 V against the 0.9 V that the integrators' virtual grounds sit at. The bench feeds a fixed 20 uA in place of the bias cell. Inside bench tdc the three amplifiers take the bias cell's current at the crossings.
 
 Detector and pump
 -----------------
@@ -357,7 +705,7 @@ Bench pfd_cp drives the detector and pump with reference and divider edges throu
    :header-rows: 1
    :widths: 34 14 10 10 10 12 12
 
-   * - Figure (run 7)
+   * - Figure (run 7), 20 uA fixture
      - Target
      - tt
      - ss_cold
@@ -400,7 +748,72 @@ Bench pfd_cp drives the detector and pump with reference and divider edges throu
      - 1.545
      - 1.395
 
-The detector and pump work at every crossing. The gain falls 6% below 0.25 fC/ps at both corners with high resistors, which the loop-gain trim takes up. The reset pulse keeps its margin, and is shortest at ff_slow_passives. The window that gates the cancellation DAC narrows to 1.305 ns at ss_cold, 32% short of tt, and the cancellation's charge narrows with it (see below).
+The detector and pump work at every crossing. The gain falls 6% below 0.25 fC/ps at both corners with high resistors. The reset pulse keeps its margin, and is shortest at ff_slow_passives. The window that gates the cancellation DAC narrows to 1.305 ns at ss_cold, 32% short of tt, with the delay cells of that time.
+
+The table above is run 7, with the 20 uA fixture and the window's earlier delay cells. The table below feeds the pump from the bias cell, with the present delay cells, and the charge at zero offset stays under 0.0001 fC at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 14 14
+
+   * - Figure, bias cell
+     - Target
+     - tt (run 25)
+     - ss_cold (run 19)
+     - ff_hot (run 20)
+     - ss_fast_passives (run 21)
+     - ff_slow_passives (run 22)
+   * - bias cell's current (uA)
+     -
+     - 19.97
+     - 12.45
+     - 36.53
+     - 40.10
+     - 11.81
+   * - pump gain over ±80 ps (fC/ps)
+     - 0.25 (250 uA)
+     - 0.2391
+     - 0.1583
+     - 0.4337
+     - 0.4519
+     - 0.1284
+   * - pump gain per uA of bias (fC/ps)
+     -
+     - 0.01197
+     - 0.01272
+     - 0.01187
+     - 0.01127
+     - 0.01087
+   * - dead zone (ps)
+     -
+     - 5
+     - 5
+     - 5
+     - 5
+     - 5
+   * - detector reset pulse (ps)
+     - 150 or more
+     - 460
+     - 650
+     - 410
+     - 640
+     - 335
+   * - cancellation window (ns)
+     - about 2
+     - 1.94
+     - 2.705
+     - 1.88
+     - 2.545
+     - 1.48
+   * - step between the lead and lag lines of the charge (ps)
+     -
+     - -0.15
+     - 1.66
+     - 0.24
+     - 0.17
+     - -0.60
+
+The detector works at every crossing, and the reset pulse keeps at least twice its target. The pump's gain follows the bias cell's current and spans 0.51 to 1.81 times its target. The loop sees it only through the TDC's gain, set by the ratio of the pump's current to the feedback DACs', which the bias cell moves together (see TDC). The present delay cells make the window widest at the slow corners and narrowest at ff_slow_passives, 24% short of tt's, and the window depends on the detector's gates alone.
 
 Bias
 ----
@@ -447,12 +860,156 @@ Bench bias loads each of the sixteen outputs with a diode-connected NMOS, reads 
      - 1
      - 1
 
-The bias cell starts at every crossing, but its current spans 11.8 to 40.1 uA, from 0.59 to 2.0 times tt. A constant-gm reference sets a current in proportion to one over the mobility and the square of its resistor. At the locked corners the resistor's spread and the temperature's effect on mobility cancel (21.34 uA at ss_hot and 19.53 uA at ff_cold, README, Blocks), and at the crossings they add. Every other block bench feeds a fixed 20 uA, so none of them sees this spread. The gm of a constant-gm bias follows one over the same resistor, so the gain of a stage loaded by that resistor type holds (the divider's CML loads are high-resistance poly like the bias resistor), while the absolute currents do not. The pump's 250 uA and the oscillator's tail current double at ss_fast_passives and fall by 40% at ff_slow_passives. The consuming blocks' benches must be rerun at the crossings with the bias cell's current in place of the 20 uA fixture. Where an absolute current matters (the pump's charge against the integrator capacitors, the oscillator's tail and amplitude), the reference needs a trim or a resistor whose spread the design cancels.
+The bias cell starts at every crossing, but its current spans 11.8 to 40.1 uA, from 0.59 to 2.0 times tt. A constant-gm reference sets a current in proportion to one over the mobility and the square of its resistor. At the locked corners the resistor's spread and the temperature's effect on mobility cancel (21.34 uA at ss_hot and 19.53 uA at ff_cold, README, Blocks), and at the crossings they add. The gm of a constant-gm bias follows one over the same resistor, so the gain of a stage loaded by that resistor type holds (the divider's CML loads are high-resistance poly like the bias resistor), while the absolute currents do not. The oscillator, pump, cancellation DAC and TDC benches now take this current at the crossings, and their sections give the effect. Where an absolute current matters (the pump's charge against the integrator capacitors, the oscillator's tail and amplitude), the reference needs a trim or a resistor whose spread the design cancels.
 
 Cancellation DAC
 ----------------
 
-Bench cancel_dac reads the DAC's charge per reference cycle at seven codes, with the window from the real detector. It ran at tt alone (run 7), where the LSB is 2.261 fC and the worst deviation from the line 0.13 LSB. It was not run at any crossing. The detector's window narrows by up to 32% at the crossings (see Detector and pump), but at ss_hot a window 20% narrower than tt's came with a lower matched gain than tt's (169.5 against 191.6, README, Closed loop), so the window alone does not set the DAC's charge. The matched gain at each crossing must come from bench tdc_fractional before the loop runs there.
+Bench cancel_dac reads the DAC's charge per reference cycle at seven codes, with the window from the real detector. At the crossings the bias cell feeds the DAC and the pump that shares its detector, and runs 27 and 28 repeat ss_cold and ff_hot with the 20 uA fixtures. The design target is a monotonic, linear DAC, and its gain against the pump is matched in the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 10 11 11 11 11
+
+   * - Figure
+     - tt (run 26)
+     - ss_cold (run 15)
+     - ff_hot (run 16)
+     - ss_fast_passives (run 17)
+     - ff_slow_passives (run 18)
+     - ss_cold, 20 uA (run 27)
+     - ff_hot, 20 uA (run 28)
+   * - DAC and pump current (uA)
+     - 19.97
+     - 12.45
+     - 36.53
+     - 40.10
+     - 11.81
+     - 20
+     - 20
+   * - charge at code -64 (fC)
+     - -144.43
+     - -41.47
+     - -174.64
+     - -156.79
+     - -123.02
+     - -86.20
+     - -108.75
+   * - charge at code -1 (fC)
+     - -2.228
+     - -0.954
+     - -0.378
+     - -3.040
+     - -1.915
+     - -1.737
+     - -1.656
+   * - charge at code 0 (fC)
+     - -0.052
+     - 0.058
+     - -2.565
+     - 0.363
+     - -0.026
+     - 0.226
+     - -0.054
+   * - charge at code +1 (fC)
+     - 2.228
+     - 0.954
+     - 0.377
+     - 3.031
+     - 1.915
+     - 1.740
+     - 1.656
+   * - charge at code +63 (fC)
+     - 142.20
+     - 40.49
+     - 171.68
+     - 154.05
+     - 121.16
+     - 83.75
+     - 107.06
+   * - LSB, the line over the seven codes (fC)
+     - 2.2586
+     - 0.6563
+     - 2.7176
+     - 2.4473
+     - 1.9246
+     - 1.2788
+     - 1.6999
+   * - worst deviation from the line (LSB)
+     - 0.13
+     - 2.14
+     - 1.27
+     - 0.47
+     - 0.14
+     - 5.99
+     - 0.08
+
+At tt the bias cell gives the fixture's LSB and linearity (2.2617 fC, README, Blocks). The DAC stays linear at ss_fast_passives and ff_slow_passives, and loses its linearity at the other two crossings for different reasons. At ff_hot the bias cell's current, 1.83 times the fixture's, breaks the DAC around code 0, where the step from -1 to 0 has the wrong sign, while 20 uA at the same corner keeps it linear. At ss_cold the DAC bends with either current, and more with 20 uA than with the bias cell's 12.45 uA. The LSB does not follow the product of the current and the window, since it spans 0.29 to 1.20 times tt's, so the matched gain at each crossing must come from bench tdc_fractional, which has not run at any crossing.
+
+TDC
+---
+
+Bench tdc drives the TDC through the real detector and pump at five offsets, reads the bit mean over 64 cycles at each, and then releases the TDC from a held detector. At the crossings the bias cell feeds its three amplifiers, three feedback DACs and the quantizer's dither through outputs 2 to 8, and the pump through output 0. The tt column is the fixtures' run under ``signoff/madrona.toml`` (README, Blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 16 16 16 14 14
+
+   * - Figure
+     - Target
+     - tt
+     - ss_fast_passives (run 24)
+     - ss_cold (run 23)
+     - ff_slow_passives (run 34)
+     - ff_hot (run 33)
+   * - bias cell's current (uA)
+     -
+     - 20 (fixtures)
+     - 40.10
+     - 12.45
+     - 11.81
+     - 36.53
+   * - gain over ±60 ps (1/ps)
+     - full scale ±80 ps
+     - 0.01098
+     - 0.009266
+     - none
+     - none, stopped at the time-out
+     - none, not physical
+   * - bit mean at -60, -30, 0, 30, 60 ps
+     -
+     - -0.656, -0.310, 0.018, 0.351, 0.661
+     - -0.543, -0.260, 0.007, 0.290, 0.571
+     - 1.000 at -60 ps, the rest stopped
+     - -0.576, -0.294, -0.013, 0.315, none
+     - 0.007, 0.022, 0.009, 0.021, 0.007
+   * - first integrator 4 ns after the release from a held detector (mV)
+     -
+     - -2.3
+     - -11.6
+     - none
+     - none
+     - none
+   * - input common mode farthest from 0.9 V (V)
+     -
+     - not recorded
+     - 0.861
+     - -1.133, not physical
+     - none
+     - not physical
+   * - supply current at zero offset (uA)
+     -
+     - not recorded
+     - 1405
+     - none
+     - 533
+     - not physical
+
+At ss_fast_passives the modulator works at twice the fixture's current and stays linear to ±60 ps. Its gain is 16% under tt's, which widens the full scale from 91 to 108 ps. The release leaves the first integrator near ss_hot's level with the fixtures.
+
+At ss_cold the run gives no figure. The operating point that dynamic gmin stepping reaches under signoff's ngspice settings is not physical: the TDC's common node sits at -78.7 V, its inputs at -1.36 and -1.12 V, and the supply gives 169 mA. From there the bit stays at 1 at -60 ps, and the other four cases stop between 1.3 and 1.4 ns on a time step too small at the divider's source. The same deck with the fixtures finds a proper operating point at this corner with the same settings (inputs at 0.85 V and 0.76 mA from the supply), and without signoff's compatibility setting (ngbehavior hsa) the bias cell's deck falls back to a transient operating point that is proper too. The failure therefore lies in the operating point's convergence with the bias cell in the deck, and the TDC itself was not measured. Bench tdc_fractional later met a false point of the same kind at tt, where the kit's xhigh_po model turned negative with 15.8 V across the quantizer's input resistor, and node sets at half the supply for every integrator took it to the physical point (``doc/failures.rst``, TDC). Bench tdc does not have those node sets yet.
+
+At ff_slow_passives the modulator works at 0.59 times the fixture's current, and its bit mean lies within 0.08 of tt's from -60 to 30 ps. Runs 33 and 34 reached signoff's 30-minute limit for a run, run 34 before its 60 ps case and both before the release, so this corner gives no gain. The configuration now allows bench tdc 45 minutes. At ff_hot the operating point is wrong as at ss_cold, with the TDC's common node at -54.7 V and the supply taking in 27 mA, and the bit mean stays within 0.03 of zero at every offset that ran. The deck with its fixtures reaches the same point at this corner, so ff_hot fails whatever the current.
 
 Tune DAC
 --------
@@ -507,11 +1064,8 @@ Not run
 
 The following were not run, and ``make crossings`` runs each of them:
 
-- bench vco_tune at every corner, which fits the tuning curve of band 8 for the loop model and repeats the tuning gain and step that bench vco prints,
-- bench vco at ff_hot, where the earlier record at the same corner stands in,
-- bench divider at ff_hot and ff_slow_passives,
-- bench tune_dac at ff_slow_passives,
-- bench cancel_dac at the four crossings,
-- bench tdc at every corner, at about 37 CPU minutes a corner.
+- bench vco at tt with the bias cell, where bench vco_tune moved by 0.1 MHz at most,
+- bench tdc at tt with the bias cell, at ff_slow_passives to its end, and again at ss_cold and ff_hot once their operating points converge, at 27 to 37 CPU minutes a corner,
+- bench tune_dac at ff_slow_passives.
 
-The divider, oscillator and cancellation benches feed a fixed 20 uA, so their figures at the crossings hold only for that current, and none of them has yet been run with the bias cell's current at the same corner.
+Bench tdc_fractional, which gives the cancellation's matched gain, is not in this configuration and has not run at any crossing. The consuming benches have not run at the crossings with their fixtures, except the cancellation DAC at ss_cold and ff_hot, so elsewhere the bias cell's effect is not told apart from the corner's.

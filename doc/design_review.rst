@@ -227,7 +227,7 @@ The third landing was reviewed as built, from its settling decks, the ten-cycle 
      - The bias cell gives 0.59 to 2.0 times its typical current at the crossings, while every block bench there was fed a fixed 20 uA.
      - serious
      - Rerun the consuming benches at the crossings from the bias cell, and trim or cancel where an absolute current matters.
-     - Bench divider takes its current and its buffer's from the bias cell at every corner and crossing. The other consuming benches are not yet covered, and the corner_crossings item of ``signoff/pending`` lists them.
+     - Bench divider takes its current and its buffer's from the bias cell at every corner and crossing. Benches vco, vco_tune, pfd_cp, cancel_dac and tdc define their 20 uA fixtures as subcircuits, which ``benches/crossings_bias.spice`` replaces with the bias cell in ``benches/crossings.toml`` alone, and ran at the crossings with it (``doc/crossings.rst``). The blocks that stop or miss there are not mended: the corner_crossings item of ``signoff/pending`` lists them.
    * - T
      - The PFD's trailing output is slower than its leading one, so cycles in which the divider leads read about 15 ps earlier than cycles in which it lags.
      - serious

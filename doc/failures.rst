@@ -87,6 +87,12 @@ TDC
    * - The TDC's input common mode sits 53 mV above 0.9 V at ff_cold.
      - The TDC's divider and the pump's loop reference both follow half the supply.
      - Not fixed. It needs a reference of 0.9 V that does not follow the supply.
+   * - Bench tdc_fractional started at tt with the third integrator's outputs at 1.98 V and 3.39 V on a 1.8 V supply, so the bit stayed at 1 for the whole run.
+     - The operating point was a false solution that gmin stepping reached. The kit's xhigh_po model lowers its body resistance as the voltage across it grows, and past about 12 V on the quantizer's input resistor the resistance turns negative. With 15.8 V across it, that resistor carried 21.6 mA from a drain junction forward biased at -9.5 V into state3n, and the third amplifier's output PMOS passed the current to the supply through its drain junction. The reset switches, on through the hold, cannot move such a point.
+     - Every integrator's outputs and virtual grounds start at half the supply by ``.nodeset``, and the bench fails with a message when a node of the operating point lies more than 0.3 V outside the rails.
+   * - One cycle of overload reset left the second integrator at -0.33 V of a railed -0.95 V.
+     - Reset switches of 1 um are too slow for the second and third integrators. After one reference cycle of reset at ss_hot, a railed state of about 0.95 V was still 0.51 V and 0.16 V.
+     - Switches of 8 um for the second integrator and 4 um for the third, which leave at most 42 mV and 28 mV at tt, ss_hot, ff_cold and ss_cold. The first integrator's 4 um switches, unchanged, leave 77 mV at ss_hot and 0.31 V at ss_cold.
 
 Phase detector, pump and cancellation DAC
 -----------------------------------------
@@ -255,8 +261,11 @@ Transistor loop
      - Over ten cycles the accumulator moves by a fraction of one code, far below the modulator's own steps.
      - The check reads the accumulator through a port of the bench's logic wrapper, and the preset's fraction of one half keeps the modulator's pattern regular.
    * - In the ten-cycle run at tt the oscillator ran 678 kHz below its free-running frequency over the last judged cycles, so the phase error grew from 42.6 to 70.9 ps with the proportional and integral paths correcting the right way, and at ss_hot it ran 995 kHz above.
-     - The oscillator drifts through the whole run. A run of the oscillator side alone at tt, 800 ns with a 25 ps step, moved 6.2 MHz down, 3.4 MHz of it from 100 to 750 ns, while vtune held within 1.5 mV. Its slow nodes are the bank's bias divider, which rose 36 mV from its operating point in the first 90 ns and then fell 48 mV over 650 ns, the varactors' bias divider, 21 mV up and then 10 mV down, and the coupling nodes of the tuning and proportional varactors, which swing about 8 mV against each other with a period near 400 ns. Each of them reaches its level through 50 to 170 kOhm. The placement run reads the frequency 30 to 50 ns in, so the free-running frequency that the check uses is stale at the judged cycles. A current kick in place of the tank's voltage step kept the coupling nodes balanced but left the same drift. With the levels at 750 ns held in the operating point, the run still drifted 2.7 MHz over 110 ns and the varactors' bias divider rose 19 mV again, so the tank's start itself moves these nodes.
-     - Not mended. The bias dividers must settle within the hold, with their resistance weighed against the tank's Q, or the run must start from the oscillator's settled state, and the case stands in ``signoff/pending`` under correction_sign. The same settling follows every band switch in the band search.
+     - The oscillator drifts through the whole run, and the check compared its late frequency with one read 30 to 50 ns in. Two causes were found in runs of the oscillator side alone at tt and band 4, 150 ns with the bench's 10 ps step. First, the tank's start from coil nodes 0.2 V apart left about -160 and +140 mV on the tuning varactors' coupling nodes and about -130 and +110 mV on the proportional ones, which drain through 100 kOhm. Second, the bank's off switches rectify. Each off bank node swings from about 0.35 to 1.35 V, and its pull-up, a p-channel device of 0.42 by 1 um from vbank, conducts more while the node is above vbank than below it, so the node's mean falls and vbank's rises. With a current kick in place of the voltage step, the off nodes of bit 3 fell 72 mV from 5 to 135 ns and were still falling, vbank rose 42 mV and turned, the varactors' bias rose 21 mV through the divider that it shares with vbank, and the frequency fell 1.66 MHz from 15 to 135 ns. With the pull-ups five times stronger and both dividers five times stiffer, the off nodes fell 140 to 220 mV and were still moving at 75 ns, so a stiffer network does not settle the bank within the hold. The same settling follows every band switch in the band search.
+     - The tank starts from a current pulse of 20 mA for 40 ps between the coil nodes, which leaves every coupling capacitor's charge as it was. The placement run, the oscillator side with the divider and the logic and the loop held open, runs on to the last judged cycle, and the oscillator is judged by its change in frequency from the 20 ns before the first judged edge to the last three cycles, less the open run's change over the same windows, so the drift common to both runs and the code between them drop out. Judged against the open run's frequency moved by the code and fraction at the tuning gain, tt came out 43 kHz slow with one more tap live, because the gain between codes 521 and 523 is known only to about 10%. The bank's bias is not mended: the off nodes need a linear bias, such as a resistor to the supply through the switch's inverted control, and the item stands in ``signoff/pending`` as bank_bias.
+   * - In a development run of bench ten_cycle at ss_hot the divider counted 26 and 30 where the logic had presented 27 and 29, at the release and in every cycle of the open placement run after it.
+     - The d_cosim logic moved its outputs 1 ps after its clock, so the modulus bits reached the divider's hold flip-flops 0.11 ns after the divider edge that clocks them, which most likely races their hold time at ss_hot, where the chain miscounted only once the modulus changed from cycle to cycle. The hold flip-flops were placed for bits that move 0.3 ns after that edge, as bench divider gives them. The hold flip-flops' outputs were not probed.
+     - The logic's outputs move one clock to output of the kit's dfxtp_1 after the edge, 0.27, 0.57 and 0.17 ns at tt, ss_hot and ff_cold from the Liberty nearest each corner, in every deck that runs the logic through d_cosim.
    * - Bench ten_cycle's alignment took four and five runs at ff_cold and ss_hot.
      - Each run read the frequency at its own end and took out vtune's drift at the slope of the drifting frequency against vtune, which the bias network's drift made up to four times the tuning gain.
      - Two runs read the frequency over the same window, take out vtune's offset at the fitted tuning gain, and give the code and the gain between the two codes. The placement run's frequency then sets the code and the accumulator's fraction.
