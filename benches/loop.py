@@ -29,8 +29,7 @@ SETTLING_STEP_NS = 0.1
 LOCK_WINDOW_US = 0.5
 LEVELS = ("tdc", "divider", "coil")
 # the logic's outputs move one clock to output after its clock edge: the kit's dfxtp_1 at its least transition and
-# load, in the Liberty nearest each corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95). With 1 ps the modulus bits
-# reached the divider's hold flip-flops 0.11 ns after their clock and raced them at ss_hot.
+# load, in the Liberty nearest each corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)
 CLOCK_TO_OUTPUT_NS = {"tt": 0.27, "ss_hot": 0.57, "ff_cold": 0.17}
 # the cancellation's gain at each corner, 256 for one, from bench tdc_fractional until the LMS trains it
 CANCEL_GAIN = {"tt": 185, "ss_hot": 142, "ff_cold": 252}

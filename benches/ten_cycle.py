@@ -483,11 +483,13 @@ def ten_cycles(run):
     cycle = run.cycle_figures()
     oscillator = measure.crossings(t, table["v(out_p)"] - table["v(out_n)"], 0.0)
 
-    # count: the modulus presented after one divider edge sets the cycle that starts at the next
+    # count: the modulus presented after one divider edge sets the cycle that starts at the next, and a cycle
+    # whose length lies more than a quarter period from a whole count is a miss too
     divider = cycle["divider"]
-    counts = measure.cycle_counts(oscillator, divider[1:])
+    lengths = measure.cycle_lengths(oscillator, divider[1:])
+    counts = np.rint(lengths)
     moduli = 16 + word_at(table, MODS.split(), divider[:-2] + MODULUS_SAMPLE_NS * 1e-9, vdd)
-    count_error = int(np.sum(np.abs(counts - moduli)))
+    count_error = int(np.sum(np.abs(counts - moduli)) + np.sum(np.abs(lengths - counts) > 0.25))
 
     # a late divider edge asks for a faster oscillator from both paths, and the chirp's first step at the last
     # edge is taken out of the accumulator

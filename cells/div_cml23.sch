@@ -247,6 +247,10 @@ N 6600 430 6700 430 {lab=}
 N 6700 430 6700 400 {lab=}
 N 6600 430 6600 460 {lab=}
 N 0 1000 200 1000 {lab=}
+N 0 1500 160 1500 {lab=}
+N 160 1500 200 1500 {lab=}
+N 200 1500 200 1520 {lab=}
+N 160 1550 160 1500 {lab=}
 N 200 1000 400 1000 {lab=}
 N 400 1000 700 1000 {lab=}
 N 700 1000 1100 1000 {lab=}
@@ -320,7 +324,7 @@ C {opin.sym} 6300 110 0 1 {name=p6 lab=modoutp}
 C {opin.sym} 7100 110 0 0 {name=p7 lab=modoutn}
 C {opin.sym} 1600 110 0 1 {name=p8 lab=outp}
 C {opin.sym} 2400 110 0 0 {name=p9 lab=outn}
-C {ipin.sym} 0 1000 0 0 {name=p10 lab=ibias}
+C {ipin.sym} 0 1500 0 0 {name=p10 lab=ibias}
 C {iopin.sym} 4000 940 0 0 {name=p11 lab=vdd}
 C {iopin.sym} 0 1300 0 1 {name=p12 lab=vss}
 T {flip-flop a, master, ma pulled low by outp or by bp with swallow} 60 -80 0 0 0.2 0.2 {}
@@ -328,7 +332,7 @@ C {lab_pin.sym} 700 0 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 60 0 0 {name=Ram_1 L=1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 380 60 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 60 0 0 {name=Ram_2 L=1 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {loads, 2 kohm, 0.47 V swing at 240 uA} 1020 70 0 0 0.2 0.2 {}
+T {loads, 2 kohm, 0.49 V swing at 250 uA} 1020 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 60 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 110 0 0 {name=l4 sig_type=std_logic lab=ma}
 C {lab_pin.sym} 1100 110 0 1 {name=l5 sig_type=std_logic lab=man}
@@ -360,11 +364,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1320 310 0 1 {name=Mam_sn L=0.15 W=4 nf=1 mult=1 
 T {swallow inverse, 4 um} 1330 345 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1340 310 0 1 {name=l18 sig_type=std_logic lab=swallow_n}
 C {lab_pin.sym} 1300 310 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 620 220 0 1 {name=Mam_x2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 220 0 1 {name=Mam_x2 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 220 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 780 220 0 0 {name=Mam_x1 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 220 0 0 {name=Mam_x1 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 220 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {cross pair, 3 um keeps the loop gain above 1} 620 300 0 0 0.2 0.2 {}
+T {cross pair, 4.5 um keeps the loop gain above 1 at 125 C on a 0.3 V clock} 620 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 460 0 0 {name=Mam_ck L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 460 0 0 {name=l22 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 500 460 0 1 {name=l23 sig_type=std_logic lab=vss}
@@ -375,7 +379,7 @@ T {clock pair, 5 um steers the tail at 0.2 V} 780 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 580 0 0 {name=Mtam L=0.5 W=2 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 560 580 0 0 {name=l26 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 600 580 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {tail, 24 diode units, 240 uA} 660 570 0 0 0.2 0.2 {}
+T {tail, 24 diode units, 250 uA} 660 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 610 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {capa.sym} 900 410 0 0 {name=Cam_a m=1 value=1f}
 C {lab_pin.sym} 900 440 0 0 {name=l29 sig_type=std_logic lab=vss}
@@ -384,7 +388,7 @@ C {lab_pin.sym} 2000 0 0 0 {name=l30 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1700 60 0 0 {name=Ras_1 L=1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1680 60 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2300 60 0 0 {name=Ras_2 L=1 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {loads, 2 kohm, 0.47 V swing at 240 uA} 2320 70 0 0 0.2 0.2 {}
+T {loads, 2 kohm, 0.49 V swing at 250 uA} 2320 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2280 60 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {capa.sym} 1800 160 0 0 {name=Cas_q m=1 value=2f}
 C {lab_pin.sym} 1800 190 0 0 {name=l35 sig_type=std_logic lab=vss}
@@ -397,11 +401,11 @@ C {lab_pin.sym} 1700 220 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2320 220 0 1 {name=Mas_d1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2340 220 0 1 {name=l39 sig_type=std_logic lab=ma}
 C {lab_pin.sym} 2300 220 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 220 0 1 {name=Mas_x2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 220 0 1 {name=Mas_x2 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 220 0 0 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 220 0 0 {name=Mas_x1 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 220 0 0 {name=Mas_x1 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2100 220 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {cross pair, 3 um keeps the loop gain above 1} 1920 300 0 0 0.2 0.2 {}
+T {cross pair, 4.5 um keeps the loop gain above 1 at 125 C on a 0.3 V clock} 1920 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1780 370 0 0 {name=Mas_ck L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1760 370 0 0 {name=l43 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 1800 370 0 1 {name=l44 sig_type=std_logic lab=vss}
@@ -412,7 +416,7 @@ T {clock pair, 5 um steers the tail at 0.2 V} 2080 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 490 0 0 {name=Mtas L=0.5 W=2 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1860 490 0 0 {name=l47 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1900 490 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {tail, 24 diode units, 240 uA} 1960 480 0 0 0.2 0.2 {}
+T {tail, 24 diode units, 250 uA} 1960 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1900 520 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {capa.sym} 2200 320 0 0 {name=Cas_a m=1 value=1f}
 C {lab_pin.sym} 2200 350 0 0 {name=l50 sig_type=std_logic lab=vss}
@@ -421,7 +425,7 @@ C {lab_pin.sym} 3100 0 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2800 60 0 0 {name=Rbm_1 L=1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2780 60 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3400 60 0 0 {name=Rbm_2 L=1 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {loads, 2 kohm, 0.47 V swing at 240 uA} 3420 70 0 0 0.2 0.2 {}
+T {loads, 2 kohm, 0.49 V swing at 250 uA} 3420 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3380 60 0 0 {name=l53 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2700 110 0 0 {name=l54 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 3500 110 0 1 {name=l55 sig_type=std_logic lab=mbn}
@@ -436,11 +440,11 @@ C {lab_pin.sym} 2800 220 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3420 220 0 1 {name=Mbm_d1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3440 220 0 1 {name=l60 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3400 220 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3020 220 0 1 {name=Mbm_x2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3020 220 0 1 {name=Mbm_x2 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3000 220 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3180 220 0 0 {name=Mbm_x1 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 220 0 0 {name=Mbm_x1 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3200 220 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {cross pair, 3 um keeps the loop gain above 1} 3020 300 0 0 0.2 0.2 {}
+T {cross pair, 4.5 um keeps the loop gain above 1 at 125 C on a 0.3 V clock} 3020 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 370 0 0 {name=Mbm_ck L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2860 370 0 0 {name=l64 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 2900 370 0 1 {name=l65 sig_type=std_logic lab=vss}
@@ -451,7 +455,7 @@ T {clock pair, 5 um steers the tail at 0.2 V} 3180 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2980 490 0 0 {name=Mtbm L=0.5 W=2 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 490 0 0 {name=l68 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 3000 490 0 1 {name=l69 sig_type=std_logic lab=vss}
-T {tail, 24 diode units, 240 uA} 3060 480 0 0 0.2 0.2 {}
+T {tail, 24 diode units, 250 uA} 3060 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3000 520 0 0 {name=l70 sig_type=std_logic lab=vss}
 C {capa.sym} 3300 320 0 0 {name=Cbm_a m=1 value=1f}
 C {lab_pin.sym} 3300 350 0 0 {name=l71 sig_type=std_logic lab=vss}
@@ -459,7 +463,7 @@ C {lab_pin.sym} 4200 0 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3900 60 0 0 {name=Rbs_1 L=1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 3880 60 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 4500 60 0 0 {name=Rbs_2 L=1 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {loads, 2 kohm, 0.47 V swing at 240 uA} 4520 70 0 0 0.2 0.2 {}
+T {loads, 2 kohm, 0.49 V swing at 250 uA} 4520 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4480 60 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3800 110 0 0 {name=l75 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 4600 110 0 1 {name=l76 sig_type=std_logic lab=bn}
@@ -474,11 +478,11 @@ C {lab_pin.sym} 3900 220 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 4520 220 0 1 {name=Mbs_d1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4540 220 0 1 {name=l81 sig_type=std_logic lab=mb}
 C {lab_pin.sym} 4500 220 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4120 220 0 1 {name=Mbs_x2 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4120 220 0 1 {name=Mbs_x2 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4100 220 0 0 {name=l83 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4280 220 0 0 {name=Mbs_x1 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4280 220 0 0 {name=Mbs_x1 L=0.15 W=4.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4300 220 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {cross pair, 3 um keeps the loop gain above 1} 4120 300 0 0 0.2 0.2 {}
+T {cross pair, 4.5 um keeps the loop gain above 1 at 125 C on a 0.3 V clock} 4120 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3980 370 0 0 {name=Mbs_ck L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3960 370 0 0 {name=l85 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 4000 370 0 1 {name=l86 sig_type=std_logic lab=vss}
@@ -489,17 +493,17 @@ T {clock pair, 5 um steers the tail at 0.2 V} 4280 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4080 490 0 0 {name=Mtbs L=0.5 W=2 nf=1 mult=24 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4060 490 0 0 {name=l89 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 4100 490 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {tail, 24 diode units, 240 uA} 4160 480 0 0 0.2 0.2 {}
+T {tail, 24 diode units, 250 uA} 4160 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4100 520 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {capa.sym} 4400 320 0 0 {name=Cbs_a m=1 value=1f}
 C {lab_pin.sym} 4400 350 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {modulus flip-flop at half the current, idle in the first cell} 4900 -110 0 0 0.2 0.2 {}
+T {modulus flip-flop at three quarters of the current, idle in the first cell} 4900 -110 0 0 0.2 0.2 {}
 T {in the second cell its output has two periods of the first cell's output to reach that cell's swallow pair} 4900 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5600 0 0 0 {name=l93 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5300 60 0 0 {name=Rmm_1 L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5300 60 0 0 {name=Rmm_1 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 5280 60 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 5900 60 0 0 {name=Rmm_2 L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {loads, 4 kohm, 0.47 V swing at 120 uA} 5920 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 5900 60 0 0 {name=Rmm_2 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {loads, 3 kohm, 0.56 V swing at 190 uA} 5920 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5880 60 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5200 110 0 0 {name=l96 sig_type=std_logic lab=mm}
 C {lab_pin.sym} 6000 110 0 1 {name=l97 sig_type=std_logic lab=mmn}
@@ -507,83 +511,88 @@ C {capa.sym} 5400 160 0 0 {name=Cmm_q m=1 value=2f}
 C {lab_pin.sym} 5400 190 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {capa.sym} 5800 160 0 0 {name=Cmm_qn m=1 value=2f}
 C {lab_pin.sym} 5800 190 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5280 220 0 0 {name=Mmm_bn L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {2.5 um, b inverse} 5330 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5280 220 0 0 {name=Mmm_bn L=0.15 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {3.75 um, b inverse} 5330 255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5260 220 0 0 {name=l100 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 5300 220 0 1 {name=l101 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4980 220 0 0 {name=Mmm_sn L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {modulus inverse, 2 um} 5030 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4980 220 0 0 {name=Mmm_sn L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {modulus inverse, 3 um} 5030 255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4960 220 0 0 {name=l102 sig_type=std_logic lab=modinn}
 C {lab_pin.sym} 5000 220 0 1 {name=l103 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5920 220 0 1 {name=Mmm_b L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {5 um, doubled for the stack} 5930 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5920 220 0 1 {name=Mmm_b L=0.15 W=7.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {7.5 um, doubled for the stack} 5930 255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5940 220 0 1 {name=l104 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 5900 220 0 0 {name=l105 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5920 310 0 1 {name=Mmm_s L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {modulus, 2 um} 5930 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5920 310 0 1 {name=Mmm_s L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {modulus, 3 um} 5930 345 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5940 310 0 1 {name=l106 sig_type=std_logic lab=modinp}
 C {lab_pin.sym} 5900 310 0 0 {name=l107 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5520 220 0 1 {name=Mmm_x2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5520 220 0 1 {name=Mmm_x2 L=0.15 W=3.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5500 220 0 0 {name=l108 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5680 220 0 0 {name=Mmm_x1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5680 220 0 0 {name=Mmm_x1 L=0.15 W=3.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5700 220 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {cross pair, 1.5 um, half size} 5520 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5380 460 0 0 {name=Mmm_ck L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cross pair, 3.4 um, scaled with the tail} 5520 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5380 460 0 0 {name=Mmm_ck L=0.15 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5360 460 0 0 {name=l110 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 5400 460 0 1 {name=l111 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 5620 460 0 1 {name=Mmm_ckb L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5620 460 0 1 {name=Mmm_ckb L=0.15 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5640 460 0 1 {name=l112 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 5600 460 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {clock pair, 2.5 um, half size} 5680 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5480 580 0 0 {name=Mtmm L=0.5 W=2 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
+T {clock pair, 3.75 um, scaled with the tail} 5680 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5480 580 0 0 {name=Mtmm L=0.5 W=2 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5460 580 0 0 {name=l114 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 5500 580 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {tail, 12 diode units, 120 uA} 5560 570 0 0 0.2 0.2 {}
+T {tail, 18 diode units, 190 uA, so the swallow settles within a clock at 125 C} 5560 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 5500 610 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {capa.sym} 5800 410 0 0 {name=Cmm_a m=1 value=1f}
 C {lab_pin.sym} 5800 440 0 0 {name=l117 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6700 0 0 0 {name=l118 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 6400 60 0 0 {name=Rms_1 L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 6400 60 0 0 {name=Rms_1 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 6380 60 0 0 {name=l119 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 7000 60 0 0 {name=Rms_2 L=3 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {loads, 4 kohm, 0.47 V swing at 120 uA} 7020 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 7000 60 0 0 {name=Rms_2 L=2 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {loads, 3 kohm, 0.56 V swing at 190 uA} 7020 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6980 60 0 0 {name=l120 sig_type=std_logic lab=vss}
 C {capa.sym} 6500 160 0 0 {name=Cms_q m=1 value=2f}
 C {lab_pin.sym} 6500 190 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {capa.sym} 6900 160 0 0 {name=Cms_qn m=1 value=2f}
 C {lab_pin.sym} 6900 190 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6380 220 0 0 {name=Mms_d2 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {data pair, 2.5 um} 6430 255 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6380 220 0 0 {name=Mms_d2 L=0.15 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {data pair, 3.75 um} 6430 255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6360 220 0 0 {name=l125 sig_type=std_logic lab=mmn}
 C {lab_pin.sym} 6400 220 0 1 {name=l126 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7020 220 0 1 {name=Mms_d1 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7020 220 0 1 {name=Mms_d1 L=0.15 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7040 220 0 1 {name=l127 sig_type=std_logic lab=mm}
 C {lab_pin.sym} 7000 220 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6620 220 0 1 {name=Mms_x2 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6620 220 0 1 {name=Mms_x2 L=0.15 W=3.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6600 220 0 0 {name=l129 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6780 220 0 0 {name=Mms_x1 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6780 220 0 0 {name=Mms_x1 L=0.15 W=3.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6800 220 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {cross pair, 1.5 um, half size} 6620 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6480 370 0 0 {name=Mms_ck L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {cross pair, 3.4 um, scaled with the tail} 6620 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6480 370 0 0 {name=Mms_ck L=0.15 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6460 370 0 0 {name=l131 sig_type=std_logic lab=ckp}
 C {lab_pin.sym} 6500 370 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6720 370 0 1 {name=Mms_ckb L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 6720 370 0 1 {name=Mms_ckb L=0.15 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6740 370 0 1 {name=l133 sig_type=std_logic lab=ckn}
 C {lab_pin.sym} 6700 370 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {clock pair, 2.5 um, half size} 6780 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6580 490 0 0 {name=Mtms L=0.5 W=2 nf=1 mult=12 model=nfet_01v8 spiceprefix=X}
+T {clock pair, 3.75 um, scaled with the tail} 6780 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6580 490 0 0 {name=Mtms L=0.5 W=2 nf=1 mult=18 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 6560 490 0 0 {name=l135 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 6600 490 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {tail, 12 diode units, 120 uA} 6660 480 0 0 0.2 0.2 {}
+T {tail, 18 diode units, 190 uA, so the swallow settles within a clock at 125 C} 6660 480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 6600 520 0 0 {name=l137 sig_type=std_logic lab=vss}
 C {capa.sym} 6900 320 0 0 {name=Cms_a m=1 value=1f}
 C {lab_pin.sym} 6900 350 0 0 {name=l138 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 970 0 0 {name=Rreference L=58 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {58 kohm, 11 uA from the supply, the loads' type so the tails follow 1/R and the swing holds} 20 900 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 940 0 0 {name=l178 sig_type=std_logic lab=switched}
+C {lab_pin.sym} -20 970 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 1000 0 1 {name=l180 sig_type=std_logic lab=reference}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1060 0 0 {name=Rbias L=32 model=res_high_po_0p35 spiceprefix=X mult=1}
-T {33 kohm, lifts the clock bias 0.33 V above the diode at 10 uA} 220 1070 0 0 0.2 0.2 {}
+T {33 kohm, lifts the clock bias 0.37 V above the diode at 11 uA} 220 1070 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 1060 0 0 {name=l140 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 180 1150 0 0 {name=Mbias L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 1150 0 1 {name=l141 sig_type=std_logic lab=vss}
-T {diode, half of the 20 uA when two cells share it} 240 1190 0 0 0.2 0.2 {}
+T {diode, 11 uA, unit of every tail} 240 1190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 1105 0 1 {name=l142 sig_type=std_logic lab=mirror}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1060 0 0 {name=Cbias model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {holds the clock bias quiet, 200 fF} 420 1100 0 0 0.2 0.2 {}
@@ -641,3 +650,31 @@ C {lab_pin.sym} 4100 1000 0 1 {name=l174 sig_type=std_logic lab=vdd}
 T {holds swallow_n high while p is low, 1 um} 4160 1040 0 0 0.2 0.2 {}
 C {lab_pin.sym} 4100 940 0 0 {name=l175 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3800 940 0 0 {name=l177 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 180 1550 0 0 {name=Mload L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 200 1550 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 1580 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {takes the bias cell's current, which no longer sets the tails} 240 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 680 1550 0 0 {name=Msense L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1550 0 0 {name=l183 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 700 1520 0 1 {name=l184 sig_type=std_logic lab=enable_n}
+C {lab_pin.sym} 700 1550 0 1 {name=l185 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 1580 0 1 {name=l186 sig_type=std_logic lab=vss}
+T {mirrors the bias cell's current, 12 uA or more while it is enabled} 720 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 1500 0 0 {name=Mpull L=10 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 1500 0 0 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 1470 0 1 {name=l188 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 1500 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 1530 0 1 {name=l190 sig_type=std_logic lab=enable_n}
+T {pull-up, L 10 um, about 2 uA, well below the sense current} 1220 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 1500 0 0 {name=Mswitch L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 1500 0 0 {name=l191 sig_type=std_logic lab=enable_n}
+C {lab_pin.sym} 2000 1470 0 1 {name=l192 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 1500 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 1530 0 1 {name=l194 sig_type=std_logic lab=switched}
+T {switches the reference with the bias cell, so the tails are off when it is off, 4 um against 58 kohm} 2020 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 1550 0 0 {name=Mshut L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2760 1550 0 0 {name=l195 sig_type=std_logic lab=enable_n}
+C {lab_pin.sym} 2800 1520 0 1 {name=l196 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 2800 1550 0 1 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2800 1580 0 1 {name=l198 sig_type=std_logic lab=vss}
+T {holds the mirror at ground against the switch's leakage when hot} 2820 1590 0 0 0.2 0.2 {}

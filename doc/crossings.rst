@@ -278,7 +278,7 @@ The rows below are the crossings' misses of the architecture's design targets an
      - ss_cold, ss_fast_passives, ff_hot
      - count errors 978 at ss_cold, no output edge at the other two
      - count error 0, swallow setup 60 ps or more
-     - Not mended on this state. The CML tails mirror the bias cell, whose current spreads from 0.59 to 2.0 times typical, so the swing falls to about 0.2 V at ss_cold and the latch devices leave saturation at the other two. A mend that sets each CML cell's tails from a resistor of its loads' type fed from the supply counted at all seven corners in bench divider, but in the whole loop at ss_hot it took a modulus in the wrong cycle, so it was not kept, and the item stands in ``signoff/pending`` (Divider, below).
+     - Mended. The CML tails mirrored the bias cell, whose current spreads from 0.59 to 2.0 times typical, so the swing fell to about 0.2 V at ss_cold and the latch devices left saturation at the other two. Each CML cell now sets its tails from a resistor of its loads' type fed from the supply, and the divider counts without error at all seven corners (Divider, below).
    * - vco_core
      - ff_hot, ss_fast_passives
      - largest device voltage 2.340 and 2.569 V (runs 32 and 30)
@@ -597,44 +597,70 @@ Bench vco_tune runs band 8 at size code 4 from vtune 0.2 to 1.6 V in steps of 0.
 Divider
 -------
 
-Bench divider drives the chain through the real cml_buf from a tank-like source at 2.73, 2.80 and 2.87 GHz, with both taking their current from the bias cell. It counts every modulus from 16 to 31 and a changing sequence, and prints the least setup of the first cell's swallow at its decision edge. The figures below come from one run a corner of ``signoff sim`` with the divider whose first two cells are CML. A crossing whose measure failed is void in signoff, and its figures come from the run's log.
+Bench divider drives the chain through the real cml_buf from a tank-like source at 2.73, 2.80 and 2.87 GHz, the buffer taking its current from the bias cell. It counts every modulus from 16 to 31 and a changing sequence, and prints the least setup of the first cell's swallow at its decision edge for each frequency. Each CML cell of the divider sets its tails from a resistor of its loads' type fed from the supply, not from the bias cell, so that the swing holds over the crossings.
+
+The bench presents the modulus as the loop's logic does, through a register clocked by the divider's output, a 50 ps bridge and kit buffers, and takes its delay from eight copies of the register, one each cycle in turn, whose delays step from 1 ps to 3 ns. Each figure below comes from one run of ``signoff sim --out DIR CONFIGURATION divider --corner CORNER``, with two runs at once, where the configuration is ``signoff/madrona.toml`` at tt, ss_hot and ff_cold and ``benches/crossings.toml`` at the four crossings. The bench raises the divider's supply over its first nanosecond, so the operating point converges with the divider unpowered, and allows no source stepping or transient fallback. Gmin stepping found it directly at five corners, and dynamic gmin stepping completed at ff_cold and ff_slow_passives.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 20 16 16 22 12 14
 
    * - Corner
      - count errors at 2.73, 2.80, 2.87 GHz
      - sequence errors at the same
-     - least swallow setup (ps)
-     - bias cell's current (uA)
+     - swallow setup at the same (ps)
+     - divider current (mA)
+     - CPU time (min)
    * - tt
      - 0, 0, 0
      - 0, 0, 0
-     - 403.6
-     - 20
+     - 431.8, 413.7, 396.7
+     - 3.09
+     - 10.3
+   * - ss_hot
+     - 0, 0, 0
+     - 0, 0, 0
+     - 378.0, 361.0, 345.2
+     - 2.54
+     - 11.1
+   * - ff_cold
+     - 0, 0, 0
+     - 0, 0, 0
+     - 489.9, 469.7, 451.1
+     - 3.80
+     - 12.9
+   * - ss_cold
+     - 0, 0, 0
+     - 0, 0, 0
+     - 409.8, 391.6, 374.7
+     - 2.43
+     - 11.0
+   * - ff_hot
+     - 0, 0, 0
+     - 0, 0, 0
+     - 453.8, 435.4, 417.2
+     - 3.22
+     - 10.6
+   * - ss_fast_passives
+     - 0, 0, 0
+     - 0, 0, 0
+     - 457.8, 438.6, 420.9
+     - 3.13
+     - 10.3
    * - ff_slow_passives
      - 0, 0, 0
      - 0, 0, 0
-     - 380.1
-     - 11.8
-   * - ss_cold
-     - 314, 344, 320
-     - 6, 6, 6
-     - none valid
-     - 12.45
-   * - ss_fast_passives
-     - no output edge
-     - no output edge
-     - none
-     - 40.1
-   * - ff_hot
-     - no output edge
-     - no output edge
-     - none
-     - 36.5
+     - 424.5, 406.9, 390.2
+     - 3.01
+     - 11.2
 
-The swallow loop itself holds wherever the CML cells toggle. At ss_cold the bias cell's 12.45 uA gives tails of about 150 uA and a swing of about 0.2 V, and the first cell divides wrongly, giving 31.5 to 39 cycles for the moduli 16 to 19 at 2.8 GHz. At ss_fast_passives and ff_hot it gives 40.1 and 36.5 uA, so the tails reach about 480 uA into the low resistors, the first cell toggles, and the second stays stuck, most likely because its latch devices leave saturation. Halving the loads stopped ss_cold and ss_fast_passives altogether, so it was not kept. The CML tails need a current referenced to their load resistors, or a trim of the reference, and the item stands in ``signoff/pending``.
+The least setup, at ss_hot and 2.87 GHz, keeps 285 ps over the 60 ps target.
+
+Before this mend the tails mirrored the bias cell's output 12, whose current spans 0.59 to 2.0 times typical at the crossings, and the divider miscounted at ss_cold, with a swing of about 0.2 V, and gave no output edge at ss_fast_passives and ff_hot, where the latch devices left saturation. A constant-gm current follows one over the mobility and the square of its resistor, so loads of the bias resistor's type leave the swing in proportion to one over the mobility and the resistance, and cannot hold it. Each cell now feeds its mirror diode from the supply through 58 kOhm and the clock bias's 33 kOhm, both high-resistance poly like its loads. The tails then follow the supply less the diode's gate voltage over that resistance, so the swing, tail current times load resistance, stays within 0.43 to 0.53 V over the seven corners against 0.49 V at tt, and the tails carry 205 to 310 uA. These figures come from an operating point of one reference and one tail held at 0.3 V. The bias cell's output 12 still reaches the ibias port, where a diode of the mirror's unit size senses it, and a switch in series with the 58 kOhm resistor turns the tails off while the bias cell is off.
+
+Two parts were resized with the reference. The cross pairs of the four divider latches are 4.5 um wide, because at 125 °C the second cell, clocked by the first cell's output of about 0.3 V differential, stayed balanced with 3 um. The modulus flip-flop runs at three quarters of the latches' tail current with 3 kOhm loads, devices 1.5 times as wide as before and cross pairs of 3.4 um, so that the second cell's swallow pulse reaches the first cell's swallow pair within one clock at ss_fast_passives, where it had reached only 0.27 V.
+
+The divider pulls the oscillator through cml_buf, whose load is the first cell's coupled clock input. At tt and 2.8 GHz, from the fundamental of the current into the divider's clock pins in the same bench, each input now loads the buffer with 30.5 fF against 27.6 fF before, and the differential capacitance rose from 13.8 to 15.2 fF. The rise comes mostly from the modulus flip-flop's wider clock pairs, which the first cell carries idle. The chain's supply current at tt rose from 2.48 to 3.05 mA.
 
 Amplifier
 ---------

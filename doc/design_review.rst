@@ -177,7 +177,7 @@ The third landing was reviewed as built, from its settling decks, the ten-cycle 
      - Driven through cml_buf at 2.78 GHz at ss_hot, the divider's first 2/3 cell missed its swallow in 18 of 19 cycles, because the swallow enable came back round the level shift, cell 1's flip-flop and cell 0's NAND after the decision edge.
      - blocker
      - Keep cell 0's swallow loop fast, with cell 1 in CML too and the level shift after it.
-     - Bench divider drives the chain through cml_buf at 2.73, 2.80 and 2.87 GHz from the bias cell and prints the count errors and the swallow's setup: no error and at least 354 ps at tt, ss_hot and ff_cold, and at ff_slow_passives. At the other three crossings the bias current takes the CML cells out of range (finding S). ``count_error`` of bench ten_cycle counts the whole loop at every corner in CI.
+     - Bench divider drives the chain through cml_buf at 2.73, 2.80 and 2.87 GHz, with the modulus through register delays from 1 ps to 3 ns in turn, and prints the count errors and the swallow's setup: no error and at least 345 ps at tt, ss_hot and ff_cold and at the four crossings, with the CML tails set from the supply. ``count_error`` of bench ten_cycle judges the whole loop's cycles by their length in oscillator periods at every corner in CI.
    * - J
      - The detector kept pumping into the held TDC, which left its reset with its first integrator at -391 mV at tt and +660 mV at ff_cold.
      - blocker
@@ -227,7 +227,7 @@ The third landing was reviewed as built, from its settling decks, the ten-cycle 
      - The bias cell gives 0.59 to 2.0 times its typical current at the crossings, while every block bench there was fed a fixed 20 uA.
      - serious
      - Rerun the consuming benches at the crossings from the bias cell, and trim or cancel where an absolute current matters.
-     - Bench divider takes its current and its buffer's from the bias cell at every corner and crossing. Benches vco, vco_tune, pfd_cp, cancel_dac and tdc define their 20 uA fixtures as subcircuits, which ``benches/crossings_bias.spice`` replaces with the bias cell in ``benches/crossings.toml`` alone, and ran at the crossings with it (``doc/crossings.rst``). The blocks that stop or miss there are not mended: the corner_crossings item of ``signoff/pending`` lists them.
+     - The divider's CML tails are set from the supply through resistors of their loads' type, and bench divider, its buffer fed by the bias cell, counts at every corner and crossing. Benches vco, vco_tune, pfd_cp, cancel_dac and tdc define their 20 uA fixtures as subcircuits, which ``benches/crossings_bias.spice`` replaces with the bias cell in ``benches/crossings.toml`` alone, and ran at the crossings with it (``doc/crossings.rst``). The blocks that stop or miss there are not mended: the corner_crossings item of ``signoff/pending`` lists them.
    * - T
      - The PFD's trailing output is slower than its leading one, so cycles in which the divider leads read about 15 ps earlier than cycles in which it lags.
      - serious

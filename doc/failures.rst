@@ -163,6 +163,12 @@ Divider
    * - The divider with its CML tails set from the supply through 58 kOhm, cross pairs of 4.5 um and a modulus flip-flop scaled by 1.5 counted every modulus and sequence in bench divider at the three corners and the four crossings, with at least 355.9 ps of setup, but the ten-cycle run at ss_hot counted one cycle wrong with it.
      - At the release the cycle meant to count 27 counted 26 and the next, meant to count 29, counted 30, and every later cycle counted right. The logic presents the new modulus about 0.5 ns after the divider edge, and with the faster cells part of it reached the chain within the cycle that the edge ended. Bench divider changes the modulus only through its own register and did not show the race.
      - Taken back, so the divider again mirrors the bias cell and miscounts at three crossings (``signoff/pending``, corner_crossings).
+   * - That miscount was not the divider's. The two cycles at the release lasted 26.99 and 29.05 oscillator periods in the same run.
+     - Bench ten_cycle counts the output buffer's crossings between divider edges. The divider's delay fell 33 ps over the first five cycles as its bias settled, and left the edge that ends the first cycle 0.6 ps before a crossing. The logic presents the modulus 110 to 150 ps after the divider edge, not 0.5 ns, and the chain takes no bit near that edge. At ss_hot and 2.80 GHz the last cell decides on bit 3 at its clock edge 0.33 ns before the next divider edge, the hold flip-flops change 0.25 to 0.30 ns after the edge, cell 2 decides 2.2 ns after it, and the swallow enables of cells 1 and 0 rise 2.6 and 3.4 ns after it.
+     - Bench divider presents the modulus through copies of its register, one each cycle in turn, whose delays step from 1 ps to 3 ns, and the ring of copies starts three places on at each frequency. It counts every modulus and the sequence at every corner and crossing. The supply-set tails are back. A count of crossings can miss by one wherever an edge lies that close to a crossing, so bench ten_cycle now judges a cycle by its length in oscillator periods.
+   * - Bench divider's operating point fell back to source stepping at ff_cold and ss_cold with the supply-set tails, which then stayed on with the bias cell disabled.
+     - Gmin stepping fails on the latches and flip-flops of the powered divider at ff_cold and ss_cold, and at ss_hot as well once the tails also wait for the bias cell, and the bench allowed source stepping. Each ``reset`` also undoes an ``optran`` command given before it. The 58 kOhm resistor fed the mirror from the supply whatever the bias cell did.
+     - The bench raises the divider's supply over the first nanosecond, so the operating point converges with the divider unpowered, and turns source stepping and the transient fallback off after each ``reset``. Initial conditions put the bias, the clock coupling and the level shift near their levels, which they otherwise reach only after about 100 ns through 16 to 500 kOhm. A PMOS switch in series with the resistor is on only while the divider's bias input takes current, and a small NMOS holds the mirror at ground while it is off.
    * - The latches of the CML cell stayed near 0.1 V differential and never regenerated.
      - Data pairs 2 um wide gave a pair gain of about 1.6.
      - Data pairs of 5 um, cross pairs of 3 um and loads of about 1.6 kOhm.
@@ -263,9 +269,9 @@ Transistor loop
    * - In the ten-cycle run at tt the oscillator ran 678 kHz below its free-running frequency over the last judged cycles, so the phase error grew from 42.6 to 70.9 ps with the proportional and integral paths correcting the right way, and at ss_hot it ran 995 kHz above.
      - The oscillator drifts through the whole run, and the check compared its late frequency with one read 30 to 50 ns in. Two causes were found in runs of the oscillator side alone at tt and band 4, 150 ns with the bench's 10 ps step. First, the tank's start from coil nodes 0.2 V apart left about -160 and +140 mV on the tuning varactors' coupling nodes and about -130 and +110 mV on the proportional ones, which drain through 100 kOhm. Second, the bank's off switches rectify. Each off bank node swings from about 0.35 to 1.35 V, and its pull-up, a p-channel device of 0.42 by 1 um from vbank, conducts more while the node is above vbank than below it, so the node's mean falls and vbank's rises. With a current kick in place of the voltage step, the off nodes of bit 3 fell 72 mV from 5 to 135 ns and were still falling, vbank rose 42 mV and turned, the varactors' bias rose 21 mV through the divider that it shares with vbank, and the frequency fell 1.66 MHz from 15 to 135 ns. With the pull-ups five times stronger and both dividers five times stiffer, the off nodes fell 140 to 220 mV and were still moving at 75 ns, so a stiffer network does not settle the bank within the hold. The same settling follows every band switch in the band search.
      - The tank starts from a current pulse of 20 mA for 40 ps between the coil nodes, which leaves every coupling capacitor's charge as it was. The placement run, the oscillator side with the divider and the logic and the loop held open, runs on to the last judged cycle, and the oscillator is judged by its change in frequency from the 20 ns before the first judged edge to the last three cycles, less the open run's change over the same windows, so the drift common to both runs and the code between them drop out. Judged against the open run's frequency moved by the code and fraction at the tuning gain, tt came out 43 kHz slow with one more tap live, because the gain between codes 521 and 523 is known only to about 10%. The bank's bias is not mended: the off nodes need a linear bias, such as a resistor to the supply through the switch's inverted control, and the item stands in ``signoff/pending`` as bank_bias.
-   * - In a development run of bench ten_cycle at ss_hot the divider counted 26 and 30 where the logic had presented 27 and 29, at the release and in every cycle of the open placement run after it.
-     - The d_cosim logic moved its outputs 1 ps after its clock, so the modulus bits reached the divider's hold flip-flops 0.11 ns after the divider edge that clocks them, which most likely races their hold time at ss_hot, where the chain miscounted only once the modulus changed from cycle to cycle. The hold flip-flops were placed for bits that move 0.3 ns after that edge, as bench divider gives them. The hold flip-flops' outputs were not probed.
-     - The logic's outputs move one clock to output of the kit's dfxtp_1 after the edge, 0.27, 0.57 and 0.17 ns at tt, ss_hot and ff_cold from the Liberty nearest each corner, in every deck that runs the logic through d_cosim.
+   * - In a development run of bench ten_cycle at ss_hot the count was 26 and 30 where the logic had presented 27 and 29, at the release and in every cycle of the open placement run after it.
+     - The divider counted right: the cycles lasted 26.99 and 29.05 oscillator periods. The bench counted the output's crossings between divider edges, and the divider's delay, which falls by about 33 ps over the first cycles as its bias settles, left an edge within a picosecond of a crossing, so one crossing moved from one cycle to the next.
+     - Bench ten_cycle judges each cycle by its length in oscillator periods, from the divider edges' places among the oscillator's edges, and counts a cycle whose length lies more than a quarter period from a whole count as a miss.
    * - Bench ten_cycle's alignment took four and five runs at ff_cold and ss_hot.
      - Each run read the frequency at its own end and took out vtune's drift at the slope of the drifting frequency against vtune, which the bias network's drift made up to four times the tuning gain.
      - Two runs read the frequency over the same window, take out vtune's offset at the fitted tuning gain, and give the code and the gain between the two codes. The placement run's frequency then sets the code and the accumulator's fraction.

@@ -64,6 +64,18 @@ def cycle_counts(oscillator_edges, divider_edges):
     return np.array(counts)
 
 
+def cycle_lengths(oscillator_edges, divider_edges):
+    """Each divider cycle's length in oscillator periods, from the divider edges' places among the oscillator's.
+
+    A count of oscillator edges moves by one between two cycles wherever a divider edge lies within a
+    picosecond of an oscillator edge, while a length does not.
+    """
+    places = np.interp(divider_edges, oscillator_edges, np.arange(len(oscillator_edges)))
+    if divider_edges[0] < oscillator_edges[0] or divider_edges[-1] > oscillator_edges[-1]:
+        raise ValueError("a divider edge lies outside the oscillator's edges")
+    return np.diff(places)
+
+
 def lock_held(bit_values, phase_ps, bit_limit=0.25, phase_limit_ps=56.0):
     """The logic's lock flag, a bit mean within the limit, with the phase held about its mean.
 

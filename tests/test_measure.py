@@ -110,3 +110,13 @@ def test_charge_per_cycle_integrates_each_cycle():
     assert np.allclose(measure.charge_per_cycle(time, -current, np.array([0, 10e-9])), -200e-15, rtol=0.02)
     with pytest.raises(ValueError):
         measure.charge_per_cycle(time, current, np.array([0.0]))
+
+
+def test_cycle_lengths_hold_when_a_divider_edge_meets_an_oscillator_edge():
+    period = 1 / 2.78e9
+    oscillator = np.arange(200) * period
+    # the divider's delay falls by 0.02 periods over a cycle, so its second edge lies just before an oscillator edge
+    divider = np.array([3.01, 29.99, 59.01]) * period
+    lengths = measure.cycle_lengths(oscillator, divider)
+    assert list(np.rint(lengths)) == [27, 29]
+    assert list(measure.cycle_counts(oscillator, divider)) == [26, 30]

@@ -155,9 +155,9 @@ Each block figure comes from its own bench on the schematic, run as `signoff sim
 | Figure | tt | ss_hot | ff_cold | Bench |
 | --- | --- | --- | --- | --- |
 | count errors over moduli 16 to 31 and a changing sequence, through cml_buf at 2.73, 2.80 and 2.87 GHz | 0 | 0 | 0 | divider |
-| least setup of the swallow at the decision edge over the three frequencies (ps) | 403.6 | 354.6 | 469.2 | divider |
-| divider delay, clock to output (ps) | 880 | 1078 | 703 | divider |
-| divider supply current at 2.80 GHz (mA) | 2.48 | 2.63 | not printed | divider |
+| least setup of the swallow at the decision edge over the three frequencies (ps) | 396.7 | 345.2 | 451.1 | divider |
+| divider delay, clock to output (ps) | 885 | 1118 | 701 | divider |
+| divider supply current at 2.80 GHz (mA) | 3.09 | 2.54 | 3.80 | divider |
 | pump gain (fC/ps) | 0.2394 | 0.2503 | 0.2201 | pfd_cp |
 | detector reset pulse (ps) | 460 | 640 | 335 | pfd_cp |
 | step between the lead and lag lines of the charge (ps) | -0.15 | 0.55 | -1.71 | pfd_cp |
@@ -171,7 +171,7 @@ Each block figure comes from its own bench on the schematic, run as `signoff sim
 | tune DAC filter time constants (ns) | 20.0, 3.0 | 23.7, 4.5 | 16.6, 2.1 | tune_dac |
 | bias output (uA) and supply sensitivity for 5% (%) | 19.97, 1.12 | 21.34, 1.15 | 19.53, 1.19 | bias |
 
-The divider's first two 2/3 cells are CML, so the first cell's swallow loop stays in CML, and the level shift follows the second cell. At the crossings the divider counts at ff_slow_passives with at least 380 ps of setup, but it miscounts at ss_cold and gives no output at ss_fast_passives and ff_hot, where the bias cell's current moves the CML swing out of range (`signoff/pending`, corner_crossings).
+The divider's first two 2/3 cells are CML, so the first cell's swallow loop stays in CML, and the level shift follows the second cell. Each CML cell sets its tails from a resistor of its loads' type fed from the supply, switched off with the bias cell, so the swing holds over the bias cell's spread. The divider rows above come from runs of bench divider at this state, in which the modulus reaches the chain through eight register delays from 1 ps to 3 ns in turn, and it counts every modulus and the sequence at the four crossings too, with at least 374.7 ps of setup (`doc/crossings.rst`, Divider).
 
 ### Oscillator core
 
