@@ -22,24 +22,24 @@ Every figure names its run and its source. The schematic figures come from the b
 
 ### Closed loop
 
-The loop locks at every corner in the settling run of bench loop. The figures below come from the run of `.ci/run` on a clean clone at the commit that took the falling-edge release back (settling run: oscillator and divider in the phase domain, fitted to the extracted core's runs at that corner, every other block on its schematic, the logic in Icarus through `d_cosim`).
+The loop locks at every corner in the settling run of bench loop. The figures below come from the run of `.ci/run` on a clean clone at the commit that set the divider's tails from the supply (settling run: oscillator and divider in the phase domain, fitted to the extracted core's runs at that corner, every other block on its schematic, the logic in Icarus through `d_cosim`).
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
 | lock held over the last 0.5 us | 1 | 1 | 1 |
-| bit mean over the last 0.5 us | -0.06 | -0.04 | -0.02 |
-| mean phase error over the last 0.5 us (ps) | 0.5 | -0.8 | 4.1 |
-| phase error swing, rms over the last 0.5 us (ps) | 5.1 | 4.3 | 1.3 |
-| settling time to within 20 ps of the final phase (us) | 0.29 | 0.27 | 0.24 |
-| residual at the modulator input, rms (ps) | 11.8 | 37.8 | 8.7 |
-| vtune at the TDC's release, from its preset (mV) | 0.07 | -0.09 | 0.02 |
+| bit mean over the last 0.5 us | -0.04 | 0.06 | -0.02 |
+| mean phase error over the last 0.5 us (ps) | -1.4 | 0.7 | 3.4 |
+| phase error swing, rms over the last 0.5 us (ps) | 4.9 | 8.5 | 1.3 |
+| settling time to within 20 ps of the final phase (us) | 0.29 | 0.31 | 0.23 |
+| residual at the modulator input, rms (ps) | 8.3 | 16.3 | 7.5 |
+| vtune at the TDC's release, from its preset (mV) | 0.05 | -0.20 | 0.02 |
 | preset band and proportional size code | 4, 4 | 4, 7 | 5, 3 |
 | preset vtune (V) and accumulator gain (26-bit LSB a cycle) | 0.894, 1020 | 0.928, 1994 | 0.971, 1096 |
-| cancellation gain (256 for one) | 192 | 169 | 253 |
-| CPU time of the settling run (minutes) | 40 | 38 | 42 |
-| CPU time of the oscillator and tune DAC runs of the fit (minutes) | 6.9 | 6.9 | 7.4 |
+| cancellation gain (256 for one) | 185 | 142 | 252 |
+| CPU time of the settling run (minutes) | 32 | 31 | 34 |
+| CPU time of the oscillator and tune DAC runs of the fit (minutes) | 9.9 | 9.6 | 10.1 |
 
-The residual at ss_hot rose from 11.5 to 37.8 ps rms when the window's delay cells changed, because its cancellation gain was matched to the earlier window (`signoff/pending`, cancel_gain_stale). The fit's oscillator runs are one ngspice session, which chooses the band and size code from two runs at band 8 and then takes five points of the chosen band and both tap states. The CPU times were taken with the other benches sharing the cores.
+The fit's oscillator runs are one ngspice session, which chooses the band and size code from two runs at band 8 and then takes five points of the chosen band and both tap states. The CPU times were taken with the other benches sharing the cores.
 
 The bench first finds the preset codes at the corner: a band and a proportional size code from one session of oscillator runs, and the tune DAC code from two operating points of the tune DAC. The settling run starts at N = 27.8 with a phase error of 30 ps from a converged operating point, in which the chip's reset holds the TDC in reset. The logic holds the loop until 135 ns, and the bench fails when vtune is then more than 0.5 mV from its preset or when the operating point fell back. Lock is held when, over the last 0.5 us of the 0.8 us run, the bit mean is within 0.25 and the phase stays within 56 ps of its mean.
 
@@ -64,44 +64,46 @@ The full sweep of the same bench, `signoff sim signoff/madrona.toml tdc_fraction
 
 The ten-cycle run (bench ten_cycle, `benches/ten_cycle.py`, `make ten-cycle` at tt) holds every block on transistors through `spice/madrona.spice` for ten judged reference cycles, in CI at every corner. It first sets the preset's tune code with vtune behind the tune DAC on transistors, as in the loop. Two short runs of the oscillator, its buffers and the tune DAC at the logic's hold levels, the first at the preset's code, read the frequency over the same window 15 to 20 ns after the start and give the code that lies half a code below N times the reference and the tuning gain between the two codes. Every run of the bench starts the tank with a current pulse of 20 mA for 40 ps between the coil nodes, which leaves the charge of every capacitor coupled to the tank as it was. The tank's start moves about 47 mV onto vtune at tt, which drains through the tune DAC's filter for tens of ns, so the first run also measures that offset and the later runs hold vtune below its level by it. A run of the oscillator side with the divider and the logic, from the same operating point as the whole loop, then measures the frequency while the logic holds the loop and gives the divider edge that the first judged reference edge meets. The first such run goes on, with the loop open, to the last judged cycle. The code and the accumulator's fraction that put the loop's mean frequency on N times the reference follow from it. Where that moves the code by up to 1.5 MHz, every divider edge is moved by its share of the change since the start, and a larger move takes a second run, which ends at the first judged edge. The whole loop then starts from the operating points of its two halves with `uic`, and its reference edges move while the logic still holds the loop, so that the TDC and the detector leave their hold on the cycle of the first judged edge with the divider edge 45 ps late. Each bit is read 0.2 ns before the next rising edge, the taps, the code and the accumulator just after it, and the detector, the proportional path and the integral path are judged from the third cycle on, after the modulator's delay. The oscillator is judged by its change in frequency from the 20 ns before the first judged edge to the last three cycles, less its change over the same two windows in the first placement run, so that the oscillator's own drift after the start (see `doc/failures.rst`, Transistor loop) and the code between the two runs drop out. The logic's outputs move one flip-flop's clock to output after its clock edge, 0.27, 0.57 and 0.17 ns at tt, ss_hot and ff_cold from the kit's Liberty, in this bench and in every other deck that runs the logic through d_cosim. After the ten cycles a rising triangular chirp of 10 kHz a cycle starts, and the power is taken over its three cycles. Every run of the bench takes a 10 ps step, which in development runs at tt gave the same bits and taps, and phases within 3.0 ps, as a 7 ps step and cut the whole loop's CPU time by 27%.
 
-The figures below come from bench ten_cycle in a clean run of `.ci/run` at this state (`signoff run signoff/madrona.toml`, every block on transistors on the schematic), with the other benches sharing the cores. Every corner counts right. The detector, the proportional path and the integral path correct the right way at tt and ff_cold, and the oscillator does not: its frequency drifts down through the whole run, 6.2 MHz over 800 ns in a run of the oscillator side alone at tt, while the bank's and the varactors' bias dividers and the varactors' coupling nodes settle through 50 to 170 kOhm after the start (`doc/failures.rst`, Transistor loop). At ss_hot the drift runs the other way and the bit mean over the judged cycles is zero, so correction_sign stays open (`signoff/pending`). The placement run at tt and at ss_hot moved the code by two codes and placed the reference by prediction, which left the first phase error 4.2 and 8.1 ps short of the 45 ps aimed. At ff_cold the first placement run lay 4.7 MHz below N times the reference, so a second one ran. That run of `.ci/run`, on a clean clone with an empty HOME and other simulations stopped, ended SIGNOFF OPEN on both configurations, caught both faults of signoff/madrona.toml, and took 4814 s of wall time for 427 CPU minutes.
+The figures below come from bench ten_cycle in a clean run of `.ci/run` at this state (`signoff run signoff/madrona.toml`, every block on transistors on the schematic, the oscillator core extracted), with the other benches sharing the cores. Every corner counts right, and the detector, the proportional path, the integral path and the oscillator correct the right way at every corner, so cycle_count and correction_sign are met. Over the same windows the open placement run drifted up by 0.84 to 1.15 MHz, which the closed run's change is judged against. At tt and ff_cold the first placement run lay 2.2 and 4.1 MHz below N times the reference, so a second one ran. At ss_hot the placement moved the code by one and placed the reference by prediction, which left the first phase error 0.7 ps short of the 40 ps at the low end of the start's window.
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
 | count error over the ten cycles | 0 | 0 | 0 |
-| phase error of the first judged cycle (ps) | 40.8 | 36.9 | 43.6 |
-| first integrator at the release (mV) | -6.2 | 1.0 | -1.7 |
-| bit mean and taps mean from the third cycle | 0.5, 4.38 | 0, 4.13 | 0.5, 4.75 |
-| oscillator over the last three cycles against its free-running frequency (kHz) | -635 | +1106 | -2494 |
-| checks that fail | oscillator | detector | oscillator |
-| CPU time of the bench and of the whole loop's run (minutes) | 56.7, 37.2 | 55.1, 36.5 | 66.5, 35.7 |
+| phase error of the first and the last judged cycle (ps) | 42.4, 25.8 | 39.3, 13.0 | 44.6, 28.4 |
+| first integrator at the release (mV) | -6.5 | -13.8 | -1.9 |
+| bit mean and taps mean from the third cycle | 0.25, 4.50 | 0.25, 4.38 | 0.5, 4.75 |
+| accumulator's change over the ten cycles, less the chirp's first step (codes) | 0.031 | 0.063 | 0.077 |
+| oscillator's change against the open run over the same windows (kHz) | +59 | +142 | +83 |
+| open run's own change over those windows (kHz) | +844 | +1078 | +1148 |
+| checks that fail | none | none | none |
+| CPU time of the bench and of the whole loop's run (minutes) | 73.6, 34.4 | 59.5, 31.2 | 75.5, 37.8 |
 
 | Cycle | tt phase (ps), bit, taps, code | ss_hot phase (ps), bit, taps, code | ff_cold phase (ps), bit, taps, code |
 | --- | --- | --- | --- |
-| 0 | 40.8, 1, 4, 520 | 36.9, 1, 5, 643 | 43.6, 1, 4, 502 |
-| 1 | 57.6, 0, 4, 520 | 51.8, 0, 5, 645 | 62.9, 0, 4, 502 |
-| 2 | 49.4, 0, 3, 518 | 41.2, 0, 4, 643 | 54.4, 1, 4, 503 |
-| 3 | 64.1, 1, 4, 519 | 51.7, 1, 5, 643 | 72.1, 0, 4, 503 |
-| 4 | 54.6, 1, 4, 520 | 38.5, 0, 4, 645 | 65.0, 1, 4, 503 |
-| 5 | 51.2, 0, 4, 519 | 30.3, 1, 5, 643 | 66.2, 1, 5, 502 |
-| 6 | 67.9, 1, 4, 519 | 40.8, 0, 4, 644 | 87.8, 1, 5, 502 |
-| 7 | 59.4, 1, 5, 519 | 26.9, 1, 4, 644 | 83.3, 0, 5, 504 |
-| 8 | 75.0, 1, 5, 520 | 35.4, 0, 3, 643 | 105.7, 1, 5, 501 |
-| 9 | 65.3, 1, 6, 518 | 20.7, 1, 4, 645 | 101.7, 1, 6, 504 |
+| 0 | 42.4, 1, 4, 524 | 39.3, 1, 4, 632 | 44.6, 1, 4, 518 |
+| 1 | 55.7, 0, 4, 524 | 54.9, 0, 4, 632 | 57.9, 0, 4, 517 |
+| 2 | 46.3, 1, 4, 524 | 43.3, 1, 4, 633 | 49.9, 1, 4, 518 |
+| 3 | 56.4, 0, 4, 524 | 54.3, 0, 4, 632 | 58.3, 1, 5, 517 |
+| 4 | 45.2, 1, 4, 524 | 40.0, 1, 4, 633 | 48.5, 0, 4, 517 |
+| 5 | 38.9, 1, 5, 524 | 31.4, 1, 5, 632 | 42.2, 1, 5, 518 |
+| 6 | 49.1, 0, 4, 525 | 42.4, 0, 4, 633 | 51.2, 0, 4, 517 |
+| 7 | 37.6, 1, 5, 524 | 28.0, 1, 5, 632 | 40.2, 1, 5, 517 |
+| 8 | 46.2, 1, 5, 524 | 37.4, 0, 4, 632 | 47.1, 1, 5, 518 |
+| 9 | 33.5, 0, 5, 524 | 22.1, 1, 5, 633 | 35.4, 1, 6, 517 |
 
-The supply power over the chirp's cycles at tt, the logic's from `benches/logic_power.py` (Yosys on the kit's typical Liberty, the synthesised netlist at gate level through the logic bench's triangular chirp, OpenSTA's `report_power` over 5,000 cycles in lock), is given below from a development run at tt with two placement runs, which totals 38.8 mW against 38.7 mW in the clean run. The routed netlist's figure waits for the flow.
+The supply power over the chirp's cycles at tt, the logic's from `benches/logic_power.py` (Yosys on the kit's typical Liberty, the synthesised netlist at gate level through the logic bench's triangular chirp, OpenSTA's `report_power` over 5,000 cycles in lock), is given below from the same clean run. The divider's tails, now set from the supply, draw 0.98 mW more than the bias cell's mirrored current did. The routed netlist's figure waits for the flow.
 
 | Block | Power at tt (mW) |
 | --- | --- |
-| oscillator core and coil | 9.12 |
-| output and divider buffers | 10.76 |
-| divider | 4.44 |
+| oscillator core and coil | 9.10 |
+| output and divider buffers | 10.75 |
+| divider | 5.42 |
 | reference buffers, detector, pump and cancellation DAC | 1.58 |
 | TDC | 1.54 |
-| tune DAC and bias cell | 1.00 |
+| tune DAC and bias cell | 1.01 |
 | the logic's output drivers in the bench | 0.02 |
 | logic, synthesised netlist, triangular chirp | 10.32 |
-| total | 38.8 |
+| total | 39.7 |
 
 The preset's code from the 50 Ohm fit lay 1.8, 25 and 19 MHz from N times the reference at tt, ss_hot and ff_cold, and the alignment runs moved it to within a code or two of the placement run's.
 
