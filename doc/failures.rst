@@ -109,7 +109,7 @@ Phase detector, pump and cancellation DAC
      - The PFD has a hold input, on the net that resets the TDC, which holds both flip-flops in reset and closes the window, and the first integrator's reset switches are 4 um wide. The state 4 ns after release is then -2.3, -12.7 and +7.9 mV. At ss_hot about -9.5 mV of it is the first feedback DAC's 2 uA through the closed switches.
    * - With the TDC and the detector hold released on the reference's falling edge, the logic bench's cold start at tt locked at 40.2 us against 40, its CW case at 40.2 us against 33.8 before, and the trim read the tuning gain 17.6% above the model.
      - The release half a cycle later drops the pump's pulse at the reference edge before it from every release, at start-up and after each overload reset, and the sequencer's windows and lock test were timed for the earlier release. With the FIR's extra hold and the overload count's skipped bits taken out one at a time, the figures did not move.
-     - The release is on the rising edge again, about 0.3 ns after the reference edge, so in lock both edges have passed when the detector leaves its hold. A divider edge later than that at a release, as after an overload reset far from lock, gives a pump pulse of up to a cycle, and the case stands in ``signoff/pending``.
+     - The release is on the rising edge again, about 0.3 ns after the reference edge with the logic's outputs moving 1 ps after its clock, and 0.41 to 1.01 ns with its clock to output, so in lock both edges have passed when the detector leaves its hold. A divider edge later than that at a release, as after an overload reset far from lock, gives a pump pulse of up to a cycle, and the case stands in ``signoff/pending``.
    * - Cycles in which the divider led read 4 to 5 ps earlier in charge than cycles in which it lagged, with the trailing output of the PFD 6 to 9 ps slower than the leading one (finding T).
      - The reset gate's output moves when the trailing flip-flop rises, and its Miller charge slowed that flip-flop's output.
      - Each flip-flop reaches the reset gate through a buf_1 of its own. bench pfd_cp prints ``order_offset_ps``, now -0.15, 0.55 and -1.71 ps, and the reset pulse is 19% wider. The pump's 7% more charge a picosecond near zero was this effect.
