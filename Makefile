@@ -39,7 +39,7 @@ doc/vco_core_layout.png: build/layout/vco_core.gds doc/plot_layout.py
 clean:
 	rm -rf build
 
-.PHONY: test loop-typical ten-cycle
+.PHONY: test loop-typical ten-cycle loop-transistor
 
 test: all
 	python3 -m pytest -q
@@ -49,6 +49,12 @@ loop-typical: all
 
 ten-cycle: all
 	signoff sim signoff/madrona.toml ten_cycle --corner tt
+
+# 80 cycles after the release, so that lock is judged over the last 0.5 us after 0.3 us of settling. The whole
+# loop costs about 11 CPU seconds a simulated ns at tt, so the run takes about three hours of one core, and the
+# bench's time-out of 300 minutes leaves room for the preset and placement runs before it
+loop-transistor: all
+	signoff sim signoff/madrona.toml loop_transistor --corner tt
 
 # logic
 RTL_SOURCES := $(wildcard rtl/*.sv)

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -363,7 +364,7 @@ class Run:
     """Every block on transistors from the reset state, the reference placed from a run of the oscillator side
     so that the loop meets its first judged divider edge late by the start's phase error."""
 
-    def __init__(self, corner, preset, cancel_gain, cycles, reuse):
+    def __init__(self, corner, preset, cancel_gain, cycles, reuse, chirp_cycles=POWER_CYCLES, open_drift=True):
         vdd = corner.vdd
         before = cpu_seconds()
         self.start = Start(corner, preset, reuse)
@@ -378,10 +379,16 @@ class Run:
             name = f"placement_{placement_run}"
             state = self.start.operating_point(vvp, f"{name}_operating_point")
 
-            # placement: the oscillator side is the same in the whole loop until the logic lets the tdc go. The first
-            # run goes on to the last judged cycle, so that it also gives the open loop's frequency over the window
-            # in which the whole loop's correction is judged
-            stop_ns = REFERENCE_DELAY_NS + (FIRST_EDGE + (cycles if placement_run == 0 else 1)) * PERIOD_NS + 6
+            # placement: the oscillator side is the same in the whole loop until the logic lets the tdc go. Beside
+            # the first, the same deck runs on to the last judged cycle in a second process, so that it gives the
+            # open loop's frequency over the window in which the whole loop's correction is judged without
+            # holding up the runs that follow
+            if placement_run == 0 and open_drift:
+                stop_ns = REFERENCE_DELAY_NS + (FIRST_EDGE + cycles) * PERIOD_NS + 6
+                opened = ThreadPoolExecutor(1).submit(
+                    run_ngspice, corner, "placement_open",
+                    deck(self.start, vvp, state, stop_ns, "placement_open", whole=False), reuse)
+            stop_ns = REFERENCE_DELAY_NS + (FIRST_EDGE + 1) * PERIOD_NS + 6
             run_ngspice(corner, name, deck(self.start, vvp, state, stop_ns, name, whole=False), reuse)
             placement = measure.read_table(corner.directory / f"{name}.txt")
             t = placement["time"]
@@ -396,8 +403,6 @@ class Run:
             self.start.code = int(np.floor(position))
             self.fraction = position - self.start.code
             moved_hz = (self.start.code - code) * step_hz
-            if placement_run == 0:
-                self.placement = placement
             print(f"# placement {placement_run}: code {code}, held frequency {(hold_hz - CARRIER_HZ) / 1e6:+.3f} MHz "
                   f"from N times the reference, code {self.start.code} and fraction {self.fraction:.3f} to follow",
                   flush=True)
@@ -425,13 +430,16 @@ class Run:
             state = self.start.operating_point(vvp, "whole_operating_point")
 
         # the whole loop
-        reference = reference_source(vdd, shift_ns, index - 2, index + cycles + POWER_CYCLES + 3)
-        stop_ns = (first * 1e9 + shift_ns) + (cycles + POWER_CYCLES) * PERIOD_NS + 1.5
+        reference = reference_source(vdd, shift_ns, index - 2, index + cycles + chirp_cycles + 3)
+        stop_ns = (first * 1e9 + shift_ns) + (cycles + chirp_cycles) * PERIOD_NS + 1.5
         text, self.run_seconds = run_ngspice(corner, "whole", deck(self.start, vvp, state, stop_ns, "whole", reference),
                                              reuse)
         self.table = measure.read_table(corner.directory / "whole.txt")
+        if open_drift:
+            opened.result()
+            self.placement = measure.read_table(corner.directory / "placement_open.txt")
         self.first = first + shift_ns * 1e-9
-        self.cycles = cycles
+        self.cycles, self.chirp_cycles = cycles, chirp_cycles
         self.cpu_seconds = cpu_seconds() - before
 
     def cycle_figures(self):
@@ -440,8 +448,8 @@ class Run:
         table, vdd, cycles = self.table, self.start.corner.vdd, self.cycles
         t = table["time"]
         reference = measure.crossings(t, table["v(xpll.reference_pfd)"], vdd / 2)
-        reference = reference[reference > self.first - 1e-9][:cycles + POWER_CYCLES + 1]
-        if len(reference) < cycles + POWER_CYCLES + 1:
+        reference = reference[reference > self.first - 1e-9][:cycles + self.chirp_cycles + 1]
+        if len(reference) < cycles + self.chirp_cycles + 1:
             raise RuntimeError("the run has too few reference edges")
         chirp = reference[cycles:]
         reference = reference[:cycles + 1]
