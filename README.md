@@ -64,7 +64,7 @@ The full sweep of the same bench, `signoff sim signoff/madrona.toml tdc_fraction
 
 The ten-cycle run (bench ten_cycle, `benches/ten_cycle.py`, `make ten-cycle` at tt) holds every block on transistors through `spice/madrona.spice` for ten judged reference cycles, in CI at every corner. It first sets the preset's tune code with vtune behind the tune DAC on transistors, as in the loop. Two short runs of the oscillator, its buffers and the tune DAC at the logic's hold levels, the first at the preset's code, read the frequency over the same window 15 to 20 ns after the start and give the code that lies half a code below N times the reference and the tuning gain between the two codes. Every run of the bench starts the tank with a current pulse of 20 mA for 40 ps between the coil nodes, which leaves the charge of every capacitor coupled to the tank as it was. The tank's start moves about 47 mV onto vtune at tt, which drains through the tune DAC's filter for tens of ns, so the first run also measures that offset and the later runs hold vtune below its level by it. A run of the oscillator side with the divider and the logic, from the same operating point as the whole loop, then measures the frequency while the logic holds the loop and gives the divider edge that the first judged reference edge meets. A second process runs the first such deck on, with the loop open, to the last judged cycle, beside the runs that follow. The code and the accumulator's fraction that put the loop's mean frequency on N times the reference follow from it. Where that moves the code by up to 1.5 MHz, every divider edge is moved by its share of the change since the start, and a larger move takes a second run, which ends at the first judged edge. The whole loop then starts from the operating points of its two halves with `uic`, and its reference edges move while the logic still holds the loop, so that the TDC and the detector leave their hold on the cycle of the first judged edge with the divider edge 45 ps late. Each bit is read 0.2 ns before the next rising edge, the taps, the code and the accumulator just after it, and the detector, the proportional path and the integral path are judged from the third cycle on, after the modulator's delay. The oscillator is judged by its change in frequency from the 20 ns before the first judged edge to the last three cycles, less its change over the same two windows in that open run, so that the oscillator's own drift after the start (see `doc/failures.rst`, Transistor loop) and the code between the two runs drop out. The logic's outputs move one flip-flop's clock to output after its clock edge, 0.27, 0.57 and 0.17 ns at tt, ss_hot and ff_cold from the kit's Liberty, in this bench and in every deck that `benches/loop.py` builds, so in the settling run and bench tdc_fractional too. The smoke deck `benches/cosim_smoke.sp` keeps 1 ps. With these delays the TDC and the detector leave their hold 0.59, 1.01 and 0.41 ns after the reference edge in the clean run's ten-cycle runs. After the ten cycles a rising triangular chirp of 10 kHz a cycle starts, and the power is taken over its three cycles. Every run of the bench takes a 10 ps step, which in development runs at tt gave the same bits and taps, and phases within 3.0 ps, as a 7 ps step and cut the whole loop's CPU time by 27%.
 
-The figures below come from bench ten_cycle in a clean run of `.ci/run` at this state (`signoff run signoff/madrona.toml`, every block on transistors on the schematic, the oscillator core extracted), with the other benches sharing the cores. Every corner counts right, and the detector, the proportional path, the integral path and the oscillator correct the right way at every corner, so cycle_count and correction_sign are met. Over the same windows the open placement run drifted up by 0.84 to 1.15 MHz, which the closed run's change is judged against. At tt and ff_cold the first placement run lay 2.2 and 4.1 MHz below N times the reference, so a second one ran. At ss_hot the placement moved the code by one and placed the reference by prediction, which left the first phase error 0.7 ps short of the 40 ps at the low end of the start's window. The CPU times in the table come from an earlier clean run of the same code, which differed only in listing correction_sign as pending and was stopped once its ten-cycle runs had finished. The run of `.ci/run` at this state, on a clean clone with an empty HOME, gave the same count, checks and figures, ended SIGNOFF OPEN on both configurations, caught both faults of signoff/madrona.toml and the fault of signoff/vco_core.toml, and took 106 minutes of wall time. With the open run in a second process, the run of `.ci/run` at commit "Add the plot script" on a clean clone with nothing else running took 90 minutes of wall time, gave the same count, checks and first and last phases, and its ten-cycle runs took 96.3, 79.6 and 95.3 CPU minutes.
+The figures below come from bench ten_cycle in a clean run of `.ci/run` at this state (`signoff run signoff/madrona.toml`, every block on transistors on the schematic, the oscillator core extracted), with the other benches sharing the cores. Every corner counts right, and the detector, the proportional path, the integral path and the oscillator correct the right way at every corner, so cycle_count and correction_sign are met. Over the same windows the open placement run drifted up by 0.84 to 1.15 MHz, which the closed run's change is judged against. At tt and ff_cold the first placement run lay 2.2 and 4.1 MHz below N times the reference, so a second one ran. At ss_hot the placement moved the code by one and placed the reference by prediction, which left the first phase error 0.7 ps short of the 40 ps at the low end of the start's window. The CPU times in the table come from an earlier clean run of the same code, which differed only in listing correction_sign as pending and was stopped once its ten-cycle runs had finished. The run of `.ci/run` at this state, on a clean clone with an empty HOME, gave the same count, checks and figures, ended SIGNOFF OPEN on both configurations, caught both faults of signoff/madrona.toml and the fault of signoff/vco_core.toml, and took 106 minutes of wall time. With the open run in a second process, the run of `.ci/run` at commit "Say what the open loop's second process adds to bench ten_cycle's CPU time" on a clean clone with nothing else running took 90 minutes of wall time, gave the same count, checks and first and last phases, and its ten-cycle runs took 96.3, 79.6 and 95.3 CPU minutes.
 
 | Figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
