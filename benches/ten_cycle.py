@@ -412,7 +412,6 @@ class Run:
                 raise RuntimeError(f"the placement runs leave the held frequency {(hold_hz - CARRIER_HZ) / 1e6:+.3f} "
                                    f"MHz from N times the reference at code {code}")
         self.hold_hz = hold_hz + moved_hz
-        self.free_hz = self.hold_hz + step_hz * self.fraction
         divider = measure.crossings(t, placement["v(div)"], vdd / 2)
         errors = word_at(placement, ERRORS.split(), divider - 0.2e-9, vdd, signed=True) / 65536
         # a moved code moves every divider edge by its share of the frequency's change since the start
@@ -579,7 +578,6 @@ def main():
         "preset_code": run.start.code,
         "cancel_gain": cancel_gain,
         "hold_offset_mhz": (run.hold_hz - CARRIER_HZ) / 1e6,
-        "free_running_offset_mhz": (run.free_hz - CARRIER_HZ) / 1e6,
         "release_ns": run.release_ns,
     }
     figures.update(ten_cycles(run))
