@@ -71,6 +71,7 @@ module madrona_ctrl #(
   logic               tdc_clear;
   logic [20:0]        word_target;
   logic               crossing_open;
+  logic               crossing_late;
   logic               replica_enable;
   logic               replica_faster;
   logic               replica_slower;
@@ -90,6 +91,7 @@ module madrona_ctrl #(
   logic [15:0]        run_ramp;
   logic               slip_up;
   logic               slip_down;
+  logic               overload_reset;
 
   logic [9:0]         edge_count;
   logic [25:0]        accumulator_value;
@@ -277,13 +279,23 @@ module madrona_ctrl #(
     .word   (replica_word)
   );
 
-  // the word crosses only while the loop is open or once the divider edge is aligned, and a move of the
-  // divider by one period is one cycle of the integer part one up or down
+  // word crossing
+  // the word crosses only while the loop is open or once the divider edge is aligned. the window
+  // follows the word through the replica's register, so the acquire's word, set on the last cycle
+  // before the window closes, still crosses. a move of the divider by one period goes to the loop
+  // as a slip and not through the word
+  always_ff @(posedge clk_ref or negedge ctrl_rst_n) begin
+    if (!ctrl_rst_n)
+      crossing_late <= 1'b1;
+    else
+      crossing_late <= crossing_open;
+  end
+
   always_ff @(posedge clk_ref or negedge ctrl_rst_n) begin
     if (!ctrl_rst_n)
       word <= {5'd28, 16'd0};
-    else if (crossing_open)
-      word <= replica_word + (slip_up ? 21'h10000 : 21'd0) - (slip_down ? 21'h10000 : 21'd0);
+    else if (crossing_late)
+      word <= replica_word;
   end
 
   // the word reaches the divider's count about a cycle later than a preset reaches the oscillator, through
@@ -347,12 +359,15 @@ module madrona_ctrl #(
     .tap_mask          (tap_mask),
     .tap_value         (tap_value),
     .tdc_clear         (tdc_clear),
+    .slip_up           (slip_up),
+    .slip_down         (slip_down),
     .ptap              (ptap),
     .dac_code          (dac_code),
     .mod               (mod),
     .cancel_code       (cancel_code),
     .dither            (dither),
     .tdc_rst           (tdc_rst),
+    .overload_reset    (overload_reset),
     .loop_hold         (loop_hold),
     .band              (band),
     .pstep             (pstep),

@@ -18,12 +18,15 @@ module madrona_loop (
   input  logic [7:0]         tap_mask,
   input  logic [7:0]         tap_value,
   input  logic               tdc_clear,
+  input  logic               slip_up,
+  input  logic               slip_down,
   output logic [7:0]         ptap,
   output logic [9:0]         dac_code,
   output logic [3:0]         mod,
   output logic [6:0]         cancel_code,
   output logic               dither,
   output logic               tdc_rst,
+  output logic               overload_reset,
   output logic               loop_hold,
   output logic [3:0]         band,
   output logic [2:0]         pstep,
@@ -34,7 +37,6 @@ module madrona_loop (
   logic [1:0]  ref_sync;
   logic        ref_rst_n;
   logic [1:0]  hold_count;
-  logic        overload_reset;
   logic        overload_hold;
   logic [7:0]  fir_taps;
   logic [1:0]  div_sync;
@@ -46,6 +48,8 @@ module madrona_loop (
   logic        mash_started;
   logic [3:0]  mash_mod;
   logic [3:0]  idle_mod;
+  logic        longer;
+  logic        shorter;
   logic signed [17:0] modulator_error;
 
   // reset release, reference domain
@@ -146,12 +150,29 @@ module madrona_loop (
   // the preset code is shown while the loop is held, so the tune dac never sees the reset state
   assign dac_code = loop_hold ? preset[25:16] : tuned_code;
 
+  // divider slip
+  // a slip lengthens or shortens one divider cycle by one oscillator period. it crosses as a toggle
+  // and not through the word, because the divider edge has no fixed phase to the reference while
+  // the sequencer slips
+  slip_sync slips (
+    .clk_ref   (clk_ref),
+    .clk_div   (clk_div),
+    .ref_rst_n (ref_rst_n),
+    .div_rst_n (div_rst_n),
+    .slip_up   (slip_up),
+    .slip_down (slip_down),
+    .longer    (longer),
+    .shorter   (shorter)
+  );
+
   // fractional divider
   mash11 modulator (
     .clk           (clk_div),
     .rst_n         (div_rst_n),
     .word_integer  (integer_ref),
     .word_fraction (fraction_ref),
+    .longer        (longer),
+    .shorter       (shorter),
     .started       (mash_started),
     .mod           (mash_mod),
     .phase_error   (modulator_error)

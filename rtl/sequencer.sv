@@ -594,6 +594,8 @@ module sequencer (
           // integer n, wide, until three blocks in a row are aligned
           ACQUIRE: begin
             tdc_clear <= 1'b0;
+            // the divider edge has no fixed phase to the reference until the acquire aligns it
+            crossing_open <= 1'b0;
             if (timer >= 16'(ACQUIRE_CYCLES) && aligned_blocks == 2'd3) begin
               aligned_blocks <= '0;
               state          <= FRACTIONAL;

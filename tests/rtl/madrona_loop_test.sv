@@ -19,6 +19,8 @@ module madrona_loop_test;
   logic [7:0]         tap_mask = '0;
   logic [7:0]         tap_value = '0;
   logic               tdc_clear = 1'b0;
+  logic               slip_up = 1'b0;
+  logic               slip_down = 1'b0;
   logic [25:0]        accumulator_value;
   logic [7:0]         ptap;
   logic [9:0]         dac_code;
@@ -26,6 +28,7 @@ module madrona_loop_test;
   logic [6:0]         cancel_code;
   logic               dither;
   logic               tdc_rst;
+  logic               overload_reset;
   logic               loop_hold;
   logic [3:0]         band;
   logic [2:0]         pstep;
@@ -55,7 +58,8 @@ module madrona_loop_test;
 
   // any x or z bit makes the reduction x
   function automatic logic unknown_output();
-    return (^{ptap, dac_code, mod, cancel_code, dither, tdc_rst, loop_hold, band, pstep, phase_error}) === 1'bx;
+    return (^{ptap, dac_code, mod, cancel_code, dither, tdc_rst, overload_reset, loop_hold, band, pstep,
+             phase_error}) === 1'bx;
   endfunction
 
   function automatic int expected_code(input int value);

@@ -146,10 +146,11 @@ module sequencer_test;
     check(preset >> 16 == 26'd413, $sformatf("acquire preset code %0d", preset >> 16));
     check(word_target == {5'd28, 16'd0} && !tdc_clear && step == 3'd4, "acquire at integer 28 with the tdc released");
     check(gain == {integral_gain[11:0], 4'b0}, "sixteen times the gain until a block is aligned");
+    check(!crossing_open, "word crossing closed through the acquire");
 
     // the ideal loop aligns at once, so the fractional word follows with the cancellation trained
     wait_state(4'd4, 2000);
-    check(state == 4, "fractional after acquire");
+    check(state == 4 && crossing_open, "fractional after acquire, with the word crossing open");
     wait_state(4'd5, 2000);
     check(state == 5 && word_target == start_word && lms_enable, "trim at the fractional word");
 
