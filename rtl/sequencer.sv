@@ -753,7 +753,6 @@ module sequencer (
                     multiply_start <= 1'b1;
                     state          <= LOCKED;
                     phase          <= FEED;
-                    lms_train      <= 1'b0;
                     detect_clear   <= 1'b1;
                   end
                 end

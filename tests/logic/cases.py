@@ -122,7 +122,7 @@ async def cold_start_to_lock(harness, failures, target_hz, end_hz, limit_us=COLD
                    + ", ".join(f"{hz / 1e6:.2f}" for hz in paths.values()) + " MHz")
 
     if cancellation:
-        # the lms starts from the matched gain and must hold it through the sequence
+        # the lms starts from the matched gain and trains, and must stay near it through the sequence
         cancel = await read(harness, "cancel_gain")
         matched = checks.matched_cancel_gain(fits, target_hz)
         failures.check(abs(cancel / matched - 1) <= CANCEL_GAIN_SPREAD,
