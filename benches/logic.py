@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 from model import cosim  # noqa: E402
 
 MODULE = "tests.logic.cases"
-CASES = ("cold_start", "cal_fail", "cw", "triangle", "sawtooth", "loss_of_lock", "writes_during_chirp")
+CASES = ("cold_start", "cal_fail", "cw", "triangle", "sawtooth", "loss_of_lock", "writes_during_chirp",
+         "saturated_block")
 FITS = ROOT / "tests" / "cases" / "fits_tt.json"
 RESET_BENCH = ROOT / "tests" / "logic" / "reset_test.sv"
 

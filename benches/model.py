@@ -3,6 +3,7 @@ import concurrent.futures
 import json
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -508,6 +509,15 @@ def main():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["fits_cpu_s"] = fits_cpu.ru_utime + fits_cpu.ru_stime
     figures["model_cpu_s"] = usage.ru_utime + usage.ru_stime - figures["fits_cpu_s"]
+    limit = re.search(r"ACQUIRE_LIMIT\s*=\s*(\d+);", (ROOT / "rtl" / "sequencer.sv").read_text())
+    if limit is None:
+        raise RuntimeError("rtl/sequencer.sv no longer gives ACQUIRE_LIMIT")
+    acquire = [run["codes"]["acquire_cycles"] for run in results.values() if "codes" in run]
+    if acquire:
+        print("# acquire_cycles: the acquire's reference cycles to its exit, worst over the scenarios, against "
+              "acquire_limit_cycles, the sequencer's ACQUIRE_LIMIT")
+        figures["acquire_cycles"] = max(acquire)
+        figures["acquire_limit_cycles"] = int(limit.group(1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

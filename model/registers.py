@@ -33,6 +33,8 @@ READ = {
     "count_high": 0x1A,
     "word_integer": 0x1B,
     "word_fraction": 0x1C,
+    # reference cycles of the last acquire, from its start to its exit
+    "acquire_cycles": 0x1D,
 }
 
 CONTROL_RUN = 0x1

@@ -45,6 +45,7 @@ module madrona_ctrl #(
   localparam logic [4:0] COUNT_HIGH     = 5'h1a;
   localparam logic [4:0] WORD_INTEGER   = 5'h1b;
   localparam logic [4:0] WORD_FRACTION  = 5'h1c;
+  localparam logic [4:0] ACQUIRE_CYCLES = 5'h1d;
 
   logic [1:0]         reset_sync;
   logic               ctrl_rst_n;
@@ -85,6 +86,7 @@ module madrona_ctrl #(
   logic [15:0]        proportional;
   logic [9:0]         count_low;
   logic [9:0]         count_high;
+  logic [11:0]        acquire_cycles;
   logic [2:0]         trimmed_step;
   logic [1:0]         run_mode;
   logic [15:0]        run_slope;
@@ -183,6 +185,7 @@ module madrona_ctrl #(
       COUNT_HIGH:     reg_rdata = {6'b0, count_high};
       WORD_INTEGER:   reg_rdata = {11'b0, word_integer};
       WORD_FRACTION:  reg_rdata = word_fraction;
+      ACQUIRE_CYCLES: reg_rdata = {4'b0, acquire_cycles};
       default:        reg_rdata = '0;
     endcase
   end
@@ -211,6 +214,7 @@ module madrona_ctrl #(
     .flyback_preset    (flyback_preset),
     .wide              (wide),
     .blank             (blank),
+    .overload          (overload_reset),
     .state             (state),
     .band              (band_select),
     .step              (step_select),
@@ -239,6 +243,7 @@ module madrona_ctrl #(
     .proportional      (proportional),
     .count_low         (count_low),
     .count_high        (count_high),
+    .acquire_cycles    (acquire_cycles),
     .trimmed_step      (trimmed_step),
     .run_mode          (run_mode),
     .run_slope         (run_slope),

@@ -17,6 +17,7 @@ module sequencer (
   input  logic [25:0]        flyback_preset,
   input  logic               wide,
   input  logic               blank,
+  input  logic               overload,
   output logic [3:0]         state,
   output logic [3:0]         band,
   output logic [2:0]         step,
@@ -45,6 +46,7 @@ module sequencer (
   output logic [15:0]        proportional,
   output logic [9:0]         count_low,
   output logic [9:0]         count_high,
+  output logic [11:0]        acquire_cycles,
   output logic [2:0]         trimmed_step,
   output logic [1:0]         run_mode,
   output logic [15:0]        run_slope,
@@ -67,7 +69,7 @@ module sequencer (
   localparam int START_CYCLES   = 100;
   localparam int SETTLE_CYCLES  = 16;
   localparam int COUNT_CYCLES   = 280;
-  localparam int ACQUIRE_CYCLES = 256;
+  localparam int ACQUIRE_CYCLES = 128;
   localparam int ACQUIRE_LIMIT  = 3000;
   localparam int TRAIN_CYCLES   = 128;
   localparam int TRIM_SETTLE    = 128;
@@ -77,27 +79,36 @@ module sequencer (
   // 4 MHz and 10 MHz in word LSBs of 1526 Hz
   localparam logic [25:0] TUNING_STEP   = 26'd2621;
   localparam logic [25:0] REPLICA_STEP  = 26'd6554;
-  // 4 MHz over a full tune span of 1023 codes, in accumulator LSBs, for each 10 MHz count across it
-  localparam logic [25:0] TUNING_ESTIMATE = 26'd26817331;
   localparam logic [25:0] MIDDLE_CODE   = 26'd512 << 16;
   // the bottom and top 20 to 30 MHz of a band are nearly flat on the tuning varactor, so the search keeps
   // 40 MHz from either end
   localparam int MARGIN_COUNTS = 4;
   localparam logic [25:0] TOP_CODE      = 26'd1023 << 16;
+  localparam logic [3:0]  MIDDLE_BAND   = 4'd8;
+  // the bands step 18 to 30 MHz at code 0 over the corners. a step of 22.5 MHz, in sixteenths of a count,
+  // predicts the best band or the one below it in the fits of every corner
+  localparam logic [13:0] BAND_STEP     = 14'd36;
+  // the tuning curve is steepest through its middle, 2.2 to 2.7 times its mean slope over the band in the fits of
+  // every corner, while its bottom and top are flat. the middle's gain, in accumulator LSBs for 4 MHz for each
+  // count across the band, is 4 MHz over 1023 codes taken at 2.3 times the mean slope
+  localparam logic [25:0] MIDDLE_TUNING = 26'd11659709;
 
   // trim and search steps
   typedef enum logic [4:0] {
-    SPAN, LIMITS, BAND_SET, BAND_COUNT, BAND_NEXT, TOP_SET, TOP_COUNT, TOP_CHECK, ESTIMATE, CODE,
-    TARGET_BIN, LOCAL_GAIN, ACQUIRING, STEP_MULTIPLY, TRAINING,
+    SPAN, LIMITS, BAND_SET, BAND_COUNT, BAND_NEXT, TOP_SET, TOP_COUNT, TOP_CHECK, ESTIMATE, PROBE_COUNT,
+    OFFSET, ACQUIRING, STEP_MULTIPLY, TRAINING,
     BASE_MEASURE, TUNING_MULTIPLY, TUNING_MEASURE, TAPS_HIGH, TAPS_LOW, SIZE, REPLICA_MULTIPLY, REPLICA_STEPS,
     FEED, RUNNING, RETUNE_SPAN, RETUNE_CHECK, RETUNE_MULTIPLY
   } phase_t;
 
   phase_t              phase;
   logic [15:0]         timer;
-  logic [3:0]          search_low;
-  logic [3:0]          search_bit;
   logic                counted;
+  logic [13:0]         predicted;
+  logic                raised;
+  logic                lowered;
+  logic [9:0]          window_edges;
+  logic signed [41:0]  middle_offset;
   logic [9:0]          count_first;
   logic [9:0]          counted_edges;
   logic [9:0]          low_limit;
@@ -161,8 +172,8 @@ module sequencer (
   logic [24:0]         ten_base;
   logic [9:0]          acquire_count;
   logic [9:0]          floor_count;
-  logic [9:0]          target_count;
-  logic [3:0]          acquire_bin;
+  logic                bottom_short;
+  logic                top_short;
   logic [24:0]         ten_end;
   logic [20:0]         upper_word;
   logic [25:0]         chirp_word;
@@ -196,6 +207,7 @@ module sequencer (
     .rst_n       (rst_n),
     .clear       (detect_clear),
     .tdc_bit     (tdc_bit),
+    .overload    (overload),
     .block_done  (block_done),
     .aligned     (aligned),
     .steady      (steady),
@@ -203,60 +215,21 @@ module sequencer (
     .settled     (settled)
   );
 
-  // the tuning curve's shape, the same in every band: for each sixteenth of a band's span above its
-  // bottom, the code at its middle and 256 over the slope there against the span's mean slope, from
-  // the oscillator bench at band 4 and tt, as the sampled loop model's fits give it
-  function automatic logic [9:0] shape_code(input logic [3:0] bin);
-    case (bin)
-      4'd0:  return 10'd255;
-      4'd1:  return 10'd345;
-      4'd2:  return 10'd383;
-      4'd3:  return 10'd413;
-      4'd4:  return 10'd440;
-      4'd5:  return 10'd467;
-      4'd6:  return 10'd491;
-      4'd7:  return 10'd515;
-      4'd8:  return 10'd538;
-      4'd9:  return 10'd564;
-      4'd10: return 10'd593;
-      4'd11: return 10'd626;
-      4'd12: return 10'd663;
-      4'd13: return 10'd707;
-      4'd14: return 10'd764;
-      default: return 10'd856;
-    endcase
-  endfunction
-
-  function automatic logic [15:0] shape_gain(input logic [3:0] bin);
-    case (bin)
-      4'd0:  return 16'd776;
-      4'd1:  return 16'd184;
-      4'd2:  return 16'd129;
-      4'd3:  return 16'd114;
-      4'd4:  return 16'd109;
-      4'd5:  return 16'd102;
-      4'd6:  return 16'd94;
-      4'd7:  return 16'd92;
-      4'd8:  return 16'd97;
-      4'd9:  return 16'd110;
-      4'd10: return 16'd124;
-      4'd11: return 16'd138;
-      4'd12: return 16'd159;
-      4'd13: return 16'd197;
-      4'd14: return 16'd269;
-      default: return 16'd582;
-    endcase
-  endfunction
-
   // counts are edges of the divider at 28 in 280 cycles, so one count is 10 MHz and equals ten times the word
   assign ten_start  = {start_word, 3'b0} + {2'b0, start_word, 1'b0};
   assign ten_base   = {base_word, 3'b0} + {2'b0, base_word, 1'b0};
-  assign target_count  = 10'(ten_base >> 16);
   assign floor_count   = {2'b0, base_word[20:16], 3'b0} + {4'b0, base_word[20:16], 1'b0};
   assign acquire_count = {2'b0, acquire_integer, 3'b0} + {4'b0, acquire_integer, 1'b0};
   assign upper_word = (end_word > {acquire_integer, 16'b0}) ? end_word : {acquire_integer, 16'b0};
   assign ten_end    = {upper_word, 3'b0} + {2'b0, upper_word, 1'b0};
   assign mean       = sum[31:6];
+  assign window_edges = edge_count - count_first;
+  // a count is 2.5 times the 4 MHz of the gain
+  assign middle_offset = $signed({16'b0, MIDDLE_CODE}) + (product <<< 1) + (product >>> 1);
+
+  // the chosen band must reach 40 MHz below the start at its lowest code and 40 MHz above the end at its highest
+  assign bottom_short = count_low > low_limit;
+  assign top_short    = count_high < high_limit || count_high <= count_low;
   assign chirp_word = {5'b0, base_word} + (chirp_offset >> 8);
 
   // accumulator LSBs a word LSB, 1/128 for one, is 25/512 of the 4 MHz step, and the gain of
@@ -319,15 +292,16 @@ module sequencer (
       kacc            <= '0;
       count_low       <= '0;
       count_high      <= '0;
-      search_low      <= '0;
-      search_bit      <= '0;
       counted         <= 1'b0;
+      predicted       <= '0;
+      raised          <= 1'b0;
+      lowered         <= 1'b0;
+      acquire_cycles  <= '0;
       count_first     <= '0;
       counted_edges   <= '0;
       low_limit       <= '0;
       high_limit      <= '0;
       acquire_integer <= 5'd28;
-      acquire_bin     <= '0;
       aligned_blocks  <= '0;
       first_mean      <= '0;
       high_mean       <= '0;
@@ -407,11 +381,8 @@ module sequencer (
         tdc_clear <= 1'b1;
         if (clamp == 4'd1) begin
           state         <= SEARCH;
-          phase         <= BAND_SET;
+          phase         <= LIMITS;
           timer         <= '0;
-          search_low    <= '0;
-          search_bit    <= 4'd8;
-          counted       <= 1'b0;
           word_target   <= {5'd28, 16'd0};
           crossing_open <= 1'b1;
         end
@@ -453,72 +424,61 @@ module sequencer (
             endcase
           end
 
-          // binary search for the highest band at or below the start less 40 MHz, then the top code's count
+          // one count at the middle band predicts the band, whose end codes are then counted, and one count at
+          // the middle code places the acquire's preset on the curve's middle slope
           SEARCH: begin
             tdc_clear <= 1'b1;
             load      <= 1'b1;
             case (phase)
               LIMITS: begin
-                low_limit   <= 10'(ten_base >> 16) - 10'(MARGIN_COUNTS);
-                high_limit  <= 10'((ten_end + 25'hffff) >> 16) + 10'(MARGIN_COUNTS);
-                search_low  <= '0;
-                search_bit  <= 4'd8;
-                counted     <= 1'b0;
-                phase       <= BAND_SET;
-                timer       <= '0;
+                low_limit  <= 10'(ten_base >> 16) - 10'(MARGIN_COUNTS);
+                high_limit <= 10'((ten_end + 25'hffff) >> 16) + 10'(MARGIN_COUNTS);
+                band       <= MIDDLE_BAND;
+                preset     <= '0;
+                counted    <= 1'b0;
+                raised     <= 1'b0;
+                lowered    <= 1'b0;
+                phase      <= BAND_COUNT;
+                timer      <= '0;
               end
-              BAND_SET: begin
-                band   <= search_low + search_bit - 1'b1;
-                preset <= '0;
-                phase  <= BAND_COUNT;
-                timer  <= '0;
-              end
-              // the search's counts take half the window, 20 MHz a count, and the chosen band's two
-              // counts the whole window
               BAND_COUNT: begin
                 if (timer == 16'(SETTLE_CYCLES))
                   count_first <= edge_count;
-                if (timer == 16'(SETTLE_CYCLES + (search_bit != 0 ? COUNT_CYCLES / 2 : COUNT_CYCLES))) begin
+                if (timer == 16'(SETTLE_CYCLES + COUNT_CYCLES)) begin
                   counted_edges <= edge_count - count_first;
                   phase         <= BAND_NEXT;
                 end
               end
               BAND_NEXT: begin
-                if (search_bit != 0) begin
-                  if ({counted_edges[8:0], 1'b0} > low_limit)
-                    search_low <= band + 1'b1;
-                  search_bit <= search_bit >> 1;
-                  phase      <= BAND_SET;
-                  if (search_bit == 4'd1)
-                    phase <= TOP_SET;
-                end else begin
-                  // the chosen band must hold the start 10 MHz above its bottom by the whole count
-                  count_low <= counted_edges;
+                if (!counted) begin
+                  predicted <= {counted_edges, 4'b0};
                   counted   <= 1'b1;
+                  phase     <= BAND_SET;
+                end else begin
+                  count_low <= counted_edges;
                   phase     <= TOP_SET;
-                  if (counted_edges >= target_count) begin
-                    cal_fail <= 1'b1;
-                    phase    <= TOP_CHECK;
-                  end
                 end
               end
-              TOP_SET: begin
-                if (cal_fail) begin
-                  state <= FAIL;
-                end else if (!counted) begin
-                  band   <= search_low;
+              // one band a cycle from the middle, to the highest whose predicted count is at or below the limit
+              BAND_SET: begin
+                if (band != 4'd0 && predicted + BAND_STEP <= {low_limit, 4'b0}) begin
+                  band      <= band - 1'b1;
+                  predicted <= predicted + BAND_STEP;
+                end else if (band != 4'd15 && predicted > {low_limit, 4'b0}) begin
+                  band      <= band + 1'b1;
+                  predicted <= predicted - BAND_STEP;
+                end else begin
                   preset <= '0;
                   phase  <= BAND_COUNT;
                   timer  <= '0;
-                end else begin
-                  band   <= search_low;
-                  preset <= TOP_CODE;
-                  phase  <= TOP_COUNT;
-                  timer  <= '0;
                 end
               end
-              TOP_COUNT: begin
+              TOP_SET: begin
                 preset <= TOP_CODE;
+                phase  <= TOP_COUNT;
+                timer  <= '0;
+              end
+              TOP_COUNT: begin
                 if (timer == 16'(SETTLE_CYCLES))
                   count_first <= edge_count;
                 if (timer == 16'(SETTLE_CYCLES + COUNT_CYCLES)) begin
@@ -526,59 +486,74 @@ module sequencer (
                   phase      <= TOP_CHECK;
                 end
               end
+              // a band that misses the start or the end moves the search one band toward it, and a band that misses
+              // both, or a move back, fails
               TOP_CHECK: begin
-                if (cal_fail || count_high < high_limit || count_high <= count_low) begin
-                  cal_fail <= 1'b1;
-                  state    <= FAIL;
-                end else begin
-                  numerator    <= TUNING_ESTIMATE;
-                  denominator  <= count_high - count_low;
-                  divide_start <= 1'b1;
-                  phase        <= ESTIMATE;
+                if (!bottom_short && !top_short) begin
+                  phase <= ESTIMATE;
                   // acquire at the nearer integer when it lies 40 MHz or more above the band's bottom,
                   // which halves the fractional step
                   if (base_word[15:0] != 0 && !base_word[15] && floor_count >= count_low + 10'(MARGIN_COUNTS))
                     acquire_integer <= base_word[20:16];
                   else
                     acquire_integer <= base_word[20:16] + (base_word[15:0] != 0);
+                end else if (bottom_short && !top_short && !raised && band != 4'd15) begin
+                  band    <= band + 1'b1;
+                  lowered <= 1'b1;
+                  preset  <= '0;
+                  phase   <= BAND_COUNT;
+                  timer   <= '0;
+                end else if (top_short && !bottom_short && !lowered && band != 4'd0) begin
+                  band   <= band - 1'b1;
+                  raised <= 1'b1;
+                  preset <= '0;
+                  phase  <= BAND_COUNT;
+                  timer  <= '0;
+                end else begin
+                  cal_fail <= 1'b1;
+                  state    <= FAIL;
                 end
               end
-              // the sixteenth of the band's span where the acquire frequency lies, and then the target
+              // the middle code is counted while the middle slope's gain is worked out. the linear interpolation
+              // between the end counts lands on the flat bottom or top at some corners, up to 43 MHz off
               ESTIMATE: begin
-                if (!divide_start && !divide_busy) begin
+                preset       <= MIDDLE_CODE;
+                numerator    <= MIDDLE_TUNING;
+                denominator  <= count_high - count_low;
+                divide_start <= 1'b1;
+                phase        <= PROBE_COUNT;
+                timer        <= '0;
+              end
+              PROBE_COUNT: begin
+                if (timer == 16'(SETTLE_CYCLES))
+                  count_first <= edge_count;
+                // the division ends long before the count
+                if (timer == 16'(SETTLE_CYCLES + COUNT_CYCLES) && !divide_busy) begin
                   tuning_measured <= quotient;
-                  numerator       <= acquire_count > count_low ? 26'(acquire_count - count_low) << 4 : '0;
-                  divide_start    <= 1'b1;
-                  phase           <= CODE;
+                  multiplicand    <= window_edges > acquire_count ? -$signed(quotient) : $signed(quotient);
+                  multiplier      <= window_edges > acquire_count ? 16'(window_edges - acquire_count)
+                                                                  : 16'(acquire_count - window_edges);
+                  multiply_start  <= 1'b1;
+                  phase           <= OFFSET;
                 end
               end
-              CODE: begin
-                if (!divide_start && !divide_busy) begin
-                  acquire_bin  <= quotient > 26'd15 ? 4'd15 : quotient[3:0];
-                  numerator    <= target_count > count_low ? 26'(target_count - count_low) << 4 : '0;
-                  divide_start <= 1'b1;
-                  phase        <= TARGET_BIN;
-                end
-              end
-              // the span's mean gain scaled to the curve's slope at the target
-              TARGET_BIN: begin
-                if (!divide_start && !divide_busy) begin
-                  multiplicand   <= $signed(tuning_measured);
-                  multiplier     <= shape_gain(quotient > 26'd15 ? 4'd15 : quotient[3:0]);
-                  multiply_start <= 1'b1;
-                  phase          <= LOCAL_GAIN;
-                end
-              end
-              LOCAL_GAIN: begin
+              OFFSET: begin
                 if (!multiply_start && !multiply_busy) begin
-                  tuning_measured <= 26'(product >>> 8);
-                  phase           <= ACQUIRING;
+                  if (middle_offset < 0)
+                    preset <= '0;
+                  else if (middle_offset > $signed({16'b0, TOP_CODE}))
+                    preset <= TOP_CODE;
+                  else
+                    preset <= 26'(middle_offset);
+                  phase <= ACQUIRING;
+                  timer <= '0;
                 end
               end
-              default: begin
+              // the tune filter settles at the preset before the tdc is released, because the step from the
+              // middle code would otherwise wind up several periods of phase
+              default: if (timer == 16'(SETTLE_CYCLES)) begin
                 kacc           <= |kacc_wide[31:16] ? 16'hffff : kacc_wide[15:0];
                 integral_gain  <= |gain_wide[31:16] ? 16'hffff : gain_wide[15:0];
-                preset         <= 26'(shape_code(acquire_bin)) << 16;
                 word_target    <= {acquire_integer, 16'b0};
                 state          <= ACQUIRE;
                 timer          <= '0;
@@ -591,12 +566,13 @@ module sequencer (
             endcase
           end
 
-          // integer n, wide, until three blocks in a row are aligned
+          // integer n, wide, for 128 cycles and then until two blocks in a row are aligned
           ACQUIRE: begin
             tdc_clear <= 1'b0;
             // the divider edge has no fixed phase to the reference until the acquire aligns it
             crossing_open <= 1'b0;
-            if (timer >= 16'(ACQUIRE_CYCLES) && aligned_blocks == 2'd3) begin
+            if (timer >= 16'(ACQUIRE_CYCLES) && aligned_blocks >= 2'd2) begin
+              acquire_cycles <= 12'(timer);
               aligned_blocks <= '0;
               state          <= FRACTIONAL;
               phase          <= STEP_MULTIPLY;
@@ -607,8 +583,9 @@ module sequencer (
               multiplier     <= kacc;
               multiply_start <= 1'b1;
             end else if (timer == 16'(ACQUIRE_LIMIT)) begin
-              cal_fail <= 1'b1;
-              state    <= FAIL;
+              acquire_cycles <= 12'(timer);
+              cal_fail       <= 1'b1;
+              state          <= FAIL;
             end
           end
 
@@ -934,10 +911,10 @@ module sequencer (
   // keeps the size code of the trim's measurement and takes four times the gain
   assign gain_four    = |integral_gain[15:14] ? 16'hffff : {integral_gain[13:0], 2'b0};
   assign flyback_wide = wide && state == LOCKED;
-  // sixteen times through a run of 16 equal bits while acquiring, and in the acquire until a block is
-  // aligned, when the oscillator is far off
+  // sixteen times in the acquire only, through a run of 16 equal bits and until a block is aligned, when
+  // the oscillator is far off
   assign gain_sixteen = |integral_gain[15:12] ? 16'hffff : {integral_gain[11:0], 4'b0};
-  assign gain = (slipping && (slip_run == 5'd16 || (state == ACQUIRE && !aligned))) ? gain_sixteen
+  assign gain = (state == ACQUIRE && (slip_run == 5'd16 || !aligned)) ? gain_sixteen
               : ((acquiring || flyback_wide) ? gain_four : integral_gain);
   assign step = (acquiring || flyback_wide) ? TRIM_STEP : trimmed_step;
 

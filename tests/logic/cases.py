@@ -24,6 +24,15 @@ LOCKED_HZ = 50e3
 TUNING_GAIN_SPREAD = 0.15
 CANCEL_GAIN_SPREAD = 0.10
 
+# blocks of the lock detector's window, one bit for each of its 64 cycles. the full block has a zero every
+# 16 cycles, so its runs stay below the 24 that trip the overload detector
+BLOCK = 64
+FULL = [int(k % 16 != 0) for k in range(BLOCK)]
+EMPTY = [1 - bit for bit in FULL]
+HALF = [k % 2 for k in range(BLOCK)]
+# 24 ones, which trip the overload detector, and 8 more spread through the rest of the block
+TRIPPED = [int(k < 24 or k % 5 == 3) for k in range(BLOCK)]
+
 
 class Failures:
     """Collects every failed check of a case, so that one case reports all it found."""
@@ -128,6 +137,33 @@ async def cold_start_to_lock(harness, failures, target_hz, end_hz, limit_us=COLD
         failures.check(abs(cancel / matched - 1) <= CANCEL_GAIN_SPREAD,
                        f"cancellation gain {cancel} against {matched:.0f} matched to the pump")
     return True
+
+
+class ForcedBlocks:
+    """Stands in for the loop model's decision and gives the logic the bits of each block in turn, counted
+    from the lock detector's first block after a clear. The model's own bit follows once they run out."""
+
+    def __init__(self, harness, blocks):
+        self.detector = harness.dut.control.detector
+        self.decide = harness.loop.decide
+        self.blocks = blocks
+        self.block = None
+        harness.loop.decide = self
+
+    def __call__(self, time, cancel_code, dither, reset):
+        bit, error, level = self.decide(time, cancel_code, dither, reset)
+        position = int(self.detector.cycle.value)
+        if self.block is None and position == 0 and int(self.detector.filled.value) == 0:
+            self.block = 0
+        elif self.block is not None and position == 0:
+            self.block += 1
+        if self.block is not None and self.block < len(self.blocks):
+            bit = self.blocks[self.block][position]
+        return bit, error, level
+
+    @property
+    def done(self):
+        return self.block is not None and self.block >= len(self.blocks)
 
 
 @cocotb.test()
@@ -315,4 +351,43 @@ async def writes_during_chirp(dut):
         error = np.mean(tail(harness, "frequency", 5 * CYCLES_PER_US)) - target_of(writes)
         failures.check(abs(error) <= LOCKED_HZ, f"CW {error / 1e3:.1f} kHz from its target after the write")
         failures.check(not any(harness.rows["lol"]) and harness.outputs["lock"] == 1, "lock held at CW")
+    failures.done()
+
+
+@cocotb.test()
+async def saturated_block(dut):
+    """From the trim's end, one block of the lock window nearly full and one nearly empty with a total near zero,
+    then four calm blocks of which the first trips the overload detector: neither window raises the lock flag,
+    and the flag rises once the loop's own bits return."""
+    failures = Failures(dut)
+    writes = registers.cw(2.7913e9)
+    harness = await begin(dut, writes + registers.start())
+    cycles = await run_until(harness, lambda h: int(h.dut.control.state.value) == registers.STATES.index("lock"),
+                             COLD_START_US, step=1)
+    failures.check(cycles is not None, f"trim done within {COLD_START_US} us")
+    if cycles is None:
+        failures.done()
+    saturated = [FULL, EMPTY, HALF, HALF]
+    calm = [TRIPPED, HALF, HALF, HALF]
+    total = sum(map(sum, saturated))
+    failures.check(abs(total - 2 * BLOCK) <= 4 and max(map(sum, saturated)) >= 60,
+                   f"the saturated window holds {total} ones, blocks of {[sum(block) for block in saturated]}")
+    forced = ForcedBlocks(harness, saturated + calm)
+    harness.clear_trace()
+    resets = []
+    while not forced.done and len(resets) < 3 * len(forced.blocks) * BLOCK:
+        await harness.run(1)
+        resets.append((forced.block, int(dut.overload_reset.value)))
+    # the flag follows a window's end by two cycles, so it would show in the next block's first cycles
+    await harness.run(2)
+    first = [reset for block, reset in resets if block is not None and block < len(saturated)]
+    second = [reset for block, reset in resets if block is not None and len(saturated) <= block < len(forced.blocks)]
+    failures.check(forced.done, f"forced blocks given, {forced.block} of {len(forced.blocks)}")
+    failures.check(sum(first) == 0, f"{sum(first)} overload resets in the saturated window")
+    failures.check(sum(second) >= 1, f"{sum(second)} overload resets in the calm blocks")
+    failures.check(not any(harness.rows["lock"]), "no lock flag while a block saturates or the tdc resets")
+    cycles = await run_until(harness, locked, 10, step=1)
+    failures.check(cycles is not None, f"lock flag once the loop's bits return, after "
+                   f"{None if cycles is None else cycles / CYCLES_PER_US} us")
+    failures.check(not any(harness.rows["lol"]), "no loss of lock")
     failures.done()

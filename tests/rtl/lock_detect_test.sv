@@ -6,6 +6,7 @@ module lock_detect_test;
   logic rst_n;
   logic clear = 1'b0;
   logic tdc_bit = 1'b0;
+  logic overload = 1'b0;
   logic block_done;
   logic aligned;
   logic steady;
@@ -34,6 +35,16 @@ module lock_detect_test;
     end
   endtask
 
+  // the same, with one overload reset at a cycle of the block
+  task automatic block_with_overload(input int ones, input int at);
+    for (int i = 0; i < 64; i++) begin
+      tdc_bit  = (i * ones) % 64 + ones >= 64;
+      overload = i == at;
+      @(negedge clk);
+    end
+    overload = 1'b0;
+  endtask
+
   initial begin
     $timeformat(-9, 2, " ns", 0);
     #1 rst_n = 1'b0;
@@ -52,7 +63,8 @@ module lock_detect_test;
     block_of(58);
     check(block_done && !aligned, "58 ones not aligned");
     block_of(6);
-    check(block_done && !aligned && window_done && settled, "6 ones not aligned, a window of 128 ones settled");
+    check(block_done && !aligned && window_done && !settled,
+          "6 ones not aligned, a window of 128 ones with blocks beyond 0.5 not settled");
 
     // a block of 24 to 40 ones is steady
     block_of(24);
@@ -85,6 +97,40 @@ module lock_detect_test;
     block_of(24);
     block_of(23);
     check(window_done && !settled, "95 ones not settled");
+
+    // each block of a window within 0.5, 16 to 48 ones
+    block_of(48);
+    block_of(16);
+    block_of(48);
+    block_of(16);
+    check(window_done && settled, "blocks of 48 and 16 ones settled");
+    block_of(32);
+    block_of(32);
+    block_of(49);
+    block_of(15);
+    check(window_done && !settled, "blocks of 49 and 15 ones not settled");
+
+    // one block saturated and one empty, with a total of 128 ones
+    block_of(64);
+    block_of(0);
+    block_of(32);
+    block_of(32);
+    check(window_done && !settled, "a saturated and an empty block not settled");
+    block_of(32);
+    block_of(32);
+    check(window_done && settled, "settled once both have left the window");
+
+    // an overload reset keeps its block's windows from settling, also at a block's last cycle
+    block_with_overload(32, 10);
+    check(window_done && !settled && steady, "no window with an overload reset settles");
+    block_of(32);
+    block_of(32);
+    block_of(32);
+    check(window_done && !settled, "the overload reset holds for four blocks");
+    block_of(32);
+    check(window_done && settled, "settled once the overload reset has left the window");
+    block_with_overload(32, 63);
+    check(window_done && !settled, "an overload reset at the last cycle of a block counts");
 
     // strobes come every 64 cycles
     blocks = 0;

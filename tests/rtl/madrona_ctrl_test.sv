@@ -119,11 +119,13 @@ module madrona_ctrl_test;
     while (!cal_fail && $realtime < 40_000_000)
       @(posedge clk_ref);
     check(cal_fail && !lock, "cal_fail for a divider above every band");
-    check(codes_seen_low > 700, "search counts at the lowest code");
+    check(codes_seen_low > 520, $sformatf("two counts at the lowest code, %0d cycles there", codes_seen_low));
     read(5'h10, value);
     check(value[2] && value[7:4] == 4'd7, "status shows the failure");
     read(5'h19, value);
     check(value >= 16'd306 && value <= 16'd310, $sformatf("count of 308 edges in 280 cycles, read %0d", value));
+    read(5'h1d, value);
+    check(value == 16'd0, $sformatf("no acquire before the failure, read %0d cycles", value));
     repeat (100) @(posedge clk_ref);
     check(tdc_rst && cal_fail, "held after the failure");
 

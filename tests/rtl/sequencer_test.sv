@@ -18,6 +18,7 @@ module sequencer_test;
   logic [25:0]        flyback_preset = '0;
   logic               wide = 1'b0;
   logic               blank = 1'b0;
+  logic               overload = 1'b0;
   logic [3:0]         state;
   logic [3:0]         band;
   logic [2:0]         step;
@@ -46,6 +47,7 @@ module sequencer_test;
   logic [15:0]        proportional;
   logic [9:0]         count_low;
   logic [9:0]         count_high;
+  logic [11:0]        acquire_cycles;
   logic [2:0]         trimmed_step;
   logic [1:0]         run_mode;
   logic [15:0]        run_slope;
@@ -141,9 +143,10 @@ module sequencer_test;
     check(band == 7, $sformatf("band 7 chosen, not %0d", band));
     check(count_low >= 273 && count_low <= 275, $sformatf("count at code 0 is 274, not %0d", count_low));
     check(count_high >= 299 && count_high <= 301, $sformatf("count at the top code is 300, not %0d", count_high));
-    // 2.8 GHz lies in the fourth sixteenth of the band's 26 counts, whose code in the shape table is 413
+    // the middle code counts 286 or 287, 2.869 GHz, and the middle slope taken at 2.4 times the band's mean
+    // puts 2.8 GHz 115 codes below it, where this straight curve has 2.83 GHz
     @(posedge clk) #2;
-    check(preset >> 16 == 26'd413, $sformatf("acquire preset code %0d", preset >> 16));
+    check(preset >> 16 >= 26'd390 && preset >> 16 <= 26'd420, $sformatf("acquire preset code %0d", preset >> 16));
     check(word_target == {5'd28, 16'd0} && !tdc_clear && step == 3'd4, "acquire at integer 28 with the tdc released");
     check(gain == {integral_gain[11:0], 4'b0}, "sixteen times the gain until a block is aligned");
     check(!crossing_open, "word crossing closed through the acquire");
@@ -151,6 +154,8 @@ module sequencer_test;
     // the ideal loop aligns at once, so the fractional word follows with the cancellation trained
     wait_state(4'd4, 2000);
     check(state == 4 && crossing_open, "fractional after acquire, with the word crossing open");
+    check(acquire_cycles >= 12'd128 && acquire_cycles <= 12'd200, $sformatf("acquire of %0d cycles", acquire_cycles));
+    check(gain == {integral_gain[13:0], 2'b0}, "four times the gain in the fractional step");
     wait_state(4'd5, 2000);
     check(state == 5 && word_target == start_word && lms_enable, "trim at the fractional word");
 
@@ -191,6 +196,16 @@ module sequencer_test;
     wait_state(4'd6, 10000);
     repeat (600) @(posedge clk);
     #2 check(lock && !lol, "locks again and clears lol");
+
+    // 2.8512 GHz: the middle band's count predicts band 4, whose bottom at 2.8312 GHz lies above the limit
+    // of 2.81 GHz, so band 5 is counted next
+    @(negedge clk) run = 1'b0;
+    @(negedge clk);
+    start_word = {5'd28, 16'd33554};
+    run = 1'b1;
+    wait_state(4'd3, 3000);
+    check(state == 3 && band == 5, $sformatf("band 5 after a missed prediction, not %0d", band));
+    check(count_low >= 279 && count_low <= 281, $sformatf("count at code 0 is 280, not %0d", count_low));
 
     // a target below every band fails the search
     @(negedge clk) run = 1'b0;
