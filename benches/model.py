@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
+import lms_case  # noqa: E402
 from loop import Corner, run_ngspice  # noqa: E402
 from model import cosim, measure, noise, registers  # noqa: E402
 from model import loop as loop_model  # noqa: E402
@@ -33,14 +34,19 @@ CANCEL_CODE = 32
 PERIOD_S = 10e-9
 BIAS_UA = 20
 
-CW_HZ = 2.78e9
+CW_CASES = {"cw2p76": 2.76e9, "cw2p80": 2.80e9, "cw2p84": 2.84e9}
+CASES = (*CW_CASES, "triangle")
 CHIRP_START_HZ = 2.75e9
 CHIRP_SPAN_HZ = 100e6
 TRIANGLE_PERIOD_S = 200e-6
 SAWTOOTH_RAMP_S = 50e-6
 LOCK_LIMIT_CYCLES = 20000
-NOISE_CYCLES = 4096
-SETTLE_CYCLES = 300
+NOISE_CYCLES = 16384
+WORD_LAGS = range(5)
+# the noise run starts once the lms has trained past its last change of step, 32,768 cycles after the
+# fractional step, which comes 1,500 to 2,500 cycles before the lock flag
+SETTLE_CYCLES = 32000
+LMS_CASES = {"lms_training": "lms_", "lms_training_above": "lms_above_"}
 TRIANGLE_PERIODS = 3
 SAWTOOTH_RAMPS = 6
 POLL_CYCLES = 10
@@ -294,7 +300,7 @@ def relock_blocks(frequency, start, stop, limit_hz, fit_share=0.5):
 async def start_and_lock(harness, mode, frequency_hz):
     """Cold start in a mode, with polls of the sequencer's state, until the lock flag."""
     await harness.reset()
-    # the lms does not train the cancellation in the model, so its start gain is the corner's matched one
+    # the lms starts from the corner's matched gain, as the chip team writes it from the fits, and trains from there
     matched = round(loop_model.matched_cancel_gain(harness.loop.fits, frequency_hz))
     for address, value in [(registers.CANCEL_START, matched), *mode]:
         await harness.write(address, value)
@@ -322,7 +328,43 @@ async def start_and_lock(harness, mode, frequency_hz):
         raise AssertionError("the status shows lock, but the lock output never rose")
     first = int(raised[0])
     codes = {name: await harness.read(address) for name, address in registers.READ.items()}
+    codes["taps"] = live_taps(harness.dut)
     return (first - start) * loop_model.PERIOD, codes, before
+
+
+def live_taps(dut):
+    # madrona_ctrl reads back no tap mask, so the bench takes the sequencer's own
+    return loop_model.TAPS - bin(int(dut.tap_mask.value)).count("1")
+
+
+async def run_with_words(harness, cycles):
+    """Run cycles, with the word that the divider counts in each."""
+    words = []
+    for _ in range(int(cycles)):
+        await harness.start()
+        words.append(int(harness.dut.word.value))
+        await harness.step()
+    return words
+
+
+def time_error(cycles, words, lags=WORD_LAGS):
+    """Output time error (s) against the count of the divider's word, with its offset and drift taken out.
+
+    The word reaches the divider's count some cycles after it is read, through the crossing and the MASH's
+    pipeline. In a chirp a wrong lag leaves a triangle of tens of ps, so the lag that fits best is taken.
+    """
+    words = np.asarray(words, dtype=float) / (1 << registers.FRACTION_BITS)
+    counted = np.asarray(cycles, dtype=float)
+    if len(counted) != len(words) or len(words) < 64 + max(lags):
+        raise ValueError("the time error needs one word for each of 64 cycles or more")
+    errors = []
+    for lag in lags:
+        applied = words[:len(words) - lag]
+        ideal = np.concatenate([[0.0], np.cumsum(applied[:-1])])
+        error = (counted[lag:] - counted[lag] - ideal) / (applied * loop_model.REFERENCE_HZ)
+        index = np.arange(len(error))
+        errors.append(error - np.polyval(np.polyfit(index, error, 1), index))
+    return min(errors, key=np.std)
 
 
 def scenario_setup(dut):
@@ -336,32 +378,45 @@ def save_results(path, name, values):
     (path / f"{name}.json").write_text(json.dumps(values, indent=1))
 
 
-@cocotb.test()
-async def cold_start(dut):
+async def cold_start(dut, name):
     harness, results = scenario_setup(dut)
-    lock_time, codes, before = await start_and_lock(harness, registers.cw(CW_HZ), CW_HZ)
+    frequency_hz = CW_CASES[name]
+    lock_time, codes, before = await start_and_lock(harness, registers.cw(frequency_hz), frequency_hz)
     await harness.run(SETTLE_CYCLES)
     harness.clear_trace()
-    await harness.run(NOISE_CYCLES)
+    words = await run_with_words(harness, NOISE_CYCLES + max(WORD_LAGS))
     trace = harness.trace
-    # output time error against the ideal count of the word, with the loop's static offset taken out
-    word = registers.word(CW_HZ) / (1 << registers.FRACTION_BITS)
-    count = np.arange(len(trace["cycles"])) * word
-    phase = (trace["cycles"] - count) / CW_HZ
-    phase = phase - np.polyval(np.polyfit(np.arange(len(phase)), phase, 1), np.arange(len(phase)))
-    save_results(results, "cold_start", {"lock_time_s": lock_time, "codes": codes, "before": before,
-                                         "tdc_phase_s": phase.tolist(), "bit_mean": float(np.mean(trace["bit"]))})
+    points = [{"frequency_hz": frequency_hz, "integral_gain": codes["integral_gain"]}]
+    save_results(results, name, {"lock_time_s": lock_time, "codes": codes, "before": before, "points": points,
+                                 "tdc_phase_s": time_error(trace["cycles"], words).tolist(),
+                                 "bit_mean": float(np.mean(trace["bit"]))})
+
+
+@cocotb.test()
+async def cw2p76(dut):
+    await cold_start(dut, "cw2p76")
+
+
+@cocotb.test()
+async def cw2p80(dut):
+    await cold_start(dut, "cw2p80")
+
+
+@cocotb.test()
+async def cw2p84(dut):
+    await cold_start(dut, "cw2p84")
+
 
 @cocotb.test()
 async def triangle(dut):
     harness, results = scenario_setup(dut)
-    _, codes, _ = await start_and_lock(harness, registers.triangle(CHIRP_START_HZ, CHIRP_SPAN_HZ,
-                                                                   TRIANGLE_PERIOD_S), CHIRP_START_HZ)
+    lock_time, codes, before = await start_and_lock(
+        harness, registers.triangle(CHIRP_START_HZ, CHIRP_SPAN_HZ, TRIANGLE_PERIOD_S), CHIRP_START_HZ)
     harness.clear_trace()
-    gains = []
+    gains, words = [], []
     cycles = round(TRIANGLE_PERIODS * TRIANGLE_PERIOD_S / loop_model.PERIOD)
     for _ in range(cycles // 100):
-        await harness.run(100)
+        words += await run_with_words(harness, 100)
         gains.append(await harness.read(registers.READ["integral_gain"]))
     trace = harness.trace
     frequency = block_averages(trace["frequency"])
@@ -375,7 +430,13 @@ async def triangle(dut):
                          ("end", CHIRP_START_HZ + CHIRP_SPAN_HZ)):
         nearest = int(np.argmin(np.abs(last - target)))
         points[name] = {"frequency_hz": target, "integral_gain": int(gains_last[nearest])}
-    save_results(results, "triangle", {"chirp_rms_hz": rms, "ramps": ramps, "codes": codes, "points": points})
+    # the time error of the last cycles, in lock and past the learning ramps
+    noise_cycles = NOISE_CYCLES + max(WORD_LAGS)
+    save_results(results, "triangle", {"lock_time_s": lock_time, "codes": codes, "before": before,
+                                       "points": list(points.values()), "chirp_rms_hz": rms, "ramps": ramps,
+                                       "tdc_phase_s": time_error(trace["cycles"][-noise_cycles:],
+                                                                 words[-noise_cycles:]).tolist(),
+                                       "bit_mean": float(np.mean(trace["bit"][-NOISE_CYCLES:]))})
 
 @cocotb.test()
 async def sawtooth(dut):
@@ -397,15 +458,17 @@ async def sawtooth(dut):
 
 
 def scenarios(directory, fits_path):
-    """Build the logic and run the three cocotb scenarios, two at a time."""
+    """Build the logic and run the cocotb scenarios, two at a time."""
     build = directory / "logic"
     cosim.build(build)
     results = directory / "results"
     environment = {"MODEL_FITS": str(fits_path), "MODEL_RESULTS": str(results)}
-    cases = ("triangle", "sawtooth", "cold_start")
+    cases = ("triangle", "sawtooth", *CW_CASES)
     found = {}
+    modules = {case: "benches.model" for case in cases}
+    modules.update({case: "benches.lms_case" for case in LMS_CASES})
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        futures = {case: pool.submit(cosim.run, build, "benches.model", case, environment) for case in cases}
+        futures = {case: pool.submit(cosim.run, build, module, case, environment) for case, module in modules.items()}
         for case, future in futures.items():
             # a failed scenario gives none of its figures, so its rows fail for want of a value, while the rows
             # of the other scenarios are still judged
@@ -414,29 +477,29 @@ def scenarios(directory, fits_path):
             except RuntimeError as error:
                 print(f"# scenario {case} failed: {error}")
                 continue
-            found[case] = json.loads((results / f"{case}.json").read_text())
+            if case in LMS_CASES:
+                found[case] = lms_case.figures(results / f"{case}.json")
+            else:
+                found[case] = json.loads((results / f"{case}.json").read_text())
     return found
 
 
 def bandwidths(fits, codes, points):
-    """Worst -3 dB points and peaking over the chirp's points, with the codes given."""
+    """Worst -3 dB points and peaking over a case's points, with the codes given."""
     corners, peaks = [], []
     for point in points:
-        trim = {"band": codes["band"], "step": codes["step"], "integral_gain": point["integral_gain"],
-                "frequency_hz": point["frequency_hz"]}
+        trim = {"band": codes["band"], "step": codes["step"], "taps": codes["taps"],
+                "integral_gain": point["integral_gain"], "frequency_hz": point["frequency_hz"]}
         corner, peak = loop_model.bandwidth(loop_model.closed_loop_transfer(fits, trim))
         corners.append(corner)
         peaks.append(peak)
     return min(corners), max(corners), max(peaks)
 
 
-def noise_figures(corner, fits, codes, tdc_phase):
-    trim = {"band": codes["band"], "step": codes["step"], "integral_gain": codes["integral_gain"],
-            "frequency_hz": CW_HZ}
-    directory = corner.directory / "noise"
-    directory.mkdir(exist_ok=True)
-    return noise.estimate(directory, corner.header, corner.netlist, corner.name,
-                          loop_model.closed_loop_transfer(fits, trim), tdc_phase=np.asarray(tdc_phase))
+def noise_figures(device, fits, codes, point, tdc_phase):
+    trim = {"band": codes["band"], "step": codes["step"], "taps": codes["taps"],
+            "integral_gain": point["integral_gain"], "frequency_hz": point["frequency_hz"]}
+    return noise.through_loop(device, loop_model.closed_loop_transfer(fits, trim), tdc_phase=np.asarray(tdc_phase))
 
 
 def main():
@@ -460,52 +523,93 @@ def main():
     fits.save(fits_path)
 
     results = scenarios(corner.directory, fits_path)
-    cold, triangle_run, sawtooth_run = (results.get(case) for case in ("cold_start", "triangle", "sawtooth"))
     figures = {"fit_band": fits.band, "tdc_full_scale_ps": fits.tdc_full_scale_ps}
-    if cold:
-        figures.update(lock_time_us=cold["lock_time_s"] * 1e6, untrimmed_step=cold["before"]["step"],
-                       untrimmed_integral_gain=cold["before"]["integral_gain"])
-    if sawtooth_run:
-        figures["relock_us"] = sawtooth_run["relock_s"] * 1e6
-    if triangle_run:
-        codes = triangle_run["codes"]
-        points = list(triangle_run["points"].values())
-        after = bandwidths(fits, codes, points)
-        figures.update(chirp_rms_khz=triangle_run["chirp_rms_hz"] / 1e3, bw_min_mhz=after[0] / 1e6,
-                       bw_max_mhz=after[1] / 1e6, peaking_db=after[2], trim_band=codes["band"],
-                       trim_step=codes["step"], trim_integral_gain=codes["integral_gain"],
-                       trim_cancel_gain=codes["cancel_gain"])
-        if cold:
-            before = bandwidths(fits, dict(codes, step=cold["before"]["step"]),
-                                [dict(point, integral_gain=cold["before"]["integral_gain"]) for point in points])
-            figures.update(untrimmed_bw_min_mhz=before[0] / 1e6, untrimmed_bw_max_mhz=before[1] / 1e6,
-                           untrimmed_peaking_db=before[2])
+    if "sawtooth" in results:
+        figures["relock_us"] = results["sawtooth"]["relock_s"] * 1e6
+    if "triangle" in results:
+        figures["chirp_rms_khz"] = results["triangle"]["chirp_rms_hz"] / 1e3
+    cases = {}
+    for name in CASES:
+        run = results.get(name)
+        if not run:
+            print(f"# {name}: no figures, the case failed")
+            continue
+        codes, before = run["codes"], run["before"]
+        after = bandwidths(fits, codes, run["points"])
+        untrimmed = bandwidths(fits, dict(codes, step=before["step"], taps=loop_model.TAPS),
+                               [dict(point, integral_gain=before["integral_gain"]) for point in run["points"]])
+        cases[name] = {"lock_time_us": run["lock_time_s"] * 1e6, "band": codes["band"], "step": codes["step"],
+                       "taps": codes["taps"], "integral_gain": codes["integral_gain"],
+                       "cancel_gain": codes["cancel_gain"], "bw_min_mhz": after[0] / 1e6,
+                       "bw_max_mhz": after[1] / 1e6, "peaking_db": after[2], "untrimmed_bw_min_mhz": untrimmed[0] / 1e6,
+                       "untrimmed_bw_max_mhz": untrimmed[1] / 1e6, "untrimmed_peaking_db": untrimmed[2]}
+        case = cases[name]
+        print(f"# {name}: band {case['band']}, size code {case['step']}, {case['taps']} live taps, integral gain "
+              f"{case['integral_gain']}, cancellation gain {case['cancel_gain']}, {case['bw_min_mhz']:.3f} to "
+              f"{case['bw_max_mhz']:.3f} MHz, peaking {case['peaking_db']:.2f} dB, cold start "
+              f"{case['lock_time_us']:.2f} us")
+    # a worst figure over the cases is given only when every case gave its own
+    if len(cases) == len(CASES):
+        for name, worst in (("lock_time_us", max), ("bw_min_mhz", min), ("bw_max_mhz", max), ("peaking_db", max),
+                            ("untrimmed_bw_min_mhz", min), ("untrimmed_bw_max_mhz", max),
+                            ("untrimmed_peaking_db", max)):
+            figures[name] = worst(case[name] for case in cases.values())
     print("# every figure comes from the loop model, fitted at this corner to the block benches on the schematic,")
     print("# with the oscillator's benches on the extracted core, and run through the logic in Icarus")
-    print("# lock_time_us: cold start to the lock flag, band search and trim included, CW at 2.78 GHz")
+    print("# the cases are CW cold starts at 2.76, 2.80 and 2.84 GHz and a triangular chirp of 100 MHz in 200 us "
+          "from 2.75 GHz")
+    print("# lock_time_us: worst cold start to the lock flag over the cases, band search and trim included")
     print("# relock_us: worst flyback of a 100 MHz sawtooth over 50 us, after trim")
-    print("# chirp_rms_khz: worst ramp of a triangular chirp of 100 MHz in 200 us, after trim and learning")
-    print("# bw_min_mhz, bw_max_mhz, peaking_db: after trim, at the chirp's start, middle and end")
-    print("# untrimmed_bw_min_mhz, untrimmed_bw_max_mhz, untrimmed_peaking_db: before trim, with the codes "
-          "the logic holds before its trim")
-    print("# trim_band, trim_step, trim_integral_gain, trim_cancel_gain: the logic's codes after its trim, in the chirp")
-    print("# untrimmed_step, untrimmed_integral_gain: the logic's codes before its trim, in the cold start")
+    print("# chirp_rms_khz: worst ramp of the triangular chirp, after trim and learning")
+    print("# bw_min_mhz, bw_max_mhz, peaking_db: worst over the cases after trim, CW at its frequency and the chirp "
+          "at its start, middle and end")
+    print("# untrimmed_bw_min_mhz, untrimmed_bw_max_mhz, untrimmed_peaking_db: the same with the codes the logic "
+          "holds before its trim")
+    print("# CASE_*: each case's codes after its trim and its own figures")
     print("# fit_band, tdc_full_scale_ps: from the block fits; fits_cpu_s and model_cpu_s: CPU time of the two parts")
-    swing_ps = float(np.std(cold["tdc_phase_s"])) * 1e12 if cold else None
-    if swing_ps is None:
-        print("# no jitter or phase noise figure: the cold start failed")
-    elif swing_ps > fits.tdc_full_scale_ps:
-        # a loop that drifts past the tdc's range is out of lock, whatever its flag says, and has no jitter
-        print(f"# no jitter or phase noise figure: the loop drifted {swing_ps:.4g} ps rms in the noise run after "
-              "its lock flag rose, past the TDC's full scale")
-    else:
-        noise = noise_figures(corner, fits, cold["codes"], cold["tdc_phase_s"])
-        print("# jitter_ps, pn_100k_dbc and jitter_*_ps by source: estimates in lock after trim at 2.78 GHz, from .noise,")
-        print("# impulse sensitivity and the model's TDC-side time error, never from a noiseless run")
-        figures["jitter_ps"] = noise["jitter_ps"]
-        figures["pn_100k_dbc"] = noise["pn_100k_dbc"]
-        for source, value in noise["breakdown_ps"].items():
+    noises = {}
+    # the device noise runs once a corner and serves every case's loop
+    device = noise.devices(corner.directory / "noise", corner.header, corner.netlist, corner.name) if cases else None
+    for name, run in results.items():
+        if name not in cases:
+            continue
+        swing_ps = float(np.std(run["tdc_phase_s"])) * 1e12
+        if swing_ps > fits.tdc_full_scale_ps:
+            # a loop that drifts past the tdc's range is out of lock, whatever its flag says, and has no jitter
+            print(f"# {name}: no jitter or phase noise figure, the loop drifted {swing_ps:.4g} ps rms in the noise "
+                  "run after its lock flag rose, past the TDC's full scale")
+            continue
+        # the chirp's loop is taken at its middle
+        point = run["points"][len(run["points"]) // 2]
+        noises[name] = noise_figures(device, fits, run["codes"], point, run["tdc_phase_s"])
+        cases[name].update(jitter_ps=noises[name]["jitter_ps"], pn_100k_dbc=noises[name]["pn_100k_dbc"])
+    if len(noises) == len(CASES):
+        noisiest = max(noises, key=lambda name: noises[name]["jitter_ps"])
+        print("# jitter_ps, pn_100k_dbc: worst estimates over the cases in lock after trim, from .noise, impulse "
+              "sensitivity and each case's TDC-side time error, never from a noiseless run")
+        print(f"# jitter_*_ps by source: of the case with the most jitter, {noisiest}")
+        figures["jitter_ps"] = noises[noisiest]["jitter_ps"]
+        figures["pn_100k_dbc"] = max(estimate["pn_100k_dbc"] for estimate in noises.values())
+        for source, value in noises[noisiest]["breakdown_ps"].items():
             figures[f"jitter_{source}_ps"] = value
+        tone = noises[noisiest]
+        if tone["tone_dbc"] is None:
+            print(f"# no tone stands out of the TDC side's time error in {noisiest}")
+        else:
+            print(f"# tone_dbc, tone_khz: the strongest tone taken out of the TDC side's time error in {noisiest}, "
+                  "which belongs to the spur figures, and jitter_tones_ps all of its tones together")
+            figures.update(tone_dbc=tone["tone_dbc"], tone_khz=tone["tone_khz"], jitter_tones_ps=tone["jitter_tones_ps"])
+    else:
+        print("# no jitter or phase noise figure: not every case gave one")
+    for case, prefix in LMS_CASES.items():
+        if case not in results:
+            continue
+        print(f"# {prefix}trained_gain, {prefix}matched_gain, {prefix}error_pct: the cancellation gain that the lms "
+              f"reached from {'70' if case == 'lms_training' else '130'}% of the matched gain, CW at 2.78 GHz, "
+              f"{lms_case.TRAIN_CYCLES} cycles after lock, against the matched gain, 256 for one")
+        figures.update({name.replace("lms_", prefix): value for name, value in results[case].items()})
+    for name, case in cases.items():
+        figures.update({f"{name}_{key}": value for key, value in case.items()})
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["fits_cpu_s"] = fits_cpu.ru_utime + fits_cpu.ru_stime
     figures["model_cpu_s"] = usage.ru_utime + usage.ru_stime - figures["fits_cpu_s"]

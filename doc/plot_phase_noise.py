@@ -30,12 +30,18 @@ def main():
             axes.semilogx(frequency, result["spectra_dbc"][name], label=label)
     axes.semilogx(frequency, result["total_dbc"], color="black", label="total")
     axes.semilogx(frequency, result["free_running_dbc"], color="grey", linestyle="--", label="oscillator, free running")
+    tones = result.get("tones", [])
+    if tones:
+        axes.semilogx([tone["khz"] * 1e3 for tone in tones], [tone["dbc"] for tone in tones], linestyle="none",
+                      marker="v", color="red", label="TDC-side tones (dBc), taken out of the noise")
     axes.set_xlim(frequency[0], frequency[-1])
-    axes.set_ylim(-170, -60)
+    axes.set_ylim(-170, max([-60] + [tone["dbc"] + 5 for tone in tones]))
     axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz), tones (dBc)")
     title = (f"Phase noise at {result['corner']}, model estimate from .noise and impulse sensitivity\n"
              f"{result['jitter_ps']:.2f} ps rms from 10 kHz to 50 MHz")
+    if tones:
+        title += f" without tones, strongest tone {result['tone_dbc']:.1f} dBc at {result['tone_khz']:.1f} kHz"
     if "tdc" not in result["spectra_dbc"]:
         title += ", TDC side not included"
     if arguments.run:

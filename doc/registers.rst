@@ -210,6 +210,12 @@ The frequency word is the output frequency over the reference, with 16 fraction 
      - 0
      - [15:0]
      - fraction of the word at the MASH
+   * - 0x1d
+     - ``ACQUIRE_CYCLES``
+     - r
+     - 0
+     - [11:0]
+     - reference cycles of the last acquire, to its exit or to its limit of 3,000
 
 Sequence
 --------
@@ -236,17 +242,17 @@ The chip team writes the mode's registers and then ``CONTROL`` with run set, or 
      - The fractional word is applied through the replica with the accumulator preset by the word step, and the LMS is loaded from ``CANCEL_START`` and trains at an eighth of a code a cycle until the lock step, then at 1/64. The loop stays wide, and the divider moves as in acquire for 256 cycles. The step ends once the last four 64-cycle blocks, and the last one alone, hold a bit mean within 0.25.
      - 128 or more
    * - trim
-     - Each reading is the accumulator's mean over 64 cycles, taken after 128 cycles at four times the gain. The word first steps by 4 MHz with a preset, which gives the tuning gain. Then two taps are forced high and then low while six carry the bit, and four times the difference is the whole proportional path at code 4. The size code is set nearest 1.4 MHz for the whole path and the accumulator gain to 5 kHz a cycle. Three 10 MHz steps, up, down and up, each nudge the replica's first pole by the bit mean of the 32 cycles after it, and a fourth step returns the word.
-     - about 870
+     - Three windows, each settled before it is read, give the accumulator's mean over 128 cycles and the count of ones in them. The base window has taps 0 and 1 forced low after 64 settling cycles. The word then steps by 4 MHz with a preset, and the second window, after 96 cycles at four times the gain and 96 at the gain, gives the tuning gain. The third, with the two taps forced high and the same settling, gives the two-tap step at code 4. The two-tap reading is scaled by 1 + 3/128 of the difference of the windows' ones, and the tuning reading gains 3/128 of the two-tap reading for each extra one, because six live taps move the accumulator with the bit. The trim then takes the largest whole path, over size codes 1 to 7 with eight, seven or six live taps (six only up to code 3), at or below 0.459 of the 4 MHz reading, which aims at 1.7 MHz for about 1.1 MHz of bandwidth with the TDC's full scale of 84 ps at tt, and sets the accumulator gain at 0.0026 of that path a cycle. A tap that is not live is forced low, the oldest first, and for six live taps the next oldest is forced high. In a sawtooth, three 10 MHz steps, up, down and up, each nudge the replica's first pole by the bit mean of the 32 cycles after it, and a fourth returns the word, all before the lock flag. CW and the triangle have no word step.
+     - about 900, and 214 more in a sawtooth
    * - lock
-     - The trimmed size code and gain apply, with a preset for the size code's move of the proportional path's centre. The chirp starts, and lock is set once the last four blocks hold a bit mean within 0.25.
+     - The trimmed size code, live taps and gain apply, with a preset for the move of the proportional path's centre. The chirp starts, and lock is set once the last four blocks hold a bit mean within 0.25, each block one within 0.5, and no overload reset came in them.
      - 256 or more
 
-The tuning varactor's curve is an S, nearly flat over the bottom 20 MHz and the top 30 MHz of each band and steep between, and its shape is the same in every band. The sequencer holds it as a table over sixteen equal parts of a band's span between the two counts: the tune code at the middle of each part, and the slope there against the span's mean slope. The table comes from the sampled loop model's fits at tt (the oscillator bench at band 4, every tap low), as ``tests/cases/fits_tt.json`` holds them, and it is the reason for the search's 40 MHz margins.
+The tuning varactor's curve is an S, nearly flat over the bottom 20 MHz and the top 30 MHz of each band and steep between. The search therefore keeps 40 MHz from either end of the chosen band, and the acquire's preset comes from a count at the middle code, where the curve is steepest, rather than from a code interpolated between the end counts, which lands on a flat end and gave presets up to 43 MHz off in the model's fits.
 
 Loss of lock is a 64-cycle block with a bit mean beyond 0.8 in the lock state, outside the 164 cycles after a flyback. Before the lock flag is first set, blocks count only after 1,000 cycles, and a loop that has not locked after 4,000 cycles counts as lost. A loss of lock sets lol, clears lock, stops the chirp, clears the TDC for four cycles and reruns the band search, acquire, fractional and trim.
 
-The LMS correlates the bit with the running sum of the divider's error one window back, which leaks 1/64 a cycle, and raises the gain by a step when the two agree in sign and lowers it otherwise. The error itself is shaped to high frequencies, which the TDC's modulator passes poorly to its bit, so its running sum is the regressor. The LMS holds whenever the last block's bit mean lies beyond 0.25, because in a transient the loop's own response dominates the bit. Even so, the bit carries little of the residual, so the LMS moves the gain by only a few codes over the sequence and cannot train it from a start far off the pump's charge. ``CANCEL_START`` must therefore be written with the corner's matched gain, and the LMS holds it there.
+The LMS correlates the bit with the cancellation code through three registered poles of 1/4, which match the TDC modulator's signal transfer, the path by which the residual reaches the bit. The bit passes (1 + 1/z) cubed before its sign is taken, which removes its tone at half the reference. The update is sign-sign, with a step of 1/512 of the gain that halves after 4,096, 8,192 and 16,384 trained cycles from the fractional step, so that every corner converges in about the same count of cycles and the gain then wanders little. Training runs from the fractional step on, through the lock, and holds whenever the last block's bit mean lies beyond 0.25, because in a transient the loop's own response dominates the bit. ``CANCEL_START`` is written with the corner's fitted gain, from which the LMS trains.
 
 Modes
 -----

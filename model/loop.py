@@ -407,10 +407,18 @@ def modulator_transfer(z):
     return output @ solved
 
 
+def centre_taps(live):
+    """Taps high on average with this many live taps, the newest, and half the forced ones high, rounded down."""
+    if not 1 <= live <= TAPS:
+        raise ValueError(f"{live} live taps of {TAPS}")
+    return live / 2 + (TAPS - live) // 2
+
+
 def trim_point(fits, trim):
     oscillator = Oscillator(fits)
     band, step_code = int(trim["band"]), float(trim["step"])
-    vtune = oscillator.vtune_for(band, trim["frequency_hz"], TAPS // 2, step_code)
+    live = int(trim.get("taps", TAPS))
+    vtune = oscillator.vtune_for(band, trim["frequency_hz"], centre_taps(live), step_code)
     if not 0 <= vtune <= fits.vdd:
         raise ValueError(f"band {band} reaches {trim['frequency_hz'] / 1e9:.4f} GHz only at {vtune:.2f} V")
     base = oscillator.frequency(band, vtune)
@@ -420,12 +428,14 @@ def trim_point(fits, trim):
 def closed_loop_transfer(fits, trim):
     """Linear closed loop at the trimmed size code and accumulator gain.
 
-    trim holds band, step (size code), integral_gain (accumulator LSB a cycle per bit) and frequency_hz.
+    trim holds band, step (size code), integral_gain (accumulator LSB a cycle per bit), frequency_hz and
+    optionally taps, the number of live taps (eight when it is left out).
     The returned function of frequency gives the complex transfers from "detector" (time error at the
     detector, s, to output phase, rad), "oscillator" (free-running phase to output phase) and "tune"
     (volts at vtune to output phase, rad).
     """
     oscillator, band, step_code, vtune, base = trim_point(fits, trim)
+    live = int(trim.get("taps", TAPS))
     carrier = trim["frequency_hz"]
     tap_hz = oscillator.tap_hz(step_code, base)
     tuning_gain = oscillator.gain(band, vtune)
@@ -436,7 +446,7 @@ def closed_loop_transfer(fits, trim):
     def open_loop(z):
         # bit sampled at the next rising edge, then taps and accumulator hold it from that edge
         bit = modulator_transfer(z) / full_scale
-        proportional = tap_hz / 2 * sum(z ** -k for k in range(TAPS))
+        proportional = tap_hz / 2 * sum(z ** -k for k in range(live))
         integral = gain / ACCUMULATOR_PER_CODE / (1 - 1 / z) / z * tune.response(z) * tuning_gain
         frequency = bit * (proportional + integral) / z
         return frequency * PERIOD / carrier / (z - 1)

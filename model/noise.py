@@ -44,6 +44,19 @@ FREQUENCY_STEPS = 50
 # the proportional varactors are 8 units on each side against the tuning varactor's 180
 PROPORTIONAL_WEIGHT = 8 / 180
 
+# TDC side
+MINIMUM_CYCLES = 16384
+# Hann segments of 4096 cycles overlapping by half, so 24.4 kHz bins averaged over seven segments or more
+SEGMENT_CYCLES = 4096
+# a line of the whole run's spectrum is a tone where it stands 14.8 dB over the median of the 128 bins around
+# it, which noise alone passes about once in 10^9 bins. a pass takes out at most 32 lines
+TONE_MARGIN = 30
+TONE_NEIGHBOURS = 64
+TONE_PASSES = 6
+TONE_LIMIT = 32
+# lines closer than the window's main lobe are reported as one tone
+TONE_LOBE_BINS = 2
+
 # detector side
 TUNE_CODE_VOLTS = 0.9
 VARACTOR_LOAD = "1p"
@@ -678,23 +691,99 @@ def oscillator_noise(deck, band, cycle, netlist):
             "tail_noise": read_raw(deck.directory / "noise_tail.raw")}
 
 
-def tdc_line(tdc_phase, frequency, carrier_hz):
-    """Output phase density of the TDC side from the sample-level time error, with a note of what is missing."""
+def local_floor(power):
+    padded = np.pad(power, TONE_NEIGHBOURS, mode="reflect")
+    windows = np.lib.stride_tricks.sliding_window_view(padded, 2 * TONE_NEIGHBOURS + 1)
+    return np.median(windows, axis=1)
+
+
+def tone_frequency(weighted, k, zoom=16):
+    """Frequency of the line at bin k, in cycles a sample, from the windowed transform padded zoom times."""
+    length = len(weighted)
+    power = np.abs(np.fft.rfft(weighted, zoom * length)) ** 2
+    best = int(np.argmax(power[zoom * k - zoom:zoom * k + zoom + 1])) + zoom * k - zoom
+    best = min(max(best, 1), len(power) - 2)
+    left, middle, right = np.log(power[best - 1:best + 2] + 1e-300)
+    curvature = left - 2 * middle + right
+    shift = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
+    return (best + float(np.clip(shift, -1, 1))) / (zoom * length)
+
+
+def remove_tones(samples):
+    """The series with its tones taken out, and each line as (cycles a sample, peak amplitude).
+
+    Each pass finds the local peaks of the whole run's Hann spectrum that stand TONE_MARGIN over their
+    neighbours, fits them together by least squares at their interpolated frequencies and subtracts them.
+    Lines still standing out after the last pass stay in the series, so they count as noise.
+    """
+    residual = np.asarray(samples, dtype=float) - np.mean(samples)
+    length = len(residual)
+    window = np.hanning(length)
+    index = np.arange(length)
+    lines = []
+    for _ in range(TONE_PASSES):
+        weighted = residual * window
+        power = np.abs(np.fft.rfft(weighted)) ** 2
+        # the first two bins hold what is left of the run's mean and trend, so they neither count nor set a floor
+        ratio = power[2:] / np.maximum(local_floor(power[2:]), 1e-300)
+        peaks = np.nonzero((ratio[1:-1] >= TONE_MARGIN) & (ratio[1:-1] > ratio[:-2]) & (ratio[1:-1] >= ratio[2:]))[0]
+        if peaks.size == 0:
+            break
+        peaks = peaks[np.argsort(ratio[peaks + 1])[::-1][:TONE_LIMIT]] + 3
+        frequencies = [tone_frequency(weighted, int(k)) for k in peaks]
+        angles = 2 * math.pi * np.outer(index, frequencies)
+        basis = np.concatenate([np.cos(angles), np.sin(angles)], axis=1)
+        coefficients, *_ = np.linalg.lstsq(basis, residual, rcond=None)
+        residual = residual - basis @ coefficients
+        amplitudes = np.hypot(coefficients[:len(peaks)], coefficients[len(peaks):])
+        lines += list(zip(frequencies, amplitudes.tolist()))
+    return residual, lines
+
+
+def merge_tones(tones, length, rate_hz):
+    """Tones within the main lobe of each other as one, at the strongest one's frequency, in Hz and s rms."""
+    merged = []
+    for frequency, amplitude in sorted(tones, key=lambda tone: -tone[1]):
+        for entry in merged:
+            if abs(entry["cycles"] - frequency) * length <= TONE_LOBE_BINS:
+                entry["power"] += amplitude**2 / 2
+                break
+        else:
+            merged.append({"cycles": frequency, "power": amplitude**2 / 2})
+    return sorted(({"hz": entry["cycles"] * rate_hz, "rms_s": math.sqrt(entry["power"])} for entry in merged),
+                  key=lambda tone: tone["hz"])
+
+
+def tdc_line(tdc_phase, frequency):
+    """Density of the TDC side's time error in s^2/Hz with its tones taken out, the tones, and what is missing.
+
+    The tones are taken out of the series before the density is averaged, so the density holds the noise
+    alone and each tone is returned in Hz and seconds rms.
+    """
     if tdc_phase is None:
-        return None, "TDC side: no sample-level time error was given, so its quantization is not in the total"
+        return None, [], "TDC side: no sample-level time error was given, so its quantization is not in the total"
     samples = np.asarray(tdc_phase, dtype=float)
-    if samples.ndim != 1 or len(samples) < 64:
-        raise ValueError("the sample-level time error is too short for a spectrum")
-    bins, power = welch(samples, REFERENCE_HZ, 2 ** int(math.floor(math.log2(len(samples)))))
-    phase = (2 * math.pi * carrier_hz) ** 2 * power
-    result = np.exp(np.interp(np.log(frequency), np.log(bins), np.log(np.maximum(phase, 1e-300))))
+    if samples.ndim != 1 or len(samples) < MINIMUM_CYCLES:
+        raise ValueError(f"the sample-level time error must be a run of {MINIMUM_CYCLES} cycles or more")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("the sample-level time error holds values that are not finite")
+    residual, found = remove_tones(samples)
+    tones = merge_tones(found, len(samples), REFERENCE_HZ)
+    bins, power = welch(residual, REFERENCE_HZ, SEGMENT_CYCLES)
+    result = np.exp(np.interp(np.log(frequency), np.log(bins), np.log(np.maximum(power, 1e-300))))
     if bins[0] > frequency[0]:
-        return result, f"TDC side: the time error resolves {bins[0]:.0f} Hz, and is held flat below it"
-    return result, None
+        return result, tones, f"TDC side: the time error resolves {bins[0]:.0f} Hz, and is held flat below it"
+    return result, tones, None
 
 
-def estimate(directory, header, netlist, corner, closed_loop, tdc_phase=None):
-    """Integrated jitter and phase noise of the closed loop, estimated from .noise and impulse sensitivity."""
+def tone_dbc(rms_s, carrier_hz):
+    """Level of each sideband of a tone of the time error, in dBc."""
+    return 10 * math.log10((2 * math.pi * carrier_hz * rms_s) ** 2 / 2)
+
+
+def devices(directory, header, netlist, corner):
+    """Device noise of the corner's oscillator, detector side and tune DAC, from .noise and impulse sensitivity,
+    free of any loop, so that one set of runs serves every trimmed loop of a bench."""
     if corner not in CHIRP_BAND:
         raise ValueError(f"no chirp band is known for corner {corner}")
     directory = Path(directory)
@@ -702,12 +791,9 @@ def estimate(directory, header, netlist, corner, closed_loop, tdc_phase=None):
     deck = Deck(directory, header, netlist)
     band = CHIRP_BAND[corner]
     frequency = np.logspace(math.log10(LOW_HZ), math.log10(HIGH_HZ), 150)
-    check_transfer(closed_loop, CARRIER_HZ)
-    loop = transfers(closed_loop, frequency)
 
     # oscillator
     cycle = oscillator_cycle(deck, band)
-    oscillator_hz = 1 / cycle["period"]
     phases, steps = oscillator_kicks(deck, band, cycle["period"])
     coefficients = fourier_fit(phases, steps)
     sensitivity = fourier_value(coefficients, cycle["phases"])
@@ -719,14 +805,6 @@ def estimate(directory, header, netlist, corner, closed_loop, tdc_phase=None):
     white_coefficient = float(np.mean(sensitivity**2 * core["white"]))
     flicker_coefficient = float(sum(np.mean(sensitivity * a) ** 2 for a in core["amplitudes"].values()))
     omega = 2 * math.pi * frequency
-    thermal_free = white_coefficient / omega**2
-    flicker_free = flicker_coefficient / omega**2 / frequency
-    tail_free = pushing**2 * device_density(core["tail_noise"], "xvco", frequency) / frequency**2
-    varactor_volts = density(core["varactor"], "onoise_spectrum", frequency)
-    varactor_free = varactor_volts * np.abs(loop["tune"] / loop["oscillator"]) ** 2
-    suppression = np.abs(loop["oscillator"]) ** 2
-    parts = {"thermal": thermal_free * suppression, "flicker": flicker_free * suppression,
-             "tail_pushing": tail_free * suppression, "varactor_bias": varactor_volts * np.abs(loop["tune"]) ** 2}
 
     # pump, first integrator and feedback DAC
     text = deck.run("noise_detector", "\n".join(detector_lines(deck.vdd)))
@@ -743,21 +821,55 @@ def estimate(directory, header, netlist, corner, closed_loop, tdc_phase=None):
         "feedback_dac": device_density(off, "xdac", frequency),
         "integrator": density(read_raw(directory / "noise_integrator.raw"), "inoise_spectrum", frequency),
     }
-    detector_parts = {name: value / (pump * REFERENCE_HZ) ** 2 * np.abs(loop["detector"]) ** 2
-                      for name, value in currents.items()}
 
     # tune DAC and filter
     deck.run("noise_tune", "\n".join(tune_lines(deck.vdd)))
-    tune_volts = density(read_raw(directory / "noise_tune.raw"), "onoise_spectrum", frequency)
+    return {
+        "corner": corner,
+        "frequency": frequency,
+        "oscillator_hz": 1 / cycle["period"],
+        "amplitude_v": cycle["amplitude"],
+        "coefficients": coefficients,
+        "thermal_free": white_coefficient / omega**2,
+        "flicker_free": flicker_coefficient / omega**2 / frequency,
+        "tail_free": pushing**2 * device_density(core["tail_noise"], "xvco", frequency) / frequency**2,
+        "varactor_volts": density(core["varactor"], "onoise_spectrum", frequency),
+        "tail_step_a": tail_step,
+        "pushing_hz_per_a": pushing,
+        "currents": currents,
+        "pump_current_a": pump,
+        "reset_width_s": figures["reset_width"],
+        "pump_on_fraction": on_fraction,
+        "tune_volts": density(read_raw(directory / "noise_tune.raw"), "onoise_spectrum", frequency),
+        "cpu_seconds_by_deck": dict(deck.cpu_seconds),
+    }
 
+
+def through_loop(device, closed_loop, tdc_phase=None):
+    """Integrated jitter and phase noise of one closed loop from the corner's device noise and the loop's own
+    TDC-side time error."""
+    frequency = device["frequency"]
+    oscillator_hz = device["oscillator_hz"]
+    check_transfer(closed_loop, CARRIER_HZ)
+    loop = transfers(closed_loop, frequency)
+    tdc_seconds, tones, note = tdc_line(tdc_phase, frequency)
+    varactor_volts = device["varactor_volts"]
+    varactor_free = varactor_volts * np.abs(loop["tune"] / loop["oscillator"]) ** 2
+    suppression = np.abs(loop["oscillator"]) ** 2
+    parts = {"thermal": device["thermal_free"] * suppression, "flicker": device["flicker_free"] * suppression,
+             "tail_pushing": device["tail_free"] * suppression,
+             "varactor_bias": varactor_volts * np.abs(loop["tune"]) ** 2}
+    detector_parts = {name: value / (device["pump_current_a"] * REFERENCE_HZ) ** 2 * np.abs(loop["detector"]) ** 2
+                      for name, value in device["currents"].items()}
     sources = {
         "oscillator": sum(parts.values()),
         "detector": sum(detector_parts.values()),
-        "tune": tune_volts * np.abs(loop["tune"]) ** 2,
+        "tune": device["tune_volts"] * np.abs(loop["tune"]) ** 2,
     }
-    tdc, note = tdc_line(tdc_phase, frequency, oscillator_hz)
-    if tdc is not None:
-        sources["tdc"] = tdc
+    if tdc_seconds is not None:
+        sources["tdc"] = (2 * math.pi * oscillator_hz) ** 2 * tdc_seconds
+    in_band = [tone for tone in tones if LOW_HZ <= tone["hz"] <= HIGH_HZ]
+    strongest = max(in_band, key=lambda tone: tone["rms_s"], default=None)
     left_out = [note] if note else []
     left_out += [
         "cancellation DAC: it dispenses charge from a switched capacitor, whose sampled noise .noise cannot give",
@@ -770,26 +882,40 @@ def estimate(directory, header, netlist, corner, closed_loop, tdc_phase=None):
                                      for name, value in parts.items()}
     result["detector_parts_ps"] = {name: jitter_seconds(frequency, value, oscillator_hz) * 1e12
                                    for name, value in detector_parts.items()}
-    free = thermal_free + flicker_free + tail_free + varactor_free
+    free = device["thermal_free"] + device["flicker_free"] + device["tail_free"] + varactor_free
+    coefficients = device["coefficients"]
     result.update({
-        "corner": corner,
+        "corner": device["corner"],
         "source": "model estimate from .noise and impulse sensitivity, not from a noisy simulation",
         "left_out": left_out,
         "oscillator_hz": oscillator_hz,
-        "amplitude_v": cycle["amplitude"],
-        "tail_step_a": tail_step,
-        "pushing_hz_per_a": pushing,
+        "amplitude_v": device["amplitude_v"],
+        "tail_step_a": device["tail_step_a"],
+        "pushing_hz_per_a": device["pushing_hz_per_a"],
         "sensitivity_rms_rad_per_c": float(np.sqrt(np.mean(fourier_value(coefficients, np.arange(64) / 64) ** 2))),
         "sensitivity_dc_rad_per_c": float(coefficients[0]),
         "free_running_1m_dbc": float(dbc(np.interp(1e6, frequency, free))),
-        "pump_current_a": pump,
-        "reset_width_s": figures["reset_width"],
-        "pump_on_fraction": on_fraction,
-        "cpu_seconds": sum(deck.cpu_seconds.values()),
-        "cpu_seconds_by_deck": deck.cpu_seconds,
+        "pump_current_a": device["pump_current_a"],
+        "reset_width_s": device["reset_width_s"],
+        "pump_on_fraction": device["pump_on_fraction"],
+        "tones": [{"khz": tone["hz"] / 1e3, "dbc": tone_dbc(tone["rms_s"], oscillator_hz)} for tone in in_band],
+        "tone_khz": strongest["hz"] / 1e3 if strongest else None,
+        "tone_dbc": tone_dbc(strongest["rms_s"], oscillator_hz) if strongest else None,
+        "jitter_tones_ps": math.sqrt(sum(tone["rms_s"] ** 2 for tone in in_band)) * 1e12,
+        "cpu_seconds": sum(device["cpu_seconds_by_deck"].values()),
+        "cpu_seconds_by_deck": device["cpu_seconds_by_deck"],
         "frequency_hz": frequency.tolist(),
         "spectra_dbc": {name: dbc(value).tolist() for name, value in {**sources, **parts}.items()},
         "free_running_dbc": dbc(free).tolist(),
         "total_dbc": dbc(sum(sources.values())).tolist(),
     })
     return result
+
+
+def estimate(directory, header, netlist, corner, closed_loop, tdc_phase=None):
+    """Integrated jitter and phase noise of the closed loop, estimated from .noise and impulse sensitivity."""
+    if corner not in CHIRP_BAND:
+        raise ValueError(f"no chirp band is known for corner {corner}")
+    # a short or garbled time error fails before any deck runs
+    tdc_line(tdc_phase, np.logspace(math.log10(LOW_HZ), math.log10(HIGH_HZ), 150))
+    return through_loop(devices(directory, header, netlist, corner), closed_loop, tdc_phase)

@@ -19,7 +19,7 @@ module lms (
   logic [8+FRACTION:0]           level;
   logic [8+FRACTION:0]           step;
   logic [8+FRACTION:0]           scaled;
-  logic [14:0]                   trained;
+  logic [15:0]                   trained;
   logic [9+FRACTION:0]           raised;
   logic [9+FRACTION:0]           lowered;
   logic signed [FILTER_BITS-1:0] error;
@@ -32,10 +32,10 @@ module lms (
   logic                          smoothed;
 
   // while training the step is a share of the gain, so that every corner converges in the same number of
-  // cycles. it starts at 1/512 of the gain and halves after 4096, 8192 and 16384 cycles of training,
+  // cycles. it starts at 1/512 of the gain and halves after 8192, 16384 and 32768 cycles of training,
   // because the bit carries so little of the residual that a step fast enough to pull in from 30% off
   // leaves the gain wandering by 4%. otherwise it is 1/64 of a code
-  assign scaled  = trained[14] ? level >> 12 : trained[13] ? level >> 11 : trained[12] ? level >> 10 : level >> 9;
+  assign scaled  = trained[15] ? level >> 12 : trained[14] ? level >> 11 : trained[13] ? level >> 10 : level >> 9;
   assign step    = train && scaled != 0 ? scaled : 15'd1;
   assign raised  = {1'b0, level} + {1'b0, step};
   assign lowered = {1'b0, level} - {1'b0, step};
@@ -68,7 +68,7 @@ module lms (
       third  <= third + ((second - third) >>> 2);
       if (load)
         trained <= '0;
-      else if (enable && train && !trained[14])
+      else if (enable && train && !trained[15])
         trained <= trained + 1'b1;
       if (load)
         level <= {start_gain, {FRACTION{1'b0}}};

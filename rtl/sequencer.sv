@@ -65,6 +65,7 @@ module sequencer (
   localparam logic [3:0] FAIL       = 4'd7;
 
   localparam logic [1:0] CW = 2'd0;
+  localparam logic [1:0] SAWTOOTH = 2'd2;
 
   localparam int START_CYCLES   = 100;
   localparam int SETTLE_CYCLES  = 16;
@@ -72,7 +73,10 @@ module sequencer (
   localparam int ACQUIRE_CYCLES = 128;
   localparam int ACQUIRE_LIMIT  = 3000;
   localparam int TRAIN_CYCLES   = 128;
-  localparam int TRIM_SETTLE    = 128;
+  // each trim window settles 192 cycles, the first 96 of them wide, and is then read over 128
+  localparam int TRIM_WIDE      = 96;
+  localparam int TRIM_SETTLE    = 192;
+  localparam int TRIM_WINDOW    = 128;
   localparam int STEP_WINDOW    = 32;
   localparam int STEP_CYCLES    = 48;
   localparam logic [2:0]  TRIM_STEP     = 3'd4;
@@ -97,7 +101,8 @@ module sequencer (
   typedef enum logic [4:0] {
     SPAN, LIMITS, BAND_SET, BAND_COUNT, BAND_NEXT, TOP_SET, TOP_COUNT, TOP_CHECK, ESTIMATE, PROBE_COUNT,
     OFFSET, ACQUIRING, STEP_MULTIPLY, TRAINING,
-    BASE_MEASURE, TUNING_MULTIPLY, TUNING_MEASURE, TAPS_HIGH, TAPS_LOW, SIZE, REPLICA_MULTIPLY, REPLICA_STEPS,
+    BASE_MEASURE, TUNING_MULTIPLY, TUNING_MEASURE, TAPS_HIGH, TAPS_CORRECT, TUNING_CORRECT, SIZE,
+    REPLICA_MULTIPLY, REPLICA_STEPS,
     FEED, RUNNING, RETUNE_SPAN, RETUNE_CHECK, RETUNE_MULTIPLY
   } phase_t;
 
@@ -119,16 +124,29 @@ module sequencer (
   logic [25:0]         tuning_measured;
   logic [15:0]         kacc;
   logic [1:0]          aligned_blocks;
-  logic [31:0]         sum;
+  logic [33:0]         sum;
+  logic [7:0]          ones;
+  logic [7:0]          base_ones;
+  logic [7:0]          tuning_ones;
   logic [25:0]         first_mean;
-  logic [25:0]         high_mean;
-  logic [2:0]          size_index;
+  logic [3:0]          size_index;
   logic signed [25:0]  two_taps;
   logic signed [25:0]  taps_difference;
-  logic signed [29:0]  step_shift;
-  logic signed [29:0]  half_taps;
-  logic [28:0]         size_product;
-  logic [28:0]         size_limit;
+  logic signed [10:0]  taps_scale;
+  logic signed [25:0]  ones_excess;
+  logic [15:0]         taps_sixteenths;
+  logic [7:0]          forced_mask;
+  logic [7:0]          forced_value;
+  logic signed [31:0]  size_limit;
+  logic signed [31:0]  weighted;
+  logic signed [31:0]  path_eight;
+  logic signed [31:0]  path_seven;
+  logic signed [31:0]  path_six;
+  logic signed [31:0]  best_path;
+  logic signed [31:0]  best_weighted;
+  logic [2:0]          best_step;
+  logic [3:0]          best_live;
+  logic signed [31:0]  centre_move;
   logic [1:0]          replica_step;
   logic [25:0]         replica_delta;
   logic                pending;
@@ -222,7 +240,7 @@ module sequencer (
   assign acquire_count = {2'b0, acquire_integer, 3'b0} + {4'b0, acquire_integer, 1'b0};
   assign upper_word = (end_word > {acquire_integer, 16'b0}) ? end_word : {acquire_integer, 16'b0};
   assign ten_end    = {upper_word, 3'b0} + {2'b0, upper_word, 1'b0};
-  assign mean       = sum[31:6];
+  assign mean       = sum[33:7];
   assign window_edges = edge_count - count_first;
   // a count is 2.5 times the 4 MHz of the gain
   assign middle_offset = $signed({16'b0, MIDDLE_CODE}) + (product <<< 1) + (product >>> 1);
@@ -239,20 +257,34 @@ module sequencer (
   assign gain_wide   = ((tuning_wide << 5) + (tuning_wide << 3) + tuning_wide) >> 15;
 
   // two taps forced high raise the oscillator, so the accumulator settles lower than with them low
-  assign taps_difference = $signed(mean - high_mean);
-  // half the two-tap difference for each code of the size code's move from 4, which spans -3 to 3
-  assign half_taps = 30'(two_taps >>> 1);
+  assign taps_difference = $signed(first_mean - mean);
+
+  // six taps run live in every trim window, and each of their ones beyond half moves the accumulator's
+  // reading by half a tap. the two-tap reading is scaled by 1 + 3/128 of the windows' difference in ones
+  assign taps_scale  = 11'sd128 + 11'sd3 * ($signed({3'b0, base_ones}) - $signed({3'b0, ones}));
+  assign ones_excess = 26'sd3 * ($signed({18'b0, tuning_ones}) - $signed({18'b0, base_ones}));
+  assign taps_sixteenths = two_taps[25] ? 16'd0 : |two_taps[24:20] ? 16'hffff : 16'(two_taps >>> 4);
+
+  // the size code's step against code 4 in 32nds, from the oscillator bench's fits at tt, times the two-tap
+  // reading. the shape differs by up to 12% at code 1 and 5% at code 7 at ss_hot and ff_cold
   always_comb begin
-    case (trimmed_step)
-      3'd1:    step_shift = -(half_taps + (half_taps <<< 1));
-      3'd2:    step_shift = -(half_taps <<< 1);
-      3'd3:    step_shift = -half_taps;
-      3'd5:    step_shift = half_taps;
-      3'd6:    step_shift = half_taps <<< 1;
-      3'd7:    step_shift = half_taps + (half_taps <<< 1);
-      default: step_shift = '0;
+    case (size_index)
+      4'd1:    weighted = (32'(two_taps) <<< 3) + 32'(two_taps);
+      4'd2:    weighted = (32'(two_taps) <<< 4) + 32'(two_taps);
+      4'd3:    weighted = (32'(two_taps) <<< 4) + (32'(two_taps) <<< 3) + 32'(two_taps);
+      4'd5:    weighted = (32'(two_taps) <<< 5) + (32'(two_taps) <<< 3) - 32'(two_taps);
+      4'd6:    weighted = (32'(two_taps) <<< 5) + (32'(two_taps) <<< 4) - (32'(two_taps) <<< 1);
+      4'd7:    weighted = (32'(two_taps) <<< 5) + (32'(two_taps) <<< 4) + (32'(two_taps) <<< 2);
+      default: weighted = 32'(two_taps) <<< 5;
     endcase
   end
+  // the whole path with eight, seven and six live taps, in 64ths of the two-tap reading at code 4
+  assign path_eight = weighted <<< 3;
+  assign path_seven = path_eight - weighted;
+  assign path_six   = path_eight - (weighted <<< 1);
+  // the oldest taps are forced, one low with seven live, and one high and one low with six
+  assign forced_mask  = best_live == 4'd8 ? 8'b0000_0000 : best_live == 4'd7 ? 8'b1000_0000 : 8'b1100_0000;
+  assign forced_value = best_live == 4'd6 ? 8'b1000_0000 : 8'b0000_0000;
 
   // step of the word into accumulator LSBs
   assign step_delta = 26'(product >>> 7);
@@ -304,10 +336,15 @@ module sequencer (
       acquire_integer <= 5'd28;
       aligned_blocks  <= '0;
       first_mean      <= '0;
-      high_mean       <= '0;
+      base_ones       <= '0;
+      tuning_ones     <= '0;
+      best_path       <= '0;
+      best_weighted   <= '0;
+      best_step       <= TRIM_STEP;
+      best_live       <= 4'd8;
+      centre_move     <= '0;
       size_index      <= '0;
       two_taps        <= '0;
-      size_product    <= '0;
       size_limit      <= '0;
       replica_step    <= '0;
       replica_delta   <= '0;
@@ -621,9 +658,17 @@ module sequencer (
           // tuning gain, proportional step, replica
           TRIM: begin
             case (phase)
+              // the two newest taps are forced low through the base and tuning windows and high in the last.
+              // the trim's first cycle, known by its taps not yet forced, sets the timer so that the base
+              // window, which follows only the forcing of the taps, settles 64 cycles at the normal gain
               BASE_MEASURE: begin
-                if (timer == 16'(TRIM_SETTLE + 64)) begin
+                if (tap_mask != 8'b0000_0011) begin
+                  tap_mask  <= 8'b0000_0011;
+                  tap_value <= 8'b0000_0000;
+                  timer     <= 16'(TRIM_SETTLE - 64);
+                end else if (timer == 16'(TRIM_SETTLE + TRIM_WINDOW)) begin
                   first_mean     <= mean;
+                  base_ones      <= ones;
                   multiplicand   <= TUNING_STEP;
                   multiplier     <= kacc;
                   multiply_start <= 1'b1;
@@ -640,58 +685,103 @@ module sequencer (
                 end
               end
               TUNING_MEASURE: begin
-                if (timer == 16'(TRIM_SETTLE + 64)) begin
+                if (timer == 16'(TRIM_SETTLE + TRIM_WINDOW)) begin
                   tuning_measured <= mean - first_mean;
+                  tuning_ones     <= ones;
                   load            <= 1'b1;
                   preset          <= accumulator_value - (mean - first_mean);
                   word_target     <= base_word;
-                  tap_mask        <= 8'b0000_0011;
                   tap_value       <= 8'b0000_0011;
                   phase           <= TAPS_HIGH;
                   timer           <= '0;
                 end
               end
               TAPS_HIGH: begin
-                if (timer == 16'(TRIM_SETTLE + 64)) begin
-                  high_mean <= mean;
-                  tap_value <= 8'b0000_0000;
-                  phase     <= TAPS_LOW;
-                  timer     <= '0;
+                if (timer == 16'(TRIM_SETTLE + TRIM_WINDOW)) begin
+                  multiplicand   <= taps_difference;
+                  multiplier     <= taps_scale < 0 ? 16'd0 : 16'(taps_scale);
+                  multiply_start <= 1'b1;
+                  phase          <= TAPS_CORRECT;
                 end
               end
-              TAPS_LOW: begin
-                if (timer == 16'(TRIM_SETTLE + 64)) begin
-                  // two taps of eight, so the whole path is four times the difference
-                  proportional  <= 16'(taps_difference >>> 5);
-                  two_taps      <= taps_difference;
-                  size_product  <= 29'(taps_difference) * 29'd3;
-                  size_limit    <= 29'(tuning_measured >> 1) + 29'(tuning_measured >> 3)
-                                 + 29'(tuning_measured >> 4) + 29'(tuning_measured >> 7)
-                                 + 29'(tuning_measured >> 8);
-                  size_index    <= 3'd1;
+              TAPS_CORRECT: begin
+                if (!multiply_start && !multiply_busy) begin
+                  two_taps <= 26'(product >>> 7);
+                  phase    <= TUNING_CORRECT;
+                  timer    <= '0;
+                end
+              end
+              // the tuning reading gains 3/128 of the two-tap reading for each one more than the base window
+              TUNING_CORRECT: begin
+                if (timer == 16'd0) begin
+                  multiplicand   <= ones_excess;
+                  multiplier     <= taps_sixteenths;
+                  multiply_start <= 1'b1;
+                end else if (!multiply_start && !multiply_busy) begin
+                  tuning_measured <= tuning_measured + 26'(product >>> 3);
+                  size_index      <= '0;
+                  phase           <= SIZE;
+                end
+              end
+              // the largest path of codes 1 to 7 and six to eight live taps at or below the limit, or code 1
+              // with six live taps when none is, and the integral gain a cycle at 0.0026 of the chosen path.
+              // six live taps are taken only up to code 3, since above it a lower code with seven or eight comes
+              // within 4% and keeps the FIR's nulls at multiples of 12.5 MHz
+              SIZE: begin
+                size_index <= size_index + 1'b1;
+                if (size_index == 4'd0) begin
+                  proportional  <= 16'(two_taps >>> 5);
                   tuning_gain   <= 16'(tuning_measured >> 5);
                   kacc          <= |kacc_wide[31:16] ? 16'hffff : kacc_wide[15:0];
-                  integral_gain <= |gain_wide[31:16] ? 16'hffff : gain_wide[15:0];
-                  tap_mask      <= '0;
-                  phase         <= SIZE;
-                end
-              end
-              // the size code is the count of k from 1 to 6 with (2k + 1) times the two-tap
-              // difference at or below 0.7 times the 4 MHz step, which aims the whole path at 1.4 MHz
-              SIZE: begin
-                if (size_index == 3'd7) begin
-                  multiplicand   <= REPLICA_STEP;
-                  multiplier     <= kacc;
-                  multiply_start <= 1'b1;
-                  replica_step   <= '0;
-                  phase          <= REPLICA_MULTIPLY;
+                  // the whole path is aimed at 1.7 MHz, 0.425 of the 4 MHz step, for about 1.1 MHz of bandwidth
+                  // with the TDC's full scale of 84 ps at tt. a path up to 8% above the aim is taken, so the
+                  // limit is 64 times 0.459 of the tuning reading
+                  size_limit    <= (32'(tuning_measured) <<< 5) - (32'(tuning_measured) <<< 1)
+                                 - (32'(tuning_measured) >>> 1) - (32'(tuning_measured) >>> 3);
+                  best_step     <= 3'd1;
+                  best_live     <= 4'd6;
+                  best_weighted <= (32'(two_taps) <<< 3) + 32'(two_taps);
+                  best_path     <= (32'(two_taps) <<< 6) - (32'(two_taps) <<< 3) - (32'(two_taps) <<< 1);
+                end else if (size_index != 4'd8) begin
+                  if (path_eight <= size_limit && path_eight > best_path) begin
+                    best_path <= path_eight;
+                    best_live <= 4'd8;
+                  end else if (path_seven <= size_limit && path_seven > best_path) begin
+                    best_path <= path_seven;
+                    best_live <= 4'd7;
+                  end else if (size_index <= 4'd3 && path_six <= size_limit && path_six > best_path) begin
+                    best_path <= path_six;
+                    best_live <= 4'd6;
+                  end
+                  if ((path_eight <= size_limit && path_eight > best_path)
+                      || (path_seven <= size_limit && path_seven > best_path)
+                      || (size_index <= 4'd3 && path_six <= size_limit && path_six > best_path)) begin
+                    best_step     <= size_index[2:0];
+                    best_weighted <= weighted;
+                  end
                 end else begin
-                  if (size_product <= size_limit || size_product[28])
-                    trimmed_step <= size_index + 1'b1;
-                  else if (size_index == 3'd1)
-                    trimmed_step <= 3'd1;
-                  size_product <= size_product + 29'(two_taps) + 29'(two_taps);
-                  size_index   <= size_index + 1'b1;
+                  integral_gain <= best_path[31] ? 16'd0
+                                 : 16'((best_path >>> 15) + (best_path >>> 17) + (best_path >>> 19));
+                  // the path's centre moves from two taps of code 4, or two and a half with the two taps high,
+                  // to the chosen code's, which the last preset takes up
+                  centre_move   <= (best_live == 4'd7 ? (((best_weighted <<< 3) - best_weighted) >>> 7)
+                                                      : (best_weighted >>> 4))
+                                 - (32'(two_taps) <<< 1) - (run_mode == SAWTOOTH ? 32'd0 : 32'(two_taps >>> 1));
+                  if (run_mode == SAWTOOTH) begin
+                    // the replica's steps run only before a sawtooth's first ramp, every tap live at code 4
+                    load           <= 1'b1;
+                    preset         <= accumulator_value + 26'(two_taps >>> 1);
+                    tap_mask       <= '0;
+                    multiplicand   <= REPLICA_STEP;
+                    multiplier     <= kacc;
+                    multiply_start <= 1'b1;
+                    replica_step   <= '0;
+                    phase          <= REPLICA_MULTIPLY;
+                  end else begin
+                    replica_step <= 2'd3;
+                    phase        <= REPLICA_STEPS;
+                    timer        <= 16'(STEP_CYCLES);
+                  end
                 end
               end
               REPLICA_MULTIPLY: begin
@@ -721,10 +811,11 @@ module sequencer (
                   timer        <= '0;
                   replica_step <= replica_step + 1'b1;
                   if (replica_step == 2'd3) begin
-                    // the trimmed size code moves the centre of the proportional path by half the
-                    // two-tap difference a code, which the preset takes up
                     load           <= 1'b1;
-                    preset         <= 26'($signed({1'b0, accumulator_value}) - step_shift);
+                    preset         <= 26'($signed({1'b0, accumulator_value}) - centre_move);
+                    trimmed_step   <= best_step;
+                    tap_mask       <= forced_mask;
+                    tap_value      <= forced_value;
                     multiplicand   <= 26'(run_slope);
                     multiplier     <= kacc;
                     multiply_start <= 1'b1;
@@ -905,7 +996,7 @@ module sequencer (
   // wide through the acquire and the fractional step, and through the trim's settling, so that the
   // accumulator takes up each step within its window
   assign acquiring = state == ACQUIRE || state == FRACTIONAL || (state == LOCKED && retune_wait != 0)
-                   || (state == TRIM && timer < 16'(TRIM_SETTLE));
+                   || (state == TRIM && timer < 16'(TRIM_WIDE));
 
   // the sampled loop model peaks strongly at size code 7 and at sixteen times the gain, so wide mode
   // keeps the size code of the trim's measurement and takes four times the gain
@@ -918,14 +1009,18 @@ module sequencer (
               : ((acquiring || flyback_wide) ? gain_four : integral_gain);
   assign step = (acquiring || flyback_wide) ? TRIM_STEP : trimmed_step;
 
-  // accumulator mean over the last 64 cycles of each trim measurement
+  // accumulator mean and the bit's ones over the last 128 cycles of each trim measurement
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      sum <= '0;
-    else if (timer == 16'(TRIM_SETTLE))
-      sum <= 32'(accumulator_value);
-    else if (timer > 16'(TRIM_SETTLE) && timer < 16'(TRIM_SETTLE + 64))
-      sum <= sum + 32'(accumulator_value);
+    if (!rst_n) begin
+      sum  <= '0;
+      ones <= '0;
+    end else if (timer == 16'(TRIM_SETTLE)) begin
+      sum  <= 34'(accumulator_value);
+      ones <= 8'(tdc_bit);
+    end else if (timer > 16'(TRIM_SETTLE) && timer < 16'(TRIM_SETTLE + TRIM_WINDOW)) begin
+      sum  <= sum + 34'(accumulator_value);
+      ones <= ones + 8'(tdc_bit);
+    end
   end
 
 endmodule

@@ -149,6 +149,23 @@ def second_order(natural_hz, zeta, carrier_hz=CARRIER_HZ):
     return transfer
 
 
+def test_live_taps_scale_the_proportional_path():
+    fits = rising_fits()
+    low_hz = 2e4
+    z = np.exp(2j * np.pi * low_hz * loop.PERIOD)
+    trim = dict(band=4, step=4, integral_gain=0, frequency_hz=CARRIER_HZ)
+    eight = loop.closed_loop_transfer(fits, trim)
+    assert loop.closed_loop_transfer(fits, dict(trim, taps=8)).open_loop(z) == pytest.approx(eight.open_loop(z))
+    # six live taps and forced ones that keep the centre give three quarters of the path, at the same vtune
+    six = loop.closed_loop_transfer(fits, dict(trim, taps=6))
+    assert six.tap_hz == pytest.approx(eight.tap_hz)
+    assert abs(six.open_loop(z)) == pytest.approx(0.75 * abs(eight.open_loop(z)), rel=0.01)
+    assert loop.bandwidth(six)[0] < loop.bandwidth(eight)[0]
+    assert loop.centre_taps(8) == 4 and loop.centre_taps(7) == 3.5 and loop.centre_taps(6) == 4
+    with pytest.raises(ValueError):
+        loop.centre_taps(9)
+
+
 def test_bandwidth_and_peaking_of_known_transfers():
     # -3 dB at the natural frequency times sqrt(1 - 2 zeta^2 + sqrt(4 zeta^4 - 4 zeta^2 + 2))
     corner, peaking = loop.bandwidth(second_order(1e6, 0.5))
@@ -289,6 +306,24 @@ def test_chirp_rms_without_ramps_fails():
         model.chirp_rms(np.full(3000, 2.8e9))
     with pytest.raises(ValueError):
         model.ramp_rms(np.arange(100.0), 10, 20)
+
+
+def test_time_error_follows_a_chirping_word():
+    model = bench()
+    # a word rising 10 kHz a cycle, an oscillator that counts it with a 2 ps sine and a constant offset
+    cycles = 4096
+    words = np.round((27.5 + 1e4 * np.arange(cycles) / 1e8) * 65536).astype(int)
+    frequency = words / 65536 * 1e8
+    counted = np.concatenate([[0.0], np.cumsum(words[:-1] / 65536)])
+    wander = 2e-12 * np.sin(2 * np.pi * np.arange(cycles) / 256)
+    error = model.time_error(counted + 0.3 + wander * frequency, words)
+    assert np.std(error) == pytest.approx(np.std(wander), rel=0.02)
+    # a word that reaches the count two cycles late
+    late = np.concatenate([[0.0, 0.0], counted[:-2]])
+    error = model.time_error(late + wander * frequency, words)
+    assert np.std(error) == pytest.approx(np.std(wander), rel=0.02)
+    with pytest.raises(ValueError):
+        model.time_error(counted[:-1], words)
 
 
 def sawtooth_blocks(ramps=4, tau_s=1e-6, blocks=250, error_hz=1e6):

@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 import pytest
@@ -170,22 +171,69 @@ def test_swapped_transfer_is_caught():
         noise.check_transfer(stand_in(swapped=True), CARRIER_HZ)
 
 
-def test_white_time_error_gives_its_phase_density():
+def test_white_time_error_gives_its_density_and_no_tone():
     frequency = np.logspace(4, math.log10(5e7), 150)
-    samples = np.random.default_rng(1).normal(0, 0.5e-12, 2**16)
-    density, note = noise.tdc_line(samples, frequency, CARRIER_HZ)
-    expected = (2 * math.pi * CARRIER_HZ) ** 2 * 2 * (0.5e-12) ** 2 / noise.REFERENCE_HZ
-    assert np.median(density) == pytest.approx(expected, rel=0.1)
-    assert noise.jitter_seconds(frequency, density, CARRIER_HZ) == pytest.approx(0.5e-12, rel=0.1)
-    assert note is None
+    samples = np.random.default_rng(1).normal(0, 0.5e-12, noise.MINIMUM_CYCLES)
+    density, tones, note = noise.tdc_line(samples, frequency)
+    assert np.median(density) == pytest.approx(2 * (0.5e-12) ** 2 / noise.REFERENCE_HZ, rel=0.1)
+    assert math.sqrt(noise.integrate(frequency, density)) == pytest.approx(0.5e-12, rel=0.1)
+    assert tones == []
+    assert "held flat" in note
+
+
+def tone_run(amplitudes, seed=2):
+    index = np.arange(noise.MINIMUM_CYCLES)
+    samples = np.random.default_rng(seed).normal(0, 0.5e-12, len(index))
+    for hz, amplitude in amplitudes.items():
+        samples += amplitude * np.cos(2 * math.pi * hz / noise.REFERENCE_HZ * index + 0.3)
+    return samples
+
+
+def test_tone_is_taken_out_of_the_density_and_reported():
+    frequency = np.logspace(4, math.log10(5e7), 150)
+    density, tones, _ = noise.tdc_line(tone_run({53.4e3: 5e-12}), frequency)
+    assert len(tones) == 1
+    assert tones[0]["hz"] == pytest.approx(53.4e3, abs=500)
+    assert tones[0]["rms_s"] == pytest.approx(5e-12 / math.sqrt(2), rel=0.02)
+    white = 2 * (0.5e-12) ** 2 / noise.REFERENCE_HZ
+    near = (frequency > 3e4) & (frequency < 2e5)
+    assert np.all(density[near] < 2 * white)
+
+
+@pytest.mark.parametrize("levels", [(4e-12, 1e-12), (1e-12, 4e-12)])
+def test_each_tone_keeps_its_own_level(levels):
+    _, tones, _ = noise.tdc_line(tone_run({40e3: levels[0], 1.5e6: levels[1]}), np.logspace(4, math.log10(5e7), 150))
+    assert [round(tone["hz"] / 1e3) for tone in tones] == [40, 1500]
+    for tone, level in zip(tones, levels):
+        assert tone["rms_s"] == pytest.approx(level / math.sqrt(2), rel=0.03)
+
+
+def test_tone_level_in_dbc():
+    # 1 ps rms at 2.78 GHz is 17.47 mrad rms, so each sideband is half its power
+    assert noise.tone_dbc(1e-12, CARRIER_HZ) == pytest.approx(10 * math.log10(0.0174673**2 / 2), abs=0.01)
+    assert noise.tone_dbc(2e-12, CARRIER_HZ) - noise.tone_dbc(1e-12, CARRIER_HZ) == pytest.approx(6.02, abs=0.01)
 
 
 def test_missing_time_error_is_left_out_not_zero():
-    density, note = noise.tdc_line(None, np.logspace(4, 7, 10), CARRIER_HZ)
-    assert density is None
+    density, tones, note = noise.tdc_line(None, np.logspace(4, 7, 10))
+    assert density is None and tones == []
     assert "not in the total" in note
+
+
+@pytest.mark.parametrize("samples", [np.zeros(10), np.zeros(noise.MINIMUM_CYCLES - 1),
+                                     np.zeros((2, noise.MINIMUM_CYCLES)),
+                                     np.concatenate([np.zeros(noise.MINIMUM_CYCLES - 1), [np.nan]])])
+def test_short_or_garbled_time_error_fails(samples):
     with pytest.raises(ValueError):
-        noise.tdc_line(np.zeros(10), np.logspace(4, 7, 10), CARRIER_HZ)
+        noise.tdc_line(samples, np.logspace(4, 7, 10))
+
+
+def test_estimate_refuses_a_short_run_before_any_deck(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    with pytest.raises(ValueError, match="cycles or more"):
+        noise.estimate(tmp_path / "run", header, tmp_path / "netlist.spice", "tt", stand_in(), tdc_phase=np.zeros(4096))
+    assert not list((tmp_path / "run").glob("*.sp"))
 
 
 def test_core_devices_are_read_and_a_missing_core_fails(tmp_path):

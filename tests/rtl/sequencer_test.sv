@@ -113,8 +113,9 @@ module sequencer_test;
     edge_count <= 10'(longint'($floor(edges)));
   end
 
+  // the bit alternates through the trim, whose readings take the bit's mean as the loop's own answer
   always @(negedge clk)
-    tdc_bit = force_ones | ($urandom(seed) % 2);
+    tdc_bit = force_ones | (state == 4'd5 ? !tdc_bit : ($urandom(seed) % 2));
 
   task automatic wait_state(input logic [3:0] wanted, input int limit);
     cycles = 0;
@@ -160,14 +161,15 @@ module sequencer_test;
     check(state == 5 && word_target == start_word && lms_enable, "trim at the fractional word");
 
     // trim: 4 MHz is 16 codes, and two taps are 600 kHz, 2.4 codes, so the whole path is 2.4 MHz at
-    // code 4 and code 2 comes nearest 1.4 MHz. the gain for 5 kHz a cycle is 1311
+    // code 4. with tt's steps a code, the largest path at or below 0.459 of 4 MHz is code 3 with seven
+    // live taps, 1.62 MHz or 6.5 codes, and the gain at 0.0026 of it is 1105
     wait_state(4'd6, 3000);
     check(state == 6, "lock state after the trim");
     check(tuning_gain >= 16'd32700 && tuning_gain <= 16'd32840, $sformatf("tuning gain %0d, 16 codes in 1/2048", tuning_gain));
     check(proportional >= 16'd4890 && proportional <= 16'd4940, $sformatf("two taps %0d, 2.4 codes in 1/2048", proportional));
-    check(trimmed_step == 3'd2, $sformatf("size code %0d", trimmed_step));
-    check(integral_gain >= 16'd1300 && integral_gain <= 16'd1320, $sformatf("integral gain %0d", integral_gain));
-    check(tap_mask == 0, "taps released");
+    check(trimmed_step == 3'd3, $sformatf("size code %0d", trimmed_step));
+    check(tap_mask == 8'b1000_0000 && !tap_value[7], "seven live taps, the oldest forced low");
+    check(integral_gain >= 16'd1090 && integral_gain <= 16'd1115, $sformatf("integral gain %0d", integral_gain));
     repeat (600) @(posedge clk);
     #2 check(lock && !lol && chirp_run, "lock flag after a window");
     // slope 1678 of 2^-24 is 10 kHz a cycle, 0.04 codes, 2621 accumulator LSBs
