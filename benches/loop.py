@@ -1,22 +1,30 @@
 import argparse
+import concurrent.futures
+import json
 import os
+import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+import cocotb
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import fits, measure  # noqa: E402
+from model import cosim, fits, measure  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 
 REFERENCE_HZ = 100e6
 INTEGER = 27
 FRACTION = round(0.8 * 65536)
 WORD = INTEGER + FRACTION / 65536
 CARRIER_HZ = WORD * REFERENCE_HZ
+# the step run's word lies 0.5 MHz above the preset's, so that run holds a frequency step for the model
+STEP_FRACTION = round(0.805 * 65536)
+STEP_CARRIER_HZ = (INTEGER + STEP_FRACTION / 65536) * REFERENCE_HZ
 FIRST_BAND = 8
 FIRST_PSTEP = 4
 BAND_STEP_HZ = 27e6
@@ -28,6 +36,10 @@ RESET_RELEASE_NS = 80
 SETTLING_STEP_NS = 0.1
 LOCK_WINDOW_US = 0.5
 LEVELS = ("tdc", "divider", "coil")
+# the model's trajectory and the run's are compared after a moving average over this many cycles
+AVERAGE_CYCLES = 8
+MODEL_START = "LOOP_MODEL_START"
+RELEASE_LIMIT_CYCLES = 20
 # the logic's outputs move one clock to output after its clock edge: the kit's dfxtp_1 at its least transition and
 # load, in the Liberty nearest each corner (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)
 CLOCK_TO_OUTPUT_NS = {"tt": 0.27, "ss_hot": 0.57, "ff_cold": 0.17}
@@ -58,6 +70,7 @@ ERRORS = " ".join(f"e{i}" for i in range(17, -1, -1))
 BANDS = " ".join(f"band{i}" for i in range(3, -1, -1))
 PSTEPS = " ".join(f"pstep{i}" for i in range(2, -1, -1))
 MODS = " ".join(f"mod{i}" for i in range(3, -1, -1))
+ACCUMULATOR = tuple(f"v(a{i})" for i in range(25, 9, -1))
 
 
 class Corner:
@@ -201,10 +214,11 @@ class Preset:
         }, seconds
 
 
-def compile_logic(corner, preset, sampled, cancel_gain=256, accumulator=None, ramp=0, slope=0, ramp_start=0):
-    vvp = corner.directory / f"loop_cosim_{'sampled' if sampled else 'direct'}.vvp"
+def compile_logic(corner, preset, sampled, cancel_gain=256, accumulator=None, ramp=0, slope=0, ramp_start=0,
+                  fraction=FRACTION, name=None):
+    vvp = corner.directory / f"{name or 'loop_cosim_' + ('sampled' if sampled else 'direct')}.vvp"
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "benches" / "loop_cosim.sv")]
-    parameters = {"INTEGER": INTEGER, "FRACTION": FRACTION, "GAIN": preset.gain,
+    parameters = {"INTEGER": INTEGER, "FRACTION": fraction, "GAIN": preset.gain,
                   "PRESET": preset.accumulator if accumulator is None else accumulator,
                   "BAND": preset.band, "PSTEP": preset.pstep, "CANCEL": cancel_gain, "DITHER": 1,
                   "SAMPLED": int(sampled), "RAMP": ramp, "SLOPE": slope, "RAMP_START": ramp_start}
@@ -308,16 +322,19 @@ def detector_blocks(behavioural):
     return lines
 
 
-def settling(corner, preset, vvp, behavioural, stop_us, reuse):
+def settling(corner, preset, vvp, behavioural, stop_us, reuse, name="settling", carrier_hz=CARRIER_HZ, recorded=()):
+    """The loop from its reset with the oscillator and divider in the phase domain, judged over its last
+    LOCK_WINDOW_US, and the run's table with its release time. recorded names vectors written beside the judged
+    ones."""
     fit = preset.fit
-    theta0 = -INITIAL_PHASE_PS * 1e-12 * CARRIER_HZ
+    theta0 = -INITIAL_PHASE_PS * 1e-12 * carrier_hz
     f0 = fit.frequency(fit.middle) + 4 * fit.tap_hz
     c = fit.coefficients
     loaded = {f"ptap{i}" for i in range(8)} | {f"code{i}" for i in range(10)} | {f"cancel{i}" for i in range(7)}
     lines = common(corner, vvp, 5, loaded | {"dither", "tdc_rst"})
     lines += [
         "* oscillator and divider in the phase domain, fitted to this corner's oscillator runs",
-        f"xoscillator vtune {PTAPS} {ERRORS} loop_hold div_model vdd 0 osc_divider_phase fc={CARRIER_HZ}"
+        f"xoscillator vtune {PTAPS} {ERRORS} loop_hold div_model vdd 0 osc_divider_phase fc={carrier_hz}"
         f" vmid={fit.middle} f0={f0} k1={c[1]} k2={c[2]} k3={c[3]} ftap={fit.tap_hz} theta0={theta0}"
         " sawstart=0.05n",
         "xdivider div_model 0 0 vdd vdd div sky130_fd_sc_hd__buf_2",
@@ -334,11 +351,12 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata settling.txt v(ref) v(q) v(xoscillator.theta) v(vtune) v(loop_hold) i(vsense_p) i(vsense_n)",
+        f"wrdata {name}.txt v(ref) v(q) v(xoscillator.theta) v(vtune) v(loop_hold) i(vsense_p) i(vsense_n)"
+        + "".join(f" {vector}" for vector in recorded),
         ".endc",
     ]
-    text, seconds = run_ngspice(corner, "settling", "\n".join(lines), reuse)
-    table = measure.read_table(corner.directory / "settling.txt")
+    text, seconds = run_ngspice(corner, name, "\n".join(lines), reuse)
+    table = measure.read_table(corner.directory / f"{name}.txt")
     t = table["time"]
 
     # the tdc is released only from the preset tune voltage, so the start is the same in every run
@@ -355,12 +373,12 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
         raise RuntimeError("the settling run is too short to judge lock")
     bit_values = measure.bits(t, table["v(q)"], edges, corner.vdd)
     theta = measure.sample(t, table["v(xoscillator.theta)"], edges)
-    phase_ps = -(theta + theta0) / CARRIER_HZ * 1e12
+    phase_ps = -(theta + theta0) / carrier_hz * 1e12
     window = edges > edges[-1] - LOCK_WINDOW_US * 1e-6
     charge = measure.charge_per_cycle(t, (table["i(vsense_p)"] - table["i(vsense_n)"]) / 2, edges)
     residual_ps = charge / 250e-6 * 1e12
     held = measure.lock_held(bit_values[window], phase_ps[window])
-    return {
+    figures = {
         "lock_held": int(held),
         "settling_phase_final_ps": float(np.mean(phase_ps[window])),
         "settling_phase_rms_ps": float(np.std(phase_ps[window])),
@@ -370,16 +388,109 @@ def settling(corner, preset, vvp, behavioural, stop_us, reuse):
         "settling_release_vtune_mv": float(release_error_mv),
         "settling_cpu_s": seconds,
     }
+    return figures, table, release
+
+
+def step_trajectory(corner, table, release):
+    """The step run's phase and accumulator from the reference edge that releases the tdc, where theta is still
+    held at zero."""
+    t = table["time"]
+    theta0 = -INITIAL_PHASE_PS * 1e-12 * STEP_CARRIER_HZ
+    edges = measure.crossings(t, table["v(ref)"], corner.vdd / 2)
+    released = edges[edges >= edges[edges < release][-1]]
+    middles = np.minimum(released + 0.5 / REFERENCE_HZ, t[-1])
+    return {
+        "phase_ps": -(measure.sample(t, table["v(xoscillator.theta)"], released) + theta0) / STEP_CARRIER_HZ * 1e12,
+        "accumulator": word_at(table, [f"a{i}" for i in range(25, 9, -1)], middles, corner.vdd),
+    }
+
+
+@cocotb.test()
+async def step_response(dut):
+    """The loop model around madrona_loop from the step run's reset, released as that run is."""
+    start = json.loads(Path(os.environ[MODEL_START]).read_text())
+    loop = loop_model.Loop(loop_model.Fits.load(start["fits"]))
+    loop.shift_tuning(start["shift_hz"])
+    harness = cosim.HeldHarness(dut, loop, start["word_hz"], start["phase_s"])
+    for name, value in start["ports"].items():
+        getattr(dut, name).value = value
+    await harness.reset()
+    for _ in range(RELEASE_LIMIT_CYCLES):
+        if not harness.outputs["loop_hold"]:
+            break
+        await harness.step()
+    else:
+        raise AssertionError(f"the logic still holds the loop {RELEASE_LIMIT_CYCLES} cycles after its reset")
+    release = len(harness.rows["time"])
+    await harness.run(start["cycles"])
+    trace = {name: np.asarray(values).tolist() for name, values in harness.trace.items()}
+    trace["release"] = release
+    trace["moves_s"] = harness.moves
+    Path(start["results"]).write_text(json.dumps(trace))
+
+
+def model_fits(corner, path):
+    """The loop model's fits: from the file given, or from the block benches at this corner as bench model
+    takes them, with their CPU seconds."""
+    if path:
+        return loop_model.Fits.load(path), path, 0.0
+    from benches import model as model_bench
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    found = model_bench.block_fits(corner)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    path = corner.directory / "fits.json"
+    found.save(path)
+    return found, path, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def model_step(corner, preset, fits_path, cancel_gain, cycles, shift_hz=0.0, name="model_step"):
+    """The loop model over the step run's cycles from the tdc's release, with its preset, word, codes,
+    cancellation gain and starting phase, and the logic in Icarus. shift_hz moves every tuning curve."""
+    directory = corner.directory / name
+    build = cosim.build(directory / "logic", top="madrona_loop")
+    ports = {"word_integer": INTEGER, "word_fraction": STEP_FRACTION, "gain": preset.gain,
+             "preset": preset.accumulator, "cancel_gain": cancel_gain, "dither_enable": 1, "band_select": preset.band,
+             "step_select": preset.pstep, "load": 0, "slope": 0, "tap_mask": 0, "tap_value": 0, "tdc_clear": 0}
+    results = directory / "trace.json"
+    start = {"fits": str(fits_path), "word_hz": STEP_CARRIER_HZ, "phase_s": INITIAL_PHASE_PS * 1e-12,
+             "cycles": cycles, "shift_hz": shift_hz, "results": str(results), "ports": ports}
+    (directory / "start.json").write_text(json.dumps(start, indent=1))
+    cosim.run(build, "benches.loop", "step_response", {MODEL_START: str(directory / "start.json")},
+              top="madrona_loop")
+    trace = json.loads(results.read_text())
+    release = trace["release"]
+    counted = np.asarray(trace["cycles"][release:release + cycles])
+    if len(counted) != cycles:
+        raise RuntimeError(f"the model ran {len(counted)} of {cycles} cycles after its release")
+    theta = counted - counted[0] - STEP_CARRIER_HZ / REFERENCE_HZ * np.arange(cycles)
+    theta0 = -INITIAL_PHASE_PS * 1e-12 * STEP_CARRIER_HZ
+    accumulator = np.asarray(trace["accumulator_value"][release:release + cycles]) >> 10
+    return {"phase_ps": -(theta + theta0) / STEP_CARRIER_HZ * 1e12, "accumulator": accumulator,
+            "moves_s": trace["moves_s"]}
+
+
+def release_offsets(preset, model_fits_found):
+    """Each side's oscillator at the preset's accumulator and four taps high, against the word's frequency."""
+    fraction = preset.accumulator / 65536
+    run_hz = preset.fit.frequency(preset.zero + preset.lsb * fraction) + 4 * preset.fit.tap_hz
+    oscillator = loop_model.Oscillator(model_fits_found)
+    vtune = model_fits_found.dac_zero_v + model_fits_found.dac_lsb_v * fraction
+    model_hz = oscillator.frequency(preset.band, vtune, 4, preset.pstep)
+    return run_hz - STEP_CARRIER_HZ, model_hz - STEP_CARRIER_HZ
 
 
 def main():
-    # the settling run yields the cores to the ten-cycle runs, the longest of a signoff run
+    # the settling runs yield the cores to the ten-cycle runs, the longest of a signoff run
     os.nice(5)
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", default="", help="blocks run as stand-ins, from " + ", ".join(STAND_INS))
     parser.add_argument("--stop-us", type=float, default=4.0)
+    parser.add_argument("--step-us", type=float, default=1.2, help="the step run's length")
     parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run in the same folder")
     parser.add_argument("--cancel-gain", type=int, help="the cancellation's gain, 256 for one, in place of the corner's")
+    parser.add_argument("--fits", type=Path, help="the loop model's fits, from bench model's --write-fits, in place of "
+                        "its block benches at the corner")
     arguments = parser.parse_args()
     behavioural = {block for block in arguments.behavioural.split(",") if block}
     if not behavioural <= set(STAND_INS):
@@ -396,10 +507,63 @@ def main():
     cancel_gain = arguments.cancel_gain or CANCEL_GAIN[corner.name]
     figures["cancel_gain"] = cancel_gain
     vvp = compile_logic(corner, preset, sampled=True, cancel_gain=cancel_gain)
-    figures.update(settling(corner, preset, vvp, behavioural, arguments.stop_us, arguments.reuse))
+    step_vvp = compile_logic(corner, preset, sampled=True, cancel_gain=cancel_gain, fraction=STEP_FRACTION,
+                             name="loop_cosim_step")
+
+    # lock run and step run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        lock_run = pool.submit(settling, corner, preset, vvp, behavioural, arguments.stop_us, arguments.reuse)
+        step_run = pool.submit(settling, corner, preset, step_vvp, behavioural, arguments.step_us, arguments.reuse,
+                               "step_settling", STEP_CARRIER_HZ, ACCUMULATOR)
+        found = lock_run.result()[0]
+        step_found, step_table, step_release = step_run.result()
+    figures.update(found)
+    figures.update({f"step_{name}": value for name, value in step_found.items()})
+    trajectory = step_trajectory(corner, step_table, step_release)
+
+    model_fits_found, fits_path, figures["model_fits_cpu_s"] = model_fits(corner, arguments.fits)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    model = model_step(corner, preset, fits_path, cancel_gain, len(trajectory["phase_ps"]))
+    phase = measure.trajectory_error(model["phase_ps"], trajectory["phase_ps"], AVERAGE_CYCLES)
+    integral = measure.trajectory_error(model["accumulator"] - model["accumulator"][0],
+                                        trajectory["accumulator"] - trajectory["accumulator"][0], AVERAGE_CYCLES)
+    step_offset, model_offset = release_offsets(preset, model_fits_found)
+    # a second model run starts from the step run's frequency, to show how much of the error the start takes
+    shifted = model_step(corner, preset, fits_path, cancel_gain, len(trajectory["phase_ps"]),
+                         step_offset - model_offset, "model_step_shifted")
+    shifted_phase = measure.trajectory_error(shifted["phase_ps"], trajectory["phase_ps"], AVERAGE_CYCLES)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures.update({
+        "model_error_pct": phase["error_pct"],
+        "model_error_cycle": phase["worst_cycle"],
+        "model_peak_ps": phase["model_peak"],
+        "step_peak_ps": phase["reference_peak"],
+        "model_accumulator_error_pct": integral["error_pct"],
+        "model_accumulator_peak": integral["model_peak"],
+        "step_accumulator_peak": integral["reference_peak"],
+        "model_release_offset_mhz": model_offset / 1e6,
+        "step_release_offset_mhz": step_offset / 1e6,
+        "model_shifted_error_pct": shifted_phase["error_pct"],
+        "model_shifted_error_cycle": shifted_phase["worst_cycle"],
+        "model_shifted_peak_ps": shifted_phase["model_peak"],
+        "model_divider_move_ps": abs(model["moves_s"][-1]) * 1e12,
+        "model_cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime,
+    })
     others = ", ".join(sorted(behavioural)) + " as stand-ins and the rest" if behavioural else "every other block"
     print("# lock_held and every settling figure come from the settling run: oscillator and divider in the phase")
     print(f"# domain, fitted at this corner, with {others} on transistors")
+    print("# step_*: the step run, the same deck beside it with the word 0.5 MHz above the preset's, run to")
+    print(f"# {arguments.step_us:g} us, judging no row")
+    print("# model_error_pct: the loop model, fitted to the block benches, from the step run's state at the TDC's")
+    print("# release over the same cycles, its phase trajectory against the run's after a")
+    print(f"# {AVERAGE_CYCLES}-cycle moving average, worst point against the run's peak, with model_error_cycle")
+    print("# counted from the release edge")
+    print("# model_accumulator_*: the same for the accumulator's top 16 bits from their value at the release")
+    print("# *_release_offset_mhz: each side's oscillator at the preset's accumulator and four taps, against the word")
+    print("# model_shifted_*: the model again with its tuning curves moved by the difference of the two offsets,")
+    print("# to show the start's share of the error; it judges no row")
+    print("# model_divider_move_ps: the model's divider edge moved at the hold's last cycle, zero when the")
+    print("# modulator's error word follows its moduli")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -16,7 +16,11 @@ BIT_DELAY_PS = 50
 DIVIDER_HIGH_PS = 2500
 RESET_CYCLES = 4
 OUTPUTS = ("band", "pstep", "ptap", "dac_code", "mod", "cancel_code", "dither", "tdc_rst", "lock", "lol", "cal_fail")
-TRACE = ("time", "frequency", "vtune", "error", "level", "bit", "cycles") + OUTPUTS
+RECORDED = ("time", "frequency", "vtune", "error", "level", "bit", "cycles")
+TRACE = RECORDED + OUTPUTS
+# the modulator's error word counts oscillator cycles in 16 fractional bits
+ERROR_BITS = 18
+ERROR_FRACTION_BITS = 16
 
 
 def runner():
@@ -25,8 +29,8 @@ def runner():
     return get_runner("icarus")
 
 
-def build(directory, sources=None):
-    """Compile the logic with madrona_ctrl on top, in directory."""
+def build(directory, sources=None, top=TOP):
+    """Compile the logic with top, madrona_ctrl unless given, in directory."""
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     if sources is None:
@@ -34,14 +38,14 @@ def build(directory, sources=None):
     if not sources:
         raise RuntimeError("no logic sources to build")
     try:
-        runner().build(sources=[str(source) for source in sources], hdl_toplevel=TOP, build_dir=directory,
+        runner().build(sources=[str(source) for source in sources], hdl_toplevel=top, build_dir=directory,
                        always=True, log_file=directory / "build.log")
     except (SystemExit, Exception) as error:
         raise RuntimeError(f"the logic failed to build, see {directory / 'build.log'}: {error}") from None
     return directory
 
 
-def run(directory, test_module, testcase=None, environment=None):
+def run(directory, test_module, testcase=None, environment=None, top=TOP):
     """Run cocotb tests of test_module on the logic built in directory; every test must be there and pass."""
     directory = Path(directory)
     if isinstance(testcase, str):
@@ -56,7 +60,7 @@ def run(directory, test_module, testcase=None, environment=None):
     extra = {"PYTHONPATH": os.pathsep.join(path)}
     extra.update(environment or {})
     try:
-        runner().test(test_module=test_module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", testcase=testcase, build_dir=directory,
+        runner().test(test_module=test_module, hdl_toplevel=top, hdl_toplevel_lang="verilog", testcase=testcase, build_dir=directory,
                       test_dir=work, extra_env=extra, results_xml=str(results), log_file=work / "sim.log")
     except (SystemExit, Exception) as error:
         if not results.exists():
@@ -89,18 +93,22 @@ def read_results(path, testcase=None):
 class Harness:
     """Closes the loop, cycle by cycle, between madrona_ctrl in the simulator and the loop model."""
 
+    INPUTS = ("clk_ref", "clk_div", "rst_n", "tdc_bit", "reg_write", "reg_address", "reg_wdata")
+    OUTPUTS = OUTPUTS
+
     def __init__(self, dut, loop):
         self.dut = dut
         self.loop = loop
         self.cycle = 0
         self.in_reset = True
-        self.outputs = {name: 0 for name in OUTPUTS}
-        self.rows = {name: [] for name in TRACE}
+        self.outputs = {name: 0 for name in self.OUTPUTS}
+        self.columns = RECORDED + self.OUTPUTS
+        self.rows = {name: [] for name in self.columns}
         self.divider_fall = None
         self.divider_edges = []
         self.started = False
         self.write_pending = False
-        for name in ("clk_ref", "clk_div", "rst_n", "tdc_bit", "reg_write", "reg_address", "reg_wdata"):
+        for name in self.INPUTS:
             getattr(dut, name).value = 0
 
     @property
@@ -108,7 +116,7 @@ class Harness:
         return {name: np.array(values) for name, values in self.rows.items()}
 
     def clear_trace(self):
-        self.rows = {name: [] for name in TRACE}
+        self.rows = {name: [] for name in self.columns}
         self.divider_edges = []
 
     def now_ps(self):
@@ -130,10 +138,10 @@ class Harness:
         except ValueError:
             if self.in_reset:
                 return 0
-            raise RuntimeError(f"madrona_ctrl's {name} is unknown ({signal}) at {self.now_ps()} ps") from None
+            raise RuntimeError(f"the logic's {name} is unknown ({signal}) at {self.now_ps()} ps") from None
 
     def read_outputs(self):
-        self.outputs = {name: self.value(name) for name in OUTPUTS}
+        self.outputs = {name: self.value(name) for name in self.OUTPUTS}
 
     def begin_cycle(self):
         outputs = self.outputs
@@ -190,6 +198,7 @@ class Harness:
                 self.divider_fall = None
             elif kind == "fall":
                 self.dut.clk_ref.value = 0
+                self.falling_edge(time)
                 outputs = self.outputs
                 cancel = loop_model.signed(outputs["cancel_code"], loop_model.CANCEL_BITS)
                 decided = loop.decide(time, cancel, outputs["dither"], outputs["tdc_rst"])
@@ -209,6 +218,9 @@ class Harness:
             self.write_pending = False
         self.read_outputs()
         self.begin_cycle()
+
+    def falling_edge(self, time):
+        """What a harness does on the reference's falling edge, before the quantizer decides; nothing here."""
 
     def record(self, start, decided):
         bit, error, level = decided
@@ -247,3 +259,31 @@ class Harness:
         self.dut.reg_address.value = int(address)
         await Timer(1, "ps")
         return self.value("reg_rdata")
+
+
+class HeldHarness(Harness):
+    """Closes the loop around madrona_loop, the loop without the sequencer, as the step run of bench loop
+    drives it. While the logic holds the loop the oscillator runs at the word's frequency, and each divider edge
+    falls where the phase-domain divider of that run puts it, from the modulator's error and a fixed phase."""
+
+    INPUTS = ("clk_ref", "clk_div", "rst_n", "tdc_bit")
+    OUTPUTS = ("band", "pstep", "ptap", "dac_code", "mod", "cancel_code", "dither", "tdc_rst", "loop_hold",
+               "accumulator_value")
+
+    def __init__(self, dut, loop, word_hz, phase_s):
+        super().__init__(dut, loop)
+        self.word_hz = word_hz
+        self.phase_s = phase_s
+        self.moves = []
+
+    def begin_cycle(self):
+        super().begin_cycle()
+        if self.outputs["loop_hold"]:
+            self.loop.hold(self.word_hz)
+
+    def falling_edge(self, time):
+        # the phase-domain divider reads the modulator's error on this edge for the next rising edge
+        if self.outputs["loop_hold"]:
+            error = loop_model.signed(self.value("phase_error"), ERROR_BITS) / 2 ** ERROR_FRACTION_BITS
+            rise = (self.cycle + 1) * loop_model.PERIOD
+            self.moves.append(self.loop.place_divider(rise + error / self.word_hz + self.phase_s))

@@ -374,6 +374,23 @@ class Loop:
     def reference_edge(self, time):
         self.detector.reference_edge(time)
 
+    def hold(self, frequency_hz):
+        """Run the oscillator at frequency_hz over the whole cycle begun last, as a phase held to the reference."""
+        self.parts = [float(frequency_hz)] * len(self.parts)
+        self.average_hz = float(frequency_hz)
+
+    def place_divider(self, edge):
+        """Move the oscillator's phase so that the next divider edge falls at edge, in this cycle or the next,
+        with the frequency held over the cycle. Gives how far the edge moved, in seconds."""
+        if self.modulus is None or len(set(self.parts)) != 1:
+            raise RuntimeError("the divider is placed only while the oscillator is held and counting")
+        frequency = self.parts[0]
+        before = self.cycle_start + (self.modulus - self.phase_at_start) / frequency
+        phase = self.modulus - frequency * (edge - self.cycle_start)
+        self.cycles_at_start += phase - self.phase_at_start
+        self.phase_at_start = phase
+        return edge - before
+
     def decide(self, time, cancel_code, dither, reset):
         return self.detector.decide(time, cancel_code, dither, reset)
 

@@ -103,3 +103,28 @@ def charge_per_cycle(time, current, edges):
         raise ValueError("at least two edges are needed")
     accumulated = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
     return np.diff(np.interp(edges, time, accumulated))
+
+
+def trajectory_error(model, reference, average=8):
+    """Worst difference of two trajectories over the same cycles, after the same moving average, against the
+    reference's peak: the percentage, the cycle that ends the worst average, and both peaks with their signs."""
+    if model is None or reference is None:
+        raise ValueError("a trajectory is missing")
+    model = np.asarray(model, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if model.ndim != 1 or model.shape != reference.shape:
+        raise ValueError(f"trajectories of {model.shape} and {reference.shape} points cover different cycles")
+    if len(reference) < 2 * average:
+        raise ValueError("too few cycles to compare")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(reference))):
+        raise ValueError("a trajectory is not finite")
+    kernel = np.ones(average) / average
+    model = np.convolve(model, kernel, mode="valid")
+    reference = np.convolve(reference, kernel, mode="valid")
+    peak = float(reference[np.argmax(np.abs(reference))])
+    if peak == 0:
+        raise ValueError("the reference has no response")
+    difference = np.abs(model - reference)
+    worst = int(np.argmax(difference))
+    return {"error_pct": 100 * float(difference[worst]) / abs(peak), "worst_cycle": worst + average - 1,
+            "model_peak": float(model[np.argmax(np.abs(model))]), "reference_peak": peak}

@@ -72,6 +72,11 @@ module sequencer (
   localparam int COUNT_CYCLES   = 280;
   localparam int ACQUIRE_CYCLES = 128;
   localparam int ACQUIRE_LIMIT  = 3000;
+  // the sweep crosses the detector's range of 28 periods either side in 112 cycles at most, and sees the
+  // crossing 10 to 14 cycles late, which is three of its periods
+  localparam int ALIGN_START    = 16;
+  localparam int ALIGN_LIMIT    = 200;
+  localparam logic [3:0] ALIGN_BACK = 4'd3;
   localparam int TRAIN_CYCLES   = 128;
   // each trim window settles 192 cycles, the first 96 of them wide, and is then read over 128
   localparam int TRIM_WIDE      = 96;
@@ -100,7 +105,7 @@ module sequencer (
   // trim and search steps
   typedef enum logic [4:0] {
     SPAN, LIMITS, BAND_SET, BAND_COUNT, BAND_NEXT, TOP_SET, TOP_COUNT, TOP_CHECK, ESTIMATE, PROBE_COUNT,
-    OFFSET, ACQUIRING, STEP_MULTIPLY, TRAINING,
+    OFFSET, ACQUIRING, ALIGNING, STEP_MULTIPLY, TRAINING,
     BASE_MEASURE, TUNING_MULTIPLY, TUNING_MEASURE, TAPS_HIGH, TAPS_CORRECT, TUNING_CORRECT, SIZE,
     REPLICA_MULTIPLY, REPLICA_STEPS,
     FEED, RUNNING, RETUNE_SPAN, RETUNE_CHECK, RETUNE_MULTIPLY
@@ -124,6 +129,13 @@ module sequencer (
   logic [25:0]         tuning_measured;
   logic [15:0]         kacc;
   logic [1:0]          aligned_blocks;
+  logic [1:0]          steady_blocks;
+  logic                align_found;
+  logic                align_seen;
+  logic                align_raise;
+  logic [3:0]          align_left;
+  logic                sweeping;
+  logic                quiet;
   logic [33:0]         sum;
   logic [7:0]          ones;
   logic [7:0]          base_ones;
@@ -335,6 +347,12 @@ module sequencer (
       high_limit      <= '0;
       acquire_integer <= 5'd28;
       aligned_blocks  <= '0;
+      steady_blocks   <= '0;
+      align_found     <= 1'b0;
+      align_seen      <= 1'b0;
+      align_raise     <= 1'b0;
+      align_left      <= '0;
+      quiet           <= 1'b1;
       first_mean      <= '0;
       base_ones       <= '0;
       tuning_ones     <= '0;
@@ -593,22 +611,36 @@ module sequencer (
                 integral_gain  <= |gain_wide[31:16] ? 16'hffff : gain_wide[15:0];
                 word_target    <= {acquire_integer, 16'b0};
                 state          <= ACQUIRE;
+                phase          <= ALIGNING;
                 timer          <= '0;
                 load           <= 1'b1;
                 tdc_clear      <= 1'b0;
-                tap_mask       <= '0;
+                align_found    <= 1'b0;
+                align_seen     <= 1'b0;
+                align_left     <= '0;
                 detect_clear   <= 1'b1;
                 aligned_blocks <= '0;
               end
             endcase
           end
 
-          // integer n, wide, for 128 cycles and then until two blocks in a row are aligned
+          // the divider swept to the reference edge with the loop held, then integer n, wide, for 128 cycles
+          // and until two blocks in a row are aligned
           ACQUIRE: begin
             tdc_clear <= 1'b0;
             // the divider edge has no fixed phase to the reference until the acquire aligns it
             crossing_open <= 1'b0;
-            if (timer >= 16'(ACQUIRE_CYCLES) && aligned_blocks >= 2'd2) begin
+            if (phase == ALIGNING) begin
+              load <= 1'b1;
+              if ((align_found && align_left == 0 && slip_wait == 0) || timer == 16'(ALIGN_LIMIT)) begin
+                phase          <= ACQUIRING;
+                timer          <= '0;
+                tdc_clear      <= 1'b1;
+                tap_mask       <= '0;
+                detect_clear   <= 1'b1;
+                aligned_blocks <= '0;
+              end
+            end else if (timer >= 16'(ACQUIRE_CYCLES) && aligned_blocks >= 2'd2) begin
               acquire_cycles <= 12'(timer);
               aligned_blocks <= '0;
               state          <= FRACTIONAL;
@@ -644,7 +676,7 @@ module sequencer (
                 end
               end
               default: begin
-                if (timer > 16'(TRAIN_CYCLES) && window_done && settled && steady) begin
+                if (timer > 16'(TRAIN_CYCLES) && steady_blocks == 2'd2) begin
                   state <= TRIM;
                   phase <= BASE_MEASURE;
                   timer <= 16'(TRIM_SETTLE);
@@ -931,18 +963,56 @@ module sequencer (
           slip_wait <= slip_wait - 1'b1;
         if (slipping && slip_wait == 3'd5)
           tdc_clear <= 1'b1;
+        // the sweep moves the divider one period every four cycles toward the reference edge, with the loop
+        // held, until the bit turns from a run of its first sign to a run of three of the other, where the
+        // divider edge has crossed the reference edge. the detector does not wrap, so the sign of the last
+        // run of four before the sweep gives the direction. an overload reset gives single bits of the
+        // other sign, which both runs ignore. the crossing is seen some cycles late, so the sweep steps back
+        if (sweeping && timer <= 16'(ALIGN_START) && slip_run >= 5'd4)
+          align_raise <= !slip_bit;
+        if (sweeping && timer > 16'(ALIGN_START) && tdc_bit != align_raise && slip_run >= 5'd4)
+          align_seen <= 1'b1;
+        if (sweeping && !align_found && timer > 16'(ALIGN_START)) begin
+          if (align_seen && tdc_bit == align_raise && slip_bit == align_raise && slip_run == 5'd2) begin
+            align_found <= 1'b1;
+            align_left  <= ALIGN_BACK;
+            slip_wait   <= 3'd3;
+          end else if (timer[1:0] == 2'd0) begin
+            slip_up   <= align_raise;
+            slip_down <= !align_raise;
+          end
+        end else if (sweeping && align_left != 0 && slip_wait == 0) begin
+          slip_up    <= !align_raise;
+          slip_down  <= align_raise;
+          align_left <= align_left - 1'b1;
+          slip_wait  <= align_left == 4'd1 ? 3'd7 : 3'd3;
+        end
         if (slipping && slip_run == 5'd16 && slip_wait == 0) begin
           slip_up        <= !tdc_bit;
           slip_down      <= tdc_bit;
           slip_wait      <= 3'd7;
           aligned_blocks <= '0;
+          steady_blocks  <= '0;
+        end else if (detect_clear) begin
+          steady_blocks <= '0;
         end else if (block_done && (state == ACQUIRE || state == FRACTIONAL)) begin
           // whole blocks aligned with no move of the divider
           if (aligned)
             aligned_blocks <= aligned_blocks == 2'd3 ? 2'd3 : aligned_blocks + 1'b1;
           else
             aligned_blocks <= '0;
+          // whole blocks within 0.25 of bit mean, with no overload reset and no move of the divider
+          if (steady && quiet)
+            steady_blocks <= steady_blocks == 2'd2 ? 2'd2 : steady_blocks + 1'b1;
+          else
+            steady_blocks <= '0;
         end
+
+        // overload reset within the block
+        if (block_done || detect_clear)
+          quiet <= !overload;
+        else if (overload)
+          quiet <= 1'b0;
       end
 
       // loss of lock
@@ -963,7 +1033,9 @@ module sequencer (
 
   // the divider moves only in the first 256 cycles after the fractional step, since later runs of
   // equal bits come from the loop's own settling, which a move would only disturb
-  assign slipping = state == ACQUIRE || (state == FRACTIONAL && phase == TRAINING && timer < 16'd256);
+  assign sweeping = state == ACQUIRE && phase == ALIGNING;
+  assign slipping = (state == ACQUIRE && phase != ALIGNING)
+                  || (state == FRACTIONAL && phase == TRAINING && timer < 16'd256);
 
   // the lms holds unless the last block's bit mean was within 0.25, because in a transient the loop's
   // own answer dominates the bit

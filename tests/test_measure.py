@@ -1,9 +1,17 @@
 import math
+import shutil
+from pathlib import Path
 
+import cocotb
 import numpy as np
 import pytest
 
-from model import fits, measure
+from model import cosim, fits, measure
+from model import loop as loop_model
+
+FITS = Path(__file__).resolve().parent / "cases" / "fits_tt.json"
+WORD_HZ = (27 + 52756 / 65536) * loop_model.REFERENCE_HZ
+PHASE_S = 30e-12
 
 
 def square(frequency, stop, points_per_cycle=40, phase=0.0):
@@ -120,3 +128,83 @@ def test_cycle_lengths_hold_when_a_divider_edge_meets_an_oscillator_edge():
     lengths = measure.cycle_lengths(oscillator, divider)
     assert list(np.rint(lengths)) == [27, 29]
     assert list(measure.cycle_counts(oscillator, divider)) == [26, 30]
+
+
+def test_trajectory_error_is_the_worst_averaged_difference_against_the_peak():
+    cycles = np.arange(120)
+    reference = 40 * np.exp(-cycles / 30) * np.sin(cycles / 12)
+    same = measure.trajectory_error(reference, reference)
+    assert same["error_pct"] == 0
+    assert same["model_peak"] == same["reference_peak"]
+    scaled = measure.trajectory_error(1.1 * reference, reference, average=1)
+    assert abs(scaled["error_pct"] - 10) < 1e-9
+    assert scaled["worst_cycle"] == int(np.argmax(np.abs(reference)))
+    negative = measure.trajectory_error(-reference, -reference)
+    assert negative["reference_peak"] < 0
+
+
+def test_trajectory_error_averages_a_single_cycle_away():
+    reference = np.full(64, 20.0)
+    model = reference.copy()
+    model[40] += 16.0
+    found = measure.trajectory_error(model, reference, average=8)
+    assert abs(found["error_pct"] - 10) < 1e-9
+    assert 40 <= found["worst_cycle"] <= 47
+
+
+@pytest.mark.parametrize("model, reference", [
+    (np.zeros(40), None),
+    (np.ones(40), np.ones(41)),
+    (np.ones(10), np.ones(10)),
+    (np.r_[np.ones(39), np.nan], np.ones(40)),
+    (np.ones(40), np.zeros(40)),
+    (np.ones((2, 40)), np.ones((2, 40))),
+])
+def test_trajectory_error_refuses_what_it_cannot_compare(model, reference):
+    with pytest.raises(ValueError):
+        measure.trajectory_error(model, reference)
+
+
+def test_placed_divider_edge_falls_where_it_is_placed():
+    loop = loop_model.Loop(loop_model.Fits.load(FITS), vtune=0.9)
+    loop.begin(0.0, 4, 4, 4, 512)
+    loop.divider_fired(0.0, 27)
+    loop.hold(WORD_HZ)
+    target = loop_model.PERIOD - 0.3e-9
+    move = loop.place_divider(target)
+    assert abs(loop.next_divider_edge() - target) < 1e-15
+    assert abs(move - (target - 27 / WORD_HZ)) < 1e-15
+    loop.begin(loop_model.PERIOD, 4, 4, 4, 512)
+    with pytest.raises(RuntimeError):
+        loop.place_divider(1.5 * loop_model.PERIOD)
+
+
+@cocotb.test()
+async def held_divider_follows_the_error(dut):
+    loop = loop_model.Loop(loop_model.Fits.load(FITS))
+    harness = cosim.HeldHarness(dut, loop, WORD_HZ, PHASE_S)
+    ports = {"word_integer": 27, "word_fraction": 52756, "gain": 1020, "preset": 33357677, "cancel_gain": 185,
+             "dither_enable": 1, "band_select": 4, "step_select": 4, "load": 0, "slope": 0, "tap_mask": 0,
+             "tap_value": 0, "tdc_clear": 0}
+    for name, value in ports.items():
+        getattr(dut, name).value = value
+    await harness.reset()
+    for _ in range(20):
+        if not harness.outputs["loop_hold"]:
+            break
+        await harness.step()
+    assert not harness.outputs["loop_hold"], "the logic never released the loop"
+    # once the modulator runs, its error word puts each divider edge where the counted moduli do
+    assert abs(harness.moves[-1]) < 1e-13
+    assert max(abs(move) for move in harness.moves) > 100e-12
+    held = [time for time, _ in harness.divider_edges if time < harness.cycle * loop_model.PERIOD]
+    assert abs(held[-1] - round(held[-1] / loop_model.PERIOD) * loop_model.PERIOD) < 1e-9
+    await harness.run(40)
+    assert len(harness.trace["time"]) > 40
+
+
+def test_held_harness_runs_the_loop_without_the_sequencer(tmp_path):
+    assert shutil.which("iverilog"), "the harness needs Icarus"
+    cosim.build(tmp_path / "logic", top="madrona_loop")
+    assert cosim.run(tmp_path / "logic", "tests.test_measure", "held_divider_follows_the_error",
+                     top="madrona_loop") == {"held_divider_follows_the_error": "passed"}

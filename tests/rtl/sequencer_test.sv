@@ -151,6 +151,7 @@ module sequencer_test;
     check(word_target == {5'd28, 16'd0} && !tdc_clear && step == 3'd4, "acquire at integer 28 with the tdc released");
     check(gain == {integral_gain[11:0], 4'b0}, "sixteen times the gain until a block is aligned");
     check(!crossing_open, "word crossing closed through the acquire");
+    check(load && tap_mask == 8'hff, "loop held while the divider sweeps to the reference edge");
 
     // the ideal loop aligns at once, so the fractional word follows with the cancellation trained
     wait_state(4'd4, 2000);
@@ -159,6 +160,7 @@ module sequencer_test;
     check(gain == {integral_gain[13:0], 2'b0}, "four times the gain in the fractional step");
     wait_state(4'd5, 2000);
     check(state == 5 && word_target == start_word && lms_enable, "trim at the fractional word");
+    check(cycles >= 129 && cycles <= 200, $sformatf("fractional step of %0d cycles, two steady blocks", cycles));
 
     // trim: 4 MHz is 16 codes, and two taps are 600 kHz, 2.4 codes, so the whole path is 2.4 MHz at
     // code 4. with tt's steps a code, the largest path at or below 0.459 of 4 MHz is code 3 with seven
