@@ -451,7 +451,8 @@ def model_step(corner, preset, fits_path, cancel_gain, cycles, shift_hz=0.0, nam
     build = cosim.build(directory / "logic", top="madrona_loop")
     ports = {"word_integer": INTEGER, "word_fraction": STEP_FRACTION, "gain": preset.gain,
              "preset": preset.accumulator, "cancel_gain": cancel_gain, "dither_enable": 1, "band_select": preset.band,
-             "step_select": preset.pstep, "load": 0, "slope": 0, "tap_mask": 0, "tap_value": 0, "tdc_clear": 0}
+             "step_select": preset.pstep, "load": 0, "slope": 0, "tap_mask": 0, "tap_value": 0, "tdc_clear": 0,
+             "slip_up": 0, "slip_down": 0}
     results = directory / "trace.json"
     start = {"fits": str(fits_path), "word_hz": STEP_CARRIER_HZ, "phase_s": INITIAL_PHASE_PS * 1e-12,
              "cycles": cycles, "shift_hz": shift_hz, "results": str(results), "ports": ports}

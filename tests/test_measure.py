@@ -185,7 +185,7 @@ async def held_divider_follows_the_error(dut):
     harness = cosim.HeldHarness(dut, loop, WORD_HZ, PHASE_S)
     ports = {"word_integer": 27, "word_fraction": 52756, "gain": 1020, "preset": 33357677, "cancel_gain": 185,
              "dither_enable": 1, "band_select": 4, "step_select": 4, "load": 0, "slope": 0, "tap_mask": 0,
-             "tap_value": 0, "tdc_clear": 0}
+             "tap_value": 0, "tdc_clear": 0, "slip_up": 0, "slip_down": 0}
     for name, value in ports.items():
         getattr(dut, name).value = value
     await harness.reset()
