@@ -433,7 +433,7 @@ Bench vco sweeps the sixteen bands at vtune 0.2 and 1.6 V, then the chirp band a
      - 1.801
      - 1.946
 
-The tt and ss_cold columns come from run 1, ss_fast_passives from run 5 and ff_slow_passives from run 6. Bench vco was not run at ff_hot. Its column is the earlier run of the same deck and extracted netlist at the same corner (``signoff/vco_core.toml`` at ff_cold with a temperature of 125 °C and a supply of 1.71 V), recorded under Oscillator core in the README, which kept only the figures shown. That earlier run also covered ss_cold, where it gave the same figures as run 1.
+The tt and ss_cold columns come from run 1, ss_fast_passives from run 5 and ff_slow_passives from run 6. Bench vco was not run at ff_hot. Its column is the earlier run of the same deck and extracted netlist at the same corner (``signoff/vco_core.toml`` at ff_cold with a temperature of 125 °C and a supply of 1.71 V), recorded under Oscillator core in the Results, which kept only the figures shown. That earlier run also covered ss_cold, where it gave the same figures as run 1.
 
 At ff_slow_passives the top band reaches 2.870 GHz, so the range row is met by 30 kHz and the chirp band's upper margin is 10 MHz. The high capacitors and, most likely, the fast transistors' larger parasitic capacitance pull the bands down by 143 to 156 MHz from tt, while ss_cold, with the same capacitors, loses only 82 MHz at the top. The bottom of the range keeps 425 MHz of margin at this corner and 123 MHz at ss_fast_passives, so the whole range can move up. The architecture places the top band at 3.09 GHz and tt reaches 3.026 GHz, so about 60 MHz of the margin planned for the top was never built. A fixed tank MIM smaller by about 4% of the top band's tank capacitance would restore it.
 
@@ -886,7 +886,7 @@ Bench bias loads each of the sixteen outputs with a diode-connected NMOS, reads 
      - 1
      - 1
 
-The bias cell starts at every crossing, but its current spans 11.8 to 40.1 uA, from 0.59 to 2.0 times tt. A constant-gm reference sets a current in proportion to one over the mobility and the square of its resistor. At the locked corners the resistor's spread and the temperature's effect on mobility cancel (21.34 uA at ss_hot and 19.53 uA at ff_cold, README, Blocks), and at the crossings they add. The gm of a constant-gm bias follows one over the same resistor, so the gain of a stage loaded by that resistor type holds (the divider's CML loads are high-resistance poly like the bias resistor), while the absolute currents do not. The oscillator, pump, cancellation DAC and TDC benches now take this current at the crossings, and their sections give the effect. Where an absolute current matters (the pump's charge against the integrator capacitors, the oscillator's tail and amplitude), the reference needs a trim or a resistor whose spread the design cancels.
+The bias cell starts at every crossing, but its current spans 11.8 to 40.1 uA, from 0.59 to 2.0 times tt. A constant-gm reference sets a current in proportion to one over the mobility and the square of its resistor. At the locked corners the resistor's spread and the temperature's effect on mobility cancel (21.34 uA at ss_hot and 19.53 uA at ff_cold, Results, Blocks), and at the crossings they add. The gm of a constant-gm bias follows one over the same resistor, so the gain of a stage loaded by that resistor type holds (the divider's CML loads are high-resistance poly like the bias resistor), while the absolute currents do not. The oscillator, pump, cancellation DAC and TDC benches now take this current at the crossings, and their sections give the effect. Where an absolute current matters (the pump's charge against the integrator capacitors, the oscillator's tail and amplitude), the reference needs a trim or a resistor whose spread the design cancels.
 
 Cancellation DAC
 ----------------
@@ -970,12 +970,12 @@ Bench cancel_dac reads the DAC's charge per reference cycle at seven codes, with
      - 5.99
      - 0.08
 
-At tt the bias cell gives the fixture's LSB and linearity (2.2617 fC, README, Blocks). The DAC stays linear at ss_fast_passives and ff_slow_passives, and loses its linearity at the other two crossings for different reasons. At ff_hot the bias cell's current, 1.83 times the fixture's, breaks the DAC around code 0, where the step from -1 to 0 has the wrong sign, while 20 uA at the same corner keeps it linear. At ss_cold the DAC bends with either current, and more with 20 uA than with the bias cell's 12.45 uA. The LSB does not follow the product of the current and the window, since it spans 0.29 to 1.20 times tt's, so the matched gain at each crossing must come from bench tdc_fractional, which has not run at any crossing.
+At tt the bias cell gives the fixture's LSB and linearity (2.2617 fC, Results, Blocks). The DAC stays linear at ss_fast_passives and ff_slow_passives, and loses its linearity at the other two crossings for different reasons. At ff_hot the bias cell's current, 1.83 times the fixture's, breaks the DAC around code 0, where the step from -1 to 0 has the wrong sign, while 20 uA at the same corner keeps it linear. At ss_cold the DAC bends with either current, and more with 20 uA than with the bias cell's 12.45 uA. The LSB does not follow the product of the current and the window, since it spans 0.29 to 1.20 times tt's, so the matched gain at each crossing must come from bench tdc_fractional, which has not run at any crossing.
 
 TDC
 ---
 
-Bench tdc drives the TDC through the real detector and pump at five offsets, reads the bit mean over 64 cycles at each, and then releases the TDC from a held detector. At the crossings the bias cell feeds its three amplifiers, three feedback DACs and the quantizer's dither through outputs 2 to 8, and the pump through output 0. The tt column is the fixtures' run under ``signoff/madrona.toml`` (README, Blocks).
+Bench tdc drives the TDC through the real detector and pump at five offsets, reads the bit mean over 64 cycles at each, and then releases the TDC from a held detector. At the crossings the bias cell feeds its three amplifiers, three feedback DACs and the quantizer's dither through outputs 2 to 8, and the pump through output 0. The tt column is the fixtures' run under ``signoff/madrona.toml`` (Results, Blocks).
 
 .. list-table::
    :header-rows: 1

@@ -147,12 +147,12 @@ The first loop was reviewed as built, from its cells, benches and logic and the 
      - The loop bench took 52 of CI's 53 minutes.
      - serious
      - A cheaper tune DAC drive, a settling run no longer than lock needs, and KLU once the start is mended.
-     - The settling run uses KLU. The CPU time of each corner is printed as ``settling_cpu_s`` and given in the README. The tune DAC's drive is unchanged.
+     - The settling run uses KLU. The CPU time of each corner is printed as ``settling_cpu_s`` and given in the Results. The tune DAC's drive is unchanged.
    * - G
      - The README opened with a history of runs.
      - minor
      - The results table first, every figure from one named run, the history in the failure notes.
-     - The README.
+     - The README opens with one table of the rows, each naming its run, and the Results hold the detail of each run.
    * - H
      - The schematics were grids of symbols joined by labels alone.
      - minor
@@ -192,17 +192,17 @@ The third landing was reviewed as built, from its settling decks, the ten-cycle 
      - The lock detector's settled test checks only the four blocks' total, so a false flag stops bench model at ss_hot.
      - serious
      - Each block within its bound, the x16 gain in acquire only, settling time before each trim window, and an acquire preset measured by a count.
-     - Not yet covered. The model rows at ss_hot stand in ``signoff/pending``.
+     - ``rtl/lock_detect.sv`` needs each block within a bit mean of 0.5 and no overload reset in the window, the x16 gain acts in the acquire alone, every trim window settles, and the acquire's preset comes from a count at the middle code. The logic bench's case ``saturated_block`` must not raise the flag, and its unit bench covers both bounds. Bench model prints every row at every corner.
    * - M
      - The LMS compares the bit with the error one cycle back, while the modulator's signal transfer peaks at a lag of 6 cycles, so it holds its start.
      - serious
      - Correlate through a low pass that matches the signal transfer, with a unit bench whose plant has that transfer.
-     - Not yet covered. The lms item of ``signoff/pending``.
+     - ``rtl/lms.sv`` correlates through three poles of 1/4, and its unit bench's plant is the TDC modulator's sampled model. Bench model starts the LMS 30% below and 30% above the matched gain at every corner and prints the trained gain against it (Results).
    * - N
      - No 3-bit size code gives 0.8 to 1.5 MHz at ff_cold.
      - serious
      - Trim the size code and the number of live taps together.
-     - Not yet covered. Row bandwidth_high stands in ``signoff/pending``.
+     - The trim chooses the size code with eight, seven or six live taps. Rows bandwidth_low, bandwidth_high and peaking at ff_cold, over bench model's four cases.
    * - O
      - Capacitance-only extraction leaves out 9 to 30 Ohm of bank wiring in series with switches of 15 to 118 Ohm, and the rings reach ground through the tail's strap.
      - serious
@@ -217,7 +217,7 @@ The third landing was reviewed as built, from its settling decks, the ten-cycle 
      - The in-band phase noise is one bin of one periodogram on an unexplained hump below 150 kHz.
      - minor
      - Average segments of a long run and trace the hump.
-     - Not yet covered.
+     - The TDC side's density is a Welch average of Hann segments of 4,096 cycles over a run of 16,384 cycles or more, with tones taken out first and reported as ``tone_dbc``. The hump was traced to the cancellation code's rounding (Design failures, Logic and model), whose fix is not built and stands in ``signoff/pending``.
    * - R
      - The PLL existed only as strings in the loop bench, and the sequencer and register map were not split as a chip team would keep them.
      - serious

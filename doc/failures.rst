@@ -396,7 +396,7 @@ Logic and model
      - The search keeps 40 MHz from each end of a band, where the plan kept 10 MHz.
    * - The sign-sign LMS left the cancellation gain at 252 to 261 in the model, where the block benches give 166 to 172 at tt, and the TDC side of the jitter estimate reached 1.64 ps.
      - In the model the bit carries little of the cancellation's residual, so the correlation moves the gain by a few codes over the whole sequence.
-     - Not mended. The gain register ``CANCEL_START`` is written with the corner's matched gain, and the bench model and the logic bench both write it from the fits.
+     - ``CANCEL_START`` is written with the corner's matched gain from the fits, and the LMS was rebuilt to train from there (the entry on the LMS below).
    * - The bench model stopped at ff_cold because the chosen band's curve did not rise with vtune.
      - The band's ends came from another deck and were mixed into the curve, and on the flat foot of the curve the two decks differ by about 1 MHz.
      - The chosen band's curve is taken from its own runs alone, from 0 V to the supply.
@@ -406,3 +406,18 @@ Logic and model
    * - With the pump's reference device doubled (the planted pump fault), ``signoff run`` did not catch the fault, because the bench model gave no figure at ss_hot.
      - The sawtooth scenario failed to relock under the fault, and the bench stopped on the first failed scenario, so bandwidth_low had no value rather than a failing one.
      - A failed scenario now withholds only its own figures and prints why. Under the fault at ss_hot the bench gives 0.35 MHz of bandwidth after trim, against the row's 0.8 MHz, and no relock figure.
+   * - The trim chose size code 7 in the triangle and code 3 in CW at ss_hot, 1.85 to 2.09 MHz and 0.64 to 0.67 MHz with 2.3 to 2.55 dB, while the rows looked only at the triangle.
+     - The base window had no settling and the others read 64 cycles after 128 at four times the gain, inside a ring of about 200 cycles, so readings came 30 to 36% high. The six live taps moved the accumulator with the bit, and one size code could not serve ff_cold.
+     - Every window settles before it is read, the two-tap and tuning readings are corrected for the windows' count of ones, and the size code and the live taps (eight, seven or six) are chosen together, with the integral gain set from the chosen path. Bench model takes its bandwidth rows over three CW starts and the triangle (Results).
+   * - The lock flag rose at ss_hot on a loop 1.7 ns out of phase.
+     - The settled test checked only the four-block total, which passes while single blocks saturate and the overload detector resets the TDC.
+     - The flag needs each block within a bit mean of 0.5 and no overload reset in its window, and the logic bench's case ``saturated_block`` forces a saturated block with a total near zero.
+   * - The sign-sign LMS left the cancellation gain where it started.
+     - It compared each bit with the error one cycle back, while the modulator's signal transfer peaks about six cycles late, so only 0.03 to 0.08 of full scale of the error reached the bit.
+     - The code passes three poles of 1/4 and the bit (1 + 1/z) cubed before the sign-sign update, with a step of 1/512 of the gain that halves three times. Its first schedule halved after 4,096, 8,192 and 16,384 trained cycles and left the gain 9% low at ss_hot from a start 30% below. Halving after 8,192, 16,384 and 32,768 brought every start within 2.6% (bench model, Results).
+   * - With the slip carried in the modulator's registered modulus, the cold start at tt ended in cal_fail after 115 slips.
+     - The register's cycle made the slip reach the detector one cycle after the sequencer clears the TDC, so the saturated integrators kept the old sign and the acquire slipped up and down in turn.
+     - The synchroniser's one-cycle pulse is added to the modulus after its register, which keeps the slip on the cycle that the clear expects.
+   * - The in-band phase noise of the model sat on a hump of -92 to -101 dBc/Hz from 24 to 195 kHz, far above the linear quantization noise.
+     - The 7-bit cancellation code is rounded. The word 27.8 is 27 + 52429/65536, so the modulator's five-cycle pattern drifts slowly and the rounding error of each step repeats as tones, about -43 dBc near 38 kHz at a fixed gain, which the LMS's moves of the gain spread into a hump. Integer N, dither and an exact cancellation, each changed alone in the model at tt, showed it.
+     - The noise estimate takes tones out of the TDC side's time error and reports the strongest as ``tone_dbc``. Rounding with first-order error feedback took the hump to -136 to -142 dBc/Hz in a run outside the tree, and is not built (``signoff/pending``).
