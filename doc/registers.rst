@@ -137,7 +137,7 @@ The frequency word is the output frequency over the reference, with 16 fraction 
      - r
      - 0
      - [0] lock, [1] lol, [2] cal_fail, [3] learning, [7:4] state
-     - Lock is set in the lock state once the last four 64-cycle blocks hold a bit mean within 0.25, and cleared by a loss of lock. Lol is set by a loss of lock and cleared by the next lock. Cal_fail is set when the search or the acquisition fails. Learning is set through the learning ramp before the first sawtooth. The states are 0 idle, 1 start, 2 search, 3 acquire, 4 fractional, 5 trim, 6 lock, 7 fail.
+     - Lock is set in the lock state once the last four 64-cycle blocks hold a bit mean within 0.25, each block one within 0.5, with no overload reset in them, and cleared by a loss of lock. Lol is set by a loss of lock and cleared by the next lock. Cal_fail is set when the search or the acquisition fails. Learning is set through the learning ramp before the first sawtooth. The states are 0 idle, 1 start, 2 search, 3 acquire, 4 fractional, 5 trim, 6 lock, 7 fail.
    * - 0x11
      - ``BAND``
      - r
@@ -233,16 +233,16 @@ The chip team writes the mode's registers and then ``CONTROL`` with run set, or 
      - The TDC is held in reset and the accumulator at mid code while the ramp's end word is worked out from ``SLOPE`` and ``RAMP``.
      - 100
    * - search
-     - With the divider at 28 and the tune DAC at code 0, a binary search over four counts of divider edges in 140 cycles (20 MHz a count) finds the highest band in frequency that counts at or below the start less 40 MHz. The chosen band is then counted in 280 cycles (10 MHz a count) at code 0, where it must lie 10 MHz or more below the start, and at code 1023, where it must reach the higher of the chirp's end and the acquire frequency by 40 MHz. A target outside every band sets cal_fail and the logic stays in the fail state with the TDC held until run is cleared.
-     - 1216
+     - With the divider at 28, each count is of divider edges over 280 cycles, 10 MHz a count. Band 8 is counted at code 0, and the band predicted from it at 22.5 MHz a band is counted at codes 0 and 1023. The band must count 40 MHz or more below the start at code 0 and reach the higher of the chirp's end and the acquire frequency by 40 MHz at code 1023. If it misses either end the search moves one band toward the miss and counts again, and a band short at both ends, or a move back, sets cal_fail. The chosen band is then counted at code 512. A target outside every band sets cal_fail, and the logic stays in the fail state with the TDC held until run is cleared.
+     - about 1,240
    * - acquire
-     - The word is the start word rounded up to an integer, or down when that lies 40 MHz or more above the band's bottom. The accumulator is preset from the tuning curve's shape (below) at the acquire frequency, and the tuning gain is the span's mean scaled by the shape's slope at the start. The TDC is released, with size code 4 and four times the accumulator gain (sixteen times until a block is aligned and through a run of 16 equal bits). A run of 16 equal bits moves the divider by one oscillator period, a one-cycle change of the integer word, and clears the TDC, which stands in for a restart of the divider. The step ends after three 64-cycle blocks in a row of bit mean within 0.8 with no such move.
-     - 256 or more
+     - The word is the start word rounded up to an integer, or down when that lies 40 MHz or more above the band's bottom. The accumulator is preset from the count at code 512, with the middle slope taken as 2.3 times the band's mean slope between its end counts, and the tune filter settles for 16 cycles before the TDC is released. With the loop held, the sign of the first run of four bits gives the divider's side of the reference edge, and a slip every 4 cycles sweeps the divider toward it until the bits turn, then steps back 3 periods, clears the TDC and releases the loop. The sweep gives up after 200 cycles. The acquire then runs at integer N with size code 4 and four times the accumulator gain, sixteen times until a block is aligned and through a run of 16 equal bits, where a run of 16 equal bits slips the divider by one oscillator period and clears the TDC. A slip lengthens or shortens one divider cycle by one period through a toggle and a two-flop synchroniser into the divider clock. The step ends after 128 cycles and two 64-cycle blocks in a row of bit mean within 0.8 with no slip, and fails after 3,000 cycles.
+     - 130 to 700
    * - fractional
-     - The fractional word is applied through the replica with the accumulator preset by the word step, and the LMS is loaded from ``CANCEL_START`` and trains at an eighth of a code a cycle until the lock step, then at 1/64. The loop stays wide, and the divider moves as in acquire for 256 cycles. The step ends once the last four 64-cycle blocks, and the last one alone, hold a bit mean within 0.25.
-     - 128 or more
+     - The word crosses to the divider, which it does only here and at the acquire's start, and is applied through the replica with the accumulator preset by the word step. The LMS is loaded from ``CANCEL_START`` and starts to train. The loop stays wide with four times the gain, and the divider moves as in the acquire for 256 cycles. The step ends after 128 cycles once two 64-cycle blocks in a row each hold a bit mean within 0.25 with no overload reset and no slip.
+     - 150 to 850
    * - trim
-     - Three windows, each settled before it is read, give the accumulator's mean over 128 cycles and the count of ones in them. The base window has taps 0 and 1 forced low after 64 settling cycles. The word then steps by 4 MHz with a preset, and the second window, after 96 cycles at four times the gain and 96 at the gain, gives the tuning gain. The third, with the two taps forced high and the same settling, gives the two-tap step at code 4. The two-tap reading is scaled by 1 + 3/128 of the difference of the windows' ones, and the tuning reading gains 3/128 of the two-tap reading for each extra one, because six live taps move the accumulator with the bit. The trim then takes the largest whole path, over size codes 1 to 7 with eight, seven or six live taps (six only up to code 3), at or below 0.459 of the 4 MHz reading, which aims at 1.7 MHz for about 1.1 MHz of bandwidth with the TDC's full scale of 84 ps at tt, and sets the accumulator gain at 0.0026 of that path a cycle. A tap that is not live is forced low, the oldest first, and for six live taps the next oldest is forced high. In a sawtooth, three 10 MHz steps, up, down and up, each nudge the replica's first pole by the bit mean of the 32 cycles after it, and a fourth returns the word, all before the lock flag. CW and the triangle have no word step.
+     - Three windows, each settled before it is read, give the accumulator's mean over 128 cycles and the count of ones in them. The base window has taps 0 and 1 forced low after 64 settling cycles. The word then steps by 4 MHz with a preset, and the second window, after 96 cycles at four times the gain and 96 at the gain, gives the tuning gain. The third, with the two taps forced high and the same settling, gives the two-tap step at code 4. The two-tap reading is scaled by 1 + 3/128 of the difference of the windows' ones, and the tuning reading gains 3/128 of the two-tap reading for each extra one, because six live taps move the accumulator with the bit. The trim then takes the largest whole path, over size codes 1 to 7 with eight, seven or six live taps (six only up to code 3), at or below 0.459 of the 4 MHz reading, which aims at 1.7 MHz for about 1.1 MHz of bandwidth with the TDC's full scale of 84 ps at tt, and sets the accumulator gain at 0.0026 of that path a cycle. With seven live taps the oldest tap is forced low, and with six the oldest is forced high and the next low. In a sawtooth, three 10 MHz steps, up, down and up, each nudge the replica's first pole by the bit mean of the 32 cycles after it, and a fourth returns the word, all before the lock flag. CW and the triangle have no word step.
      - about 900, and 214 more in a sawtooth
    * - lock
      - The trimmed size code, live taps and gain apply, with a preset for the move of the proportional path's centre. The chirp starts, and lock is set once the last four blocks hold a bit mean within 0.25, each block one within 0.5, and no overload reset came in them.
@@ -268,12 +268,12 @@ A write of ``MODE`` in the lock state takes effect at once. When the new start a
 Departures from the plan
 ------------------------
 
-Wide mode keeps size code 4 and takes four times the gain, not size code 7 and sixteen times, because the sampled loop model's closed loop peaks strongly at size code 7. The trim aims the whole proportional path at 1.4 MHz and the accumulator at 5 kHz a cycle, and not at the plan's 2.3 MHz and 10 kHz, because the model's closed loop is far wider than the plan's estimate. Its linear closed loop (``closed_loop_transfer`` in ``model/loop.py``) at tt's fits in band 4 gives a -3 dB bandwidth of 0.96 to 1.05 MHz with 1.35 to 1.57 dB of peaking at size code 2 (1.33 to 1.48 MHz for the whole path) from 2.75 to 2.85 GHz, and 1.81 to 2.04 MHz at size code 3, past the specification's 1.5 MHz. The trim forces two taps and scales by four, as the second review's first case requires, where the plan forced all eight. The divider has no restart input, so acquire moves it by whole periods through the word. The band search keeps 40 MHz, not 10 MHz, from the bottom of the chosen band and from its top, because of the tuning curve's flat ends.
+Wide mode keeps size code 4 and takes four times the gain, not size code 7 and sixteen times, because the sampled loop model's closed loop peaks strongly at size code 7. The trim aims the whole proportional path at 1.7 MHz and sets the accumulator from it, and not at the plan's 2.3 MHz and 10 kHz a cycle, because the modulator's signal transfer delays the bit by about 4.6 cycles beyond the FIR's 4.5, which the plan's crossover did not count. The trim forces two taps and scales its reading, as the second review's first case requires, where the plan forced all eight. The divider has no restart input, so the acquire sweeps it by whole periods through slips. The band search keeps 40 MHz, not 10 MHz, from the bottom of the chosen band and from its top, because of the tuning curve's flat ends.
 
 Verification
 ------------
 
-Each module has its unit testbench in ``tests/rtl``. The logic bench (``benches/logic.py``, bench ``logic``) runs the cocotb cases of ``tests/logic/cases.py`` on ``madrona_ctrl`` in Icarus with the loop closed around the sampled loop model by ``model/cosim.py``, at tt's fits. Each case writes ``CANCEL_START`` with the gain that matches the model's pump at its first start frequency. Its cases are a cold start to lock, a target below every band where cal_fail must rise, CW, a triangular chirp, a sawtooth with flybacks, a loss of lock after a 60 MHz shift of the tuning curve with recovery through a new band search, and register writes during a chirp. Its reset test (``tests/logic/reset_test.sv``) runs the logic through a power-up reset and a reset during the search and counts the outputs that were ever unknown.
+Each module has its unit testbench in ``tests/rtl``. The logic bench (``benches/logic.py``, bench ``logic``) runs the cocotb cases of ``tests/logic/cases.py`` on ``madrona_ctrl`` in Icarus with the loop closed around the sampled loop model by ``model/cosim.py``, at tt's fits. Each case writes ``CANCEL_START`` with the gain that matches the model's pump at its first start frequency, from which the LMS trains. Its cases are a cold start to lock, a target below every band where cal_fail must rise, CW, a triangular chirp, a sawtooth with flybacks, a loss of lock after a 60 MHz shift of the tuning curve with recovery through a new band search, register writes during a chirp, and a block that saturates while the four-block total stays near zero, which must not raise the lock flag. Its reset test (``tests/logic/reset_test.sv``) runs the logic through a power-up reset and a reset during the search and counts the outputs that were ever unknown.
 
 The figures below come from one run of ``signoff sim signoff/madrona.toml logic --corner tt``, with the logic in Icarus around the sampled loop model at the fits of ``tests/cases/fits_tt.json`` (model). The lock time is counted from the write of ``CONTROL``.
 
