@@ -233,3 +233,73 @@ The third landing was reviewed as built, from its settling decks, the ten-cycle 
      - serious
      - Measure it against the spur row, and keep the detector in one polarity or make both reset paths identical if the row is short.
      - Each flip-flop reaches the reset gate through a buffer of its own, and bench pfd_cp prints the detector's delay against the order of its inputs and the step between the lead and lag lines, -0.15, 0.55 and -1.71 ps. The spur row waits for the spur bench.
+
+Review of the fourth landing
+----------------------------
+
+The fourth landing was reviewed as built, at the state that put the ten-cycle run in CI: the oscillator core's netlist and the model's noise decks, the sequencer, the chirp generator and the logic's crossings, the ten-cycle run's code and its per-cycle log, and the run folders of one clean CI run. It found that the oscillator on which the noise, the trim and the presets are built is not the one in the loop, and that the trim reads unsettled windows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U
+     - The oscillator's tail mirrors a bias diode 210 times with only about 0.2 pF on the gate node, so the diode's noise and the bias cell's reach the loop's band, and the estimate leaves the bias cell's noise out.
+     - serious
+     - A low-pass filter between the diode and the tail's gates in the schematic and the drawn core, and the bias cell's noise in the estimate.
+     - Not yet covered. Row jitter stands in ``signoff/pending``.
+   * - V
+     - The oscillator's noise is estimated at another band, vtune and source impedance than the loop runs, the pushing is read before it settles, and the jitter is taken through another trimmed loop than the bandwidth rows.
+     - serious
+     - Run the noise at the trim's operating point with vtune behind the tune DAC, take the pushing from two settled runs, and take the jitter through the same trimmed loops as the bandwidth rows.
+     - Jitter and phase noise are taken through each of bench model's four trimmed loops, with the codes of the bandwidth rows, and the rows take the worst case, each case's figures printed beside them. The noise runs still sit at a fixed band and vtune through 50 Ohm with the pushing read as before, which is not yet covered, and row jitter stands in ``signoff/pending``.
+   * - W
+     - A decoupling capacitor on vtune behind the tune DAC's 7.5 kOhm puts a pole inside the loop's band, and the fits' 50 Ohm does not hold vtune either.
+     - serious
+     - Decoupling sized for twice the carrier with a low-impedance DAC output, and every tuning fit with vtune behind the real DAC.
+     - Not yet covered.
+   * - X
+     - The bank's rectifying pull-ups make the oscillator drift by 12 to 16 kHz a reference cycle after a start or a band switch, faster than the integral path follows.
+     - serious
+     - A linear bias of the bank's off nodes, and a bench of at least 2 us after a band switch.
+     - Not yet covered. The bank_bias item of ``signoff/pending``.
+   * - Y
+     - The trim reads windows that have not settled, the base window with no settling at all, and picks size code 7 in the triangle and code 3 in CW at ss_hot, while the rows looked only at the triangle.
+     - blocker
+     - Every window settled, readings corrected for the live taps' bit mean, the size code and the live taps chosen together from the step ratio and the TDC's full scale, the integral gain set for the code, and the rows taken over every case.
+     - The trim settles every window, corrects its readings for the windows' count of ones, and chooses the size code and the live taps together, with the integral gain set from the chosen path. Rows bandwidth_low, bandwidth_high and peaking of bench model are the worst over CW starts at 2.76, 2.80 and 2.84 GHz and the triangle, each case's codes printed, and the sequencer's unit bench checks the chosen code and live taps.
+   * - Z
+     - The cold start spends most of its cycles in a fixed search and in an acquire from tt's shape table, 43 to 52 us at ss_hot over the CW starts.
+     - serious
+     - A count at a middle band, a predicted band with counts at its end codes, a preset measured by a count, and an acquire that exits after 128 cycles and two aligned blocks.
+     - The search counts band 8, the band it predicts at both end codes and then that band's middle code, from which the acquire's preset comes. A sweep of the divider toward the reference edge comes before an acquire that exits after 128 cycles and two aligned blocks, and the fractional step ends after two calm blocks. Row cold_start takes the worst of bench model's four cases, 36.3 to 36.8 us in development runs at the three corners (Results, Loop model), within the row's 40 us but above the aim of 35 us, and bench model prints acquire_cycles against the limit of 3,000.
+   * - AA
+     - The logic misses timing at the slow corner by 19.9 ns after global routing in the kit's stock flow, and is four times the planned size.
+     - blocker
+     - Fast adders, a pipelined modulator, shared serial arithmetic, truncated products and clock gating.
+     - Not yet covered. The flow, slack and logic_size items of ``signoff/pending``.
+   * - AB
+     - The slip changes the word's integer part for one cycle, and the word crosses to the divider clock at any phase, so the modulator can take a torn integer.
+     - serious
+     - The slip as one toggle through a two-flop synchroniser that moves the modulus for one divider cycle, and the word's crossing held to the aligned window.
+     - ``rtl/slip_sync.sv`` carries each slip as a toggle through two flops into the divider clock, where it moves the modulus for one divider cycle, and the word crosses only once the acquire has ended. The unit bench ``tests/rtl/slip_sync_test.sv`` runs 48 phases of the divider against the reference, with the divider 0.2% long or short, 3,120 slips in all, and checks that every slip is taken once, moves its own cycle by one period, and that the word never changes within 1 ns of a divider edge.
+   * - AC
+     - The settling run's lock-window figures and the model's chirp figure move between hosts, because the one-bit loop amplifies floating-point differences.
+     - minor
+     - Give these figures from the named run and say that they move between hosts.
+     - ``doc/results.rst`` says so at the closed-loop and model tables, and the README's table names the run of each figure.
+   * - AD
+     - The ten-cycle figure free_running_offset_mhz is zero by construction.
+     - minor
+     - Drop it.
+     - Bench ten_cycle no longer prints it.
+   * - AE
+     - The spur row's likeliest miss is a near-integer fractional spur that no bench runs.
+     - serious
+     - A spur bench at near-integer words with dither on and the mismatch samples.
+     - Not yet covered. Row reference_spur stands in ``signoff/pending``.

@@ -1,5 +1,5 @@
 Control logic and registers
-==========================
+===========================
 
 ``madrona_ctrl`` is the logic of madrona-sweep. It holds the loop's own logic (``madrona_loop``: FIR, accumulator, tune delta-sigma, MASH 1-1, cancellation, dither, overload) and around it the start-up sequencer, the band search, the loop-gain trim, the cancellation's LMS, lock and loss-of-lock detection, the chirp generator with its DAC path replica, and the register map. Everything but the MASH and the divider's edge counter runs on the 100 MHz reference. The register port is synchronous to the reference.
 
