@@ -84,4 +84,4 @@ The project needs ngspice 45 with its XSPICE code models and the Icarus shim for
 | `model/` | the loop model, its cosimulation harness, the jitter estimate, the register map in Python, and the fits and measurements of the loop bench |
 | `tests/` | pytest, Icarus unit benches, the cocotb cases of the logic bench, test inputs in `tests/cases` and faults in `tests/faults` |
 | `signoff/` | the configuration, the copied limits and the pending list |
-| `doc/` | register map, design review, failure notes, crossings, plots |
+| `doc/` | results by bench and corner, register map, design review, failure notes, crossings, plots |
