@@ -6,7 +6,7 @@ These are the figures of each bench by corner, behind the README's table of the 
 Closed loop
 -----------
 
-The loop locks at every corner in the settling run of bench loop. The figures below come from the clean run of ``.ci/run`` at the commit "Say what the open loop's second process adds to bench ten_cycle's CPU time", the last before the calibration's changes, and an earlier clean run of the same code gave the same figures (settling run: oscillator and divider in the phase domain, fitted to the extracted core's runs at that corner, every other block on its schematic, the logic in Icarus through ``d_cosim``).
+The loop locks at every corner in the lock run of bench loop. The figures below come from the clean run of ``.ci/run`` named in the README (settling run: oscillator and divider in the phase domain, fitted to the extracted core's runs at that corner, every other block on its schematic, the logic in Icarus through ``d_cosim``).
 
 .. list-table::
    :header-rows: 1
@@ -20,25 +20,25 @@ The loop locks at every corner in the settling run of bench loop. The figures be
      - 1
      - 1
    * - bit mean over the last 0.5 us
-     - -0.04
-     - 0.06
      - -0.02
+     - 0.04
+     - 0.00
    * - mean phase error over the last 0.5 us (ps)
-     - -1.4
-     - 0.7
-     - 3.4
+     - -1.6
+     - -0.5
+     - 2.4
    * - phase error swing, rms over the last 0.5 us (ps)
-     - 4.9
-     - 8.5
-     - 1.3
+     - 5.9
+     - 8.2
+     - 1.4
    * - settling time to within 20 ps of the final phase (us)
-     - 0.29
-     - 0.31
-     - 0.23
+     - 0.30
+     - 0.32
+     - 0.24
    * - residual at the modulator input, rms (ps)
-     - 8.3
-     - 16.3
-     - 7.5
+     - 11.4
+     - 15.3
+     - 7.0
    * - vtune at the TDC's release, from its preset (mV)
      - 0.05
      - -0.20
@@ -55,19 +55,15 @@ The loop locks at every corner in the settling run of bench loop. The figures be
      - 185
      - 142
      - 252
-   * - CPU time of the settling run (minutes)
-     - 32
-     - 31
-     - 34
-   * - CPU time of the oscillator and tune DAC runs of the fit (minutes)
-     - 9.9
-     - 9.6
-     - 10.1
+   * - elapsed time of the lock run beside the other benches (minutes)
+     - 53.3
+     - 52.7
+     - 54.8
 
 
 The bit mean, mean phase, swing and residual over the lock window come from the one-bit loop, which amplifies the host's floating-point differences, so they move between hosts while the preset figures do not. The README's table gives the lock of the run at this state.
 
-The fit's oscillator runs are one ngspice session, which chooses the band and size code from two runs at band 8 and then takes five points of the chosen band and both tap states. The CPU times were taken with the other benches sharing the cores.
+The fit's oscillator runs are one ngspice session, which chooses the band and size code from two runs at band 8 and then takes five points of the chosen band and both tap states. The elapsed times were taken with the other benches sharing the cores.
 
 The bench first finds the preset codes at the corner: a band and a proportional size code from one session of oscillator runs, and the tune DAC code from two operating points of the tune DAC. The settling run starts at N = 27.8 with a phase error of 30 ps from a converged operating point, in which the chip's reset holds the TDC in reset. The logic holds the loop until 135 ns, and the bench fails when vtune is then more than 0.5 mV from its preset or when the operating point fell back. Lock is held when, over the last 0.5 us of the 0.8 us run, the bit mean is within 0.25 and the phase stays within 56 ps of its mean.
 
@@ -131,7 +127,7 @@ The full sweep of the same bench, ``signoff sim signoff/madrona.toml tdc_fractio
 
 The ten-cycle run (bench ten_cycle, ``benches/ten_cycle.py``, ``make ten-cycle`` at tt) holds every block on transistors through ``spice/madrona.spice`` for ten judged reference cycles, in CI at every corner. It first sets the preset's tune code with vtune behind the tune DAC on transistors, as in the loop. Two short runs of the oscillator, its buffers and the tune DAC at the logic's hold levels, the first at the preset's code, read the frequency over the same window 15 to 20 ns after the start and give the code that lies half a code below N times the reference and the tuning gain between the two codes. Every run of the bench starts the tank with a current pulse of 20 mA for 40 ps between the coil nodes, which leaves the charge of every capacitor coupled to the tank as it was. The tank's start moves about 47 mV onto vtune at tt, which drains through the tune DAC's filter for tens of ns, so the first run also measures that offset and the later runs hold vtune below its level by it. A run of the oscillator side with the divider and the logic, from the same operating point as the whole loop, then measures the frequency while the logic holds the loop and gives the divider edge that the first judged reference edge meets. A second process runs the first such deck on, with the loop open, to the last judged cycle, beside the runs that follow. The code and the accumulator's fraction that put the loop's mean frequency on N times the reference follow from it. Where that moves the code by up to 1.5 MHz, every divider edge is moved by its share of the change since the start, and a larger move takes a second run, which ends at the first judged edge. The whole loop then starts from the operating points of its two halves with ``uic``, and its reference edges move while the logic still holds the loop, so that the TDC and the detector leave their hold on the cycle of the first judged edge with the divider edge 45 ps late. Each bit is read 0.2 ns before the next rising edge, the taps, the code and the accumulator just after it, and the detector, the proportional path and the integral path are judged from the third cycle on, after the modulator's delay. The oscillator is judged by its change in frequency from the 20 ns before the first judged edge to the last three cycles, less its change over the same two windows in that open run, so that the oscillator's own drift after the start (see ``doc/failures.rst``, Transistor loop) and the code between the two runs drop out. The logic's outputs move one flip-flop's clock to output after its clock edge, 0.27, 0.57 and 0.17 ns at tt, ss_hot and ff_cold from the kit's Liberty, in this bench and in every deck that ``benches/loop.py`` builds, so in the settling run and bench tdc_fractional too. The smoke deck ``benches/cosim_smoke.sp`` keeps 1 ps. With these delays the TDC and the detector leave their hold 0.59, 1.01 and 0.41 ns after the reference edge in the clean run's ten-cycle runs. After the ten cycles a rising triangular chirp of 10 kHz a cycle starts, and the power is taken over its three cycles. Every run of the bench takes a 10 ps step, which in development runs at tt gave the same bits and taps, and phases within 3.0 ps, as a 7 ps step and cut the whole loop's CPU time by 27%.
 
-The figures below come from bench ten_cycle in a clean run of ``.ci/run`` at that same commit (``signoff run signoff/madrona.toml``, every block on transistors on the schematic, the oscillator core extracted), with the other benches sharing the cores. Every corner counts right, and the detector, the proportional path, the integral path and the oscillator correct the right way at every corner, so cycle_count and correction_sign are met. Over the same windows the open placement run drifted up by 0.84 to 1.15 MHz, which the closed run's change is judged against. At tt and ff_cold the first placement run lay 2.2 and 4.1 MHz below N times the reference, so a second one ran. At ss_hot the placement moved the code by one and placed the reference by prediction, which left the first phase error 0.7 ps short of the 40 ps at the low end of the start's window. The CPU times in the table come from an earlier clean run of the same code, which differed only in listing correction_sign as pending and was stopped once its ten-cycle runs had finished. The run of ``.ci/run`` at that commit, on a clean clone with an empty HOME, gave the same count, checks and figures, ended SIGNOFF OPEN on both configurations, caught both faults of signoff/madrona.toml and the fault of signoff/vco_core.toml, and took 106 minutes of wall time. With the open run in a second process, the run of ``.ci/run`` at commit "Say what the open loop's second process adds to bench ten_cycle's CPU time" on a clean clone with nothing else running took 90 minutes of wall time, gave the same count, checks and first and last phases, and its ten-cycle runs took 96.3, 79.6 and 95.3 CPU minutes.
+The figures below come from bench ten_cycle in the clean run of ``.ci/run`` at the commit "Say what the open loop's second process adds to bench ten_cycle's CPU time", the last before the calibration's changes (``signoff run signoff/madrona.toml``, every block on transistors on the schematic, the oscillator core extracted), with the other benches sharing the cores. Every corner counts right, and the detector, the proportional path, the integral path and the oscillator correct the right way at every corner, so cycle_count and correction_sign are met. Over the same windows the open placement run drifted up by 0.84 to 1.15 MHz, which the closed run's change is judged against. At tt and ff_cold the first placement run lay 2.2 and 4.1 MHz below N times the reference, so a second one ran. At ss_hot the placement moved the code by one and placed the reference by prediction, which left the first phase error 0.7 ps short of the 40 ps at the low end of the start's window. The CPU times in the table come from an earlier clean run of the same code, which differed only in listing correction_sign as pending and was stopped once its ten-cycle runs had finished. The run of ``.ci/run`` at that commit, on a clean clone with an empty HOME, gave the same count, checks and figures, ended SIGNOFF OPEN on both configurations, caught both faults of signoff/madrona.toml and the fault of signoff/vco_core.toml, and took 106 minutes of wall time. With the open run in a second process, the run of ``.ci/run`` at commit "Say what the open loop's second process adds to bench ten_cycle's CPU time" on a clean clone with nothing else running took 90 minutes of wall time, gave the same count, checks and first and last phases, and its ten-cycle runs took 96.3, 79.6 and 95.3 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -254,6 +250,8 @@ The supply power over the chirp's cycles at tt, the logic's from ``benches/logic
      - 39.7
 
 
+In the clean run named in the README, bench ten_cycle again counted right and corrected the right way at every corner, and the power at tt was 40.95 mW, of which the logic's synthesised netlist took 11.54 mW in the logic bench's triangular chirp.
+
 The preset's code from the 50 Ohm fit lay 1.8, 25 and 19 MHz from N times the reference at tt, ss_hot and ff_cold, and the alignment runs moved it to within a code or two of the placement run's.
 
 Model against the settling run
@@ -298,7 +296,7 @@ Four cases give the cold-start and loop rows: CW cold starts at 2.76, 2.80 and 2
 
 The jitter and phase noise are estimates (``model/noise.py``) from simulated sensitivities and device noise: the oscillator's impulse sensitivity from 20 kicks of 20 fC in one transient and its device noise from .noise at 16 points of its cycle, the pump, first integrator and feedback DAC from .noise, the tune DAC from .noise, and the TDC side from the model's own time error in lock. The device noise runs once a corner and is taken through each case's trimmed loop, and the rows take the worst case. The TDC side is a Welch average of Hann segments of 4,096 cycles, half overlapped, over 16,384 cycles: in CW from 32,000 cycles after the lock flag, once the LMS has made its last change of step, and in the triangle over its last 16,384 cycles. Tones that stand out of the time error are taken out before the average and reported apart, because they belong to the spur figures. The noise runs still sit at a fixed band and vtune through 50 Ohm (finding V), and none of these figures is taken from a noiseless run.
 
-Each case's codes and figures, from development runs of bench model at the commit "Sweep the divider toward the reference edge before the acquire, and leave the fractional step after two calm blocks", each from its corner's fits as bench model's block benches wrote them on this host (``MODEL_ARGS='--fits FILE' signoff sim signoff/madrona.toml model --corner CORNER``): band, size code, live taps, integral gain and cancellation gain; bandwidth and peaking; cold start; jitter and phase noise at 100 kHz.
+Each case's codes and figures, from the clean run of ``.ci/run`` named in the README: band, size code, live taps, integral gain and cancellation gain; bandwidth and peaking; cold start; jitter and phase noise at 100 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +322,7 @@ Each case's codes and figures, from development runs of bench model at the commi
      - 0, 6, 7, 516, 104; 1.09 to 1.24 MHz, 1.06 dB; 31.76 us; 2.30 ps, -86.5 dBc/Hz
      - 5, 3, 6, 543, 188; 1.16 to 1.34 MHz, 0.97 dB; 34.37 us; 1.74 ps, -90.2 dBc/Hz
 
-The worst figures of the same runs, with the LMS cases and the CPU time (the fits were read from a file, so their CPU time is nil here):
+The worst figures of the same run, with the LMS cases and the CPU time:
 
 .. list-table::
    :header-rows: 1
@@ -426,13 +424,13 @@ The worst figures of the same runs, with the LMS cases and the CPU time (the fit
      - 79.7
      - 92.6
    * - CPU time of the fits (s)
-     - 0
-     - 0
-     - 0
+     - 653
+     - 633
+     - 677
    * - CPU time of the model runs (s)
-     - 614
-     - 587
-     - 599
+     - 722
+     - 694
+     - 734
 
 Every row of the model is met at every corner except the jitter at ss_hot, where the oscillator's share is the tail's pushing of its unfiltered bias (finding U), and the stretch goal of -100 dBc/Hz at 100 kHz, which the TDC side's spread hump from the cancellation's rounding holds back (Design failures, Logic and model). The cold start meets its 40 us at every corner but not the aim of 35 us. The chirp, noise and LMS figures come from the one-bit loop, which amplifies the host's floating-point differences, so they move between hosts.
 

@@ -18,13 +18,13 @@ madrona-sweep is the chirp synthesizer of an FMCW radar chip on SKY130. It is a 
 
 ## Results
 
-Each row of the specification is below with its worst figure over the corners tt, ss_hot and ff_cold and the corner that gives it. The model's rows come from development runs of bench model at the commit "Sweep the divider toward the reference edge before the acquire, and leave the fractional step after two calm blocks", each from its corner's fits, and model_agreement from development runs of bench loop with a step run of 1.2 us. logic_cases comes from bench logic at the same commit as the model's rows, and the other rows from the clean run of `.ci/run` at the commit "Say what the open loop's second process adds to bench ten_cycle's CPU time", the last before the calibration's changes. The source is the extracted oscillator core, the schematic, or the loop model fitted at each corner to the block benches on the schematic and the extracted core and run through the logic in Icarus. Jitter and phase noise are estimates from simulated sensitivities and device noise through the model's closed loop. The settling run's lock-window figures and the model's chirp and noise figures come from a one-bit loop that amplifies the host's floating-point differences, so they move between hosts. `doc/results.rst` holds each bench's figures by corner and case, and `signoff/pending` every row that is not met with its reason.
+Each row of the specification is below with its worst figure over the corners tt, ss_hot and ff_cold and the corner that gives it. Every figure comes from the clean run of `.ci/run` at commit "Run bench loop's step for 0.8 us, and give the loop and model benches the time they need beside the ten-cycle runs" on a clean clone with an empty HOME (85 minutes of wall time, SIGNOFF OPEN on both configurations). The source is the extracted oscillator core, the schematic, or the loop model fitted at each corner to the block benches on the schematic and the extracted core and run through the logic in Icarus. Jitter and phase noise are estimates from simulated sensitivities and device noise through the model's closed loop. The settling run's lock-window figures and the model's chirp and noise figures come from a one-bit loop that amplifies the host's floating-point differences, so they move between hosts. `doc/results.rst` holds each bench's figures by corner and case, and `signoff/pending` every row that is not met with its reason.
 
 | Row | Limit | Worst figure (corner) | Status | Source | Bench |
 | --- | --- | --- | --- | --- | --- |
 | range_low | at most 2.73 GHz | 2.532 GHz (ff_cold) | met | extracted core | vco |
 | range_high | at least 2.87 GHz | 2.942 GHz (ss_hot) | met | extracted core | vco |
-| band_overlap | at least 25 % | 87.1 % (ss_hot) | met | extracted core | vco |
+| band_overlap | at least 25 % | 87.12 % (ss_hot) | met | extracted core | vco |
 | chirp_band_low | at most 2.74 GHz | 2.683 GHz (ss_hot) | met | extracted core | vco |
 | chirp_band_high | at least 2.86 GHz | 2.912 GHz (ss_hot) | met | extracted core | vco |
 | cold_start | at most 40 us | 36.83 us (ff_cold) | met | model | model |
@@ -40,8 +40,8 @@ Each row of the specification is below with its worst figure over the corners tt
 | lock_corners | at least 1 | 1 (every corner) | met | schematic, oscillator and divider behavioural | loop |
 | cycle_count | at most 0 | 0 (every corner) | met | schematic, extracted core | ten_cycle |
 | correction_sign | at least 1 | 1 (every corner) | met | schematic, extracted core | ten_cycle |
-| model_agreement | at most 20 % | 1083 % (ff_cold) | missed | model against the settling run | loop |
-| power | at most 50 mW | 39.7 mW (tt) | met | schematic, extracted core | ten_cycle |
+| model_agreement | at most 20 % | 756 % (ff_cold) | missed | model against the settling run | loop |
+| power | at most 50 mW | 40.95 mW (tt) | met | schematic, extracted core | ten_cycle |
 | logic_bench | at most 0 | 0 (tt) | met | logic in Icarus around the model | logic |
 | logic_cases | at least 6 | 8 (tt) | met | logic in Icarus around the model | logic |
 | reset_unknowns | at most 0 | 0 (tt) | met | logic in Icarus around the model | logic |
