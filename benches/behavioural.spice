@@ -6,9 +6,12 @@ aone one one_source
 aup one dref null reset_both dup null dff
 adn one ddiv null reset_both ddn null dff
 areset [dup ddn] reset_pair and_reset
-* the hold resets both flip-flops and closes the window
-aresethold [reset_pair dhold] reset_both or_hold
-aholdb dhold dholdb invert
+* the hold resets both flip-flops and closes the window, kept to the falling edge after it ends
+arefb dref drefb invert
+aholdlate dhold drefb null null dholdlate null dff
+aheld [dhold dholdlate] dheld or_hold
+aresethold [reset_pair dheld] reset_both or_hold
+aholdb dheld dholdb invert
 aref_late dref dref_late window_delay
 awin [dref dref_late dholdb] dwin and_window
 aout [dup ddn dwin] [up dn win] bridge_out

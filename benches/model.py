@@ -130,6 +130,16 @@ def tune_dac_deck(corner):
     return "\n".join(lines)
 
 
+def release_deck():
+    """The detector's release from its hold, the last run of bench pfd_cp."""
+    deck = block_deck("pfd_cp")
+    control = deck[deck.index(".control"):]
+    start = control.find("* release")
+    if start < 0 or ".param hold_end=" not in deck:
+        raise RuntimeError("benches/pfd_cp.sp no longer has the release run that the fits use")
+    return "\n".join([deck[:deck.index(".control")], ".control", "set num_threads=1", control[start:]])
+
+
 def feedback_deck(corner):
     # the first feedback DAC of the TDC, its differential current for each bit
     return "\n".join([
@@ -178,6 +188,7 @@ def block_fits(corner):
                                      "tran 1p 21n 11n 5p")),
         ("model_cancel_dac", charge_deck("cancel_dac", "code", [-CANCEL_CODE, CANCEL_CODE], "tran 1p 31n 21n 10p")),
         ("model_feedback", feedback_deck(corner)),
+        ("model_pfd_release", release_deck()),
     ])
     names = [name for name, *_ in band_runs(range(BANDS))]
     bands = measure.read_figures(logs["model_bands_low"] + logs["model_bands_high"], names)
@@ -205,6 +216,7 @@ def block_fits(corner):
     cancel = measure.read_figures(logs["model_cancel_dac"], ["charge0", "charge1"])
     feedback = measure.read_figures(logs["model_feedback"], ["feedback_high", "feedback_low"])
     feedback_fc = (feedback["feedback_high"] - feedback["feedback_low"]) / 2 * PERIOD_S * 1e15
+    release = measure.read_figures(logs["model_pfd_release"], ["pfd_release_ns"])
     return loop_model.Fits(
         corner=corner.name,
         vdd=corner.vdd,
@@ -223,6 +235,7 @@ def block_fits(corner):
         pump_fc_per_ps=pump_fc_per_ps,
         cancel_lsb_fc=(cancel["charge1"] - cancel["charge0"]) / (2 * CANCEL_CODE),
         tdc_full_scale_ps=abs(feedback_fc) / pump_fc_per_ps,
+        detector_release_ns=release["pfd_release_ns"],
         made_by=f"python3 benches/model.py under signoff sim signoff/madrona.toml model --corner {corner.name}",
         sources={
             "bands": "benches/vco_tune.sp's oscillator at each band, vtune 0.2 and 1.6 V, every tap low",
@@ -232,6 +245,7 @@ def block_fits(corner):
             "pump": f"benches/pfd_cp.sp at -{OFFSET_PS} and +{OFFSET_PS} ps",
             "cancel": f"benches/cancel_dac.sp at codes -{CANCEL_CODE} and +{CANCEL_CODE}",
             "tdc": "the first feedback DAC's charge a cycle against the pump's charge per ps",
+            "release": "benches/pfd_cp.sp's release, from the falling edge after the hold ends",
         },
     )
 
@@ -441,8 +455,8 @@ async def triangle(dut):
 @cocotb.test()
 async def sawtooth(dut):
     harness, results = scenario_setup(dut)
-    await start_and_lock(harness, registers.sawtooth(CHIRP_START_HZ, CHIRP_SPAN_HZ, SAWTOOTH_RAMP_S),
-                         CHIRP_START_HZ)
+    lock_time, codes, _ = await start_and_lock(
+        harness, registers.sawtooth(CHIRP_START_HZ, CHIRP_SPAN_HZ, SAWTOOTH_RAMP_S), CHIRP_START_HZ)
     harness.clear_trace()
     await harness.run(round(SAWTOOTH_RAMPS * SAWTOOTH_RAMP_S / loop_model.PERIOD))
     frequency = block_averages(harness.trace["frequency"])
@@ -454,7 +468,8 @@ async def sawtooth(dut):
     margin = round(1e-6 / (AVERAGE_CYCLES * loop_model.PERIOD))
     times = [relock_blocks(frequency, start, stop - margin, RELOCK_HZ) * AVERAGE_CYCLES * loop_model.PERIOD
              for start, stop in zip(drops[1:-1], drops[2:])]
-    save_results(results, "sawtooth", {"relock_s": max(times), "flybacks": len(times)})
+    save_results(results, "sawtooth", {"relock_s": max(times), "flybacks": len(times), "lock_time_s": lock_time,
+                                       "codes": codes})
 
 
 def scenarios(directory, fits_path):
@@ -523,9 +538,11 @@ def main():
     fits.save(fits_path)
 
     results = scenarios(corner.directory, fits_path)
-    figures = {"fit_band": fits.band, "tdc_full_scale_ps": fits.tdc_full_scale_ps}
+    figures = {"fit_band": fits.band, "tdc_full_scale_ps": fits.tdc_full_scale_ps,
+               "detector_release_ns": fits.detector_release_ns}
     if "sawtooth" in results:
         figures["relock_us"] = results["sawtooth"]["relock_s"] * 1e6
+        figures["sawtooth_lock_time_us"] = results["sawtooth"]["lock_time_s"] * 1e6
     if "triangle" in results:
         figures["chirp_rms_khz"] = results["triangle"]["chirp_rms_hz"] / 1e3
     cases = {}
@@ -548,9 +565,13 @@ def main():
               f"{case['integral_gain']}, cancellation gain {case['cancel_gain']}, {case['bw_min_mhz']:.3f} to "
               f"{case['bw_max_mhz']:.3f} MHz, peaking {case['peaking_db']:.2f} dB, cold start "
               f"{case['lock_time_us']:.2f} us")
-    # a worst figure over the cases is given only when every case gave its own
+    # a worst figure over the cases is given only when every case gave its own, and the cold start also waits
+    # for the sawtooth's start
     if len(cases) == len(CASES):
-        for name, worst in (("lock_time_us", max), ("bw_min_mhz", min), ("bw_max_mhz", max), ("peaking_db", max),
+        if "sawtooth" in results:
+            figures["lock_time_us"] = max(max(case["lock_time_us"] for case in cases.values()),
+                                          figures["sawtooth_lock_time_us"])
+        for name, worst in (("bw_min_mhz", min), ("bw_max_mhz", max), ("peaking_db", max),
                             ("untrimmed_bw_min_mhz", min), ("untrimmed_bw_max_mhz", max),
                             ("untrimmed_peaking_db", max)):
             figures[name] = worst(case[name] for case in cases.values())
@@ -558,7 +579,8 @@ def main():
     print("# with the oscillator's benches on the extracted core, and run through the logic in Icarus")
     print("# the cases are CW cold starts at 2.76, 2.80 and 2.84 GHz and a triangular chirp of 100 MHz in 200 us "
           "from 2.75 GHz")
-    print("# lock_time_us: worst cold start to the lock flag over the cases, band search and trim included")
+    print("# lock_time_us: worst cold start to the lock flag over the cases and the sawtooth's start, band search and "
+          "trim included")
     print("# relock_us: worst flyback of a 100 MHz sawtooth over 50 us, after trim")
     print("# chirp_rms_khz: worst ramp of the triangular chirp, after trim and learning")
     print("# bw_min_mhz, bw_max_mhz, peaking_db: worst over the cases after trim, CW at its frequency and the chirp "
@@ -566,7 +588,8 @@ def main():
     print("# untrimmed_bw_min_mhz, untrimmed_bw_max_mhz, untrimmed_peaking_db: the same with the codes the logic "
           "holds before its trim")
     print("# CASE_*: each case's codes after its trim and its own figures")
-    print("# fit_band, tdc_full_scale_ps: from the block fits; fits_cpu_s and model_cpu_s: CPU time of the two parts")
+    print("# fit_band, tdc_full_scale_ps, detector_release_ns: from the block fits, the last the detector's release after the")
+    print("# falling edge that follows the TDC's reset; fits_cpu_s and model_cpu_s: CPU time of the two parts")
     noises = {}
     # the device noise runs once a corner and serves every case's loop
     device = noise.devices(corner.directory / "noise", corner.header, corner.netlist, corner.name) if cases else None

@@ -19,8 +19,14 @@ rdiv divsource divdrive 50
 xrefbuffer refdrive 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xdivbuffer divdrive 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 
-* no tdc here, so the hold is tied low
-xpfd ref div 0 up upb dn dnb win vdd 0 pfd
+* the hold through a kit buffer, as the logic drives the tdc's reset. it ends at the start for the sweep,
+* and just after the second rising edge for the release
+.param hold_end=1p
+vhold holdsource 0 pwl(0 {vdd} {hold_end} {vdd} {hold_end + 0.1n} 0)
+rhold holdsource holddrive 50
+xholdbuffer holddrive 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+
+xpfd ref div hold up upb dn dnb win vdd 0 pfd
 xpump up upb dn dnb outp outn ibias vdd 0 charge_pump
 
 * virtual ground of the first integrator
@@ -155,5 +161,38 @@ echo "pfd_up_leading_ps = $&upleading"
 echo "pfd_up_trailing_ps = $&uptrailing"
 echo "pfd_dn_leading_ps = $&dnleading"
 echo "pfd_dn_trailing_ps = $&dntrailing"
+
+* side of the first pulse after the hold
+* the hold ends just after the edge at 12 ns, and the charge from 18 to 27 ns holds the first pulse that the
+* detector passes, with the divider edge 1.06 ns after the reference edge and 3 ns before it
+alterparam hold_end = 12.3e-9
+alterparam offset = 1.06e-9
+reset
+tran 1p 27n 18n 5p
+let chargep = integ(i(vgroundp))
+let chargen = integ(i(vgroundn))
+let pfd_release_late_fc = (chargep[length(chargep)-1] - chargen[length(chargen)-1])/2*1e15
+echo "pfd_release_late_fc = $&pfd_release_late_fc"
+destroy all
+alterparam offset = 7e-9
+reset
+tran 1p 27n 18n 5p
+let chargep = integ(i(vgroundp))
+let chargen = integ(i(vgroundn))
+let pfd_release_early_fc = (chargep[length(chargep)-1] - chargen[length(chargen)-1])/2*1e15
+echo "pfd_release_early_fc = $&pfd_release_early_fc"
+destroy all
+
+* release
+* the detector leaves its hold when its flip-flops' reset rises, after the falling edge that follows the hold's end
+alterparam offset = 0
+alterparam hold_end = 12.3e-9
+reset
+tran 1p 20n
+let half = mean(v(vdd))/2
+meas tran falling when v(ref)=$&half fall=2
+meas tran released when v(xpfd.resetb)=$&half rise=1
+let pfd_release_ns = (released - falling)*1e9
+echo "pfd_release_ns = $&pfd_release_ns"
 .endc
 .end

@@ -4,7 +4,7 @@ tdc bit mean against the phase offset at the phase detector
 .include $ROOT/spice/tdc.spice
 .option method=trap reltol=1e-4
 .param offset=0
-.param slide=0 slide_start=0 lock_time=0 release=56n
+.param slide=0 slide_start=0 lock_time=0 release=51.3n
 
 vsupply vdd 0 {vdd}
 vpump vddpump 0 {vdd}
@@ -42,7 +42,7 @@ bdivider dividersource 0 v = time < {lock_time} ? v(slidingsource) : v(lockedsou
 rclock referencesource clockin 50
 xbufferclock clockin vss vss logic logic clk sky130_fd_sc_hd__buf_2
 
-* integrator reset, released on a falling reference edge as the logic releases it
+* integrator reset, released 0.3 ns after a rising reference edge as the logic releases it
 vreset resetsource 0 pwl(0 {vdd} {release} {vdd} {release + 0.1n} 0)
 rreset resetsource resetin 50
 xbufferreset resetin vss vss logic logic rst sky130_fd_sc_hd__buf_2
@@ -143,13 +143,14 @@ foreach value -60 -30 0 30 60
 end
 
 * hold
-* the divider slides 0.3 ns a cycle from 2.6 ns late for 20 held cycles, the reset falls on the falling edge
-* at 206.05 ns, and the divider locks to the reference at 208.5 ns, before its next edge
+* the divider slides 0.3 ns a cycle from 2.6 ns late for 20 held cycles, the reset falls 0.3 ns after the
+* rising edge at 201 ns, the detector follows on the falling edge at 206 ns, and the divider locks to the
+* reference at 208.5 ns, before its next edge
 alterparam offset = 0
 alterparam slide = 3e-10
 alterparam slide_start = 2.6e-9
 alterparam lock_time = 2.085e-7
-alterparam release = 2.06e-7
+alterparam release = 2.013e-7
 reset
 tran 20p 211n 0 200p
 let finish = time[length(time) - 1]
@@ -159,7 +160,7 @@ if $finished >= 2.1e-7
   * edge that the detector passes; it is read this late because charge left on the input capacitors reaches
   * the state only after the release, and the feedback dac adds up to 12 mV by then
   let state1 = v(xtdc.state1p) - v(xtdc.state1n)
-  let inside = (time ge 209.55e-9) * (time le 210.55e-9)
+  let inside = (time ge 204.85e-9) * (time le 205.85e-9)
   let area = integ(state1 * inside)
   let tdc_release_state1_mv = 1e3 * area[length(area) - 1] / 1e-9
   print tdc_release_state1_mv

@@ -109,7 +109,13 @@ Phase detector, pump and cancellation DAC
      - The PFD has a hold input, on the net that resets the TDC, which holds both flip-flops in reset and closes the window, and the first integrator's reset switches are 4 um wide. The state 4 ns after release is then -2.3, -12.7 and +7.9 mV. At ss_hot about -9.5 mV of it is the first feedback DAC's 2 uA through the closed switches.
    * - With the TDC and the detector hold released on the reference's falling edge, the logic bench's cold start at tt locked at 40.2 us against 40, its CW case at 40.2 us against 33.8 before, and the trim read the tuning gain 17.6% above the model.
      - The release half a cycle later drops the pump's pulse at the reference edge before it from every release, at start-up and after each overload reset, and the sequencer's windows and lock test were timed for the earlier release. With the FIR's extra hold and the overload count's skipped bits taken out one at a time, the figures did not move.
-     - The release is on the rising edge again, about 0.3 ns after the reference edge with the logic's outputs moving 1 ps after its clock, and 0.41 to 1.01 ns with its clock to output, so in lock both edges have passed when the detector leaves its hold. A divider edge later than that at a release, as after an overload reset far from lock, gives a pump pulse of up to a cycle, and the case stands in ``signoff/pending``.
+     - The TDC's release is on the rising edge again. The detector's own release later moved to the falling edge through a latch in the detector, which leaves the TDC's timing as it was (the next entry).
+   * - With the loop model holding the detector as the circuit did, every edge lost while the TDC's reset is high and until 0.59 ns after the reference edge that ends it, the logic bench's cold start at 2.7813 GHz and its CW case at 2.8137 GHz ended in cal_fail at tt, and its sawtooth locked at 41.0 us (tests/cases/fits_tt.json as it then stood). The same held for release delays of 0.41 and 1.01 ns.
+     - The detector left its hold with the TDC, just after the rising edge, so a divider edge later than the release was the first edge it took, and it read a divider edge 1.06 ns late as 8.9 ns early. After the alignment sweep the loop was released that way, pulled the oscillator down, and every later clear after a slip or an overload released the same way until the acquire's limit. The model had let the detector run through the hold, and bench ten_cycle and the settling run start in lock, so no run passed through a late release.
+     - The hold passes a latch of the kit, open while the reference is low, so the detector stays held to the falling edge after the TDC's reset ends and reads each divider edge against the nearer reference edge. The model holds the detector the same way, at the release delay that bench pfd_cp gives at each corner. Bench pfd_cp releases the detector with the divider 1.06 ns late and 3 ns early and now reads +255 and -722 fC at tt, where the old detector read -1,906 fC for the late edge.
+   * - A negative-edge flip-flop in the hold's place made the operating point of the model's detector noise deck fall back at ss_hot.
+     - Its latches have no defined state at DC, and with the hold tied low nothing sets them.
+     - The latch that holds the hold follows its input at DC, since the reference is low there.
    * - Cycles in which the divider led read 4 to 5 ps earlier in charge than cycles in which it lagged, with the trailing output of the PFD 6 to 9 ps slower than the leading one (finding T).
      - The reset gate's output moves when the trailing flip-flop rises, and its Miller charge slowed that flip-flop's output.
      - Each flip-flop reaches the reset gate through a buf_1 of its own. bench pfd_cp prints ``order_offset_ps``, now -0.15, 0.55 and -1.71 ps, and the reset pulse is 19% wider. The pump's 7% more charge a picosecond near zero was this effect.
@@ -421,3 +427,9 @@ Logic and model
    * - The in-band phase noise of the model sat on a hump of -92 to -101 dBc/Hz from 24 to 195 kHz, far above the linear quantization noise.
      - The 7-bit cancellation code is rounded. The word 27.8 is 27 + 52429/65536, so the modulator's five-cycle pattern drifts slowly and the rounding error of each step repeats as tones, about -43 dBc near 38 kHz at a fixed gain, which the LMS's moves of the gain spread into a hump. Integer N, dither and an exact cancellation, each changed alone in the model at tt, showed it.
      - The noise estimate takes tones out of the TDC side's time error and reports the strongest as ``tone_dbc``. Rounding with first-order error feedback took the hump to -136 to -142 dBc/Hz in a run outside the tree, and is not built (``signoff/pending``).
+   * - Once the detector was held as the circuit holds it, the cold start spread widely. Over 80 development starts a corner in the model, fourteen CW words from 2.7513 to 2.8487 GHz, the triangle and the sawtooth, each with the tuning curves moved by -2, -1, 0, 1 and 2 MHz, the logic as it stood locked in 34.6, 37.6 and 32.5 us on average at tt, ss_hot and ff_cold, at worst in 45.9 and 52.9 us at tt and ss_hot, and one start at ss_hot had not locked after 60 us.
+     - The acquire lost time in two ways. Its slips, a period each, keep the phase bounded but leave the accumulator to pull the frequency in alone, at up to 10 MHz of preset error. Once the frequency was in, the phase often sat between the TDC's range and half a period, where each run of 16 slipped it to the other side, and the taps, which still held the last run's bits, and the integral's momentum drove it out again: a cycle of slips back and forth that lasted up to 1,000 cycles.
+     - Four changes, each tried over the same starts. Sixteen times the gain in the fractional step made ss_hot worse, and six starts there did not lock. A longer run for a slip back is cut short by the overload reset at 24 equal bits, and the acquire at ss_hot grew to 953 cycles on average. An accumulator step at each slip, tried at 0.5, 1, 1.5 and 2 MHz, is best at 1 MHz. Built: the first slip and each slip the same way as the one before step the accumulator by 0.98 MHz against the drift, a run the other way clears the TDC without a slip and sets size code 7 and four times the gain for the rest of the acquire, and every clear of the TDC centres the taps. The same starts now lock in 33.1, 35.0 and 32.3 us on average, at worst in 42.4, 41.5 and 37.4 us (``signoff/pending``, cold_start_spread).
+   * - With the detector held, the logic bench's loss of lock case did not see its tuning curve move 60 MHz down: lol never rose and the loop stayed in lock with the oscillator 60 MHz off.
+     - Each overload reset also releases the detector, which then reads the divider against the nearer reference edge, so a loop far off in frequency gives runs of either sign between resets and blocks whose bit mean lies within 0.8.
+     - A block with an overload reset is no longer aligned, so it counts toward a loss of lock and holds the acquire's exit. ``tests/rtl/lock_detect_test.sv`` checks it.

@@ -236,7 +236,7 @@ The chip team writes the mode's registers and then ``CONTROL`` with run set, or 
      - With the divider at 28, each count is of divider edges over 280 cycles, 10 MHz a count. Band 8 is counted at code 0, and the band predicted from it at 22.5 MHz a band is counted at codes 0 and 1023. The band must count 40 MHz or more below the start at code 0 and reach the higher of the chirp's end and the acquire frequency by 40 MHz at code 1023. If it misses either end the search moves one band toward the miss and counts again, and a band short at both ends, or a move back, sets cal_fail. The chosen band is then counted at code 512. A target outside every band sets cal_fail, and the logic stays in the fail state with the TDC held until run is cleared.
      - about 1,240
    * - acquire
-     - The word is the start word rounded up to an integer, or down when that lies 40 MHz or more above the band's bottom. The accumulator is preset from the count at code 512, with the middle slope taken as 2.3 times the band's mean slope between its end counts, and the tune filter settles for 16 cycles before the TDC is released. With the loop held, the sign of the first run of four bits gives the divider's side of the reference edge, and a slip every 4 cycles sweeps the divider toward it until the bits turn, then steps back 3 periods, clears the TDC and releases the loop. The sweep gives up after 200 cycles. The acquire then runs at integer N with size code 4 and four times the accumulator gain, sixteen times until a block is aligned and through a run of 16 equal bits, where a run of 16 equal bits slips the divider by one oscillator period and clears the TDC. A slip lengthens or shortens one divider cycle by one period through a toggle and a two-flop synchroniser into the divider clock. The step ends after 128 cycles and two 64-cycle blocks in a row of bit mean within 0.8 with no slip, and fails after 3,000 cycles.
+     - The word is the start word rounded up to an integer, or down when that lies 40 MHz or more above the band's bottom. The accumulator is preset from the count at code 512, with the middle slope taken as 2.3 times the band's mean slope between its end counts, and the tune filter settles for 16 cycles before the TDC is released. With the loop held, the sign of the first run of four bits gives the divider's side of the reference edge, and a slip every 4 cycles sweeps the divider toward it until the bits turn, then steps back 3 periods, clears the TDC and releases the loop. The sweep gives up after 200 cycles. The acquire then runs at integer N with size code 4 and four times the accumulator gain, sixteen times until a block is aligned and through a run of 16 equal bits. A run of 16 equal bits slips the divider by one oscillator period toward the reference edge and clears the TDC, and every clear of the TDC also centres the proportional taps. The first slip, and each slip the same way as the one before it, also steps the accumulator by 640 word LSBs (0.98 MHz) against the drift. A run the other way than the last slip means that the phase sits near half a period, where a slip would only throw it to the other side, so that run clears the TDC without a slip or a step, the next run slips whichever way it goes, and the rest of the acquire runs at size code 7 and four times the gain. A slip lengthens or shortens one divider cycle by one period through a toggle and a two-flop synchroniser into the divider clock. The step ends after 128 cycles and two 64-cycle blocks in a row of bit mean within 0.8 with no slip and no overload reset, and fails after 3,000 cycles.
      - 130 to 700
    * - fractional
      - The word crosses to the divider, which it does only here and at the acquire's start, and is applied through the replica with the accumulator preset by the word step. The LMS is loaded from ``CANCEL_START`` and starts to train. The loop stays wide with four times the gain, and the divider moves as in the acquire for 256 cycles. The step ends after 128 cycles once two 64-cycle blocks in a row each hold a bit mean within 0.25 with no overload reset and no slip.
@@ -248,9 +248,11 @@ The chip team writes the mode's registers and then ``CONTROL`` with run set, or 
      - The trimmed size code, live taps and gain apply, with a preset for the move of the proportional path's centre. The chirp starts, and lock is set once the last four blocks hold a bit mean within 0.25, each block one within 0.5, and no overload reset came in them.
      - 256 or more
 
+The TDC's reset also holds the phase detector, which leaves its hold shortly after the reference's falling edge that follows the end of the reset (``doc/results.rst`` gives the delay at each corner). Each release of the detector, after the search, the sweep, a slip, an overload reset or a loss of lock, therefore reads a divider edge against the nearer reference edge, late or early by up to about half a period.
+
 The tuning varactor's curve is an S, nearly flat over the bottom 20 MHz and the top 30 MHz of each band and steep between. The search therefore keeps 40 MHz from either end of the chosen band, and the acquire's preset comes from a count at the middle code, where the curve is steepest, rather than from a code interpolated between the end counts, which lands on a flat end and gave presets up to 43 MHz off in the model's fits.
 
-Loss of lock is a 64-cycle block with a bit mean beyond 0.8 in the lock state, outside the 164 cycles after a flyback. Before the lock flag is first set, blocks count only after 1,000 cycles, and a loop that has not locked after 4,000 cycles counts as lost. A loss of lock sets lol, clears lock, stops the chirp, clears the TDC for four cycles and reruns the band search, acquire, fractional and trim.
+Loss of lock is a 64-cycle block in the lock state with a bit mean beyond 0.8 or an overload reset, outside the 164 cycles after a flyback. An overload reset counts because it also releases the detector on the nearer reference edge, so a loop far off in frequency gives blocks of both signs. Before the lock flag is first set, blocks count only after 1,000 cycles, and a loop that has not locked after 4,000 cycles counts as lost. A loss of lock sets lol, clears lock, stops the chirp, clears the TDC for four cycles and reruns the band search, acquire, fractional and trim.
 
 The LMS correlates the bit with the cancellation code through three registered poles of 1/4, which match the TDC modulator's signal transfer, the path by which the residual reaches the bit. The bit passes (1 + 1/z) cubed before its sign is taken, which removes its tone at half the reference. The update is sign-sign, with a step of 1/512 of the gain that halves after 4,096, 8,192 and 16,384 trained cycles from the fractional step, so that every corner converges in about the same count of cycles and the gain then wanders little. Training runs from the fractional step on, through the lock, and holds whenever the last block's bit mean lies beyond 0.25, because in a transient the loop's own response dominates the bit. ``CANCEL_START`` is written with the corner's fitted gain, from which the LMS trains.
 

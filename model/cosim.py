@@ -151,6 +151,7 @@ class Harness:
             # the tune filter has settled at the first code, and the divider's first count starts now
             self.loop.tune.settle(outputs["dac_code"])
         self.loop.begin(start, outputs["band"], outputs["pstep"], taps, outputs["dac_code"])
+        self.loop.hold_detector(start, outputs["tdc_rst"])
         if not self.started:
             self.loop.divider_fired(start, loop_model.DIVIDER_BASE + outputs["mod"])
             self.started = True

@@ -39,6 +39,7 @@ class Fits:
     pump_fc_per_ps: float
     cancel_lsb_fc: float
     tdc_full_scale_ps: float
+    detector_release_ns: float
     made_by: str = ""
     sources: dict = field(default_factory=dict)
 
@@ -63,6 +64,8 @@ class Fits:
             raise ValueError("the tune filter needs two positive time constants")
         if min(self.pump_fc_per_ps, self.cancel_lsb_fc, self.tdc_full_scale_ps, self.dac_lsb_v) <= 0:
             raise ValueError("pump, cancellation, tdc and tune dac gains must be positive")
+        if not 0 < self.detector_release_ns < PERIOD / 2 * 1e9:
+            raise ValueError("the detector must leave its hold within half a period of the falling edge")
 
     @classmethod
     def load(cls, path):
@@ -251,6 +254,8 @@ class Detector:
         self.up_since = None
         self.down_since = None
         self.window_error_s = 0.0
+        self.held = False
+        self.release_time = 0.0
 
     def reference_edge(self, time):
         self.edge(time, reference=True)
@@ -258,7 +263,22 @@ class Detector:
     def divider_edge(self, time):
         self.edge(time, reference=False)
 
+    def hold(self, cycle_start, held):
+        """The TDC's reset over the reference cycle that starts at cycle_start, which also holds the detector.
+
+        The hold clears both pulses at once, and the detector leaves it on the falling edge after the reset ends.
+        """
+        if held:
+            self.up_since = self.down_since = None
+            self.held = True
+        elif self.held:
+            self.held = False
+            self.release_time = cycle_start + PERIOD / 2 + self.fits.detector_release_ns * 1e-9
+
     def edge(self, time, reference):
+        # the hold loses every edge until the detector's release
+        if self.held or time < self.release_time:
+            return
         # tri-state detector: the first edge opens its pulse, the second closes both
         if reference:
             if self.down_since is not None:
@@ -286,6 +306,9 @@ class Detector:
             error -= time - self.down_since
             self.down_since = time
         self.window_error_s = 0.0
+        # the hold also closes the cancellation's window, which opens on the rising edge before the decision
+        if self.held or self.release_time > time - PERIOD / 2:
+            cancel_code = 0
         charge = self.fits.pump_fc_per_ps * error * 1e12 + self.fits.cancel_lsb_fc * cancel_code
         level = charge / self.full_scale_fc
         modulator = self.modulator
@@ -393,6 +416,9 @@ class Loop:
 
     def decide(self, time, cancel_code, dither, reset):
         return self.detector.decide(time, cancel_code, dither, reset)
+
+    def hold_detector(self, cycle_start, held):
+        self.detector.hold(cycle_start, held)
 
 
 def matched_cancel_gain(fits, frequency_hz):

@@ -74,7 +74,7 @@ module lock_detect (
         calm_blocks    <= {calm_blocks[1:0], block_calm};
         if (!(&filled))
           filled <= filled + 1'b1;
-        aligned    <= block_total >= 7'd7 && block_total <= 7'd57;
+        aligned    <= block_total >= 7'd7 && block_total <= 7'd57 && !block_overload && !overload;
         steady     <= block_total >= 7'd24 && block_total <= 7'd40;
         settled    <= (&filled) && window_total >= 9'd96 && window_total <= 9'd160 && block_calm
                       && (&calm_blocks);

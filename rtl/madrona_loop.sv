@@ -115,10 +115,12 @@ module madrona_loop (
   assign div_rst_n = div_sync[1];
 
   // proportional path
+  // a clear of the tdc also centres the taps, because after a move of the divider their bits point at a
+  // phase one period away
   prop_fir fir (
     .clk     (clk_ref),
     .rst_n   (ref_rst_n),
-    .hold    (loop_hold),
+    .hold    (loop_hold | tdc_clear),
     .tdc_bit (tdc_bit),
     .ptap    (fir_taps)
   );

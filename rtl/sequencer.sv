@@ -171,6 +171,13 @@ module sequencer (
   logic [2:0]          slip_wait;
   logic                slip_bit;
   logic                slipping;
+  logic                slip_cause;
+  logic                slip_known;
+  logic                slip_reversed;
+  logic                slip_back;
+  logic [25:0]         slip_kick;
+  logic [26:0]         kicked_up;
+  logic [26:0]         kicked_down;
   logic                flyback_wide;
   logic [15:0]         gain_four;
   logic [15:0]         gain_sixteen;
@@ -385,6 +392,9 @@ module sequencer (
       retune_wait     <= '0;
       slip_up         <= 1'b0;
       slip_down       <= 1'b0;
+      slip_cause      <= 1'b0;
+      slip_known      <= 1'b0;
+      slip_reversed   <= 1'b0;
     end else begin
       multiply_start <= 1'b0;
       divide_start   <= 1'b0;
@@ -965,9 +975,10 @@ module sequencer (
           tdc_clear <= 1'b1;
         // the sweep moves the divider one period every four cycles toward the reference edge, with the loop
         // held, until the bit turns from a run of its first sign to a run of three of the other, where the
-        // divider edge has crossed the reference edge. the detector does not wrap, so the sign of the last
-        // run of four before the sweep gives the direction. an overload reset gives single bits of the
-        // other sign, which both runs ignore. the crossing is seen some cycles late, so the sweep steps back
+        // divider edge has crossed the reference edge. the detector leaves its hold on the nearer reference
+        // edge and does not wrap while it runs, so the sign of the last run of four before the sweep gives the
+        // direction. an overload reset gives single bits of the other sign, which both runs ignore. the
+        // crossing is seen some cycles late, so the sweep steps back
         if (sweeping && timer <= 16'(ALIGN_START) && slip_run >= 5'd4)
           align_raise <= !slip_bit;
         if (sweeping && timer > 16'(ALIGN_START) && tdc_bit != align_raise && slip_run >= 5'd4)
@@ -988,13 +999,29 @@ module sequencer (
           slip_wait  <= align_left == 4'd1 ? 3'd7 : 3'd3;
         end
         if (slipping && slip_run == 5'd16 && slip_wait == 0) begin
-          slip_up        <= !tdc_bit;
-          slip_down      <= tdc_bit;
-          slip_wait      <= 3'd7;
+          slip_wait <= 3'd7;
+          // a run the same way as the last slip's is taken as drift, so the accumulator also steps about
+          // 1 MHz against it. a run the other way means that the phase sits near half a period, where a move
+          // only throws it to the other side, so the tdc is cleared without a move or a step, the next run
+          // moves the divider whichever way it goes, and the acquire pulls the phase in with size code 7
+          // and four times the gain
+          if (slip_back) begin
+            slip_known    <= 1'b0;
+            slip_reversed <= 1'b1;
+          end else begin
+            slip_up    <= !tdc_bit;
+            slip_down  <= tdc_bit;
+            slip_cause <= tdc_bit;
+            slip_known <= 1'b1;
+            load       <= 1'b1;
+            preset     <= tdc_bit ? (kicked_up[26] ? '1 : kicked_up[25:0]) : (kicked_down[26] ? '0 : kicked_down[25:0]);
+          end
           aligned_blocks <= '0;
           steady_blocks  <= '0;
         end else if (detect_clear) begin
           steady_blocks <= '0;
+          slip_known    <= 1'b0;
+          slip_reversed <= 1'b0;
         end else if (block_done && (state == ACQUIRE || state == FRACTIONAL)) begin
           // whole blocks aligned with no move of the divider
           if (aligned)
@@ -1030,6 +1057,13 @@ module sequencer (
       end
     end
   end
+
+  // a run the other way than the last slip's, and the step of five word steps of 1/128, 640 word LSBs or
+  // 0.98 MHz, in accumulator LSBs
+  assign slip_back   = slip_known && slip_cause != tdc_bit;
+  assign slip_kick   = ({10'b0, kacc} << 2) + {10'b0, kacc};
+  assign kicked_up   = {1'b0, accumulator_value} + {1'b0, slip_kick};
+  assign kicked_down = {1'b0, accumulator_value} - {1'b0, slip_kick};
 
   // the divider moves only in the first 256 cycles after the fractional step, since later runs of
   // equal bits come from the loop's own settling, which a move would only disturb
@@ -1077,9 +1111,9 @@ module sequencer (
   // sixteen times in the acquire only, through a run of 16 equal bits and until a block is aligned, when
   // the oscillator is far off
   assign gain_sixteen = |integral_gain[15:12] ? 16'hffff : {integral_gain[11:0], 4'b0};
-  assign gain = (state == ACQUIRE && (slip_run == 5'd16 || !aligned)) ? gain_sixteen
+  assign gain = (state == ACQUIRE && !slip_reversed && (slip_run == 5'd16 || !aligned)) ? gain_sixteen
               : ((acquiring || flyback_wide) ? gain_four : integral_gain);
-  assign step = (acquiring || flyback_wide) ? TRIM_STEP : trimmed_step;
+  assign step = (state == ACQUIRE && slip_reversed) ? 3'd7 : (acquiring || flyback_wide) ? TRIM_STEP : trimmed_step;
 
   // accumulator mean and the bit's ones over the last 128 cycles of each trim measurement
   always_ff @(posedge clk or negedge rst_n) begin

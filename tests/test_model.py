@@ -34,7 +34,7 @@ def lc_fits(**changes):
                   step_codes=list(range(8)), step_hz=[k * 0.6e6 for k in range(8)],
                   step_reference_hz=tank_hz(4, 0.9), dac_zero_v=0.0, dac_lsb_v=1.758e-3,
                   dac_tau_s=[20e-9, 3e-9], pump_fc_per_ps=0.25, cancel_lsb_fc=1.4, tdc_full_scale_ps=80.0,
-                  made_by="tests")
+                  detector_release_ns=0.6, made_by="tests")
     values.update(changes)
     return loop.Fits(**values)
 
@@ -81,6 +81,9 @@ def test_fits_round_trip(tmp_path):
     lambda data: data.update(dac_tau_s=[20e-9]),
     lambda data: data.update(unknown=1),
     lambda data: data.update(step_hz="garbled"),
+    lambda data: data.pop("detector_release_ns"),
+    lambda data: data.update(detector_release_ns=5.2),
+    lambda data: data.update(detector_release_ns=-0.6),
 ])
 def test_missing_or_garbled_fit_fails(tmp_path, change):
     path = tmp_path / "fits.json"
@@ -387,6 +390,61 @@ def test_detector_counts_a_missing_divider_edge_across_decisions():
     detector.divider_edge(17e-9)
     _, third, _ = detector.decide(25e-9, 0, True, False)
     assert (first, second, third) == pytest.approx((5e-9, 10e-9, 2e-9))
+
+
+def test_hold_loses_every_edge_and_releases_after_the_falling_edge():
+    detector = loop.Detector(lc_fits())
+    # a pulse open when the hold begins is cleared, and no edge counts while it lasts
+    detector.reference_edge(0.0)
+    detector.hold(0.0, True)
+    detector.divider_edge(2e-9)
+    _, held, _ = detector.decide(5e-9, 0, True, True)
+    assert held == 0.0
+    # the reset ends on the rising edge at 10 ns, which is lost with the divider edge 1 ns after it, and the
+    # detector takes edges again from 15.6 ns
+    detector.reference_edge(10e-9)
+    detector.hold(10e-9, False)
+    detector.divider_edge(11e-9)
+    _, first, level = detector.decide(15e-9, 20, True, False)
+    assert (first, level) == (0.0, 0.0)
+    # so a divider edge 1 ns late reads late, and not 9 ns early
+    detector.reference_edge(20e-9)
+    detector.divider_edge(21e-9)
+    _, late, _ = detector.decide(25e-9, 0, True, False)
+    assert late == pytest.approx(1e-9)
+
+
+def test_release_reads_an_early_divider_edge_early():
+    detector = loop.Detector(lc_fits())
+    detector.hold(0.0, True)
+    detector.hold(10e-9, False)
+    # the release is at 15.6 ns, so a divider edge at 16 ns, 4 ns before the next reference edge, reads early
+    detector.decide(15e-9, 0, True, False)
+    detector.divider_edge(16e-9)
+    detector.reference_edge(20e-9)
+    _, early, _ = detector.decide(25e-9, 0, True, False)
+    assert early == pytest.approx(-4e-9)
+
+
+def test_edge_before_the_release_is_lost():
+    detector = loop.Detector(lc_fits())
+    detector.hold(0.0, True)
+    detector.hold(10e-9, False)
+    detector.decide(15e-9, 0, True, False)
+    detector.divider_edge(15.5e-9)
+    detector.reference_edge(20e-9)
+    _, open_pulse, _ = detector.decide(25e-9, 0, True, False)
+    assert open_pulse == pytest.approx(5e-9)
+
+
+def test_hold_closes_the_cancellation_window_of_its_release():
+    detector = loop.Detector(lc_fits())
+    detector.hold(0.0, True)
+    detector.hold(10e-9, False)
+    _, _, closed = detector.decide(15e-9, -7, True, False)
+    _, _, opened = detector.decide(25e-9, -7, True, False)
+    assert closed == 0.0
+    assert opened == pytest.approx(-1.4 * 7 / (0.25 * 80))
 
 
 def test_modulator_bits_follow_the_level():

@@ -122,7 +122,7 @@ module lock_detect_test;
 
     // an overload reset keeps its block's windows from settling, also at a block's last cycle
     block_with_overload(32, 10);
-    check(window_done && !settled && steady, "no window with an overload reset settles");
+    check(window_done && !settled && steady && !aligned, "no window with an overload reset settles, nor is its block aligned");
     block_of(32);
     block_of(32);
     block_of(32);
@@ -130,7 +130,7 @@ module lock_detect_test;
     block_of(32);
     check(window_done && settled, "settled once the overload reset has left the window");
     block_with_overload(32, 63);
-    check(window_done && !settled, "an overload reset at the last cycle of a block counts");
+    check(window_done && !settled && !aligned, "an overload reset at the last cycle of a block counts");
 
     // strobes come every 64 cycles
     blocks = 0;

@@ -66,6 +66,8 @@ module sequencer_test;
   real                acc_hz;
   real                acc_code;
   logic               force_ones = 1'b0;
+  logic               force_zeros = 1'b0;
+  logic [25:0]        before_edge;
   logic [25:0]        held;
 
   sequencer dut (.*);
@@ -115,7 +117,10 @@ module sequencer_test;
 
   // the bit alternates through the trim, whose readings take the bit's mean as the loop's own answer
   always @(negedge clk)
-    tdc_bit = force_ones | (state == 4'd5 ? !tdc_bit : ($urandom(seed) % 2));
+    tdc_bit = force_ones | (!force_zeros & (state == 4'd5 ? !tdc_bit : ($urandom(seed) % 2)));
+
+  always @(negedge clk)
+    before_edge = accumulator_value;
 
   task automatic wait_state(input logic [3:0] wanted, input int limit);
     cycles = 0;
@@ -210,6 +215,50 @@ module sequencer_test;
     wait_state(4'd3, 3000);
     check(state == 3 && band == 5, $sformatf("band 5 after a missed prediction, not %0d", band));
     check(count_low >= 279 && count_low <= 281, $sformatf("count at code 0 is 280, not %0d", count_low));
+
+    // in the acquire a run of 16 ones moves the divider one period earlier and steps the accumulator up by
+    // five word steps of 1/128, as does the next move the same way. a run of zeros then clears the tdc
+    // without a move and raises the size code to 7, and the zeros that follow move the divider later with
+    // a step down
+    cycles = 0;
+    while (load && cycles < 300) begin
+      @(posedge clk);
+      cycles++;
+    end
+    @(negedge clk) force_ones = 1'b1;
+    for (int move = 0; move < 2; move++) begin
+      cycles = 0;
+      do begin
+        @(posedge clk) #2;
+        cycles++;
+      end while (!slip_down && cycles < 40);
+      check(slip_down && load && preset == before_edge + 5 * dut.kacc,
+            $sformatf("move %0d earlier with a step of %0d, not %0d", move, 5 * dut.kacc, preset - before_edge));
+    end
+    @(negedge clk) begin
+      force_ones  = 1'b0;
+      force_zeros = 1'b1;
+    end
+    cycles = 0;
+    do begin
+      @(posedge clk) #2;
+      cycles++;
+      check(!slip_up && !slip_down, "no move on the first run back");
+    end while (step != 3'd7 && cycles < 40);
+    check(step == 3'd7 && !load, "size code 7 without a step on the first run back");
+    cycles = 0;
+    do begin
+      @(posedge clk) #2;
+      cycles++;
+    end while (!tdc_clear && cycles < 5);
+    check(tdc_clear && !slip_up, "the tdc cleared without a move");
+    cycles = 0;
+    do begin
+      @(posedge clk) #2;
+      cycles++;
+    end while (!slip_up && cycles < 40);
+    check(slip_up && load && preset == before_edge - 5 * dut.kacc, "the next run of zeros moves later with a step down");
+    @(negedge clk) force_zeros = 1'b0;
 
     // a target below every band fails the search
     @(negedge clk) run = 1'b0;
