@@ -281,9 +281,20 @@ class Start:
         level = self.preset.zero + self.preset.lsb * self.code - self.offset
         oscillator, inductors = converged("oscillator", loads() + madrona.half(*synthesizer) + bias_loads(
             madrona, synthesizer[1:]) + ["vq_hold q 0 0", "vclock_hold clock 0 0", f"vtune_start vtune 0 {level}"])
-        # the clock net is the reference buffer's own output on the detector side
+        # the clock net is the reference buffer's own output on the detector side. the tdc's integrators start at
+        # half the supply, because gmin stepping alone can reach a false solution that the kit's xhigh_po resistor
+        # allows with volts below ground, as it did at ss_hot once the detector's hold had its latch
+        integrators = ["xdetector.tdc_p", "xdetector.tdc_n", "xdetector.xtdc.common"] + [
+            f"xdetector.xtdc.{node}{side}" for node in ("state1", "state2", "state3", "ground2", "ground3")
+            for side in "pn"]
         detector_nodes, _ = converged("detector", madrona.half(*detector) + bias_loads(madrona, detector[1:]) + [
-            f"vdivider_hold div 0 {oscillator['div']}"])
+            f"vdivider_hold div 0 {oscillator['div']}",
+            ".nodeset " + " ".join(f"v({node})={corner.vdd / 2}" for node in integrators)])
+        false = [node for node in integrators
+                 if not -0.05 <= detector_nodes[madrona.whole(node)] <= corner.vdd + 0.05]
+        if false:
+            raise RuntimeError("the detector side's operating point is false, with " + ", ".join(
+                f"{node} at {detector_nodes[madrona.whole(node)]:.3f} V" for node in false))
         detector_bias = {madrona.whole(net) for line in madrona.half(*detector[1:]) for net in line.split()
                          if net.startswith("ibias")}
         loop = {node: value for node, value in oscillator.items() if node not in detector_bias}

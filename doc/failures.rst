@@ -282,6 +282,10 @@ Transistor loop
      - Each run read the frequency at its own end and took out vtune's drift at the slope of the drifting frequency against vtune, which the bias network's drift made up to four times the tuning gain.
      - Two runs read the frequency over the same window, take out vtune's offset at the fitted tuning gain, and give the code and the gain between the two codes. The placement run's frequency then sets the code and the accumulator's fraction.
 
+   * - Bench ten_cycle read every bit low at ss_hot with the divider 31 to 55 ps late, so the detector, both paths and the oscillator all corrected the wrong way, once the detector's hold had its latch.
+     - The detector side's operating point, from which the whole loop starts, had converged to a false solution with the TDC's third integrator at -0.81 V and its virtual ground at -0.71 V, which the kit's xhigh_po resistor allows with volts below ground. The quantizer's output stayed low through the run.
+     - The detector side starts the TDC's integrators at half the supply, as bench tdc_fractional does, and the bench fails when any of them lies outside the supply. The point then converges at once, with every state within 30 mV of 0.85 V.
+
 Logic and cosimulation
 ----------------------
 
