@@ -79,6 +79,9 @@ rdither dithersource ditherin 50
 xbufferdither ditherin vss vss logic logic dither sky130_fd_sc_hd__buf_2
 
 xtdc inp inn clk dither rst q qb ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 vdd vss tdc
+* a start near the common mode keeps the hold resistors' model from overflowing in the first iterations,
+* and every integrator starts there too, as in bench tdc_fractional
+.nodeset v(inp)={vdd/2} v(inn)={vdd/2} v(xtdc.common)={vdd/2} v(xtdc.state1p)={vdd/2} v(xtdc.state1n)={vdd/2} v(xtdc.state2p)={vdd/2} v(xtdc.state2n)={vdd/2} v(xtdc.state3p)={vdd/2} v(xtdc.state3n)={vdd/2} v(xtdc.ground2p)={vdd/2} v(xtdc.ground2n)={vdd/2} v(xtdc.ground3p)={vdd/2} v(xtdc.ground3n)={vdd/2}
 
 * the logic's input buffers load the bit
 xloadq q vss vss logic logic qlogic sky130_fd_sc_hd__buf_2

@@ -182,7 +182,7 @@ The third landing was reviewed as built, from its settling decks, the ten-cycle 
      - The detector kept pumping into the held TDC, which left its reset with its first integrator at -391 mV at tt and +660 mV at ff_cold.
      - blocker
      - Hold the PFD and the cancellation window with the TDC, release all three on one reference cycle, widen the first integrator's reset switches, read each decision before the next edge, and start in lock in frequency too.
-     - The TDC's reset holds the PFD through a latch to the next falling edge, so each release reads the divider against the nearer reference edge. Bench pfd_cp prints that release, and its first charge with the divider late and early. Bench tdc slides the divider 0.3 ns a cycle against a held detector and prints the first integrator 4 ns after release: -2.3, -12.7 and +7.9 mV, against +527, +791 and +466 mV without the hold. Bench ten_cycle prints the first integrator's state at release as ``release_state_mv``, reads each bit 0.2 ns before the next rising edge, and sets the preset's tune code from runs of the oscillator with vtune behind the tune DAC.
+     - The TDC's reset holds the PFD through a latch to the next falling edge, so each release reads the divider against the nearer reference edge. Bench pfd_cp prints that release, and its first charge with the divider late and early. Bench tdc slides the divider 0.3 ns a cycle against a held detector and prints the first integrator 4 ns after release: -26.2, -23.1 and -28.4 mV, against +527, +791 and +466 mV without the hold. Bench ten_cycle prints the first integrator's state at release as ``release_state_mv``, reads each bit 0.2 ns before the next rising edge, and sets the preset's tune code from runs of the oscillator with vtune behind the tune DAC.
    * - K
      - vtune carries the tank's second harmonic, 123 to 189 mV peak to peak behind the tune DAC, and the oscillator runs 4 to 10 MHz from its curve fitted through 50 Ohm.
      - serious

@@ -20,25 +20,25 @@ The loop locks at every corner in the lock run of bench loop. The figures below 
      - 1
      - 1
    * - bit mean over the last 0.5 us
-     - -0.02
      - 0.04
-     - 0.00
+     - 0.10
+     - 0.06
    * - mean phase error over the last 0.5 us (ps)
-     - -1.6
-     - -0.5
-     - 2.4
-   * - phase error swing, rms over the last 0.5 us (ps)
-     - 5.9
-     - 8.2
-     - 1.4
-   * - settling time to within 20 ps of the final phase (us)
-     - 0.30
-     - 0.32
-     - 0.24
-   * - residual at the modulator input, rms (ps)
-     - 11.4
-     - 15.3
+     - 4.7
      - 7.0
+     - 8.6
+   * - phase error swing, rms over the last 0.5 us (ps)
+     - 10.1
+     - 11.4
+     - 6.2
+   * - settling time to within 20 ps of the final phase (us)
+     - 0.36
+     - 0.35
+     - 0.26
+   * - residual at the modulator input, rms (ps)
+     - 11.3
+     - 17.7
+     - 7.7
    * - vtune at the TDC's release, from its preset (mV)
      - 0.05
      - -0.20
@@ -55,15 +55,15 @@ The loop locks at every corner in the lock run of bench loop. The figures below 
      - 185
      - 142
      - 252
-   * - elapsed time of the lock run beside the other benches (minutes)
-     - 53.3
-     - 52.7
-     - 54.8
+   * - CPU time of the lock run beside the other benches (minutes)
+     - 29.7
+     - 28.6
+     - 30.9
 
 
 The bit mean, mean phase, swing and residual over the lock window come from the one-bit loop, which amplifies the host's floating-point differences, so they move between hosts while the preset figures do not. The README's table gives the lock of the run at this state.
 
-The fit's oscillator runs are one ngspice session, which chooses the band and size code from two runs at band 8 and then takes five points of the chosen band and both tap states. The elapsed times were taken with the other benches sharing the cores.
+The fit's oscillator runs are one ngspice session, which chooses the band and size code from two runs at band 8 and then takes five points of the chosen band and both tap states. The CPU times were taken with the other benches sharing the cores.
 
 The bench first finds the preset codes at the corner: a band and a proportional size code from one session of oscillator runs, and the tune DAC code from two operating points of the tune DAC. The settling run starts at N = 27.8 with a phase error of 30 ps from a converged operating point, in which the chip's reset holds the TDC in reset. The logic holds the loop until 135 ns, and the bench fails when vtune is then more than 0.5 mV from its preset or when the operating point fell back. Lock is held when, over the last 0.5 us of the 0.8 us run, the bit mean is within 0.25 and the phase stays within 56 ps of its mean.
 
@@ -125,9 +125,9 @@ The full sweep of the same bench, ``signoff sim signoff/madrona.toml tdc_fractio
      - 58
 
 
-The ten-cycle run (bench ten_cycle, ``benches/ten_cycle.py``, ``make ten-cycle`` at tt) holds every block on transistors through ``spice/madrona.spice`` for ten judged reference cycles, in CI at every corner. It first sets the preset's tune code with vtune behind the tune DAC on transistors, as in the loop. Two short runs of the oscillator, its buffers and the tune DAC at the logic's hold levels, the first at the preset's code, read the frequency over the same window 15 to 20 ns after the start and give the code that lies half a code below N times the reference and the tuning gain between the two codes. Every run of the bench starts the tank with a current pulse of 20 mA for 40 ps between the coil nodes, which leaves the charge of every capacitor coupled to the tank as it was. The tank's start moves about 47 mV onto vtune at tt, which drains through the tune DAC's filter for tens of ns, so the first run also measures that offset and the later runs hold vtune below its level by it. A run of the oscillator side with the divider and the logic, from the same operating point as the whole loop, then measures the frequency while the logic holds the loop and gives the divider edge that the first judged reference edge meets. A second process runs the first such deck on, with the loop open, to the last judged cycle, beside the runs that follow. The code and the accumulator's fraction that put the loop's mean frequency on N times the reference follow from it. Where that moves the code by up to 1.5 MHz, every divider edge is moved by its share of the change since the start, and a larger move takes a second run, which ends at the first judged edge. The whole loop then starts from the operating points of its two halves with ``uic``, and its reference edges move while the logic still holds the loop, so that the TDC and the detector leave their hold on the cycle of the first judged edge with the divider edge 45 ps late. Each bit is read 0.2 ns before the next rising edge, the taps, the code and the accumulator just after it, and the detector, the proportional path and the integral path are judged from the third cycle on, after the modulator's delay. The oscillator is judged by its change in frequency from the 20 ns before the first judged edge to the last three cycles, less its change over the same two windows in that open run, so that the oscillator's own drift after the start (see ``doc/failures.rst``, Transistor loop) and the code between the two runs drop out. The logic's outputs move one flip-flop's clock to output after its clock edge, 0.27, 0.57 and 0.17 ns at tt, ss_hot and ff_cold from the kit's Liberty, in this bench and in every deck that ``benches/loop.py`` builds, so in the settling run and bench tdc_fractional too. The smoke deck ``benches/cosim_smoke.sp`` keeps 1 ps. With these delays the TDC and the detector leave their hold 0.59, 1.01 and 0.41 ns after the reference edge in the clean run's ten-cycle runs. After the ten cycles a rising triangular chirp of 10 kHz a cycle starts, and the power is taken over its three cycles. Every run of the bench takes a 10 ps step, which in development runs at tt gave the same bits and taps, and phases within 3.0 ps, as a 7 ps step and cut the whole loop's CPU time by 27%.
+The ten-cycle run (bench ten_cycle, ``benches/ten_cycle.py``, ``make ten-cycle`` at tt) holds every block on transistors through ``spice/madrona.spice`` for ten judged reference cycles, in CI at every corner. It first sets the preset's tune code with vtune behind the tune DAC on transistors, as in the loop. Two short runs of the oscillator, its buffers and the tune DAC at the logic's hold levels, the first at the preset's code, read the frequency over the same window 15 to 20 ns after the start and give the code that lies half a code below N times the reference and the tuning gain between the two codes. Every run of the bench starts the tank with a current pulse of 20 mA for 40 ps between the coil nodes, which leaves the charge of every capacitor coupled to the tank as it was. The tank's start moves about 47 mV onto vtune at tt, which drains through the tune DAC's filter for tens of ns, so the first run also measures that offset and the later runs hold vtune below its level by it. A run of the oscillator side with the divider and the logic, from the same operating point as the whole loop, then measures the frequency while the logic holds the loop and gives the divider edge that the first judged reference edge meets. A second process runs the first such deck on, with the loop open, to the last judged cycle, beside the runs that follow. The code and the accumulator's fraction that put the loop's mean frequency on N times the reference follow from it. Where that moves the code by up to 1.5 MHz, every divider edge is moved by its share of the change since the start, and a larger move takes a second run, which ends at the first judged edge. The whole loop then starts from the operating points of its two halves with ``uic``, and its reference edges move while the logic still holds the loop, so that the TDC and the detector leave their hold in the cycle before the first judged edge, which meets the divider edge 45 ps late. Each bit is read 0.2 ns before the next rising edge, the taps, the code and the accumulator just after it, and the detector, the proportional path and the integral path are judged from the third cycle on, after the modulator's delay. The oscillator is judged by its change in frequency from the 20 ns before the first judged edge to the last three cycles, less its change over the same two windows in that open run, so that the oscillator's own drift after the start (see ``doc/failures.rst``, Transistor loop) and the code between the two runs drop out. The logic's outputs move one flip-flop's clock to output after its clock edge, 0.27, 0.57 and 0.17 ns at tt, ss_hot and ff_cold from the kit's Liberty, in this bench and in every deck that ``benches/loop.py`` builds, so in the settling run and bench tdc_fractional too. The smoke deck ``benches/cosim_smoke.sp`` keeps 1 ps. With these delays the TDC leaves its reset 0.58, 1.00 and 0.40 ns after the reference edge in the clean run's ten-cycle runs, and the detector leaves its hold after the falling edge that follows (Blocks). After the ten cycles a rising triangular chirp of 10 kHz a cycle starts, and the power is taken over its three cycles. Every run of the bench takes a 10 ps step, which in development runs at tt gave the same bits and taps, and phases within 3.0 ps, as a 7 ps step and cut the whole loop's CPU time by 27%.
 
-The figures below come from bench ten_cycle in the clean run of ``.ci/run`` at the commit "Say what the open loop's second process adds to bench ten_cycle's CPU time", the last before the calibration's changes (``signoff run signoff/madrona.toml``, every block on transistors on the schematic, the oscillator core extracted), with the other benches sharing the cores. Every corner counts right, and the detector, the proportional path, the integral path and the oscillator correct the right way at every corner, so cycle_count and correction_sign are met. Over the same windows the open placement run drifted up by 0.84 to 1.15 MHz, which the closed run's change is judged against. At tt and ff_cold the first placement run lay 2.2 and 4.1 MHz below N times the reference, so a second one ran. At ss_hot the placement moved the code by one and placed the reference by prediction, which left the first phase error 0.7 ps short of the 40 ps at the low end of the start's window. The CPU times in the table come from an earlier clean run of the same code, which differed only in listing correction_sign as pending and was stopped once its ten-cycle runs had finished. The run of ``.ci/run`` at that commit, on a clean clone with an empty HOME, gave the same count, checks and figures, ended SIGNOFF OPEN on both configurations, caught both faults of signoff/madrona.toml and the fault of signoff/vco_core.toml, and took 106 minutes of wall time. With the open run in a second process, the run of ``.ci/run`` at commit "Say what the open loop's second process adds to bench ten_cycle's CPU time" on a clean clone with nothing else running took 90 minutes of wall time, gave the same count, checks and first and last phases, and its ten-cycle runs took 96.3, 79.6 and 95.3 CPU minutes.
+The figures below come from bench ten_cycle in the clean run of ``.ci/run`` named in the README (``signoff run signoff/madrona.toml``, every block on transistors on the schematic, the oscillator core extracted), with the other benches sharing the cores. Every corner counts right, and the detector, the proportional path, the integral path and the oscillator correct the right way at every corner, so cycle_count and correction_sign are met. Over the same windows the open placement run drifted up by 0.84 to 1.15 MHz, which the closed run's change is judged against. The detector side's operating point starts the TDC's integrators at half the supply, because without that it reached a false solution at ss_hot (``doc/failures.rst``, Transistor loop).
 
 .. list-table::
    :header-rows: 1
@@ -143,23 +143,23 @@ The figures below come from bench ten_cycle in the clean run of ``.ci/run`` at t
    * - phase error of the first and the last judged cycle (ps)
      - 42.4, 25.8
      - 39.3, 13.0
-     - 44.6, 28.4
+     - 44.6, 28.3
    * - first integrator at the release (mV)
      - -6.5
      - -13.8
      - -1.9
    * - bit mean and taps mean from the third cycle
-     - 0.25, 4.50
+     - 0.50, 4.62
      - 0.25, 4.38
-     - 0.5, 4.75
+     - 0.50, 4.75
    * - accumulator's change over the ten cycles, less the chirp's first step (codes)
-     - 0.031
+     - 0.063
      - 0.063
      - 0.077
    * - oscillator's change against the open run over the same windows (kHz)
-     - +59
+     - +58
      - +142
-     - +83
+     - +78
    * - open run's own change over those windows (kHz)
      - +844
      - +1078
@@ -169,9 +169,9 @@ The figures below come from bench ten_cycle in the clean run of ``.ci/run`` at t
      - none
      - none
    * - CPU time of the bench and of the whole loop's run (minutes)
-     - 73.6, 34.4
-     - 59.5, 31.2
-     - 75.5, 37.8
+     - 46.1, 19.0
+     - 38.1, 20.2
+     - 45.0, 18.4
 
 
 .. list-table::
@@ -196,19 +196,19 @@ The figures below come from bench ten_cycle in the clean run of ``.ci/run`` at t
    * - 3
      - 56.4, 0, 4, 524
      - 54.3, 0, 4, 632
-     - 58.3, 1, 5, 517
+     - 58.1, 1, 5, 517
    * - 4
      - 45.2, 1, 4, 524
      - 40.0, 1, 4, 633
-     - 48.5, 0, 4, 517
+     - 48.4, 0, 4, 517
    * - 5
      - 38.9, 1, 5, 524
      - 31.4, 1, 5, 632
-     - 42.2, 1, 5, 518
+     - 42.3, 1, 5, 518
    * - 6
      - 49.1, 0, 4, 525
      - 42.4, 0, 4, 633
-     - 51.2, 0, 4, 517
+     - 51.0, 0, 4, 517
    * - 7
      - 37.6, 1, 5, 524
      - 28.0, 1, 5, 632
@@ -218,7 +218,7 @@ The figures below come from bench ten_cycle in the clean run of ``.ci/run`` at t
      - 37.4, 0, 4, 632
      - 47.1, 1, 5, 518
    * - 9
-     - 33.5, 0, 5, 524
+     - 33.4, 1, 6, 524
      - 22.1, 1, 5, 633
      - 35.4, 1, 6, 517
 
@@ -244,13 +244,11 @@ The supply power over the chirp's cycles at tt, the logic's from ``benches/logic
      - 1.01
    * - the logic's output drivers in the bench
      - 0.02
-   * - logic, synthesised netlist, triangular chirp
-     - 10.32
+   * - logic, synthesised netlist of 17,576 cells, triangular chirp
+     - 11.68
    * - total
-     - 39.7
+     - 41.09
 
-
-In the clean run named in the README, bench ten_cycle again counted right and corrected the right way at every corner, and the power at tt was 40.95 mW, of which the logic's synthesised netlist took 11.54 mW in the logic bench's triangular chirp.
 
 The preset's code from the 50 Ohm fit lay 1.8, 25 and 19 MHz from N times the reference at tt, ss_hot and ff_cold, and the alignment runs moved it to within a code or two of the placement run's.
 
@@ -259,7 +257,7 @@ Model against the settling run
 
 The model's agreement with the settling run comes from a second deck of bench loop, run beside the lock run in its own process: the same circuit and start with the word 0.5 MHz above the preset's, 27 + 52756/65536, run to 1.2 us. The loop model, fitted to the block benches at the corner, then runs around ``madrona_loop`` from the step run's release, with the same preset, word, codes, cancellation gain and phase, and the divider's edges placed where the run's phase-domain divider puts them while the logic holds the loop. ``model_error_pct`` is the worst difference of the two phase trajectories over the same cycles, after a moving average of 8 cycles, against the run's peak. A second model run started at the run's own frequency shows how much of the error the start takes, and judges no row.
 
-The figures below come from development runs of bench loop at 1.2 us, at tt and ss_hot on the step deck alone and at ff_cold with both decks (``signoff sim signoff/madrona.toml loop --corner CORNER`` with ``--step-us 1.2``). CI runs the step for 0.8 us, 67 cycles after the release, to keep the bench's cost, and the README's table gives its figure.
+The figures below come from development runs of bench loop at 1.2 us, at tt and ss_hot on the step deck alone and at ff_cold with both decks (``signoff sim signoff/madrona.toml loop --corner CORNER`` with ``--step-us 1.2``), made before the detector's hold moved to the falling edge and the model took that hold. CI runs the step for 0.8 us, 67 cycles after the release, to keep the bench's cost. In the clean run named in the README it gave 206, 448 and 635% at tt, ss_hot and ff_cold, and 37, 42 and 29% with the model started at the run's frequency.
 
 .. list-table::
    :header-rows: 1
@@ -290,9 +288,9 @@ The model misses the row's 20% at every corner, for two causes found in short ru
 Loop model
 ----------
 
-The loop model (``model/loop.py``) is a sampled z-domain model of the loop at the reference rate: the oscillator from its tuning curves and proportional step, the divider with the MASH error that the logic itself produces, the detector and pump with the cancellation's residual, the third-order modulator of the TDC with its dither, and the tune DAC with its two filter poles. Bench model (``benches/model.py``) fits it at the corner to runs of the block circuits through the corner's header and netlist: the band ends of all 16 bands, the chosen band's curve from 0 V to the supply, the proportional step at every size code, the tune DAC, the pump, the cancellation DAC and the first feedback DAC, whose charge over the pump gain gives the TDC's full scale. It then runs the logic in Icarus through cocotb (``model/cosim.py``), closed around the model sample by sample, two scenarios at a time.
+The loop model (``model/loop.py``) is a sampled z-domain model of the loop at the reference rate: the oscillator from its tuning curves and proportional step, the divider with the MASH error that the logic itself produces, the detector and pump with the cancellation's residual, the detector held with the TDC's reset to the release that bench pfd_cp gives after the following falling edge, the third-order modulator of the TDC with its dither, and the tune DAC with its two filter poles. Bench model (``benches/model.py``) fits it at the corner to runs of the block circuits through the corner's header and netlist: the band ends of all 16 bands, the chosen band's curve from 0 V to the supply, the proportional step at every size code, the tune DAC, the pump and the detector's release, the cancellation DAC and the first feedback DAC, whose charge over the pump gain gives the TDC's full scale. It then runs the logic in Icarus through cocotb (``model/cosim.py``), closed around the model sample by sample, two scenarios at a time.
 
-Four cases give the cold-start and loop rows: CW cold starts at 2.76, 2.80 and 2.84 GHz and a triangular chirp of 100 MHz in 200 us from 2.75 GHz. Each case's bandwidth and peaking come from the linear closed loop at the codes its trim chose, the CW cases at their frequency and the triangle at its start, middle and end, and each row takes the worst case. A sawtooth of 100 MHz in 50 us gives the relock, and two CW starts at 2.78 GHz with ``CANCEL_START`` written 30% below and 30% above the matched gain give the LMS's trained gain after 40,000 cycles in lock.
+Four cases give the loop rows: CW cold starts at 2.76, 2.80 and 2.84 GHz and a triangular chirp of 100 MHz in 200 us from 2.75 GHz. The cold start row takes the worst of them and of the sawtooth's own start from 2.75 GHz. Each case's bandwidth and peaking come from the linear closed loop at the codes its trim chose, the CW cases at their frequency and the triangle at its start, middle and end, and each row takes the worst case. A sawtooth of 100 MHz in 50 us gives the relock, and two CW starts at 2.78 GHz with ``CANCEL_START`` written 30% below and 30% above the matched gain give the LMS's trained gain after 40,000 cycles in lock.
 
 The jitter and phase noise are estimates (``model/noise.py``) from simulated sensitivities and device noise: the oscillator's impulse sensitivity from 20 kicks of 20 fC in one transient and its device noise from .noise at 16 points of its cycle, the pump, first integrator and feedback DAC from .noise, the tune DAC from .noise, and the TDC side from the model's own time error in lock. The device noise runs once a corner and is taken through each case's trimmed loop, and the rows take the worst case. The TDC side is a Welch average of Hann segments of 4,096 cycles, half overlapped, over 16,384 cycles: in CW from 32,000 cycles after the lock flag, once the LMS has made its last change of step, and in the triangle over its last 16,384 cycles. Tones that stand out of the time error are taken out before the average and reported apart, because they belong to the spur figures. The noise runs still sit at a fixed band and vtune through 50 Ohm (finding V), and none of these figures is taken from a noiseless run.
 
@@ -306,21 +304,21 @@ Each case's codes and figures, from the clean run of ``.ci/run`` named in the RE
      - ss_hot
      - ff_cold
    * - CW at 2.76 GHz
-     - 2, 3, 7, 493, 150; 1.13 MHz, 0.94 dB; 30.99 us; 1.22 ps, -93.3 dBc/Hz
-     - 0, 6, 7, 480, 117; 1.11 MHz, 1.01 dB; 35.62 us; 2.22 ps, -87.2 dBc/Hz
-     - 5, 3, 6, 505, 194; 1.17 MHz, 0.79 dB; 34.39 us; 1.31 ps, -94.5 dBc/Hz
+     - 2, 3, 7, 485, 148; 1.13 MHz, 0.93 dB; 31.63 us; 1.21 ps, -96.3 dBc/Hz
+     - 0, 6, 8, 510, 116; 1.47 MHz, 0.88 dB; 34.97 us; 2.16 ps, -87.0 dBc/Hz
+     - 5, 3, 6, 514, 192; 1.17 MHz, 0.81 dB; 31.73 us; 1.00 ps, -97.0 dBc/Hz
    * - CW at 2.80 GHz
-     - 0, 3, 7, 535, 143; 1.20 MHz, 0.93 dB; 33.37 us; 1.02 ps, -99.1 dBc/Hz
-     - 0, 6, 7, 478, 120; 1.16 MHz, 0.98 dB; 29.22 us; 1.97 ps, -90.7 dBc/Hz
-     - 4, 3, 6, 456, 198; 1.23 MHz, 0.74 dB; 28.32 us; 1.01 ps, -102.3 dBc/Hz
+     - 0, 3, 7, 509, 132; 1.19 MHz, 0.89 dB; 34.65 us; 0.99 ps, -99.8 dBc/Hz
+     - 0, 6, 7, 468, 120; 1.16 MHz, 0.96 dB; 32.41 us; 1.86 ps, -90.9 dBc/Hz
+     - 4, 3, 6, 456, 196; 1.23 MHz, 0.74 dB; 29.60 us; 1.01 ps, -103.5 dBc/Hz
    * - CW at 2.84 GHz
-     - 0, 3, 7, 477, 144; 1.26 MHz, 0.91 dB; 33.37 us; 1.40 ps, -98.4 dBc/Hz
-     - 0, 6, 7, 474, 123; 1.23 MHz, 0.97 dB; 36.26 us; 1.94 ps, -90.9 dBc/Hz
-     - 2, 2, 8, 449, 189; 1.25 MHz, 0.81 dB; 36.83 us; 1.03 ps, -95.7 dBc/Hz
+     - 0, 3, 7, 484, 160; 1.26 MHz, 0.93 dB; 35.29 us; 1.36 ps, -95.0 dBc/Hz
+     - 0, 6, 7, 490, 123; 1.23 MHz, 1.00 dB; 37.53 us; 1.98 ps, -90.2 dBc/Hz
+     - 2, 3, 6, 441, 197; 1.30 MHz, 0.69 dB; 36.08 us; 1.07 ps, -99.0 dBc/Hz
    * - triangle from 2.75 GHz
-     - 3, 3, 7, 467, 149; 1.12 to 1.26 MHz, 1.06 dB; 36.80 us; 1.87 ps, -88.2 dBc/Hz
-     - 0, 6, 7, 516, 104; 1.09 to 1.24 MHz, 1.06 dB; 31.76 us; 2.30 ps, -86.5 dBc/Hz
-     - 5, 3, 6, 543, 188; 1.16 to 1.34 MHz, 0.97 dB; 34.37 us; 1.74 ps, -90.2 dBc/Hz
+     - 3, 3, 7, 478, 162; 1.12 to 1.27 MHz, 1.08 dB; 32.96 us; 1.82 ps, -88.7 dBc/Hz
+     - 0, 6, 7, 499, 114; 1.09 to 1.24 MHz, 1.02 dB; 33.05 us; 2.27 ps, -86.4 dBc/Hz
+     - 5, 3, 6, 520, 188; 1.15 to 1.34 MHz, 0.93 dB; 29.74 us; 1.80 ps, -90.3 dBc/Hz
 
 The worst figures of the same run, with the LMS cases and the CPU time:
 
@@ -331,34 +329,38 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - tt
      - ss_hot
      - ff_cold
-   * - cold start, worst of the four cases (us)
-     - 36.80
-     - 36.26
-     - 36.83
+   * - cold start, worst of the four cases and the sawtooth's start (us)
+     - 35.29
+     - 37.53
+     - 36.08
+   * - cold start of the sawtooth (us)
+     - 35.09
+     - 35.18
+     - 31.87
    * - acquire's cycles, worst of the cases, against its limit of 3,000
+     - 706
+     - 450
      - 642
-     - 194
-     - 322
    * - relock after a sawtooth flyback (us)
-     - 1.4
+     - 1.2
      - 1.2
      - 1.2
    * - triangular chirp, rms from a linear fit (kHz)
-     - 15.4
-     - 16.2
-     - 17.6
+     - 15.8
+     - 15.8
+     - 17.8
    * - least bandwidth after trim (MHz)
      - 1.12
      - 1.09
-     - 1.16
+     - 1.15
    * - greatest bandwidth after trim (MHz)
-     - 1.26
-     - 1.24
+     - 1.27
+     - 1.47
      - 1.34
    * - peaking after trim (dB)
-     - 1.06
-     - 1.06
-     - 0.97
+     - 1.08
+     - 1.02
+     - 0.93
    * - least bandwidth before trim (MHz)
      - 2.33
      - 0.83
@@ -372,9 +374,9 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - 1.79
      - 2.43
    * - integrated jitter, 10 kHz to 50 MHz, estimate (ps)
-     - 1.87
-     - 2.30
-     - 1.74
+     - 1.82
+     - 2.27
+     - 1.80
    * - of which oscillator (ps)
      - 0.46
      - 1.55
@@ -388,49 +390,49 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - 0.76
      - 0.52
    * - of which TDC side (ps)
-     - 1.65
-     - 1.50
-     - 1.64
+     - 1.59
+     - 1.45
+     - 1.70
    * - phase noise at 100 kHz, estimate (dBc/Hz)
-     - -88.2
-     - -86.5
-     - -90.2
+     - -88.7
+     - -86.4
+     - -90.3
    * - strongest tone taken out of the TDC side (dBc)
-     - -32.1
-     - -43.7
-     - -37.4
+     - -32.2
+     - -41.1
+     - -37.1
    * - at (kHz)
-     - 74.8
-     - 92.1
-     - 71.5
+     - 74.7
+     - 71.2
+     - 71.4
    * - LMS gain trained from 70% of the matched gain, 256 for one
-     - 150
+     - 149
      - 115
-     - 196
+     - 194
    * - matched gain at 2.78 GHz, 256 for one
      - 151.9
      - 119.0
      - 196.3
    * - trained gain against matched, from 70% (%)
+     - -1.9
+     - -3.3
      - -1.2
-     - -3.4
-     - -0.1
    * - trained gain against matched, from 130% (%)
-     - -1.2
-     - -0.0
-     - +2.4
+     - +0.1
+     - -3.3
+     - +0.4
    * - TDC full scale (ps)
      - 83.9
      - 79.7
      - 92.6
    * - CPU time of the fits (s)
-     - 653
-     - 633
-     - 677
+     - 382
+     - 378
+     - 400
    * - CPU time of the model runs (s)
-     - 722
-     - 694
-     - 734
+     - 332
+     - 331
+     - 336
 
 Every row of the model is met at every corner except the jitter at ss_hot, where the oscillator's share is the tail's pushing of its unfiltered bias (finding U), and the stretch goal of -100 dBc/Hz at 100 kHz, which the TDC side's spread hump from the cancellation's rounding holds back (Design failures, Logic and model). The cold start meets its 40 us at every corner but not the aim of 35 us. The chirp, noise and LMS figures come from the one-bit loop, which amplifies the host's floating-point differences, so they move between hosts.
 
@@ -439,7 +441,7 @@ The phase noise by source at tt (``doc/phase_noise.png``, drawn by ``doc/plot_ph
 Logic
 -----
 
-The logic (``rtl/``, top ``madrona_ctrl``) holds the loop's own filter and modulators, the start-up sequencer, the band search, the loop-gain trim, the cancellation's LMS, lock and loss-of-lock detection, the chirp generator with its replica of the DAC path, and the register map. ``doc/registers.rst`` gives its ports, registers and sequence. Each module has its Icarus unit bench in ``tests/rtl/``, among them ``tests/rtl/slip_sync_test.sv``, which sweeps the divider's phase against the reference over 48 runs and 3,120 slips. Bench logic (``benches/logic.py``, ``make logic``) runs eight cocotb cases against the loop model at tt's fits (``tests/cases/fits_tt.json``, written by ``MODEL_ARGS='--write-fits tests/cases/fits_tt.json' signoff sim signoff/madrona.toml model --corner tt``), and a reset test in Icarus that fails on any unknown output. The results below come from ``signoff sim signoff/madrona.toml logic --corner tt`` at the commit "Sweep the divider toward the reference edge before the acquire, and leave the fractional step after two calm blocks", whose bench took 135 CPU seconds.
+The logic (``rtl/``, top ``madrona_ctrl``) holds the loop's own filter and modulators, the start-up sequencer, the band search, the loop-gain trim, the cancellation's LMS, lock and loss-of-lock detection, the chirp generator with its replica of the DAC path, and the register map. ``doc/registers.rst`` gives its ports, registers and sequence. Each module has its Icarus unit bench in ``tests/rtl/``, among them ``tests/rtl/slip_sync_test.sv``, which sweeps the divider's phase against the reference over 48 runs and 3,120 slips. Bench logic (``benches/logic.py``, ``make logic``) runs eight cocotb cases against the loop model at tt's fits (``tests/cases/fits_tt.json``, written by ``MODEL_ARGS='--write-fits tests/cases/fits_tt.json' signoff sim signoff/madrona.toml model --corner tt``), and a reset test in Icarus that fails on any unknown output. The results below come from the clean run of ``.ci/run`` named in the README, whose logic bench took 76 CPU seconds, with each cold start from the start write to the lock flag.
 
 .. list-table::
    :header-rows: 1
@@ -447,19 +449,19 @@ The logic (``rtl/``, top ``madrona_ctrl``) holds the loop's own filter and modul
    * - Case
      - Result
    * - cold start, CW at 2.7813 GHz
-     - passed
+     - passed, lock in 30.2 us
    * - CW at 2.8137 GHz
-     - passed
+     - passed, lock in 36.0 us
    * - triangular chirp from 2.75 GHz
-     - passed
+     - passed, lock in 33.0 us
    * - sawtooth chirp from 2.75 GHz, three flybacks
-     - passed
+     - passed, lock in 35.2 us
    * - target at 2.3 GHz, outside every band
      - passed, cal_fail raised
    * - loss of lock after a 60 MHz shift of the tuning curve
-     - passed, band search rerun
+     - passed, first lock in 37.6 us, band search rerun
    * - register writes during a chirp
-     - passed
+     - passed, lock in 33.0 us
    * - one block saturated while the four-block total stays near zero, then a block with an overload reset
      - passed, the lock flag stayed low and rose once the bits returned
    * - failures, cases, unknown outputs after reset
@@ -470,7 +472,7 @@ The LMS trains the cancellation gain from ``CANCEL_START``, which each case writ
 Blocks
 ------
 
-Each block figure comes from its own bench on the schematic, run as ``signoff sim signoff/madrona.toml BENCH --corner CORNER`` once the divider, the detector hold and the buffered reset gate were in. The window's delay cells changed after those runs, so the two figures that depend on the window were not rerun.
+Each block figure comes from its own bench on the schematic, run as ``signoff sim signoff/madrona.toml BENCH --corner CORNER`` once the divider, the detector hold and the buffered reset gate were in. The pfd_cp rows come from runs at the commit "Hold the detector to the falling edge after the TDC's reset, hold it so in the loop model, and mend the acquire for it", with the hold's latch. The window's delay cells changed after the cancel_dac run, so its LSB was not rerun. Bench pfd_cp's release run holds the detector to just after a rising edge, and its release is the rise of the flip-flops' reset after the falling edge that follows. Its first charge after a release comes from the cycle that follows, with the divider edge 1.06 ns after the reference edge and 3 ns before it, where the detector released with the TDC read -1,906 fC for the late edge at tt. The tdc rows come from runs at the same commit with the bench's integrators started at half the supply and the TDC's reset released 0.3 ns after a rising edge.
 
 .. list-table::
    :header-rows: 1
@@ -511,14 +513,29 @@ Each block figure comes from its own bench on the schematic, run as ``signoff si
      - 335
      - pfd_cp
    * - step between the lead and lag lines of the charge (ps)
-     - -0.15
-     - 0.55
-     - -1.71
+     - -0.14
+     - 0.54
+     - -1.72
      - pfd_cp
-   * - cancellation window (ns), with the earlier delay cells
+   * - cancellation window (ns)
      - 1.95
-     - 1.575
-     - 1.41
+     - 2.55
+     - 1.48
+     - pfd_cp
+   * - detector's release after the falling edge (ns)
+     - 0.57
+     - 0.81
+     - 0.43
+     - pfd_cp
+   * - first charge after a release, divider 1.06 ns late (fC)
+     - +255
+     - +270
+     - +238
+     - pfd_cp
+   * - first charge after a release, divider 3 ns early (fC)
+     - -722
+     - -773
+     - -662
      - pfd_cp
    * - cancellation LSB (fC), with the earlier delay cells
      - 2.2617
@@ -526,19 +543,19 @@ Each block figure comes from its own bench on the schematic, run as ``signoff si
      - 1.5943
      - cancel_dac
    * - TDC gain with the real detector and pump (1/ps)
-     - 0.01098
-     - 0.01043
-     - 0.01110
+     - 0.01112
+     - 0.01027
+     - 0.01080
      - tdc
    * - TDC bit mean at -60, -30, 0, 30, 60 ps
-     - -0.656, -0.310, 0.018, 0.351, 0.661
-     - -0.612, -0.293, 0.007, 0.322, 0.644
-     - -0.687, -0.309, 0.003, 0.330, 0.658
+     - -0.688, -0.339, 0.006, 0.332, 0.645
+     - -0.611, -0.295, 0.008, 0.304, 0.631
+     - -0.656, -0.310, 0.003, 0.363, 0.628
      - tdc
    * - first integrator 4 ns after the TDC's release from a held detector (mV)
-     - -2.3
-     - -12.7
-     - 7.9
+     - -26.2
+     - -23.1
+     - -28.4
      - tdc
    * - OTA gain (dB) and unity-gain frequency (MHz)
      - 38.1, 1683
