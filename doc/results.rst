@@ -290,7 +290,7 @@ Loop model
 
 The loop model (``model/loop.py``) is a sampled z-domain model of the loop at the reference rate: the oscillator from its tuning curves and proportional step, the divider with the MASH error that the logic itself produces, the detector and pump with the cancellation's residual, the detector held with the TDC's reset to the release that bench pfd_cp gives after the following falling edge, the third-order modulator of the TDC with its dither, and the tune DAC with its two filter poles. Bench model (``benches/model.py``) fits it at the corner to runs of the block circuits through the corner's header and netlist: the band ends of all 16 bands, the chosen band's curve from 0 V to the supply, the proportional step at every size code, the tune DAC, the pump and the detector's release, the cancellation DAC and the first feedback DAC, whose charge over the pump gain gives the TDC's full scale. It then runs the logic in Icarus through cocotb (``model/cosim.py``), closed around the model sample by sample, two scenarios at a time.
 
-Four cases give the loop rows: CW cold starts at 2.76, 2.80 and 2.84 GHz and a triangular chirp of 100 MHz in 200 us from 2.75 GHz. The cold start row takes the worst of them and of the sawtooth's own start from 2.75 GHz. Each case's bandwidth and peaking come from the linear closed loop at the codes its trim chose, the CW cases at their frequency and the triangle at its start, middle and end, and each row takes the worst case. A sawtooth of 100 MHz in 50 us gives the relock, and two CW starts at 2.78 GHz with ``CANCEL_START`` written 30% below and 30% above the matched gain give the LMS's trained gain after 40,000 cycles in lock.
+Four cases give the loop rows: CW cold starts at 2.76, 2.80 and 2.84 GHz and a triangular chirp of 100 MHz in 200 us from 2.75 GHz. The cold start row takes the worst of them and of the sawtooth's own start from 2.75 GHz. Each case's bandwidth and peaking come from the linear closed loop at the codes its trim chose, the CW cases at their frequency and the triangle at its start, middle and end, and each row takes the worst case. A sawtooth of 100 MHz in 50 us gives the relock, and two CW starts at 2.78 GHz with ``CANCEL_START`` written 30% below and 30% above the matched gain give the LMS's trained gain after 40,000 cycles in lock. The relock and the chirp linearity are taken from the oscillator's frequency averaged over blocks of 20 reference cycles (200 ns).
 
 The jitter and phase noise are estimates (``model/noise.py``) from simulated sensitivities and device noise: the oscillator's impulse sensitivity from 20 kicks of 20 fC in one transient and its device noise from .noise at 16 points of its cycle, the pump, first integrator and feedback DAC from .noise, the tune DAC from .noise, and the TDC side from the model's own time error in lock. The device noise runs once a corner and is taken through each case's trimmed loop, and the rows take the worst case. The TDC side is a Welch average of Hann segments of 4,096 cycles, half overlapped, over 16,384 cycles: in CW from 32,000 cycles after the lock flag, once the LMS has made its last change of step, and in the triangle over its last 16,384 cycles. Tones that stand out of the time error are taken out before the average and reported apart, because they belong to the spur figures. The noise runs still sit at a fixed band and vtune through 50 Ohm (finding V), and none of these figures is taken from a noiseless run.
 

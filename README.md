@@ -18,7 +18,7 @@ madrona-sweep is the chirp synthesizer of an FMCW radar chip on SKY130. It is a 
 
 ## Results
 
-Each row of the specification is below with its worst figure over the corners tt, ss_hot and ff_cold and the corner that gives it. Every figure comes from the clean run of `.ci/run` at commit "Start the ten-cycle run's TDC integrators at half the supply, which kept its detector side off a false operating point at ss_hot, and fail on a node outside the supply" on a clean clone with an empty HOME (47 minutes of wall time, SIGNOFF OPEN on both configurations). The source is the extracted oscillator core, the schematic, or the loop model fitted at each corner to the block benches on the schematic and the extracted core and run through the logic in Icarus. Jitter and phase noise are estimates from simulated sensitivities and device noise through the model's closed loop. The settling run's lock-window figures and the model's chirp and noise figures come from a one-bit loop that amplifies the host's floating-point differences, so they move between hosts. `doc/results.rst` holds each bench's figures by corner and case, and `signoff/pending` every row that is not met with its reason.
+Each row of the specification is below with its worst figure over the corners tt, ss_hot and ff_cold and the corner that gives it. Every figure comes from the clean run of `.ci/run` at commit "Start the ten-cycle run's TDC integrators at half the supply, which kept its detector side off a false operating point at ss_hot, and fail on a node outside the supply" on a clean clone with an empty HOME (47 minutes of wall time, SIGNOFF OPEN on both configurations). The source is the extracted oscillator core, the schematic, or the loop model fitted at each corner to the block benches on the schematic and the extracted core and run through the logic in Icarus. Jitter and phase noise are estimates from simulated sensitivities and device noise through the model's closed loop. The relock and the chirp linearity are taken from the oscillator's frequency averaged over blocks of 20 reference cycles (200 ns). The settling run's lock-window figures and the model's chirp and noise figures come from a one-bit loop that amplifies the host's floating-point differences, so they move between hosts. `doc/results.rst` holds each bench's figures by corner and case, and `signoff/pending` every row that is not met with its reason.
 
 | Row | Limit | Worst figure (corner) | Status | Source | Bench |
 | --- | --- | --- | --- | --- | --- |
