@@ -434,7 +434,7 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - 331
      - 336
 
-Every row of the model is met at every corner except the jitter at ss_hot, where the oscillator's share is the tail's pushing of its unfiltered bias (finding U), and the stretch goal of -100 dBc/Hz at 100 kHz, which the TDC side's spread hump from the cancellation's rounding holds back (Design failures, Logic and model). The cold start meets its 40 us at every corner but not the aim of 35 us. The chirp, noise and LMS figures come from the one-bit loop, which amplifies the host's floating-point differences, so they move between hosts.
+Every row of the model is met at every corner except the jitter at ss_hot, where the oscillator's share is the tail's pushing of its unfiltered bias (finding U), and the stretch goal of -100 dBc/Hz at 100 kHz, which the TDC side's spread hump from the cancellation's rounding holds back (Design failures, Logic and model). The cold start meets its 40 us, but not the aim of 35 us, at every corner in the model bench's cases, and over starts with the tuning curves moved by -2 to +2 MHz it took up to 42.4 us at tt and 41.5 us at ss_hot (``signoff/pending``, cold_start_spread). The chirp, noise and LMS figures come from the one-bit loop, which amplifies the host's floating-point differences, so they move between hosts.
 
 The phase noise by source at tt (``doc/phase_noise.png``, drawn by ``doc/plot_phase_noise.py``) comes from an earlier run of the estimate with a stand-in loop of the plan's loop parameters, not from the model's trimmed loops.
 
