@@ -53,6 +53,8 @@ POLL_CYCLES = 10
 AVERAGE_CYCLES = 20
 TURNAROUND_SHARE = 0.05
 RELOCK_HZ = 200e3
+# the tune DAC bench steps its code across the chirp band
+TUNE_STEP_CODES = (384, 640)
 
 
 def oscillator_deck(corner, runs, cycles=CYCLES):
@@ -113,21 +115,45 @@ def charge_deck(name, parameter, values, transient):
     return "\n".join(lines)
 
 
-def tune_dac_deck(corner):
-    """The tune DAC bench's levels at the end codes and its step response, without its ripple run."""
+def tune_dac_deck(corner, band):
+    """The tune DAC bench's levels at the end codes and its step, with the running core at the band as its load."""
     deck = block_deck("tune_dac")
-    control = deck[deck.index(".control"):]
-    start, stop = control.find("* msb step at 5 ns"), control.find("* ripple and supply")
-    if start < 0 or stop < start or "tran 50p 460n" not in control:
+    circuit, control = deck[:deck.index(".control")], deck[deck.index(".control"):]
+    start, stop = control.find("* step into the running core"), control.find("* ripple at twice the carrier")
+    if start < 0 or stop < start or ".param band_code=" not in circuit or "wrdata tune_step.txt" not in control:
         raise RuntimeError("benches/tune_dac.sp no longer has the step run that the fits use")
-    lines = [deck[:deck.index(".control")], ".control", "set num_threads=1", "op", "let level = v(vdd)",
-             "set supply = \"$&level\""]
-    for code in (0, loop_model.DAC_CODES - 1):
+    circuit = re.sub(r"\.param band_code=\d+", f".param band_code={band}", circuit)
+    lines = [circuit, ".control", "set num_threads=1", "op", "let level = v(vdd)", "set supply = \"$&level\""]
+    for code in (0, *TUNE_STEP_CODES, loop_model.DAC_CODES - 1):
         lines += [f"alter vcode{bit} dc = {corner.vdd if code >> bit & 1 else 0}" for bit in range(10)]
-        lines += ["op", f"echo \"out_v_{code} = $&v(out)\""]
-    # the step ends at 160 ns, where the code starts to toggle
-    lines += [control[start:stop].replace("tran 50p 460n", "tran 50p 165n"), ".endc"]
+        lines += ["op", "let level = v(vtune)", f"set out{code} = \"$&level\"", f"echo \"out_v_{code} = $&level\""]
+    lines += [control[start:stop], ".endc"]
     return "\n".join(lines)
+
+
+def two_poles(path, edge_s):
+    """Two real poles fitted by least squares to the tune path's settling, taken in 1 ns means from the code's edge."""
+    table = measure.read_table(path)
+    time, settled = table["time"], table["settled"]
+    kept = time > edge_s
+    size = int(round(1e-9 / (time[1] - time[0])))
+    count = int(np.sum(kept)) // size
+    after = (time[kept][:count * size] - edge_s).reshape(count, size).mean(axis=1)
+    level = settled[kept][:count * size].reshape(count, size).mean(axis=1)
+
+    def response(first, second):
+        return 1 - (first * np.exp(-after / first) - second * np.exp(-after / second)) / (first - second)
+
+    def error(first, second):
+        return np.sqrt(np.mean((response(first, second) - level) ** 2))
+
+    # a coarse grid, then a finer one around its best, with the first pole the slower
+    best = min(((first, second) for first in np.arange(5e-9, 80e-9, 1e-9) for second in np.arange(0.5e-9, 20e-9, 0.5e-9)
+                if second < first), key=lambda poles: error(*poles))
+    best = min(((first, second) for first in best[0] + np.arange(-1e-9, 1.01e-9, 0.05e-9)
+                for second in best[1] + np.arange(-0.5e-9, 0.51e-9, 0.025e-9) if 0 < second < first),
+               key=lambda poles: error(*poles))
+    return [float(best[0]), float(best[1])], float(error(*best))
 
 
 def release_deck():
@@ -183,7 +209,6 @@ def block_fits(corner):
     logs = simulate(corner, [
         ("model_bands_low", oscillator_deck(corner, band_runs(range(half)))),
         ("model_bands_high", oscillator_deck(corner, band_runs(range(half, BANDS)))),
-        ("model_tune_dac", tune_dac_deck(corner)),
         ("model_pfd_cp", charge_deck("pfd_cp", "offset", [-OFFSET_PS * 1e-12, OFFSET_PS * 1e-12],
                                      "tran 1p 21n 11n 5p")),
         ("model_cancel_dac", charge_deck("cancel_dac", "code", [-CANCEL_CODE, CANCEL_CODE], "tran 1p 31n 21n 10p")),
@@ -199,7 +224,9 @@ def block_fits(corner):
     curve = curve_runs(band, corner.vdd)
     steps = step_runs(band)
     runs = curve + steps
-    logs.update(simulate(corner, [("model_oscillator_first", oscillator_deck(corner, runs[0::2])),
+    # the tune DAC's step into the running core at the band is the longest run, so it starts first
+    logs.update(simulate(corner, [("model_tune_dac", tune_dac_deck(corner, band)),
+                                  ("model_oscillator_first", oscillator_deck(corner, runs[0::2])),
                                   ("model_oscillator_second", oscillator_deck(corner, runs[1::2]))]))
     oscillator = logs["model_oscillator_first"] + logs["model_oscillator_second"]
     points = measure.read_figures(oscillator, [name for name, *_ in curve])
@@ -210,7 +237,10 @@ def block_fits(corner):
     step_hz = [0.0] + [step_figures[f"f_taps_high{code}"] - step_figures[f"f_taps_low{code}"] for code in codes]
     taps_low = step_figures[f"f_taps_low{STEP_LOW_CODE}"]
 
-    dac = measure.read_figures(logs["model_tune_dac"], ["out_v_0", "out_v_1023", "tune_tau_ns", "tune_tau2_ns"])
+    dac = measure.read_figures(logs["model_tune_dac"], ["out_v_0", "out_v_1023", "tune_edge_ns"])
+    dac_tau_s, dac_fit_error = two_poles(corner.directory / "tune_step.txt", dac["tune_edge_ns"] * 1e-9)
+    if dac_fit_error > 0.02:
+        raise RuntimeError(f"the tune path's settling departs from two poles by {dac_fit_error:.1%} rms")
     pump = measure.read_figures(logs["model_pfd_cp"], ["charge0", "charge1"])
     pump_fc_per_ps = (pump["charge1"] - pump["charge0"]) / (2 * OFFSET_PS)
     cancel = measure.read_figures(logs["model_cancel_dac"], ["charge0", "charge1"])
@@ -231,7 +261,7 @@ def block_fits(corner):
         step_reference_hz=taps_low,
         dac_zero_v=dac["out_v_0"],
         dac_lsb_v=(dac["out_v_1023"] - dac["out_v_0"]) / (loop_model.DAC_CODES - 1),
-        dac_tau_s=[dac["tune_tau_ns"] * 1e-9, dac["tune_tau2_ns"] * 1e-9],
+        dac_tau_s=dac_tau_s,
         pump_fc_per_ps=pump_fc_per_ps,
         cancel_lsb_fc=(cancel["charge1"] - cancel["charge0"]) / (2 * CANCEL_CODE),
         tdc_full_scale_ps=abs(feedback_fc) / pump_fc_per_ps,
@@ -241,7 +271,8 @@ def block_fits(corner):
             "bands": "benches/vco_tune.sp's oscillator at each band, vtune 0.2 and 1.6 V, every tap low",
             "curve": f"the same at band {band}, every tap low",
             "steps": f"the same at band {band} and {STEP_VTUNE} V, every tap high against low at each code",
-            "tune_dac": "benches/tune_dac.sp's end codes and step",
+            "tune_dac": f"benches/tune_dac.sp's end codes, and two poles fitted to its step from {TUNE_STEP_CODES[0]} to "
+                        f"{TUNE_STEP_CODES[1]} into the running core at band {band}",
             "pump": f"benches/pfd_cp.sp at -{OFFSET_PS} and +{OFFSET_PS} ps",
             "cancel": f"benches/cancel_dac.sp at codes -{CANCEL_CODE} and +{CANCEL_CODE}",
             "tdc": "the first feedback DAC's charge a cycle against the pump's charge per ps",
@@ -468,7 +499,7 @@ async def sawtooth(dut):
     margin = round(1e-6 / (AVERAGE_CYCLES * loop_model.PERIOD))
     times = [relock_blocks(frequency, start, stop - margin, RELOCK_HZ) * AVERAGE_CYCLES * loop_model.PERIOD
              for start, stop in zip(drops[1:-1], drops[2:])]
-    save_results(results, "sawtooth", {"relock_s": max(times), "flybacks": len(times), "lock_time_s": lock_time,
+    save_results(results, "sawtooth", {"relock_s": max(times), "relocks_s": times, "lock_time_s": lock_time,
                                        "codes": codes})
 
 
@@ -539,9 +570,12 @@ def main():
 
     results = scenarios(corner.directory, fits_path)
     figures = {"fit_band": fits.band, "tdc_full_scale_ps": fits.tdc_full_scale_ps,
-               "detector_release_ns": fits.detector_release_ns}
+               "detector_release_ns": fits.detector_release_ns, "tune_tau_ns": fits.dac_tau_s[0] * 1e9,
+               "tune_tau2_ns": fits.dac_tau_s[1] * 1e9}
     if "sawtooth" in results:
         figures["relock_us"] = results["sawtooth"]["relock_s"] * 1e6
+        for number, relock in enumerate(results["sawtooth"]["relocks_s"], start=2):
+            figures[f"relock_flyback{number}_us"] = relock * 1e6
         figures["sawtooth_lock_time_us"] = results["sawtooth"]["lock_time_s"] * 1e6
     if "triangle" in results:
         figures["chirp_rms_khz"] = results["triangle"]["chirp_rms_hz"] / 1e3
@@ -581,7 +615,8 @@ def main():
           "from 2.75 GHz")
     print("# lock_time_us: worst cold start to the lock flag over the cases and the sawtooth's start, band search and "
           "trim included")
-    print("# relock_us: worst flyback of a 100 MHz sawtooth over 50 us, after trim")
+    print("# relock_us: worst flyback of a 100 MHz sawtooth over 50 us, after trim, of relock_flyback*_us, the second")
+    print("# flyback on, as the first follows the learning ramp")
     print("# chirp_rms_khz: worst ramp of the triangular chirp, after trim and learning")
     print("# bw_min_mhz, bw_max_mhz, peaking_db: worst over the cases after trim, CW at its frequency and the chirp "
           "at its start, middle and end")
@@ -589,7 +624,8 @@ def main():
           "holds before its trim")
     print("# CASE_*: each case's codes after its trim and its own figures")
     print("# fit_band, tdc_full_scale_ps, detector_release_ns: from the block fits, the last the detector's release after the")
-    print("# falling edge that follows the TDC's reset; fits_cpu_s and model_cpu_s: CPU time of the two parts")
+    print("# falling edge that follows the TDC's reset; tune_tau_ns, tune_tau2_ns: the tune path's poles with the running")
+    print("# core as its load; fits_cpu_s and model_cpu_s: CPU time of the two parts")
     noises = {}
     # the device noise runs once a corner and serves every case's loop
     device = noise.devices(corner.directory / "noise", corner.header, corner.netlist, corner.name) if cases else None

@@ -1083,7 +1083,7 @@ Bench tune_dac reads the static output at ten codes, then steps the most signifi
      - 199
      - 189
 
-The LSB follows the supply and the carries stay monotonic at every crossing that was run. The step at the carries grows to a quarter of an LSB at ss_fast_passives, most likely because the switches' on-resistance, highest at ss and 125 °C, weighs most against the ladder's lowest resistance. The filter misses its pole target already at tt, as the pending list records, and the crossings move the slow pole by only -13% to +11%. Bench tune_dac was not run at ff_slow_passives.
+The LSB follows the supply and the carries stay monotonic at every crossing that was run. The step at the carries grows to a quarter of an LSB at ss_fast_passives, most likely because the switches' on-resistance, highest at ss and 125 °C, weighs most against the ladder's lowest resistance. The filter misses its pole target already at tt, as the pending list records, and the crossings move the slow pole by only -13% to +11%. Bench tune_dac was not run at ff_slow_passives. These runs loaded the DAC with 1 pF, and the crossings were not rerun since the bench took the running core as its load.
 
 Not run
 -------

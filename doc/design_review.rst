@@ -39,7 +39,7 @@ First review
      - A sawtooth flyback through a first-order replica leaves 71 to 107 ps at the TDC at ss_hot.
      - serious
      - A replica of the whole DAC path fitted at trim and refined after each flyback, wide mode for 1 us, loss of lock blanked.
-     - ``rtl/chirp.sv`` and ``rtl/replica.sv`` with their unit benches, the sawtooth case of the logic bench, and row relock of bench model.
+     - ``rtl/chirp.sv`` and ``rtl/replica.sv`` with their unit benches, the sawtooth case of the logic bench, and row relock of bench model. The replica starts at the tune path's delay with the running core on vtune, to whose step bench model fits the model's poles.
    * - 6
      - The word could change only with the lock flag set, but the trim steps come before the flag.
      - serious

@@ -183,7 +183,7 @@ The frequency word is the output frequency over the reference, with 16 fraction 
    * - 0x18
      - ``REPLICA``
      - r
-     - 45
+     - 22
      - [5:0]
      - coefficient of the DAC path replica's first pole, 64 for one
    * - 0x19
@@ -263,7 +263,7 @@ In CW the word is the start word. In triangular chirp the word rises by ``SLOPE`
 
 The feed is learned in eight segments of each ramp. At the end of a segment its feed moves by the accumulator's corrections over the segment divided by a power of two between its length and twice its length, so each ramp takes up half to all of the remaining error. A falling ramp uses the segments in reverse with the feed negated. The first ramp after a sawtooth is written is a learning ramp at half the slope over twice the cycles, whose segments are scaled for the full slope.
 
-At a flyback the accumulator is preset to the value stored at the ramp's start, refined after each flyback by the corrections that the loop made over the wide window. The word reaches the MASH through the replica of the DAC path, two first-order poles of which the first is refined after every flyback by the bit mean of the next 32 cycles. The preset waits one cycle for the word, because the word reaches the divider's count a cycle later than a preset reaches the oscillator. For 100 cycles the size code is 4 and the gain four times the trimmed gain, and loss-of-lock detection is blanked for 164 cycles.
+At a flyback the accumulator is preset to the value stored at the ramp's start, refined after each flyback by the corrections that the loop made over the wide window. The word reaches the MASH through the replica of the DAC path, two first-order poles that follow the tune path with the running oscillator core on vtune, whose poles ``doc/results.rst`` gives. The first starts at a coefficient of 22/64 a cycle, which matches that path's delay, and is refined by the sawtooth's learning steps and after every flyback by the bit mean of the next 32 cycles. The second is fixed at 31/32 a cycle. The preset waits one cycle for the word, because the word reaches the divider's count a cycle later than a preset reaches the oscillator. For 100 cycles the size code is 4 and the gain four times the trimmed gain, and loss-of-lock detection is blanked for 164 cycles.
 
 A write of ``MODE`` in the lock state takes effect at once. When the new start and end words lie inside the chosen band by the search's counts and margins, the chirp restarts at the new start word with an accumulator preset for the word step, and the loop stays wide with loss-of-lock detection blanked for 1,000 cycles. Otherwise the band search reruns, without lol. ``SLOPE`` and ``RAMP`` written without ``MODE`` wait for the next ``MODE`` write.
 

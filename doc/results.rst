@@ -288,7 +288,7 @@ The model misses the row's 20% at every corner, for two causes found in short ru
 Loop model
 ----------
 
-The loop model (``model/loop.py``) is a sampled z-domain model of the loop at the reference rate: the oscillator from its tuning curves and proportional step, the divider with the MASH error that the logic itself produces, the detector and pump with the cancellation's residual, the detector held with the TDC's reset to the release that bench pfd_cp gives after the following falling edge, the third-order modulator of the TDC with its dither, and the tune DAC with its two filter poles. Bench model (``benches/model.py``) fits it at the corner to runs of the block circuits through the corner's header and netlist: the band ends of all 16 bands, the chosen band's curve from 0 V to the supply, the proportional step at every size code, the tune DAC, the pump and the detector's release, the cancellation DAC and the first feedback DAC, whose charge over the pump gain gives the TDC's full scale. It then runs the logic in Icarus through cocotb (``model/cosim.py``), closed around the model sample by sample, two scenarios at a time.
+The loop model (``model/loop.py``) is a sampled z-domain model of the loop at the reference rate: the oscillator from its tuning curves and proportional step, the divider with the MASH error that the logic itself produces, the detector and pump with the cancellation's residual, the detector held with the TDC's reset to the release that bench pfd_cp gives after the following falling edge, the third-order modulator of the TDC with its dither, and the tune path with two poles. Bench model (``benches/model.py``) fits it at the corner to runs of the block circuits through the corner's header and netlist: the band ends of all 16 bands, the chosen band's curve from 0 V to the supply, the proportional step at every size code, the tune DAC's levels and two poles fitted by least squares to its step from code 384 to 640 into the running core at the chosen band (bench tune_dac, with the core's coil, both buffers and their loads), the pump and the detector's release, the cancellation DAC and the first feedback DAC, whose charge over the pump gain gives the TDC's full scale. It then runs the logic in Icarus through cocotb (``model/cosim.py``), closed around the model sample by sample, two scenarios at a time.
 
 Four cases give the loop rows: CW cold starts at 2.76, 2.80 and 2.84 GHz and a triangular chirp of 100 MHz in 200 us from 2.75 GHz. The cold start row takes the worst of them and of the sawtooth's own start from 2.75 GHz. Each case's bandwidth and peaking come from the linear closed loop at the codes its trim chose, the CW cases at their frequency and the triangle at its start, middle and end, and each row takes the worst case. A sawtooth of 100 MHz in 50 us gives the relock, and two CW starts at 2.78 GHz with ``CANCEL_START`` written 30% below and 30% above the matched gain give the LMS's trained gain after 40,000 cycles in lock. The relock and the chirp linearity are taken from the oscillator's frequency averaged over blocks of 20 reference cycles (200 ns).
 
@@ -425,6 +425,10 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - 83.9
      - 79.7
      - 92.6
+   * - tune path's poles into the running core (ns)
+     - 36.05, 3.98
+     - 36.85, 4.85
+     - 36.25, 2.60
    * - CPU time of the fits (s)
      - 382
      - 378
@@ -566,11 +570,6 @@ Each block figure comes from its own bench on the schematic, run as ``signoff si
      - 1.758, 0.070
      - 1.670, -0.054
      - 1.846, 0.084
-     - tune_dac
-   * - tune DAC filter time constants (ns)
-     - 20.0, 3.0
-     - 23.7, 4.5
-     - 16.6, 2.1
      - tune_dac
    * - bias output (uA) and supply sensitivity for 5% (%)
      - 19.97, 1.12

@@ -11,7 +11,7 @@ module replica (
   output logic [20:0] word
 );
 
-  localparam logic [5:0] ALPHA_RESET = 6'd45;
+  localparam logic [5:0] ALPHA_RESET = 6'd22;
 
   logic [26:0]        scaled;
   logic signed [27:0] first_difference;
@@ -26,7 +26,8 @@ module replica (
   assign second_difference = $signed({1'b0, first}) - $signed({1'b0, second});
   assign first_product     = first_difference * $signed({1'b0, alpha});
 
-  // the tune filter's two poles, 20 ns with a trimmed coefficient and 3 ns fixed at 31/32 a cycle.
+  // the tune path's two poles with the running core on vtune, near 35 and 5 ns at tt: the first with a trimmed
+  // coefficient that starts at 22/64, the second fixed at 31/32 a cycle.
   // a difference below one output LSB is closed at once, so that a held word is met exactly
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

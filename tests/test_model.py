@@ -469,3 +469,19 @@ def test_tune_filter_step_against_two_poles():
     expected = 1 - (first * np.exp(-time / first) - second * np.exp(-time / second)) / (first - second)
     assert np.allclose(np.array(levels) / (100 * fits.dac_lsb_v), expected, atol=1e-9)
     assert abs(tune.response(np.exp(2j * np.pi * 1e2 * loop.PERIOD))) == pytest.approx(fits.dac_lsb_v, rel=1e-4)
+
+
+def test_two_poles_of_a_known_settling(tmp_path):
+    model = bench()
+    time = np.arange(0, 280e-9, 50e-12)
+    after = np.clip(time - 30.3e-9, 0, None)
+    first, second = 36e-9, 4e-9
+    settled = 1 - (first * np.exp(-after / first) - second * np.exp(-after / second)) / (first - second)
+    # the tank's ripple at twice the carrier, which the 1 ns means take out
+    settled += 0.05 * np.sin(2 * np.pi * 5.6e9 * time)
+    path = tmp_path / "tune_step.txt"
+    np.savetxt(path, np.column_stack([time, settled]), header="time settled", comments="")
+    poles, error = model.two_poles(path, 30.3e-9)
+    assert poles[0] == pytest.approx(first, rel=0.02)
+    assert poles[1] == pytest.approx(second, rel=0.05)
+    assert error < 0.005

@@ -43,7 +43,7 @@ module replica_test;
   initial begin
     $timeformat(-9, 2, " ns", 0);
     #1 rst_n = 1'b0;
-    #1 check(word == 0 && alpha == 45, "reset values");
+    #1 check(word == 0 && alpha == 22, "reset values");
     #10 rst_n = 1'b1;
 
     // passes the word straight through while disabled
@@ -72,8 +72,8 @@ module replica_test;
       @(negedge clk);
       target = target + 21'd7;
     end
-    // 0.42 cycles of the first pole, one of the second's register and one of the word's change
-    check(target - word >= 21'd14 && target - word <= 21'd19, "steady lag on a ramp");
+    // 1.91 cycles of the first pole, one of the second's register and one of the word's change
+    check(target - word >= 21'd26 && target - word <= 21'd31, "steady lag on a ramp");
 
     // coefficient steps and its limits
     repeat (50) begin
