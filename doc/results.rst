@@ -56,9 +56,9 @@ The loop locks at every corner in the lock run of bench loop. The figures below 
      - 142
      - 252
    * - CPU time of the lock run beside the other benches (minutes)
-     - 29.7
-     - 28.6
-     - 30.9
+     - 33.3
+     - 31.9
+     - 34.6
 
 
 The bit mean, mean phase, swing and residual over the lock window come from the one-bit loop, which amplifies the host's floating-point differences, so they move between hosts while the preset figures do not. The README's table gives the lock of the run at this state.
@@ -169,9 +169,9 @@ The figures below come from bench ten_cycle in the clean run of ``.ci/run`` name
      - none
      - none
    * - CPU time of the bench and of the whole loop's run (minutes)
-     - 46.1, 19.0
-     - 38.1, 20.2
      - 45.0, 18.4
+     - 36.0, 18.2
+     - 44.6, 18.3
 
 
 .. list-table::
@@ -245,9 +245,9 @@ The supply power over the chirp's cycles at tt, the logic's from ``benches/logic
    * - the logic's output drivers in the bench
      - 0.02
    * - logic, synthesised netlist of 17,576 cells, triangular chirp
-     - 11.68
+     - 11.72
    * - total
-     - 41.09
+     - 41.13
 
 
 The preset's code from the 50 Ohm fit lay 1.8, 25 and 19 MHz from N times the reference at tt, ss_hot and ff_cold, and the alignment runs moved it to within a code or two of the placement run's.
@@ -257,7 +257,7 @@ Model against the settling run
 
 The model's agreement with the settling run comes from a second deck of bench loop, run beside the lock run in its own process: the same circuit and start with the word 0.5 MHz above the preset's, 27 + 52756/65536, run to 1.2 us. The loop model, fitted to the block benches at the corner, then runs around ``madrona_loop`` from the step run's release, with the same preset, word, codes, cancellation gain and phase, and the divider's edges placed where the run's phase-domain divider puts them while the logic holds the loop. ``model_error_pct`` is the worst difference of the two phase trajectories over the same cycles, after a moving average of 8 cycles, against the run's peak. A second model run started at the run's own frequency shows how much of the error the start takes, and judges no row.
 
-The figures below come from development runs of bench loop at 1.2 us, at tt and ss_hot on the step deck alone and at ff_cold with both decks (``signoff sim signoff/madrona.toml loop --corner CORNER`` with ``--step-us 1.2``), made before the detector's hold moved to the falling edge and the model took that hold. CI runs the step for 0.8 us, 67 cycles after the release, to keep the bench's cost. In the clean run named in the README it gave 206, 448 and 635% at tt, ss_hot and ff_cold, and 37, 42 and 29% with the model started at the run's frequency.
+The figures below come from development runs of bench loop at 1.2 us, at tt and ss_hot on the step deck alone and at ff_cold with both decks (``signoff sim signoff/madrona.toml loop --corner CORNER`` with ``--step-us 1.2``), made before the detector's hold moved to the falling edge and the model took that hold, and before the model's tune path took the running core as its load. CI runs the step for 0.8 us, 67 cycles after the release, to keep the bench's cost. In the clean run named in the README it gave 206, 448 and 635% at tt, ss_hot and ff_cold, and 37, 42 and 29% with the model started at the run's frequency.
 
 .. list-table::
    :header-rows: 1
@@ -304,21 +304,21 @@ Each case's codes and figures, from the clean run of ``.ci/run`` named in the RE
      - ss_hot
      - ff_cold
    * - CW at 2.76 GHz
-     - 2, 3, 7, 485, 148; 1.13 MHz, 0.93 dB; 31.63 us; 1.21 ps, -96.3 dBc/Hz
-     - 0, 6, 8, 510, 116; 1.47 MHz, 0.88 dB; 34.97 us; 2.16 ps, -87.0 dBc/Hz
-     - 5, 3, 6, 514, 192; 1.17 MHz, 0.81 dB; 31.73 us; 1.00 ps, -97.0 dBc/Hz
+     - 2, 3, 7, 496, 148; 1.12 MHz, 0.96 dB; 29.14 us; 1.28 ps, -93.6 dBc/Hz
+     - 0, 6, 7, 505, 128; 1.10 MHz, 1.07 dB; 34.46 us; 2.33 ps, -86.1 dBc/Hz
+     - 5, 3, 6, 515, 185; 1.15 MHz, 0.82 dB; 29.81 us; 1.11 ps, -94.9 dBc/Hz
    * - CW at 2.80 GHz
-     - 0, 3, 7, 509, 132; 1.19 MHz, 0.89 dB; 34.65 us; 0.99 ps, -99.8 dBc/Hz
-     - 0, 6, 7, 468, 120; 1.16 MHz, 0.96 dB; 32.41 us; 1.86 ps, -90.9 dBc/Hz
-     - 4, 3, 6, 456, 196; 1.23 MHz, 0.74 dB; 29.60 us; 1.01 ps, -103.5 dBc/Hz
+     - 0, 3, 7, 515, 146; 1.17 MHz, 0.91 dB; 34.10 us; 1.20 ps, -99.6 dBc/Hz
+     - 0, 6, 7, 484, 118; 1.15 MHz, 1.00 dB; 32.54 us; 1.96 ps, -90.8 dBc/Hz
+     - 4, 3, 6, 478, 189; 1.21 MHz, 0.78 dB; 30.88 us; 1.50 ps, -92.9 dBc/Hz
    * - CW at 2.84 GHz
-     - 0, 3, 7, 484, 160; 1.26 MHz, 0.93 dB; 35.29 us; 1.36 ps, -95.0 dBc/Hz
-     - 0, 6, 7, 490, 123; 1.23 MHz, 1.00 dB; 37.53 us; 1.98 ps, -90.2 dBc/Hz
-     - 2, 3, 6, 441, 197; 1.30 MHz, 0.69 dB; 36.08 us; 1.07 ps, -99.0 dBc/Hz
+     - 0, 3, 7, 474, 150; 1.24 MHz, 0.92 dB; 34.74 us; 1.32 ps, -92.3 dBc/Hz
+     - 0, 6, 7, 483, 111; 1.21 MHz, 0.99 dB; 36.38 us; 2.55 ps, -84.5 dBc/Hz
+     - 2, 3, 6, 486, 185; 1.28 MHz, 0.77 dB; 33.58 us; 1.06 ps, -98.7 dBc/Hz
    * - triangle from 2.75 GHz
-     - 3, 3, 7, 478, 162; 1.12 to 1.27 MHz, 1.08 dB; 32.96 us; 1.82 ps, -88.7 dBc/Hz
-     - 0, 6, 7, 499, 114; 1.09 to 1.24 MHz, 1.02 dB; 33.05 us; 2.27 ps, -86.4 dBc/Hz
-     - 5, 3, 6, 520, 188; 1.15 to 1.34 MHz, 0.93 dB; 29.74 us; 1.80 ps, -90.3 dBc/Hz
+     - 3, 3, 7, 479, 156; 1.11 to 1.25 MHz, 1.10 dB; 33.04 us; 1.79 ps, -88.1 dBc/Hz
+     - 0, 6, 7, 512, 124; 1.08 to 1.23 MHz, 1.06 dB; 30.59 us; 2.29 ps, -86.3 dBc/Hz
+     - 6, 3, 6, 477, 186; 1.14 to 1.30 MHz, 0.92 dB; 33.63 us; 1.66 ps, -91.6 dBc/Hz
 
 The worst figures of the same run, with the LMS cases and the CPU time:
 
@@ -330,97 +330,101 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - ss_hot
      - ff_cold
    * - cold start, worst of the four cases and the sawtooth's start (us)
-     - 35.29
-     - 37.53
-     - 36.08
+     - 35.17
+     - 36.38
+     - 35.76
    * - cold start of the sawtooth (us)
-     - 35.09
-     - 35.18
-     - 31.87
+     - 35.17
+     - 32.72
+     - 35.76
    * - acquire's cycles, worst of the cases, against its limit of 3,000
-     - 706
-     - 450
      - 642
+     - 450
+     - 386
    * - relock after a sawtooth flyback (us)
+     - 0.8
+     - 1.4
      - 1.2
-     - 1.2
-     - 1.2
+   * - relock after each flyback from the second, in turn (us)
+     - 0.8, 0.6, 0.6
+     - 1.4, 1.4, 1.4
+     - 1.2, 1.2, 1.2
    * - triangular chirp, rms from a linear fit (kHz)
-     - 15.8
-     - 15.8
-     - 17.8
+     - 14.5
+     - 15.4
+     - 18.4
    * - least bandwidth after trim (MHz)
-     - 1.12
-     - 1.09
-     - 1.15
-   * - greatest bandwidth after trim (MHz)
-     - 1.27
-     - 1.47
-     - 1.34
-   * - peaking after trim (dB)
+     - 1.11
      - 1.08
-     - 1.02
-     - 0.93
+     - 1.14
+   * - greatest bandwidth after trim (MHz)
+     - 1.25
+     - 1.23
+     - 1.30
+   * - peaking after trim (dB)
+     - 1.10
+     - 1.07
+     - 0.92
    * - least bandwidth before trim (MHz)
-     - 2.33
-     - 0.83
-     - 2.71
+     - 2.32
+     - 0.82
+     - 2.70
    * - greatest bandwidth before trim (MHz)
-     - 2.53
-     - 0.93
-     - 2.85
+     - 2.52
+     - 0.91
+     - 2.84
    * - peaking before trim (dB)
-     - 0.93
-     - 1.79
-     - 2.43
-   * - integrated jitter, 10 kHz to 50 MHz, estimate (ps)
+     - 0.89
      - 1.82
-     - 2.27
-     - 1.80
+     - 2.30
+   * - integrated jitter, 10 kHz to 50 MHz, estimate (ps)
+     - 1.79
+     - 2.55
+     - 1.66
    * - of which oscillator (ps)
-     - 0.46
-     - 1.55
+     - 0.47
+     - 1.53
      - 0.16
    * - of which detector (ps)
      - 0.24
      - 0.24
-     - 0.23
+     - 0.22
    * - of which tune DAC (ps)
      - 0.71
-     - 0.76
-     - 0.52
+     - 0.80
+     - 0.55
    * - of which TDC side (ps)
-     - 1.59
-     - 1.45
-     - 1.70
+     - 1.55
+     - 1.87
+     - 1.54
    * - phase noise at 100 kHz, estimate (dBc/Hz)
-     - -88.7
-     - -86.4
-     - -90.3
+     - -88.1
+     - -84.5
+     - -91.6
    * - strongest tone taken out of the TDC side (dBc)
-     - -32.2
-     - -41.1
-     - -37.1
+     - -32.3
+     - -30.3
+     - -33.3
    * - at (kHz)
      - 74.7
-     - 71.2
-     - 71.4
+     - 18.4
+     - 75.5
    * - LMS gain trained from 70% of the matched gain, 256 for one
-     - 149
-     - 115
-     - 194
+     - 147
+     - 118
+     - 192
    * - matched gain at 2.78 GHz, 256 for one
      - 151.9
      - 119.0
      - 196.3
    * - trained gain against matched, from 70% (%)
-     - -1.9
-     - -3.3
-     - -1.2
+     - -3.2
+     - -0.8
+     - -2.2
    * - trained gain against matched, from 130% (%)
-     - +0.1
-     - -3.3
-     - +0.4
+     - -2.6
+     - +3.4
+     - -0.6
    * - TDC full scale (ps)
      - 83.9
      - 79.7
@@ -430,22 +434,22 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - 36.85, 4.85
      - 36.25, 2.60
    * - CPU time of the fits (s)
-     - 382
-     - 378
-     - 400
+     - 742
+     - 744
+     - 750
    * - CPU time of the model runs (s)
-     - 332
-     - 331
-     - 336
+     - 259
+     - 256
+     - 269
 
-Every row of the model is met at every corner except the jitter at ss_hot, where the oscillator's share is the tail's pushing of its unfiltered bias (finding U), and the stretch goal of -100 dBc/Hz at 100 kHz, which the TDC side's spread hump from the cancellation's rounding holds back (Design failures, Logic and model). The cold start meets its 40 us, but not the aim of 35 us, at every corner in the model bench's cases, and over starts with the tuning curves moved by -2 to +2 MHz it took up to 42.4 us at tt and 41.5 us at ss_hot (``signoff/pending``, cold_start_spread). The chirp, noise and LMS figures come from the one-bit loop, which amplifies the host's floating-point differences, so they move between hosts.
+Every row of the model is met at every corner except the jitter at ss_hot, where the oscillator's share is the tail's pushing of its unfiltered bias (finding U), and the stretch goal of -100 dBc/Hz at 100 kHz, which the TDC side's spread hump from the cancellation's rounding holds back (Design failures, Logic and model). The cold start meets its 40 us, but not the aim of 35 us, at every corner in the model bench's cases, and over development starts with the tuning curves moved by -2 to +2 MHz, before the tune path took the running core as its load, it took up to 42.4 us at tt and 41.5 us at ss_hot (``signoff/pending``, cold_start_spread). The chirp, noise and LMS figures come from the one-bit loop, which amplifies the host's floating-point differences, so they move between hosts.
 
 The phase noise by source at tt (``doc/phase_noise.png``, drawn by ``doc/plot_phase_noise.py``) comes from an earlier run of the estimate with a stand-in loop of the plan's loop parameters, not from the model's trimmed loops.
 
 Logic
 -----
 
-The logic (``rtl/``, top ``madrona_ctrl``) holds the loop's own filter and modulators, the start-up sequencer, the band search, the loop-gain trim, the cancellation's LMS, lock and loss-of-lock detection, the chirp generator with its replica of the DAC path, and the register map. ``doc/registers.rst`` gives its ports, registers and sequence. Each module has its Icarus unit bench in ``tests/rtl/``, among them ``tests/rtl/slip_sync_test.sv``, which sweeps the divider's phase against the reference over 48 runs and 3,120 slips. Bench logic (``benches/logic.py``, ``make logic``) runs eight cocotb cases against the loop model at tt's fits (``tests/cases/fits_tt.json``, written by ``MODEL_ARGS='--write-fits tests/cases/fits_tt.json' signoff sim signoff/madrona.toml model --corner tt``), and a reset test in Icarus that fails on any unknown output. The results below come from the clean run of ``.ci/run`` named in the README, whose logic bench took 76 CPU seconds, with each cold start from the start write to the lock flag.
+The logic (``rtl/``, top ``madrona_ctrl``) holds the loop's own filter and modulators, the start-up sequencer, the band search, the loop-gain trim, the cancellation's LMS, lock and loss-of-lock detection, the chirp generator with its replica of the DAC path, and the register map. ``doc/registers.rst`` gives its ports, registers and sequence. Each module has its Icarus unit bench in ``tests/rtl/``, among them ``tests/rtl/slip_sync_test.sv``, which sweeps the divider's phase against the reference over 48 runs and 3,120 slips. Bench logic (``benches/logic.py``, ``make logic``) runs eight cocotb cases against the loop model at tt's fits (``tests/cases/fits_tt.json``, written by ``MODEL_ARGS='--write-fits tests/cases/fits_tt.json' signoff sim signoff/madrona.toml model --corner tt``), and a reset test in Icarus that fails on any unknown output. The results below come from the clean run of ``.ci/run`` named in the README, whose logic bench took 62 CPU seconds, with each cold start from the start write to the lock flag.
 
 .. list-table::
    :header-rows: 1
@@ -453,19 +457,19 @@ The logic (``rtl/``, top ``madrona_ctrl``) holds the loop's own filter and modul
    * - Case
      - Result
    * - cold start, CW at 2.7813 GHz
-     - passed, lock in 30.2 us
+     - passed, lock in 30.0 us
    * - CW at 2.8137 GHz
-     - passed, lock in 36.0 us
+     - passed, lock in 36.8 us
    * - triangular chirp from 2.75 GHz
-     - passed, lock in 33.0 us
+     - passed, lock in 33.2 us
    * - sawtooth chirp from 2.75 GHz, three flybacks
-     - passed, lock in 35.2 us
+     - passed, lock in 35.2 us, relock in 0.94, 0.74 and 0.75 us
    * - target at 2.3 GHz, outside every band
      - passed, cal_fail raised
    * - loss of lock after a 60 MHz shift of the tuning curve
-     - passed, first lock in 37.6 us, band search rerun
+     - passed, first lock in 37.0 us, band search rerun
    * - register writes during a chirp
-     - passed, lock in 33.0 us
+     - passed, lock in 33.2 us
    * - one block saturated while the four-block total stays near zero, then a block with an overload reset
      - passed, the lock flag stayed low and rose once the bits returned
    * - failures, cases, unknown outputs after reset

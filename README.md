@@ -18,7 +18,7 @@ madrona-sweep is the chirp synthesizer of an FMCW radar chip on SKY130. It is a 
 
 ## Results
 
-Each row of the specification is below with its worst figure over the corners tt, ss_hot and ff_cold and the corner that gives it. Every figure comes from the clean run of `.ci/run` at commit "Start the ten-cycle run's TDC integrators at half the supply, which kept its detector side off a false operating point at ss_hot, and fail on a node outside the supply" on a clean clone with an empty HOME (47 minutes of wall time, SIGNOFF OPEN on both configurations). The source is the extracted oscillator core, the schematic, or the loop model fitted at each corner to the block benches on the schematic and the extracted core and run through the logic in Icarus. Jitter and phase noise are estimates from simulated sensitivities and device noise through the model's closed loop. The relock and the chirp linearity are taken from the oscillator's frequency averaged over blocks of 20 reference cycles (200 ns). The settling run's lock-window figures and the model's chirp and noise figures come from a one-bit loop that amplifies the host's floating-point differences, so they move between hosts. `doc/results.rst` holds each bench's figures by corner and case, and `signoff/pending` every row that is not met with its reason.
+Each row of the specification is below with its worst figure over the corners tt, ss_hot and ff_cold and the corner that gives it. Every figure comes from the clean run of `.ci/run` at commit "Fit the model's tune path to the tune DAC's step into the running core, and start the replica's first coefficient at that path's delay" on a clean clone with an empty HOME (60 minutes of wall time, SIGNOFF OPEN on both configurations). The source is the extracted oscillator core, the schematic, or the loop model fitted at each corner to the block benches on the schematic and the extracted core and run through the logic in Icarus. Jitter and phase noise are estimates from simulated sensitivities and device noise through the model's closed loop. The relock and the chirp linearity are taken from the oscillator's frequency averaged over blocks of 20 reference cycles (200 ns). The settling run's lock-window figures and the model's chirp and noise figures come from a one-bit loop that amplifies the host's floating-point differences, so they move between hosts. `doc/results.rst` holds each bench's figures by corner and case, and `signoff/pending` every row that is not met with its reason.
 
 | Row | Limit | Worst figure (corner) | Status | Source | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -27,21 +27,21 @@ Each row of the specification is below with its worst figure over the corners tt
 | band_overlap | at least 25 % | 87.12 % (ss_hot) | met | extracted core | vco |
 | chirp_band_low | at most 2.74 GHz | 2.683 GHz (ss_hot) | met | extracted core | vco |
 | chirp_band_high | at least 2.86 GHz | 2.912 GHz (ss_hot) | met | extracted core | vco |
-| cold_start | at most 40 us | 37.53 us (ss_hot) | met | model | model |
-| relock | at most 4 us | 1.2 us (every corner) | met | model | model |
-| chirp_linearity | at most 100 kHz | 17.80 kHz (ff_cold) | met | model | model |
-| bandwidth_low | at least 0.8 MHz | 1.090 MHz (ss_hot) | met | model | model |
-| bandwidth_high | at most 1.5 MHz | 1.469 MHz (ss_hot) | met | model | model |
-| peaking | at most 2 dB | 1.080 dB (tt) | met | model | model |
-| jitter | at most 2 ps | 2.265 ps (ss_hot) | missed | model | model |
-| inband_phase_noise (stretch) | at most -100 dBc/Hz | -86.37 dBc/Hz (ss_hot) | missed | model | model |
+| cold_start | at most 40 us | 36.38 us (ss_hot) | met | model | model |
+| relock | at most 4 us | 1.4 us (ss_hot) | met | model | model |
+| chirp_linearity | at most 100 kHz | 18.36 kHz (ff_cold) | met | model | model |
+| bandwidth_low | at least 0.8 MHz | 1.078 MHz (ss_hot) | met | model | model |
+| bandwidth_high | at most 1.5 MHz | 1.296 MHz (ff_cold) | met | model | model |
+| peaking | at most 2 dB | 1.098 dB (tt) | met | model | model |
+| jitter | at most 2 ps | 2.555 ps (ss_hot) | missed | model | model |
+| inband_phase_noise (stretch) | at most -100 dBc/Hz | -84.47 dBc/Hz (ss_hot) | missed | model | model |
 | reference_spur | at most -40 dBc | not built | open | schematic | spur, not built |
 | lock_typical | at least 1 | 1 (tt) | met | schematic, oscillator and divider behavioural | loop |
 | lock_corners | at least 1 | 1 (every corner) | met | schematic, oscillator and divider behavioural | loop |
 | cycle_count | at most 0 | 0 (every corner) | met | schematic, extracted core | ten_cycle |
 | correction_sign | at least 1 | 1 (every corner) | met | schematic, extracted core | ten_cycle |
-| model_agreement | at most 20 % | 635 % (ff_cold) | missed | model against the settling run | loop |
-| power | at most 50 mW | 41.09 mW (tt) | met | schematic, extracted core | ten_cycle |
+| model_agreement | at most 20 % | 642 % (ff_cold) | missed | model against the settling run | loop |
+| power | at most 50 mW | 41.13 mW (tt) | met | schematic, extracted core | ten_cycle |
 | logic_bench | at most 0 | 0 (tt) | met | logic in Icarus around the model | logic |
 | logic_cases | at least 6 | 8 (tt) | met | logic in Icarus around the model | logic |
 | reset_unknowns | at most 0 | 0 (tt) | met | logic in Icarus around the model | logic |
