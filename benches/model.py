@@ -53,7 +53,7 @@ POLL_CYCLES = 10
 AVERAGE_CYCLES = 20
 TURNAROUND_SHARE = 0.05
 RELOCK_HZ = 200e3
-# the tune DAC bench steps its code across the chirp band
+# the codes of the tune DAC bench's step across the chirp band
 TUNE_STEP_CODES = (384, 640)
 
 
@@ -120,7 +120,9 @@ def tune_dac_deck(corner, band):
     deck = block_deck("tune_dac")
     circuit, control = deck[:deck.index(".control")], deck[deck.index(".control"):]
     start, stop = control.find("* step into the running core"), control.find("* ripple at twice the carrier")
-    if start < 0 or stop < start or ".param band_code=" not in circuit or "wrdata tune_step.txt" not in control:
+    low, high = TUNE_STEP_CODES
+    if (start < 0 or stop < start or ".param band_code=" not in circuit or "wrdata tune_step.txt" not in control
+            or f"($out{high} - $out{low})" not in control):
         raise RuntimeError("benches/tune_dac.sp no longer has the step run that the fits use")
     circuit = re.sub(r"\.param band_code=\d+", f".param band_code={band}", circuit)
     lines = [circuit, ".control", "set num_threads=1", "op", "let level = v(vdd)", "set supply = \"$&level\""]

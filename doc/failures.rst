@@ -324,7 +324,7 @@ Tuning DAC and bias
      - None. The poles stand where the load puts them, and the loop is checked with them (next entry).
    * - Once the loop model's tune path had the running core as its load, the sawtooth lost lock at its flybacks, reran the whole calibration and relocked only after tens of us.
      - The filter's second section reaches vtune through its resistor, so the tuning varactors set its poles. Bench tune_dac had loaded it with 1 pF, which gave 20.0 and 3.0 ns at tt, and the replica's first coefficient started at 45/64 for that path. Into the running core its delay is about 17 ns longer, so after a flyback the word led the oscillator, the TDC overloaded past the 164-cycle blank, and a block with an overload reset raised lol.
-     - Bench tune_dac steps the code from 384 to 640 into the running core with its coil, buffers and loads, and bench model fits two poles to that step at each corner. The replica's first coefficient starts at 22/64, which matches the loaded path's delay, and the learning steps trim it from there. In the logic bench's sawtooth at tt's fits with first and second poles of 35.0 and 4.6 ns, 45/64 gave six flybacks where four were expected and no relock, and 22/64 relocked in 1.35 us. With 22/64, paths of 30 and 4 ns to 40 and 6 ns relocked within 1.4 us, and a path of 20 and 3 ns no longer holds lock through the flybacks.
+     - Bench tune_dac steps the code from 384 to 640 into the running core with its coil, buffers and loads, and bench model fits two poles to that step at each corner. The replica's first coefficient starts at 22/64, which matches the loaded path's delay, and the learning steps trim it from there. In development runs of the logic bench's sawtooth, the model at tt's fits with first and second poles of 35.0 and 4.6 ns, 45/64 gave six flybacks where four were expected and no relock, and 22/64 relocked in 1.35 us. With 22/64, paths of 30 and 4 ns to 40 and 6 ns relocked within 1.4 us, and a path of 20 and 3 ns no longer holds lock through the flybacks.
    * - The step at the 511 to 512 carry was -0.72 LSB at ss_hot and +0.55 LSB at ff_cold.
      - Each 2R leg was one resistor with one contact head, while two R in series have two, and heads and body drift apart over corners.
      - Each 2R leg is built of two pieces.
