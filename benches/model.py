@@ -55,6 +55,11 @@ TURNAROUND_SHARE = 0.05
 RELOCK_HZ = 200e3
 # the codes of the tune DAC bench's step across the chirp band
 TUNE_STEP_CODES = (384, 640)
+# the size step of rtl/sequencer.sv: each size code's step against code 4 in 32nds, the last code that may take six
+# live taps, and the limit on the whole path in 512ths of the tuning reading
+SIZE_WEIGHTS = {1: 9, 2: 17, 3: 25, 4: 32, 5: 39, 6: 46, 7: 52}
+SIZE_SIX_LAST = 3
+SIZE_LIMIT = 235
 
 
 def oscillator_deck(corner, runs, cycles=CYCLES):
@@ -544,6 +549,60 @@ def bandwidths(fits, codes, points):
     return min(corners), max(corners), max(peaks)
 
 
+def size_choices(two_taps, tuning):
+    """The size step's choices in rising order of whole path, as (path, size code, live taps), and its limit.
+
+    The path is in two-tap readings and the limit in the same units, as rtl/sequencer.sv weighs them.
+    """
+    choices = sorted((SIZE_WEIGHTS[code] * live * two_taps, code, live) for code in SIZE_WEIGHTS
+                     for live in (8, 7, 6) if live > 6 or code <= SIZE_SIX_LAST)
+    return choices, SIZE_LIMIT * tuning / 8
+
+
+def size_choice(two_taps, tuning):
+    """Index of the choice that the size step takes, the largest path at or below the limit or the least path."""
+    choices, limit = size_choices(two_taps, tuning)
+    below = [index for index, choice in enumerate(choices) if choice[0] <= limit]
+    return below[-1] if below else 0
+
+
+def step_bandwidths(fits, run):
+    """Worst bandwidth and peaking at the edges of the size step's choices next to a case's own.
+
+    The registers keep the two readings less their five lowest bits, so the middle of those bits is taken. The fitted
+    proportional step is scaled so that a choice's reading sits at an edge, as a reading a few percent off would put
+    it: the case's choice and the next larger one at the limit, the largest path that the step accepts, and the case's
+    choice and the next smaller one just short of the next larger choice, the least path that it takes. The integral
+    gain follows the path, as the logic sets it.
+    """
+    codes = run["codes"]
+    two_taps, tuning = codes["proportional"] * 32 + 16, codes["tuning_gain"] * 32 + 16
+    choices, limit = size_choices(two_taps, tuning)
+    index = [choice[1:] for choice in choices].index((codes["step"], codes["taps"]))
+    taken = {size_choice(two_taps + low, tuning + high) for low in (-16, 15) for high in (-16, 15)}
+    if index not in taken:
+        raise RuntimeError(f"size code {codes['step']} with {codes['taps']} live taps is not the choice of the size "
+                           "step in benches/model.py for the case's readings, so it no longer follows rtl/sequencer.sv")
+    edges = [("top", index, limit / choices[index][0]), ("top", index + 1, None),
+             ("bottom", index, None), ("bottom", index - 1, limit / choices[index][0])]
+    if index + 1 < len(choices):
+        edges[1] = ("top", index + 1, limit / choices[index + 1][0])
+        edges[2] = ("bottom", index, limit / choices[index + 1][0])
+    found = {"top": [], "bottom": []}
+    peaks = []
+    for kind, number, scale in edges:
+        if scale is None or number < 0:
+            continue
+        path, code, live = choices[number]
+        for point in run["points"]:
+            trim = {"band": codes["band"], "step": code, "taps": live, "frequency_hz": point["frequency_hz"],
+                    "integral_gain": point["integral_gain"] * path * scale / choices[index][0], "tap_scale": scale}
+            corner, peak = loop_model.bandwidth(loop_model.closed_loop_transfer(fits, trim))
+            found[kind].append((corner, code, live))
+            peaks.append(peak)
+    return max(found["top"]), min(found["bottom"]), max(peaks)
+
+
 def noise_figures(device, fits, codes, point, tdc_phase):
     trim = {"band": codes["band"], "step": codes["step"], "taps": codes["taps"],
             "integral_gain": point["integral_gain"], "frequency_hz": point["frequency_hz"]}
@@ -591,16 +650,21 @@ def main():
         after = bandwidths(fits, codes, run["points"])
         untrimmed = bandwidths(fits, dict(codes, step=before["step"], taps=loop_model.TAPS),
                                [dict(point, integral_gain=before["integral_gain"]) for point in run["points"]])
+        top, bottom, step_peak = step_bandwidths(fits, run)
         cases[name] = {"lock_time_us": run["lock_time_s"] * 1e6, "band": codes["band"], "step": codes["step"],
                        "taps": codes["taps"], "integral_gain": codes["integral_gain"],
                        "cancel_gain": codes["cancel_gain"], "bw_min_mhz": after[0] / 1e6,
                        "bw_max_mhz": after[1] / 1e6, "peaking_db": after[2], "untrimmed_bw_min_mhz": untrimmed[0] / 1e6,
-                       "untrimmed_bw_max_mhz": untrimmed[1] / 1e6, "untrimmed_peaking_db": untrimmed[2]}
+                       "untrimmed_bw_max_mhz": untrimmed[1] / 1e6, "untrimmed_peaking_db": untrimmed[2],
+                       "limit_bw_max_mhz": top[0] / 1e6, "limit_step": top[1], "limit_taps": top[2],
+                       "step_bw_min_mhz": bottom[0] / 1e6, "step_peaking_db": step_peak}
         case = cases[name]
         print(f"# {name}: band {case['band']}, size code {case['step']}, {case['taps']} live taps, integral gain "
               f"{case['integral_gain']}, cancellation gain {case['cancel_gain']}, {case['bw_min_mhz']:.3f} to "
               f"{case['bw_max_mhz']:.3f} MHz, peaking {case['peaking_db']:.2f} dB, cold start "
-              f"{case['lock_time_us']:.2f} us")
+              f"{case['lock_time_us']:.2f} us; at the size step's limit {case['limit_bw_max_mhz']:.3f} MHz with size "
+              f"code {top[1]} and {top[2]} live taps, short of the next choice {case['step_bw_min_mhz']:.3f} MHz with "
+              f"size code {bottom[1]} and {bottom[2]} live taps, peaking {step_peak:.2f} dB")
     # a worst figure over the cases is given only when every case gave its own, and the cold start also waits
     # for the sawtooth's start
     if len(cases) == len(CASES):
@@ -609,7 +673,8 @@ def main():
                                           figures["sawtooth_lock_time_us"])
         for name, worst in (("bw_min_mhz", min), ("bw_max_mhz", max), ("peaking_db", max),
                             ("untrimmed_bw_min_mhz", min), ("untrimmed_bw_max_mhz", max),
-                            ("untrimmed_peaking_db", max)):
+                            ("untrimmed_peaking_db", max), ("limit_bw_max_mhz", max), ("step_bw_min_mhz", min),
+                            ("step_peaking_db", max)):
             figures[name] = worst(case[name] for case in cases.values())
     print("# every figure comes from the loop model, fitted at this corner to the block benches on the schematic,")
     print("# with the oscillator's benches on the extracted core, and run through the logic in Icarus")
@@ -624,6 +689,11 @@ def main():
           "at its start, middle and end")
     print("# untrimmed_bw_min_mhz, untrimmed_bw_max_mhz, untrimmed_peaking_db: the same with the codes the logic "
           "holds before its trim")
+    print("# limit_bw_max_mhz: greatest bandwidth over the cases with the size step's reading at its limit, for each "
+          "case's")
+    print("# choice and the next larger one; step_bw_min_mhz: least bandwidth with the reading just short of the next "
+          "larger")
+    print("# choice, for each case's choice and the next smaller one; step_peaking_db: greatest peaking of both")
     print("# CASE_*: each case's codes after its trim and its own figures")
     print("# fit_band, tdc_full_scale_ps, detector_release_ns: from the block fits, the last the detector's release after the")
     print("# falling edge that follows the TDC's reset; tune_tau_ns, tune_tau2_ns: the tune path's poles with the running")

@@ -472,7 +472,8 @@ def closed_loop_transfer(fits, trim):
     """Linear closed loop at the trimmed size code and accumulator gain.
 
     trim holds band, step (size code), integral_gain (accumulator LSB a cycle per bit), frequency_hz and
-    optionally taps, the number of live taps (eight when it is left out).
+    optionally taps, the number of live taps (eight when it is left out), and tap_scale, a factor on the
+    fitted proportional step (one when it is left out).
     The returned function of frequency gives the complex transfers from "detector" (time error at the
     detector, s, to output phase, rad), "oscillator" (free-running phase to output phase) and "tune"
     (volts at vtune to output phase, rad).
@@ -480,7 +481,7 @@ def closed_loop_transfer(fits, trim):
     oscillator, band, step_code, vtune, base = trim_point(fits, trim)
     live = int(trim.get("taps", TAPS))
     carrier = trim["frequency_hz"]
-    tap_hz = oscillator.tap_hz(step_code, base)
+    tap_hz = oscillator.tap_hz(step_code, base) * float(trim.get("tap_scale", 1.0))
     tuning_gain = oscillator.gain(band, vtune)
     tune = TuneFilter(fits)
     full_scale = fits.tdc_full_scale_ps * 1e-12

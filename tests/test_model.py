@@ -485,3 +485,29 @@ def test_two_poles_of_a_known_settling(tmp_path):
     assert poles[0] == pytest.approx(first, rel=0.02)
     assert poles[1] == pytest.approx(second, rel=0.05)
     assert error < 0.005
+
+
+def test_size_choice_of_the_sequencer_bench():
+    # the readings of tests/rtl/sequencer_test.sv, where the logic takes code 3 with seven live taps
+    model = bench()
+    choices, _ = model.size_choices(4915 * 32, 32770 * 32)
+    assert choices[model.size_choice(4915 * 32, 32770 * 32)][1:] == (3, 7)
+
+
+def test_step_bandwidths_bracket_the_choice():
+    model = bench()
+    fits = lc_fits()
+    two_taps, tuning = 4915 * 32 + 16, 32770 * 32 + 16
+    choices, _ = model.size_choices(two_taps, tuning)
+    path, code, live = choices[model.size_choice(two_taps, tuning)]
+    run = {"codes": {"band": 4, "step": code, "taps": live, "proportional": 4915, "tuning_gain": 32770},
+           "points": [{"frequency_hz": fits.step_reference_hz, "integral_gain": 500}]}
+    top, bottom, peak = model.step_bandwidths(fits, run)
+    own = loop.bandwidth(loop.closed_loop_transfer(fits, {"band": 4, "step": code, "taps": live,
+                                                          "integral_gain": 500,
+                                                          "frequency_hz": fits.step_reference_hz}))[0]
+    assert bottom[0] < own < top[0]
+    assert 0 < peak < 3
+    wrong = dict(run, codes=dict(run["codes"], step=code + 1))
+    with pytest.raises(RuntimeError, match="no longer follows"):
+        model.step_bandwidths(fits, wrong)
