@@ -55,11 +55,11 @@ TURNAROUND_SHARE = 0.05
 RELOCK_HZ = 200e3
 # the codes of the tune DAC bench's step across the chirp band
 TUNE_STEP_CODES = (384, 640)
-# the size step of rtl/sequencer.sv: each size code's step against code 4 in 32nds, the last code that may take six
-# live taps, and the limit on the whole path in 512ths of the tuning reading
+# the size step of rtl/sequencer.sv: each size code's step against code 4 in 32nds, the live taps that it may take
+# with any code, and the limit on the whole path in tuning readings
 SIZE_WEIGHTS = {1: 9, 2: 17, 3: 25, 4: 32, 5: 39, 6: 46, 7: 52}
-SIZE_SIX_LAST = 3
-SIZE_LIMIT = 235
+SIZE_LIVE_TAPS = (8, 7, 6, 5)
+SIZE_LIMIT = 27.625
 
 
 def oscillator_deck(corner, runs, cycles=CYCLES):
@@ -552,11 +552,14 @@ def bandwidths(fits, codes, points):
 def size_choices(two_taps, tuning):
     """The size step's choices in rising order of whole path, as (path, size code, live taps), and its limit.
 
-    The path is in two-tap readings and the limit in the same units, as rtl/sequencer.sv weighs them.
+    The path is in two-tap readings and the limit in the same units, as rtl/sequencer.sv weighs them. Of two
+    choices with the same path the step keeps the lower code, which it reaches first.
     """
-    choices = sorted((SIZE_WEIGHTS[code] * live * two_taps, code, live) for code in SIZE_WEIGHTS
-                     for live in (8, 7, 6) if live > 6 or code <= SIZE_SIX_LAST)
-    return choices, SIZE_LIMIT * tuning / 8
+    choices = {}
+    for code in sorted(SIZE_WEIGHTS, reverse=True):
+        for live in SIZE_LIVE_TAPS:
+            choices[SIZE_WEIGHTS[code] * live * two_taps] = (code, live)
+    return sorted((path, *choice) for path, choice in choices.items()), SIZE_LIMIT * tuning
 
 
 def size_choice(two_taps, tuning):

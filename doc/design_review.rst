@@ -202,7 +202,7 @@ The third landing was reviewed as built, from its settling decks, the ten-cycle 
      - No 3-bit size code gives 0.8 to 1.5 MHz at ff_cold.
      - serious
      - Trim the size code and the number of live taps together.
-     - The trim chooses the size code with eight, seven or six live taps. Rows bandwidth_low, bandwidth_high and peaking at ff_cold, over bench model's four cases.
+     - The trim chooses the size code with five to eight live taps. Rows bandwidth_low, bandwidth_high and peaking at ff_cold, over bench model's four cases, and the rows at the edges of the size step's choices.
    * - O
      - Capacitance-only extraction leaves out 9 to 30 Ohm of bank wiring in series with switches of 15 to 118 Ohm, and the rings reach ground through the tail's strap.
      - serious

@@ -440,3 +440,6 @@ Logic and model
    * - With the detector held, the logic bench's loss of lock case did not see its tuning curve move 60 MHz down: lol never rose and the loop stayed in lock with the oscillator 60 MHz off.
      - Each overload reset also releases the detector, which then reads the divider against the nearer reference edge, so a loop far off in frequency gives runs of either sign between resets and blocks whose bit mean lies within 0.8.
      - A block with an overload reset is no longer aligned, so it counts toward a loss of lock and holds the acquire's exit. ``tests/rtl/lock_detect_test.sv`` checks it.
+   * - The trim's size step could take a path whose bandwidth lay above 1.5 MHz. With each case's reading moved to the step's limit, bench model gave 1.524 MHz at tt and 1.750 MHz at ff_cold in the triangle, size code 3 with eight and seven live taps, while the cases' own choices gave at most 1.30 MHz.
+     - The step took the largest path at or below 0.459 of the tuning reading over choices 12 to 17% apart, and the bandwidth grows about as the path to the power 1.9, because the bit's delay leaves the crossover with little phase margin. A step between choices therefore moves the bandwidth by about 30%, and the triangle adds about 15% from its start, where the trim reads, to its end.
+     - Five live taps are offered at every code, and six at every code rather than up to code 3, which puts the choices at most 13% apart where the readings of every corner fall, and the limit is 27.625 tuning readings, a whole path of 1.73 MHz. A limit of 27 readings with the old choices, tried first, held the new rows in development runs but took the triangle at tt to six live taps and 0.84 to 0.92 MHz, where its jitter estimate rose from 1.79 to 2.05 ps. Bench model judges each case's choice and its neighbours at both edges of the readings that take them, in rows of ``signoff/madrona.toml`` (Results).

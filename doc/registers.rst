@@ -242,7 +242,7 @@ The chip team writes the mode's registers and then ``CONTROL`` with run set, or 
      - The word crosses to the divider, which it does only here and at the acquire's start, and is applied through the replica with the accumulator preset by the word step. The LMS is loaded from ``CANCEL_START`` and starts to train. The loop stays wide with four times the gain, and the divider moves as in the acquire for 256 cycles. The step ends after 128 cycles once two 64-cycle blocks in a row each hold a bit mean within 0.25 with no overload reset and no slip.
      - 150 to 850
    * - trim
-     - Three windows, each settled before it is read, give the accumulator's mean over 128 cycles and the count of ones in them. The base window has taps 0 and 1 forced low after 64 settling cycles. The word then steps by 4 MHz with a preset, and the second window, after 96 cycles at four times the gain and 96 at the gain, gives the tuning gain. The third, with the two taps forced high and the same settling, gives the two-tap step at code 4. The two-tap reading is scaled by 1 + 3/128 of the difference of the windows' ones, and the tuning reading gains 3/128 of the two-tap reading for each extra one, because six live taps move the accumulator with the bit. The trim then takes the largest whole path, over size codes 1 to 7 with eight, seven or six live taps (six only up to code 3), at or below 0.459 of the 4 MHz reading, which aims at 1.7 MHz for about 1.1 MHz of bandwidth with the TDC's full scale of 84 ps at tt, and sets the accumulator gain at 0.0026 of that path a cycle. With seven live taps the oldest tap is forced low, and with six the oldest is forced high and the next low. In a sawtooth, three 10 MHz steps, up, down and up, each nudge the replica's first pole by the bit mean of the 32 cycles after it, and a fourth returns the word, all before the lock flag. CW and the triangle have no word step.
+     - Three windows, each settled before it is read, give the accumulator's mean over 128 cycles and the count of ones in them. The base window has taps 0 and 1 forced low after 64 settling cycles. The word then steps by 4 MHz with a preset, and the second window, after 96 cycles at four times the gain and 96 at the gain, gives the tuning gain. The third, with the two taps forced high and the same settling, gives the two-tap step at code 4. The two-tap reading is scaled by 1 + 3/128 of the difference of the windows' ones, and the tuning reading gains 3/128 of the two-tap reading for each extra one, because six live taps move the accumulator with the bit. The trim then takes the largest whole path, over size codes 1 to 7 with eight, seven, six or five live taps, at or below 0.432 of the 4 MHz reading, 1.73 MHz, and sets the accumulator gain at 0.0026 of that path a cycle. The bandwidth grows about as the path to the power 1.9, so the choices must lie close: with five to eight live taps at every code they lie at most 13% apart where the readings of every corner fall, and the limit leaves room for a step between choices, so that a path at the limit and a path just short of the next choice both keep 0.8 to 1.5 MHz at each corner of the loop model (``doc/results.rst``). With seven live taps the oldest tap is forced low, with six the oldest is forced high and the next low, and with five the oldest is forced high and the next two low. In a sawtooth, three 10 MHz steps, up, down and up, each nudge the replica's first pole by the bit mean of the 32 cycles after it, and a fourth returns the word, all before the lock flag. CW and the triangle have no word step.
      - about 900, and 214 more in a sawtooth
    * - lock
      - The trimmed size code, live taps and gain apply, with a preset for the move of the proportional path's centre. The chirp starts, and lock is set once the last four blocks hold a bit mean within 0.25, each block one within 0.5, and no overload reset came in them.
@@ -270,7 +270,7 @@ A write of ``MODE`` in the lock state takes effect at once. When the new start a
 Departures from the plan
 ------------------------
 
-Wide mode keeps size code 4 and takes four times the gain, not size code 7 and sixteen times, because the sampled loop model's closed loop peaks strongly at size code 7. The trim aims the whole proportional path at 1.7 MHz and sets the accumulator from it, and not at the plan's 2.3 MHz and 10 kHz a cycle, because the modulator's signal transfer delays the bit by about 4.6 cycles beyond the FIR's 4.5, which the plan's crossover did not count. The trim forces two taps and scales its reading, as the second review's first case requires, where the plan forced all eight. The divider has no restart input, so the acquire sweeps it by whole periods through slips. The band search keeps 40 MHz, not 10 MHz, from the bottom of the chosen band and from its top, because of the tuning curve's flat ends.
+Wide mode keeps size code 4 and takes four times the gain, not size code 7 and sixteen times, because the sampled loop model's closed loop peaks strongly at size code 7. The trim takes the whole proportional path up to 1.73 MHz and sets the accumulator from it, and not the plan's 2.3 MHz and 10 kHz a cycle, because the modulator's signal transfer delays the bit by about 4.6 cycles beyond the FIR's 4.5, which the plan's crossover did not count. The trim forces two taps and scales its reading, as the second review's first case requires, where the plan forced all eight. The divider has no restart input, so the acquire sweeps it by whole periods through slips. The band search keeps 40 MHz, not 10 MHz, from the bottom of the chosen band and from its top, because of the tuning curve's flat ends.
 
 Verification
 ------------

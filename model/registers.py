@@ -45,7 +45,8 @@ MODES = {"cw": 0, "triangle": 1, "sawtooth": 2}
 STATES = ("idle", "start", "search", "acquire", "fractional", "trim", "lock", "fail")
 
 TUNING_STEP_HZ = 4e6
-PROPORTIONAL_TARGET_HZ = 1.4e6
+# the size step's limit on the whole proportional path, 27.625/64 of the 4 MHz step
+PROPORTIONAL_LIMIT_HZ = 27.625 / 64 * TUNING_STEP_HZ
 INTEGRAL_TARGET_HZ = 5e3
 TRIM_STEP_CODE = 4
 BAND_COUNT_CYCLES = 280

@@ -154,6 +154,7 @@ module sequencer (
   logic signed [31:0]  path_eight;
   logic signed [31:0]  path_seven;
   logic signed [31:0]  path_six;
+  logic signed [31:0]  path_five;
   logic signed [31:0]  best_path;
   logic signed [31:0]  best_weighted;
   logic [2:0]          best_step;
@@ -297,13 +298,16 @@ module sequencer (
       default: weighted = 32'(two_taps) <<< 5;
     endcase
   end
-  // the whole path with eight, seven and six live taps, in 64ths of the two-tap reading at code 4
+  // the whole path with eight to five live taps, in 64ths of the two-tap reading at code 4
   assign path_eight = weighted <<< 3;
   assign path_seven = path_eight - weighted;
-  assign path_six   = path_eight - (weighted <<< 1);
-  // the oldest taps are forced, one low with seven live, and one high and one low with six
-  assign forced_mask  = best_live == 4'd8 ? 8'b0000_0000 : best_live == 4'd7 ? 8'b1000_0000 : 8'b1100_0000;
-  assign forced_value = best_live == 4'd6 ? 8'b1000_0000 : 8'b0000_0000;
+  assign path_six   = path_seven - weighted;
+  assign path_five  = path_six - weighted;
+  // the oldest taps are forced, one low with seven live, one high and one low with six, and one high and two
+  // low with five
+  assign forced_mask  = best_live == 4'd8 ? 8'b0000_0000 : best_live == 4'd7 ? 8'b1000_0000
+                      : best_live == 4'd6 ? 8'b1100_0000 : 8'b1110_0000;
+  assign forced_value = best_live == 4'd8 || best_live == 4'd7 ? 8'b0000_0000 : 8'b1000_0000;
 
   // step of the word into accumulator LSBs
   assign step_delta = 26'(product >>> 7);
@@ -765,25 +769,26 @@ module sequencer (
                   phase           <= SIZE;
                 end
               end
-              // the largest path of codes 1 to 7 and six to eight live taps at or below the limit, or code 1
-              // with six live taps when none is, and the integral gain a cycle at 0.0026 of the chosen path.
-              // six live taps are taken only up to code 3, since above it a lower code with seven or eight comes
-              // within 4% and keeps the FIR's nulls at multiples of 12.5 MHz
+              // the largest path of codes 1 to 7 and five to eight live taps at or below the limit, or code 1
+              // with five live taps when none is, and the integral gain a cycle at 0.0026 of the chosen path
               SIZE: begin
                 size_index <= size_index + 1'b1;
                 if (size_index == 4'd0) begin
                   proportional  <= 16'(two_taps >>> 5);
                   tuning_gain   <= 16'(tuning_measured >> 5);
                   kacc          <= |kacc_wide[31:16] ? 16'hffff : kacc_wide[15:0];
-                  // the whole path is aimed at 1.7 MHz, 0.425 of the 4 MHz step, for about 1.1 MHz of bandwidth
-                  // with the TDC's full scale of 84 ps at tt. a path up to 8% above the aim is taken, so the
-                  // limit is 64 times 0.459 of the tuning reading
-                  size_limit    <= (32'(tuning_measured) <<< 5) - (32'(tuning_measured) <<< 1)
-                                 - (32'(tuning_measured) >>> 1) - (32'(tuning_measured) >>> 3);
+                  // the limit is 27.625 tuning readings, a whole path of 0.432 of the 4 MHz step or 1.73 MHz.
+                  // the bandwidth grows about as the path to the power 1.9, so five live taps are offered at
+                  // every code, which puts the choices at most 13% apart where the readings of every corner
+                  // fall, and the limit sits where a path at it stays under 1.5 MHz and a path just short of
+                  // the next choice over 0.8 MHz at every corner of the loop model
+                  size_limit    <= (32'(tuning_measured) <<< 5) - (32'(tuning_measured) <<< 2)
+                                 - (32'(tuning_measured) >>> 1) + (32'(tuning_measured) >>> 3);
                   best_step     <= 3'd1;
-                  best_live     <= 4'd6;
+                  best_live     <= 4'd5;
                   best_weighted <= (32'(two_taps) <<< 3) + 32'(two_taps);
-                  best_path     <= (32'(two_taps) <<< 6) - (32'(two_taps) <<< 3) - (32'(two_taps) <<< 1);
+                  best_path     <= (32'(two_taps) <<< 5) + (32'(two_taps) <<< 3) + (32'(two_taps) <<< 2)
+                                 + 32'(two_taps);
                 end else if (size_index != 4'd8) begin
                   if (path_eight <= size_limit && path_eight > best_path) begin
                     best_path <= path_eight;
@@ -791,13 +796,17 @@ module sequencer (
                   end else if (path_seven <= size_limit && path_seven > best_path) begin
                     best_path <= path_seven;
                     best_live <= 4'd7;
-                  end else if (size_index <= 4'd3 && path_six <= size_limit && path_six > best_path) begin
+                  end else if (path_six <= size_limit && path_six > best_path) begin
                     best_path <= path_six;
                     best_live <= 4'd6;
+                  end else if (path_five <= size_limit && path_five > best_path) begin
+                    best_path <= path_five;
+                    best_live <= 4'd5;
                   end
                   if ((path_eight <= size_limit && path_eight > best_path)
                       || (path_seven <= size_limit && path_seven > best_path)
-                      || (size_index <= 4'd3 && path_six <= size_limit && path_six > best_path)) begin
+                      || (path_six <= size_limit && path_six > best_path)
+                      || (path_five <= size_limit && path_five > best_path)) begin
                     best_step     <= size_index[2:0];
                     best_weighted <= weighted;
                   end
@@ -805,9 +814,10 @@ module sequencer (
                   integral_gain <= best_path[31] ? 16'd0
                                  : 16'((best_path >>> 15) + (best_path >>> 17) + (best_path >>> 19));
                   // the path's centre moves from two taps of code 4, or two and a half with the two taps high,
-                  // to the chosen code's, which the last preset takes up
-                  centre_move   <= (best_live == 4'd7 ? (((best_weighted <<< 3) - best_weighted) >>> 7)
-                                                      : (best_weighted >>> 4))
+                  // to the chosen code's, three and a half taps with seven or five live and four otherwise, which
+                  // the last preset takes up
+                  centre_move   <= (best_live == 4'd7 || best_live == 4'd5
+                                    ? (((best_weighted <<< 3) - best_weighted) >>> 7) : (best_weighted >>> 4))
                                  - (32'(two_taps) <<< 1) - (run_mode == SAWTOOTH ? 32'd0 : 32'(two_taps >>> 1));
                   if (run_mode == SAWTOOTH) begin
                     // the replica's steps run only before a sawtooth's first ramp, every tap live at code 4

@@ -494,6 +494,14 @@ def test_size_choice_of_the_sequencer_bench():
     assert choices[model.size_choice(4915 * 32, 32770 * 32)][1:] == (3, 7)
 
 
+def test_size_choice_keeps_the_lower_code_of_equal_paths():
+    # code 5 with eight live taps and code 7 with six both weigh 312 two-tap readings
+    model = bench()
+    choices, _ = model.size_choices(1000, 312000 / model.SIZE_LIMIT)
+    assert choices[model.size_choice(1000, 312000 / model.SIZE_LIMIT)][1:] == (5, 8)
+    assert len({path for path, _, _ in choices}) == len(choices)
+
+
 def test_step_bandwidths_bracket_the_choice():
     model = bench()
     fits = lc_fits()

@@ -22,6 +22,8 @@ LINEARITY_HZ = 100e3
 # the bench's own tolerances
 LOCKED_HZ = 50e3
 TUNING_GAIN_SPREAD = 0.15
+# the choices lie up to 11% apart below the limit and the readings a few percent off
+PROPORTIONAL_PATH_SPREAD = 0.25
 CANCEL_GAIN_SPREAD = 0.10
 
 # blocks of the lock detector's window, one bit for each of its 64 cycles. the full block has a zero every
@@ -123,12 +125,13 @@ async def cold_start_to_lock(harness, failures, target_hz, end_hz, limit_us=COLD
     failures.check(abs(tuning / expected_tuning - 1) <= TUNING_GAIN_SPREAD,
                    f"tuning gain {tuning} against {expected_tuning:.0f} from the model")
 
+    # the trim takes the size code and the live taps together, so their whole path is judged against the limit
     step = await read(harness, "step")
-    base = loop.oscillator.frequency(band, vtune)
-    paths = {code: 8 * loop.oscillator.tap_hz(code, base) for code in range(1, 8)}
-    best = min(paths, key=lambda code: abs(paths[code] - registers.PROPORTIONAL_TARGET_HZ))
-    failures.check(abs(step - best) <= 1, f"size code {step} against {best} from the model, whose steps are "
-                   + ", ".join(f"{hz / 1e6:.2f}" for hz in paths.values()) + " MHz")
+    live = loop_model.TAPS - bin(int(harness.dut.tap_mask.value)).count("1")
+    path = live * loop.oscillator.tap_hz(step, loop.oscillator.frequency(band, vtune))
+    failures.check(abs(path / registers.PROPORTIONAL_LIMIT_HZ - 1) <= PROPORTIONAL_PATH_SPREAD,
+                   f"whole path of {path / 1e6:.2f} MHz, size code {step} with {live} live taps, against the size "
+                   f"step's limit of {registers.PROPORTIONAL_LIMIT_HZ / 1e6:.2f} MHz in the model")
 
     if cancellation:
         # the lms starts from the matched gain and trains, and must stay near it through the sequence

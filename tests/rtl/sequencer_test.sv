@@ -168,7 +168,7 @@ module sequencer_test;
     check(cycles >= 129 && cycles <= 200, $sformatf("fractional step of %0d cycles, two steady blocks", cycles));
 
     // trim: 4 MHz is 16 codes, and two taps are 600 kHz, 2.4 codes, so the whole path is 2.4 MHz at
-    // code 4. with tt's steps a code, the largest path at or below 0.459 of 4 MHz is code 3 with seven
+    // code 4. with tt's steps a code, the largest path at or below 0.432 of 4 MHz is code 3 with seven
     // live taps, 1.62 MHz or 6.5 codes, and the gain at 0.0026 of it is 1105
     wait_state(4'd6, 3000);
     check(state == 6, "lock state after the trim");
