@@ -56,9 +56,9 @@ The loop locks at every corner in the lock run of bench loop. The figures below 
      - 142
      - 252
    * - CPU time of the lock run beside the other benches (minutes)
-     - 33.3
-     - 31.9
-     - 34.6
+     - 36.7
+     - 35.3
+     - 37.9
 
 
 The bit mean, mean phase, swing and residual over the lock window come from the one-bit loop, which amplifies the host's floating-point differences, so they move between hosts while the preset figures do not. The README's table gives the lock of the run at this state.
@@ -169,9 +169,9 @@ The figures below come from bench ten_cycle in the clean run of ``.ci/run`` name
      - none
      - none
    * - CPU time of the bench and of the whole loop's run (minutes)
-     - 45.0, 18.4
-     - 36.0, 18.2
-     - 44.6, 18.3
+     - 49.4, 20.9
+     - 40.6, 21.8
+     - 49.0, 20.7
 
 
 .. list-table::
@@ -244,10 +244,10 @@ The supply power over the chirp's cycles at tt, the logic's from ``benches/logic
      - 1.01
    * - the logic's output drivers in the bench
      - 0.02
-   * - logic, synthesised netlist of 17,576 cells, triangular chirp
-     - 11.72
+   * - logic, synthesised netlist of 17,916 cells, triangular chirp
+     - 11.75
    * - total
-     - 41.13
+     - 41.16
 
 
 The preset's code from the 50 Ohm fit lay 1.8, 25 and 19 MHz from N times the reference at tt, ss_hot and ff_cold, and the alignment runs moved it to within a code or two of the placement run's.
@@ -257,7 +257,7 @@ Model against the settling run
 
 The model's agreement with the settling run comes from a second deck of bench loop, run beside the lock run in its own process: the same circuit and start with the word 0.5 MHz above the preset's, 27 + 52756/65536, run to 1.2 us. The loop model, fitted to the block benches at the corner, then runs around ``madrona_loop`` from the step run's release, with the same preset, word, codes, cancellation gain and phase, and the divider's edges placed where the run's phase-domain divider puts them while the logic holds the loop. ``model_error_pct`` is the worst difference of the two phase trajectories over the same cycles, after a moving average of 8 cycles, against the run's peak. A second model run started at the run's own frequency shows how much of the error the start takes, and judges no row.
 
-The figures below come from development runs of bench loop at 1.2 us, at tt and ss_hot on the step deck alone and at ff_cold with both decks (``signoff sim signoff/madrona.toml loop --corner CORNER`` with ``--step-us 1.2``), made before the detector's hold moved to the falling edge and the model took that hold, and before the model's tune path took the running core as its load. CI runs the step for 0.8 us, 67 cycles after the release, to keep the bench's cost. In the clean run named in the README it gave 206, 448 and 635% at tt, ss_hot and ff_cold, and 37, 42 and 29% with the model started at the run's frequency.
+The figures below come from development runs of bench loop at 1.2 us, at tt and ss_hot on the step deck alone and at ff_cold with both decks (``signoff sim signoff/madrona.toml loop --corner CORNER`` with ``--step-us 1.2``), made before the detector's hold moved to the falling edge and the model took that hold, and before the model's tune path took the running core as its load. CI runs the step for 0.8 us, 67 cycles after the release, to keep the bench's cost. In the clean run named in the README it gave 218, 452 and 642% at tt, ss_hot and ff_cold, and 38, 39 and 28% with the model started at the run's frequency.
 
 .. list-table::
    :header-rows: 1
@@ -279,9 +279,9 @@ The figures below come from development runs of bench loop at 1.2 us, at tt and 
      - -2.21, -0.50
      - -2.60, -0.50
    * - CPU time of the step run (minutes)
-     - 33.5
-     - 31.6
-     - 33.1
+     - 36.2
+     - 35.6
+     - 37.7
 
 The model misses the row's 20% at every corner, for two causes found in short runs and in the fits. The model's oscillator starts 1.6 to 2.6 MHz below the word where the run's starts 0.5 MHz below, because the model's tuning curve, fitted through points 0.2 V apart over cycles 6 to 14, and the settling run's cubic through 0.6 to 1.2 V differ by about 1.5 MHz at the same vtune, and the model's tune DAC line puts vtune 1.1 mV higher at the preset's code. Started at the run's frequency the model still misses by 36 to 44%, because while it pulls in the run holds its phase about 16 ps above the model's with 3 to 3.5 fC less charge at the modulator than the pump's line gives at 30 to 40 ps. A tt deck at 27.8 with no step locked 0.7 fC from the line, so the deficit comes with the step's operating point, and the pattern and the phase were not separated. The causes were found in short runs of the step deck at tt and ss_hot and in the fits.
 
@@ -290,11 +290,11 @@ Loop model
 
 The loop model (``model/loop.py``) is a sampled z-domain model of the loop at the reference rate: the oscillator from its tuning curves and proportional step, the divider with the MASH error that the logic itself produces, the detector and pump with the cancellation's residual, the detector held with the TDC's reset to the release that bench pfd_cp gives after the following falling edge, the third-order modulator of the TDC with its dither, and the tune path with two poles. Bench model (``benches/model.py``) fits it at the corner to runs of the block circuits through the corner's header and netlist: the band ends of all 16 bands, the chosen band's curve from 0 V to the supply, the proportional step at every size code, the tune DAC's levels and two poles fitted by least squares to its step from code 384 to 640 into the running core at the chosen band (bench tune_dac, with the core's coil, both buffers and their loads), the pump and the detector's release, the cancellation DAC and the first feedback DAC, whose charge over the pump gain gives the TDC's full scale. It then runs the logic in Icarus through cocotb (``model/cosim.py``), closed around the model sample by sample, two scenarios at a time.
 
-Four cases give the loop rows: CW cold starts at 2.76, 2.80 and 2.84 GHz and a triangular chirp of 100 MHz in 200 us from 2.75 GHz. The cold start row takes the worst of them and of the sawtooth's own start from 2.75 GHz. Each case's bandwidth and peaking come from the linear closed loop at the codes its trim chose, the CW cases at their frequency and the triangle at its start, middle and end, and each row takes the worst case. A sawtooth of 100 MHz in 50 us gives the relock, and two CW starts at 2.78 GHz with ``CANCEL_START`` written 30% below and 30% above the matched gain give the LMS's trained gain after 40,000 cycles in lock. The relock and the chirp linearity are taken from the oscillator's frequency averaged over blocks of 20 reference cycles (200 ns).
+Four cases give the loop rows: CW cold starts at 2.76, 2.80 and 2.84 GHz and a triangular chirp of 100 MHz in 200 us from 2.75 GHz. The cold start row takes the worst of them and of the sawtooth's own start from 2.75 GHz. Each case's bandwidth and peaking come from the linear closed loop at the codes its trim chose, the CW cases at their frequency and the triangle at its start, middle and end, and each row takes the worst case. Because the size step's choices lie apart, each case's choice and its neighbours are also taken at the edges of the readings that take them: the fitted proportional step is scaled so that the case's choice and the next larger one sit with the reading at the step's limit, and the case's choice and the next smaller one with the reading just short of the next larger choice, with the integral gain following the path. Rows bandwidth_at_size_limit, bandwidth_below_size_step and peaking_at_size_steps of ``signoff/madrona.toml`` take the worst over the cases. A sawtooth of 100 MHz in 50 us gives the relock, and two CW starts at 2.78 GHz with ``CANCEL_START`` written 30% below and 30% above the matched gain give the LMS's trained gain after 40,000 cycles in lock. The relock and the chirp linearity are taken from the oscillator's frequency averaged over blocks of 20 reference cycles (200 ns).
 
 The jitter and phase noise are estimates (``model/noise.py``) from simulated sensitivities and device noise: the oscillator's impulse sensitivity from 20 kicks of 20 fC in one transient and its device noise from .noise at 16 points of its cycle, the pump, first integrator and feedback DAC from .noise, the tune DAC from .noise, and the TDC side from the model's own time error in lock. The device noise runs once a corner and is taken through each case's trimmed loop, and the rows take the worst case. The TDC side is a Welch average of Hann segments of 4,096 cycles, half overlapped, over 16,384 cycles: in CW from 32,000 cycles after the lock flag, once the LMS has made its last change of step, and in the triangle over its last 16,384 cycles. Tones that stand out of the time error are taken out before the average and reported apart, because they belong to the spur figures. The noise runs still sit at a fixed band and vtune through 50 Ohm (finding V), and none of these figures is taken from a noiseless run.
 
-Each case's codes and figures, from the clean run of ``.ci/run`` named in the README: band, size code, live taps, integral gain and cancellation gain; bandwidth and peaking; cold start; jitter and phase noise at 100 kHz.
+Each case's codes and figures, from the clean run of ``.ci/run`` named in the README: band, size code, live taps, integral gain and cancellation gain; bandwidth and peaking; the greatest bandwidth with the reading at the size step's limit and the least just short of the next choice, each with its size code and live taps, and the greater peaking of the two; cold start; jitter and phase noise at 100 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -304,21 +304,21 @@ Each case's codes and figures, from the clean run of ``.ci/run`` named in the RE
      - ss_hot
      - ff_cold
    * - CW at 2.76 GHz
-     - 2, 3, 7, 496, 148; 1.12 MHz, 0.96 dB; 29.14 us; 1.28 ps, -93.6 dBc/Hz
-     - 0, 6, 7, 505, 128; 1.10 MHz, 1.07 dB; 34.46 us; 2.33 ps, -86.1 dBc/Hz
-     - 5, 3, 6, 515, 185; 1.15 MHz, 0.82 dB; 29.81 us; 1.11 ps, -94.9 dBc/Hz
+     - 2, 3, 7, 496, 148; 1.12 MHz, 0.96 dB; 1.17 MHz (3, 7) and 0.95 MHz (4, 5), 1.00 dB; 29.14 us; 1.28 ps, -93.6 dBc/Hz
+     - 0, 5, 8, 489, 128; 1.07 MHz, 1.11 dB; 1.10 MHz (5, 8) and 0.85 MHz (6, 6), 1.15 dB; 34.46 us; 1.96 ps, -90.1 dBc/Hz
+     - 5, 3, 6, 515, 185; 1.15 MHz, 0.82 dB; 1.18 MHz (3, 6) and 1.05 MHz (3, 6), 0.86 dB; 29.81 us; 1.11 ps, -94.9 dBc/Hz
    * - CW at 2.80 GHz
-     - 0, 3, 7, 515, 146; 1.17 MHz, 0.91 dB; 34.10 us; 1.20 ps, -99.6 dBc/Hz
-     - 0, 6, 7, 484, 118; 1.15 MHz, 1.00 dB; 32.54 us; 1.96 ps, -90.8 dBc/Hz
-     - 4, 3, 6, 478, 189; 1.21 MHz, 0.78 dB; 30.88 us; 1.50 ps, -92.9 dBc/Hz
+     - 0, 3, 7, 515, 146; 1.17 MHz, 0.91 dB; 1.21 MHz (3, 7) and 0.97 MHz (4, 5), 0.95 dB; 34.10 us; 1.20 ps, -99.6 dBc/Hz
+     - 0, 5, 8, 468, 115; 1.12 MHz, 1.04 dB; 1.18 MHz (5, 8) and 0.90 MHz (6, 6), 1.07 dB; 32.54 us; 1.86 ps, -90.6 dBc/Hz
+     - 4, 3, 6, 478, 189; 1.22 MHz, 0.78 dB; 1.22 MHz (3, 6) and 1.08 MHz (3, 6), 0.83 dB; 30.88 us; 1.50 ps, -92.9 dBc/Hz
    * - CW at 2.84 GHz
-     - 0, 3, 7, 474, 150; 1.24 MHz, 0.92 dB; 34.74 us; 1.32 ps, -92.3 dBc/Hz
-     - 0, 6, 7, 483, 111; 1.21 MHz, 0.99 dB; 36.38 us; 2.55 ps, -84.5 dBc/Hz
-     - 2, 3, 6, 486, 185; 1.28 MHz, 0.77 dB; 33.58 us; 1.06 ps, -98.7 dBc/Hz
+     - 0, 4, 5, 433, 151; 0.99 MHz, 0.93 dB; 1.15 MHz (3, 7) and 0.94 MHz (4, 5), 0.97 dB; 34.74 us; 1.43 ps, -94.7 dBc/Hz
+     - 0, 5, 8, 467, 110; 1.18 MHz, 1.03 dB; 1.19 MHz (5, 8) and 0.91 MHz (6, 6), 1.08 dB; 36.38 us; 2.08 ps, -88.9 dBc/Hz
+     - 2, 2, 8, 441, 179; 1.22 MHz, 0.80 dB; 1.37 MHz (2, 8) and 0.98 MHz (3, 5), 0.83 dB; 33.58 us; 0.91 ps, -99.3 dBc/Hz
    * - triangle from 2.75 GHz
-     - 3, 3, 7, 479, 156; 1.11 to 1.25 MHz, 1.10 dB; 33.04 us; 1.79 ps, -88.1 dBc/Hz
-     - 0, 6, 7, 512, 124; 1.08 to 1.23 MHz, 1.06 dB; 30.59 us; 2.29 ps, -86.3 dBc/Hz
-     - 6, 3, 6, 477, 186; 1.14 to 1.30 MHz, 0.92 dB; 33.63 us; 1.66 ps, -91.6 dBc/Hz
+     - 3, 3, 7, 479, 156; 1.10 to 1.25 MHz, 1.10 dB; 1.30 MHz (3, 7) and 0.93 MHz (4, 5), 1.15 dB; 33.04 us; 1.79 ps, -88.1 dBc/Hz
+     - 0, 6, 7, 512, 124; 1.08 to 1.23 MHz, 1.06 dB; 1.30 MHz (7, 7) and 0.93 MHz (6, 7), 1.12 dB; 30.59 us; 2.29 ps, -86.3 dBc/Hz
+     - 6, 3, 6, 477, 186; 1.14 to 1.30 MHz, 0.92 dB; 1.47 MHz (3, 6) and 1.12 MHz (3, 6), 0.93 dB; 33.63 us; 1.66 ps, -91.6 dBc/Hz
 
 The worst figures of the same run, with the LMS cases and the CPU time:
 
@@ -354,8 +354,8 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - 15.4
      - 18.4
    * - least bandwidth after trim (MHz)
-     - 1.11
-     - 1.08
+     - 0.99
+     - 1.07
      - 1.14
    * - greatest bandwidth after trim (MHz)
      - 1.25
@@ -363,8 +363,20 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - 1.30
    * - peaking after trim (dB)
      - 1.10
-     - 1.07
+     - 1.11
      - 0.92
+   * - greatest bandwidth with the size step's reading at its limit (MHz)
+     - 1.296
+     - 1.296
+     - 1.465
+   * - least bandwidth with the reading just short of the next choice (MHz)
+     - 0.930
+     - 0.854
+     - 0.985
+   * - peaking at both edges of the size step's choices (dB)
+     - 1.15
+     - 1.15
+     - 0.93
    * - least bandwidth before trim (MHz)
      - 2.32
      - 0.82
@@ -379,11 +391,11 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - 2.30
    * - integrated jitter, 10 kHz to 50 MHz, estimate (ps)
      - 1.79
-     - 2.55
+     - 2.29
      - 1.66
    * - of which oscillator (ps)
      - 0.47
-     - 1.53
+     - 1.55
      - 0.16
    * - of which detector (ps)
      - 0.24
@@ -391,23 +403,23 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - 0.22
    * - of which tune DAC (ps)
      - 0.71
-     - 0.80
+     - 0.76
      - 0.55
    * - of which TDC side (ps)
      - 1.55
-     - 1.87
+     - 1.48
      - 1.54
    * - phase noise at 100 kHz, estimate (dBc/Hz)
      - -88.1
-     - -84.5
+     - -86.3
      - -91.6
    * - strongest tone taken out of the TDC side (dBc)
      - -32.3
-     - -30.3
+     - -44.2
      - -33.3
    * - at (kHz)
      - 74.7
-     - 18.4
+     - 91.9
      - 75.5
    * - LMS gain trained from 70% of the matched gain, 256 for one
      - 147
@@ -422,7 +434,7 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - -0.8
      - -2.2
    * - trained gain against matched, from 130% (%)
-     - -2.6
+     - -1.3
      - +3.4
      - -0.6
    * - TDC full scale (ps)
@@ -434,13 +446,13 @@ The worst figures of the same run, with the LMS cases and the CPU time:
      - 36.85, 4.85
      - 36.25, 2.60
    * - CPU time of the fits (s)
-     - 742
-     - 744
-     - 750
+     - 919
+     - 904
+     - 922
    * - CPU time of the model runs (s)
-     - 259
-     - 256
-     - 269
+     - 314
+     - 303
+     - 319
 
 Every row of the model is met at every corner except the jitter at ss_hot, where the oscillator's share is the tail's pushing of its unfiltered bias (finding U), and the stretch goal of -100 dBc/Hz at 100 kHz, which the TDC side's spread hump from the cancellation's rounding holds back (Design failures, Logic and model). The cold start meets its 40 us, but not the aim of 35 us, at every corner in the model bench's cases, and over development starts with the tuning curves moved by -2 to +2 MHz, before the tune path took the running core as its load, it took up to 42.4 us at tt and 41.5 us at ss_hot (``signoff/pending``, cold_start_spread). The chirp, noise and LMS figures come from the one-bit loop, which amplifies the host's floating-point differences, so they move between hosts.
 
@@ -449,7 +461,7 @@ The phase noise by source at tt (``doc/phase_noise.png``, drawn by ``doc/plot_ph
 Logic
 -----
 
-The logic (``rtl/``, top ``madrona_ctrl``) holds the loop's own filter and modulators, the start-up sequencer, the band search, the loop-gain trim, the cancellation's LMS, lock and loss-of-lock detection, the chirp generator with its replica of the DAC path, and the register map. ``doc/registers.rst`` gives its ports, registers and sequence. Each module has its Icarus unit bench in ``tests/rtl/``, among them ``tests/rtl/slip_sync_test.sv``, which sweeps the divider's phase against the reference over 48 runs and 3,120 slips. Bench logic (``benches/logic.py``, ``make logic``) runs eight cocotb cases against the loop model at tt's fits (``tests/cases/fits_tt.json``, written by ``MODEL_ARGS='--write-fits tests/cases/fits_tt.json' signoff sim signoff/madrona.toml model --corner tt``), and a reset test in Icarus that fails on any unknown output. The results below come from the clean run of ``.ci/run`` named in the README, whose logic bench took 62 CPU seconds, with each cold start from the start write to the lock flag.
+The logic (``rtl/``, top ``madrona_ctrl``) holds the loop's own filter and modulators, the start-up sequencer, the band search, the loop-gain trim, the cancellation's LMS, lock and loss-of-lock detection, the chirp generator with its replica of the DAC path, and the register map. ``doc/registers.rst`` gives its ports, registers and sequence. Each module has its Icarus unit bench in ``tests/rtl/``, among them ``tests/rtl/slip_sync_test.sv``, which sweeps the divider's phase against the reference over 48 runs and 3,120 slips. Bench logic (``benches/logic.py``, ``make logic``) runs eight cocotb cases against the loop model at tt's fits (``tests/cases/fits_tt.json``, written by ``MODEL_ARGS='--write-fits tests/cases/fits_tt.json' signoff sim signoff/madrona.toml model --corner tt``), and a reset test in Icarus that fails on any unknown output. The results below come from the clean run of ``.ci/run`` named in the README, whose logic bench took 72 CPU seconds, with each cold start from the start write to the lock flag.
 
 .. list-table::
    :header-rows: 1

@@ -206,6 +206,17 @@ module sequencer_test;
     repeat (600) @(posedge clk);
     #2 check(lock && !lol, "locks again and clears lol");
 
+    // with taps of 331 kHz the two-tap reading is 5,423, and the largest path at or below the limit is code 4
+    // with five live taps, 1.65 MHz, with the oldest tap forced high and the next two low
+    @(negedge clk) run = 1'b0;
+    tap_hz = 331e3;
+    @(negedge clk) run = 1'b1;
+    wait_state(4'd6, 10000);
+    check(trimmed_step == 3'd4, $sformatf("size code %0d with the larger taps", trimmed_step));
+    check(tap_mask == 8'b1110_0000 && tap_value[7:5] == 3'b100, "five live taps, the oldest forced high and the next two low");
+    check(integral_gain >= 16'd1100 && integral_gain <= 16'd1140, $sformatf("integral gain %0d with five live taps", integral_gain));
+    tap_hz = 300e3;
+
     // 2.8512 GHz: the middle band's count predicts band 4, whose bottom at 2.8312 GHz lies above the limit
     // of 2.81 GHz, so band 5 is counted next
     @(negedge clk) run = 1'b0;

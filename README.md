@@ -18,7 +18,7 @@ madrona-sweep is the chirp synthesizer of an FMCW radar chip on SKY130. It is a 
 
 ## Results
 
-Each row of the specification is below with its worst figure over the corners tt, ss_hot and ff_cold and the corner that gives it. Every figure comes from the clean run of `.ci/run` at commit "Fit the model's tune path to the tune DAC's step into the running core, and start the replica's first coefficient at that path's delay" on a clean clone with an empty HOME (60 minutes of wall time, SIGNOFF OPEN on both configurations). The source is the extracted oscillator core, the schematic, or the loop model fitted at each corner to the block benches on the schematic and the extracted core and run through the logic in Icarus. Jitter and phase noise are estimates from simulated sensitivities and device noise through the model's closed loop. The relock and the chirp linearity are taken from the oscillator's frequency averaged over blocks of 20 reference cycles (200 ns). The settling run's lock-window figures and the model's chirp and noise figures come from a one-bit loop that amplifies the host's floating-point differences, so they move between hosts. `doc/results.rst` holds each bench's figures by corner and case, and `signoff/pending` every row that is not met with its reason.
+Each row of the specification is below with its worst figure over the corners tt, ss_hot and ff_cold and the corner that gives it. Every figure comes from the clean run of `.ci/run` at commit "Offer five to eight live taps at every size code and set the size step's limit at 27.625 tuning readings, so that every path the trim may take holds 0.8 to 1.5 MHz" on a clean clone with an empty HOME (64 minutes of wall time, SIGNOFF OPEN on both configurations). The source is the extracted oscillator core, the schematic, or the loop model fitted at each corner to the block benches on the schematic and the extracted core and run through the logic in Icarus. Jitter and phase noise are estimates from simulated sensitivities and device noise through the model's closed loop. The relock and the chirp linearity are taken from the oscillator's frequency averaged over blocks of 20 reference cycles (200 ns). The settling run's lock-window figures and the model's chirp and noise figures come from a one-bit loop that amplifies the host's floating-point differences, so they move between hosts. The last three rows are the project's own, in `signoff/madrona.toml`, and judge each case's size choice and its neighbours at the edges of the readings that take them. `doc/results.rst` holds each bench's figures by corner and case, and `signoff/pending` every row that is not met with its reason.
 
 | Row | Limit | Worst figure (corner) | Status | Source | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -30,18 +30,18 @@ Each row of the specification is below with its worst figure over the corners tt
 | cold_start | at most 40 us | 36.38 us (ss_hot) | met | model | model |
 | relock | at most 4 us | 1.4 us (ss_hot) | met | model | model |
 | chirp_linearity | at most 100 kHz | 18.36 kHz (ff_cold) | met | model | model |
-| bandwidth_low | at least 0.8 MHz | 1.078 MHz (ss_hot) | met | model | model |
+| bandwidth_low | at least 0.8 MHz | 0.995 MHz (tt) | met | model | model |
 | bandwidth_high | at most 1.5 MHz | 1.296 MHz (ff_cold) | met | model | model |
-| peaking | at most 2 dB | 1.098 dB (tt) | met | model | model |
-| jitter | at most 2 ps | 2.555 ps (ss_hot) | missed | model | model |
-| inband_phase_noise (stretch) | at most -100 dBc/Hz | -84.47 dBc/Hz (ss_hot) | missed | model | model |
+| peaking | at most 2 dB | 1.109 dB (ss_hot) | met | model | model |
+| jitter | at most 2 ps | 2.290 ps (ss_hot) | missed | model | model |
+| inband_phase_noise (stretch) | at most -100 dBc/Hz | -86.33 dBc/Hz (ss_hot) | missed | model | model |
 | reference_spur | at most -40 dBc | not built | open | schematic | spur, not built |
 | lock_typical | at least 1 | 1 (tt) | met | schematic, oscillator and divider behavioural | loop |
 | lock_corners | at least 1 | 1 (every corner) | met | schematic, oscillator and divider behavioural | loop |
 | cycle_count | at most 0 | 0 (every corner) | met | schematic, extracted core | ten_cycle |
 | correction_sign | at least 1 | 1 (every corner) | met | schematic, extracted core | ten_cycle |
 | model_agreement | at most 20 % | 642 % (ff_cold) | missed | model against the settling run | loop |
-| power | at most 50 mW | 41.13 mW (tt) | met | schematic, extracted core | ten_cycle |
+| power | at most 50 mW | 41.16 mW (tt) | met | schematic, extracted core | ten_cycle |
 | logic_bench | at most 0 | 0 (tt) | met | logic in Icarus around the model | logic |
 | logic_cases | at least 6 | 8 (tt) | met | logic in Icarus around the model | logic |
 | reset_unknowns | at most 0 | 0 (tt) | met | logic in Icarus around the model | logic |
@@ -51,6 +51,9 @@ Each row of the specification is below with its worst figure over the corners tt
 | setup_slack_fast | at least 0 | not built | open | routed logic | flow, not built |
 | hold_slack_fast | at least 0 | not built | open | routed logic | flow, not built |
 | chirp_band_margin | at least 0 MHz | 52.15 MHz (ss_hot) | met | extracted core | core (vco_core configuration) |
+| bandwidth_at_size_limit | at most 1.5 MHz | 1.465 MHz (ff_cold) | met | model | model |
+| bandwidth_below_size_step | at least 0.8 MHz | 0.854 MHz (ss_hot) | met | model | model |
+| peaking_at_size_steps | at most 2 dB | 1.150 dB (ss_hot) | met | model | model |
 
 ## Use
 
