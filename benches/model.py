@@ -55,11 +55,6 @@ TURNAROUND_SHARE = 0.05
 RELOCK_HZ = 200e3
 # the codes of the tune DAC bench's step across the chirp band
 TUNE_STEP_CODES = (384, 640)
-# the size step of rtl/sequencer.sv: each size code's step against code 4 in 32nds, the live taps that it may take
-# with any code, and the limit on the whole path in tuning readings
-SIZE_WEIGHTS = {1: 9, 2: 17, 3: 25, 4: 32, 5: 39, 6: 46, 7: 52}
-SIZE_LIVE_TAPS = (8, 7, 6, 5)
-SIZE_LIMIT = 27.625
 
 
 def oscillator_deck(corner, runs, cycles=CYCLES):
@@ -380,13 +375,8 @@ async def start_and_lock(harness, mode, frequency_hz):
         raise AssertionError("the status shows lock, but the lock output never rose")
     first = int(raised[0])
     codes = {name: await harness.read(address) for name, address in registers.READ.items()}
-    codes["taps"] = live_taps(harness.dut)
+    codes["taps"] = cosim.live_taps(harness.dut)
     return (first - start) * loop_model.PERIOD, codes, before
-
-
-def live_taps(dut):
-    # madrona_ctrl reads back no tap mask, so the bench takes the sequencer's own
-    return loop_model.TAPS - bin(int(dut.tap_mask.value)).count("1")
 
 
 async def run_with_words(harness, cycles):
@@ -556,10 +546,10 @@ def size_choices(two_taps, tuning):
     choices with the same path the step keeps the lower code, which it reaches first.
     """
     choices = {}
-    for code in sorted(SIZE_WEIGHTS, reverse=True):
-        for live in SIZE_LIVE_TAPS:
-            choices[SIZE_WEIGHTS[code] * live * two_taps] = (code, live)
-    return sorted((path, *choice) for path, choice in choices.items()), SIZE_LIMIT * tuning
+    for code in sorted(registers.SIZE_WEIGHTS, reverse=True):
+        for live in registers.SIZE_LIVE_TAPS:
+            choices[registers.SIZE_WEIGHTS[code] * live * two_taps] = (code, live)
+    return sorted((path, *choice) for path, choice in choices.items()), registers.SIZE_LIMIT * tuning
 
 
 def size_choice(two_taps, tuning):
@@ -586,16 +576,15 @@ def step_bandwidths(fits, run):
     if index not in taken:
         raise RuntimeError(f"size code {codes['step']} with {codes['taps']} live taps is not the choice of the size "
                            "step in benches/model.py for the case's readings, so it no longer follows rtl/sequencer.sv")
-    edges = [("top", index, limit / choices[index][0]), ("top", index + 1, None),
-             ("bottom", index, None), ("bottom", index - 1, limit / choices[index][0])]
+    # a scale puts a choice's reading at the limit for its own path and just short of it for the next larger path
+    edges = [("top", index, limit / choices[index][0])]
+    if index > 0:
+        edges.append(("bottom", index - 1, limit / choices[index][0]))
     if index + 1 < len(choices):
-        edges[1] = ("top", index + 1, limit / choices[index + 1][0])
-        edges[2] = ("bottom", index, limit / choices[index + 1][0])
+        edges += [("top", index + 1, limit / choices[index + 1][0]), ("bottom", index, limit / choices[index + 1][0])]
     found = {"top": [], "bottom": []}
     peaks = []
     for kind, number, scale in edges:
-        if scale is None or number < 0:
-            continue
         path, code, live = choices[number]
         for point in run["points"]:
             trim = {"band": codes["band"], "step": code, "taps": live, "frequency_hz": point["frequency_hz"],

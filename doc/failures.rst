@@ -443,3 +443,9 @@ Logic and model
    * - The trim's size step could take a path whose bandwidth lay above 1.5 MHz. With each case's reading moved to the step's limit, bench model gave 1.524 MHz at tt and 1.750 MHz at ff_cold in the triangle, size code 3 with eight and seven live taps, while the cases' own choices gave at most 1.30 MHz.
      - The step took the largest path at or below 0.459 of the tuning reading over choices 12 to 17% apart, and the bandwidth grows about as the path to the power 1.9, because the bit's delay leaves the crossover with little phase margin. A step between choices therefore moves the bandwidth by about 30%, and the triangle adds about 15% from its start, where the trim reads, to its end.
      - Five live taps are offered at every code, and six at every code rather than up to code 3, which puts the choices at most 13% apart where the readings of every corner fall, and the limit is 27.625 tuning readings, a whole path of 1.73 MHz. A limit of 27 readings with the old choices, tried first, held the new rows in development runs but took the triangle at tt to six live taps and 0.84 to 0.92 MHz, where its jitter estimate rose from 1.79 to 2.05 ps. Bench model judges each case's choice and its neighbours at both edges of the readings that take them, in rows of ``signoff/madrona.toml`` (Results).
+   * - With five live taps offered, the logic bench's CW case failed: the trim took size code 4 with five live taps, two codes from the code whose eight-tap path lies nearest 1.4 MHz.
+     - The check judged the size code alone against the eight-tap target of an earlier trim, while the trim now chooses the code and the live taps together.
+     - The check judges the whole path of the chosen code and live taps against the size step's limit, within 25%.
+   * - Bench model stopped at ss_hot in a development run, because its rule for the size step gave code 7 with six live taps where the logic took code 5 with eight.
+     - Both choices weigh 312 two-tap readings. The logic keeps the first that it reaches, the lower code, and the bench took the last in its sorted list.
+     - The bench keeps the lower code of two equal paths, and ``tests/test_model.py`` checks it.

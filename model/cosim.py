@@ -23,6 +23,11 @@ ERROR_BITS = 18
 ERROR_FRACTION_BITS = 16
 
 
+def live_taps(dut):
+    # madrona_ctrl reads back no tap mask, so the benches take the sequencer's own
+    return loop_model.TAPS - bin(int(dut.tap_mask.value)).count("1")
+
+
 def runner():
     from cocotb_tools.runner import get_runner
 

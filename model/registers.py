@@ -45,8 +45,12 @@ MODES = {"cw": 0, "triangle": 1, "sawtooth": 2}
 STATES = ("idle", "start", "search", "acquire", "fractional", "trim", "lock", "fail")
 
 TUNING_STEP_HZ = 4e6
-# the size step's limit on the whole proportional path, 27.625/64 of the 4 MHz step
-PROPORTIONAL_LIMIT_HZ = 27.625 / 64 * TUNING_STEP_HZ
+# the size step of rtl/sequencer.sv: each size code's step against code 4 in 32nds, the live taps that it may take
+# with any code, and the limit on the whole path in tuning readings, 1/64 of the 4 MHz step each
+SIZE_WEIGHTS = {1: 9, 2: 17, 3: 25, 4: 32, 5: 39, 6: 46, 7: 52}
+SIZE_LIVE_TAPS = (8, 7, 6, 5)
+SIZE_LIMIT = 27.625
+PROPORTIONAL_LIMIT_HZ = SIZE_LIMIT / 64 * TUNING_STEP_HZ
 INTEGRAL_TARGET_HZ = 5e3
 TRIM_STEP_CODE = 4
 BAND_COUNT_CYCLES = 280

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import loop  # noqa: E402
+from model import loop, registers  # noqa: E402
 
 CARRIER_HZ = 2.8e9
 INDUCTANCE = 1.25e-9
@@ -497,8 +497,8 @@ def test_size_choice_of_the_sequencer_bench():
 def test_size_choice_keeps_the_lower_code_of_equal_paths():
     # code 5 with eight live taps and code 7 with six both weigh 312 two-tap readings
     model = bench()
-    choices, _ = model.size_choices(1000, 312000 / model.SIZE_LIMIT)
-    assert choices[model.size_choice(1000, 312000 / model.SIZE_LIMIT)][1:] == (5, 8)
+    choices, _ = model.size_choices(1000, 312000 / registers.SIZE_LIMIT)
+    assert choices[model.size_choice(1000, 312000 / registers.SIZE_LIMIT)][1:] == (5, 8)
     assert len({path for path, _, _ in choices}) == len(choices)
 
 

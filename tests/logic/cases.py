@@ -22,7 +22,7 @@ LINEARITY_HZ = 100e3
 # the bench's own tolerances
 LOCKED_HZ = 50e3
 TUNING_GAIN_SPREAD = 0.15
-# the choices lie up to 11% apart below the limit and the readings a few percent off
+# the choices lie up to 13% apart below the limit and the readings a few percent off
 PROPORTIONAL_PATH_SPREAD = 0.25
 CANCEL_GAIN_SPREAD = 0.10
 
@@ -127,7 +127,7 @@ async def cold_start_to_lock(harness, failures, target_hz, end_hz, limit_us=COLD
 
     # the trim takes the size code and the live taps together, so their whole path is judged against the limit
     step = await read(harness, "step")
-    live = loop_model.TAPS - bin(int(harness.dut.tap_mask.value)).count("1")
+    live = cosim.live_taps(harness.dut)
     path = live * loop.oscillator.tap_hz(step, loop.oscillator.frequency(band, vtune))
     failures.check(abs(path / registers.PROPORTIONAL_LIMIT_HZ - 1) <= PROPORTIONAL_PATH_SPREAD,
                    f"whole path of {path / 1e6:.2f} MHz, size code {step} with {live} live taps, against the size "
